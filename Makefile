@@ -14,9 +14,9 @@ NETLISTS  := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; \
               append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells/devices:$(CURDIR)/cells
 
-.PHONY: all netlist test clean
+.PHONY: all netlist sim test clean
 
-all: netlist
+all: netlist cosim power
 
 # ------------------------------------------------------------------ netlists
 netlist: $(NETLISTS)
@@ -27,6 +27,56 @@ $(NETLIST)/%.spice: cells/%.sch $(wildcard cells/devices/*.sym)
 	    --tcl '$(XSCHEM_TCL)' -o $(CURDIR)/$(NETLIST) --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $<"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------ controller co-simulation
+COSIM    := $(BUILD)/cosim
+CTRL_RTL := rtl/madtdc_ctrl.sv rtl/madtdc_cosim.sv
+
+.PHONY: cosim
+cosim: $(COSIM)/madtdc_cosim.so $(COSIM)/madtdc_cosim.inc
+
+# vlnggen names its library after a .v source, so a .sv build comes out as
+# .so and is renamed. spice/madtdc_ctrl.spice relies on the word order.
+$(COSIM)/madtdc_cosim.so: $(CTRL_RTL)
+	@rm -rf $(COSIM)/vlnggen && mkdir -p $(COSIM)/vlnggen
+	cd $(COSIM)/vlnggen && ngspice vlnggen -- --top-module madtdc_cosim \
+	    $(addprefix $(CURDIR)/,$(CTRL_RTL)) > vlnggen.log 2>&1
+	@test -s $(COSIM)/vlnggen/.so || { cat $(COSIM)/vlnggen/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	@tr -d '\n' < $(COSIM)/vlnggen/_obj_dir/outputs.h | grep -q 'word3,.*word2,.*word1,.*word0,' \
+	    || { echo "unexpected output order in $(COSIM)/vlnggen/_obj_dir/outputs.h"; exit 1; }
+	mv $(COSIM)/vlnggen/.so $@
+
+$(COSIM)/madtdc_cosim.inc: $(COSIM)/madtdc_cosim.so
+	echo '.param madtdc_cosim_library = "$(CURDIR)/$<"' > $@
+
+# ------------------------------------------------------------------ controller checks
+CTRL := $(BUILD)/ctrl
+
+.PHONY: ctrl-bench reset-test power
+
+ctrl-bench: rtl/madtdc_ctrl.sv tests/ctrl/tb_madtdc_ctrl.sv
+	@mkdir -p $(CTRL)
+	iverilog -g2012 -o $(CTRL)/tb_madtdc_ctrl tests/ctrl/tb_madtdc_ctrl.sv rtl/madtdc_ctrl.sv
+	vvp -n $(CTRL)/tb_madtdc_ctrl
+
+reset-test: rtl/madtdc_ctrl.sv tests/ctrl/tb_reset.sv
+	@mkdir -p $(CTRL)
+	iverilog -g2012 -o $(CTRL)/tb_reset tests/ctrl/tb_reset.sv rtl/madtdc_ctrl.sv
+	vvp -n $(CTRL)/tb_reset
+
+# ------------------------------------------------------------------ controller power
+power: $(BUILD)/power/controller.txt
+
+$(BUILD)/power/controller.txt: rtl/madtdc_ctrl.sv scripts/controller_power.py \
+                               scripts/controller_power.tcl scripts/controller_power_tb.sv
+	$(PYTHON) scripts/controller_power.py
+
+# ------------------------------------------------------------------ runs
+sim: all
+	signoff sim signoff/madtdc.toml conversion --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD)

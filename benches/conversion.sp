@@ -1,0 +1,120 @@
+* madtdc conversion from power-up with the design weights
+* ==============================================================================
+* conversion.sp                  one conversion from a supply ramp
+* ==============================================================================
+
+.include ../spice/madtdc_ctrl.spice
+.include ../spice/cdac_side.spice
+.include ../spice/lap_counter.spice
+.include ../spice/tdc_comparator.spice
+.include ../spice/vernier_tdc.spice
+.include ../spice/madtdc_core.spice
+
+.param vid=0.55
+.param tclk=125n
+.param tedge=100n
+.param trst=580n
+.param rsource=200
+
+* ------------------------------------------------------------------ supplies
+vsupply vdd_src 0 pwl(0 0 100n {vdd})
+rsupply vdd_src vdd 0.5
+vground vss 0 0
+vrefsrc vref_src 0 {vref}
+rref    vref_src vref 10
+vcmsrc  vcm_src 0 {vref/2}
+rcm     vcm_src vcm 10
+vcmtsrc vcmt_src 0 0.6
+rcmt    vcmt_src vcmt 10
+
+* ------------------------------------------------------------------ input
+* Each input leaves the common mode with a 5 ns edge before the hold phase ends.
+vinpsrc vinp_src 0 pwl(0 {vref/2} 50n {vref/2} 55n {vref/2 + vid/2})
+rinp    vinp_src vinp {rsource}
+vinnsrc vinn_src 0 pwl(0 {vref/2} 50n {vref/2} 55n {vref/2 - vid/2})
+rinn    vinn_src vinn {rsource}
+vidmark vid_mark 0 {vid}
+
+* ------------------------------------------------------------------ clock and control
+vclksrc clk_src 0 pulse(0 {vdd} {tedge} 1n 1n {tclk/2 - 1n} {tclk})
+rclk    clk_src clk 100
+vrstsrc rst_src 0 pwl(0 0 {trst} 0 {trst + 2n} {vdd})
+rrst    rst_src rst_n 100
+vskip   skip_src 0 {vdd}
+rskip   skip_src cal_skip 100
+
+* ------------------------------------------------------------------ converter
+xcore vdd vss vref vcm vcmt vinp vinn clk rst_n cal_skip
++ dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0
++ dout_valid cal_done cal_error madtdc_core
+
+* output pins see a pad-like load
+cload11 dout11 0 50f
+cload10 dout10 0 50f
+cload9  dout9  0 50f
+cload8  dout8  0 50f
+cload7  dout7  0 50f
+cload6  dout6  0 50f
+cload5  dout5  0 50f
+cload4  dout4  0 50f
+cload3  dout3  0 50f
+cload2  dout2  0 50f
+cload1  dout1  0 50f
+cload0  dout0  0 50f
+
+.save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
++ v(dout3) v(dout2) v(dout1) v(dout0) v(dout_valid) v(clk) v(vid_mark) v(vdd)
++ v(xcore.topp) v(xcore.topn) v(xcore.act) v(xcore.done) v(xcore.lead) i(vsupply)
+
+.control
+set num_threads=1
+tran 0.1n 2.72u
+
+* conversion timing
+let tclk = 125n
+let tstart = 600n
+let ndecide = 11
+
+* ------------------------------------------------------------------ decisions
+* done and lead 1 ns ahead of each latching edge, and the top plates when act
+* rises and 2 ns ahead of the next edge
+let k = 1
+while k <= ndecide
+  let tlatch = tstart + (4 + k) * tclk
+  let tlook = tlatch - 1n
+  meas tran done_at find v(xcore.done) at=$&tlook
+  meas tran lead_at find v(xcore.lead) at=$&tlook
+  let tfrom = tlatch - tclk + 2n
+  meas tran act_rise when v(xcore.act)=0.6 rise=1 from=$&tfrom
+  meas tran top_at_act find v(xcore.topp,xcore.topn) at=$&act_rise
+  let tfinal = tlatch - 2n
+  meas tran top_final find v(xcore.topp,xcore.topn) at=$&tfinal
+  set index = "$&k"
+  echo "decision{$index}_done = $&done_at"
+  echo "decision{$index}_lead = $&lead_at"
+  echo "decision{$index}_act = $&act_rise"
+  echo "decision{$index}_top_act = $&top_at_act"
+  echo "decision{$index}_top_final = $&top_final"
+  let k = k + 1
+end
+
+* ------------------------------------------------------------------ code and current
+let tread = tstart + 16 * tclk - 20n
+let bit = 11
+while bit >= 0
+  set index = "$&bit"
+  meas tran dout_level find v(dout{$index}) at=$&tread
+  echo "dout_bit{$index} = $&dout_level"
+  let bit = bit - 1
+end
+meas tran vid_value find v(vid_mark) at=10n
+meas tran vdd_value find v(vdd) at=$&tread
+let tend = tstart + 16 * tclk
+meas tran idd_avg avg i(vsupply) from=$&tstart to=$&tend
+let idd_core_ua = -idd_avg * 1e6
+echo "vid_value = $&vid_value"
+echo "vdd_value = $&vdd_value"
+echo "idd_core_ua = $&idd_core_ua"
+.endc
+.end

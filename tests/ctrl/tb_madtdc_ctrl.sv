@@ -1,0 +1,303 @@
+// =============================================================================
+// tb_madtdc_ctrl.sv               self-checking controller testbench
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+// -----------------------------------------------------------------------------
+// Comparator, TDC and array model
+// -----------------------------------------------------------------------------
+
+// Top-plate differential in LSB of C0: a bottom plate at vref, vcm or vss
+// counts 1, 1/2 or 0, and a capacitor adds C/C0 times the change of
+// (p side - n side). The TDC count follows the calibration model:
+// round(|phase| g) + c0, with g doubling at every laps step.
+module converter_model (
+    input  logic        clk,
+    input  logic        smp_req,
+    input  logic        top_req,
+    input  logic        act_req,
+    input  logic [1:0]  laps,
+    input  logic        tdc_rst,
+    input  logic [10:0] up_p, dn_p, mid_p, up_n, dn_n, mid_n,
+    output logic        lead,
+    output logic        done,
+    output logic        tdc_met,
+    output logic        tdc_ovf,
+    output logic [7:0]  tdc_count
+);
+
+    real capacitor [0:10];
+    real input_lsb;          // vid / vref times 512
+    real offset_lsb;
+    real counts_first;       // counts a LSB at laps = 1
+    integer zero_count;
+    integer overflow_budget; // measurements still to overflow
+    bit    flip_second;      // inverts the lead of every second polarity
+    real   start_level;
+    integer measurement;
+
+    function automatic real plate(input logic up, input logic dn, input logic mid);
+        return up ? 1.0 : dn ? 0.0 : 0.5;
+    endfunction
+
+    function automatic real level();
+        real sum;
+        sum = 0.0;
+        for (int j = 0; j <= 10; j++)
+            sum += capacitor[j] / capacitor[0]
+                 * (plate(up_p[j], dn_p[j], mid_p[j]) - plate(up_n[j], dn_n[j], mid_n[j]));
+        return sum;
+    endfunction
+
+    function automatic real total();
+        real sum;
+        sum = 0.0;
+        for (int j = 0; j <= 10; j++)
+            sum += capacitor[j];
+        return sum;
+    endfunction
+
+    // conversion: after sampling the top plates hold -vid on the whole array
+    real conversion_phase;
+
+    always_comb begin
+        conversion_phase = -input_lsb / 512.0 * total() / capacitor[0] + level() + offset_lsb;
+    end
+
+    // calibration: the top plates are released at the start state
+    always @(negedge top_req)
+        start_level = level();
+
+    initial begin
+        tdc_met     = 1'b0;
+        tdc_ovf     = 1'b0;
+        tdc_count   = '0;
+        lead        = 1'b0;
+        done        = 1'b1;
+        measurement = 0;
+    end
+
+    // Decisions settle by the falling edge. Below 0.2 LSB the comparison is
+    // left unfinished with line 1 ahead, the opposite of what the controller
+    // must assume.
+    always @(negedge clk) begin
+        if (!top_req && act_req && tdc_rst) begin
+            done = conversion_phase > 0.2 || conversion_phase < -0.2;
+            lead = done ? conversion_phase > 0.0 : 1'b1;
+        end
+    end
+
+    always @(negedge tdc_rst) begin : run
+        real    phase;
+        integer count;
+        #1;
+        phase = level() - start_level + offset_lsb;
+        count = $rtoi($floor((phase < 0.0 ? -phase : phase)
+                             * counts_first * (1 << (laps - 1)) + 0.5)) + zero_count;
+        measurement = measurement + 1;
+        #(100 + 2 * (count > 255 ? 255 : count));
+        if (tdc_rst)
+            disable run;
+        lead = (phase > 0.0) ^ (flip_second && measurement % 2 == 0);
+        done = 1'b1;
+        if (count > 255 || overflow_budget > 0) begin
+            overflow_budget = overflow_budget - 1;
+            tdc_count = 8'd1;
+            tdc_ovf   = 1'b1;
+        end else begin
+            tdc_count = 8'(count);
+            tdc_met   = 1'b1;
+        end
+    end
+
+    always @(posedge tdc_rst) begin
+        tdc_met = 1'b0;
+        tdc_ovf = 1'b0;
+    end
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Testbench
+// -----------------------------------------------------------------------------
+
+module tb_madtdc_ctrl;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        cal_skip = 1'b1;
+    logic        lead, done, tdc_met, tdc_ovf;
+    logic [7:0]  tdc_count;
+    logic        smp_req, top_req, act_req, tdc_rst, dout_valid, cal_done, cal_error;
+    logic [1:0]  laps;
+    logic [10:0] up_p, dn_p, mid_p, up_n, dn_n, mid_n, raw;
+    logic [11:0] dout;
+
+    integer failures = 0;
+    integer checks   = 0;
+
+    always #62.5 clk = ~clk;
+
+    madtdc_ctrl #(.REPEAT_REF(2), .REPEAT_RES(2)) dut (.*);
+
+    converter_model model (
+        .clk, .smp_req, .top_req, .act_req, .laps, .tdc_rst,
+        .up_p, .dn_p, .mid_p, .up_n, .dn_n, .mid_n,
+        .lead, .done, .tdc_met, .tdc_ovf, .tdc_count
+    );
+
+    // ------------------------------------------------------------ checks
+
+    task automatic check(input string what, input bit ok);
+        checks = checks + 1;
+        if (!ok) begin
+            failures = failures + 1;
+            $display("FAIL %s", what);
+        end
+    endtask
+
+    task automatic set_array(input real c0, c1, c2, c3, c4, c5, c6, c7, c8, c9, c10);
+        model.capacitor[0]  = c0;  model.capacitor[1] = c1;  model.capacitor[2] = c2;
+        model.capacitor[3]  = c3;  model.capacitor[4] = c4;  model.capacitor[5] = c5;
+        model.capacitor[6]  = c6;  model.capacitor[7] = c7;  model.capacitor[8] = c8;
+        model.capacitor[9]  = c9;  model.capacitor[10] = c10;
+    endtask
+
+    task automatic start(input bit skip);
+        @(negedge clk);
+        rst_n    = 1'b0;
+        cal_skip = skip;
+        repeat (3) @(posedge clk);
+        #20 rst_n = 1'b1;
+        fork : wait_done
+            wait (cal_done);
+            begin
+                repeat (4000) @(posedge clk);
+                disable wait_done;
+            end
+        join
+        check("cal_done rises", cal_done === 1'b1);
+    endtask
+
+    // scaled weights against 512 C / sum(C), within the given LSB
+    task automatic check_weights(input string name, input real tolerance);
+        real sum, expected, found;
+        sum = model.total();
+        for (int j = 0; j <= 10; j++) begin
+            expected = 512.0 * model.capacitor[j] / sum;
+            found    = dut.weight[j] / 256.0;
+            check($sformatf("%s W%0d = %.3f, expected %.3f", name, j, found, expected),
+                  found - expected < tolerance && expected - found < tolerance);
+        end
+    endtask
+
+    // codes against 512 + 512 vid/vref less the offset, within the given LSB
+    task automatic check_conversions(input string name, input real tolerance);
+        real expected, found;
+        for (int i = 0; i < 17; i++) begin
+            model.input_lsb = -497.3 + i * 61.7;
+            @(posedge dout_valid);
+            @(posedge dout_valid);
+            expected = 512.0 + model.input_lsb
+                     - model.offset_lsb * 512.0 * model.capacitor[0] / model.total();
+            found    = dout / 4.0;
+            check($sformatf("%s input %.1f code %.2f, expected %.2f", name,
+                            model.input_lsb, found, expected),
+                  found - expected < tolerance && expected - found < tolerance);
+        end
+    endtask
+
+    // ------------------------------------------------------------ cases
+
+    initial begin
+        model.input_lsb       = 0.0;
+        model.offset_lsb      = 0.7;
+        model.counts_first    = 6.0;
+        model.zero_count      = 2;
+        model.overflow_budget = 0;
+        model.flip_second     = $test$plusargs("flip_second");
+
+        // design weights without calibration
+        set_array(1, 1, 2, 3, 6, 11, 20, 36, 64, 128, 240);
+        start(1'b1);
+        check("no cal_error with cal_skip", cal_error === 1'b0);
+        check_weights("skip", 0.001);
+        check_conversions("skip", 0.8);
+
+        // mismatched array, laps raised twice to reach 24 counts a LSB
+        set_array(1.02, 0.97, 2.05, 2.96, 6.08, 10.91, 20.13, 35.84, 64.31, 127.62, 240.55);
+        start(1'b0);
+        check("no cal_error", cal_error === 1'b0);
+        check("laps searched up to 3", dut.cal_laps === 2'd3);
+        check_weights("mismatch", 0.1);
+        check_conversions("mismatch", 0.8);
+
+        // offset between 1 and 2 LSB with a larger zero count
+        model.offset_lsb   = -1.5;
+        model.zero_count   = 4;
+        model.counts_first = 20.0;
+        start(1'b0);
+        check("no cal_error at -1.5 LSB offset", cal_error === 1'b0);
+        check("laps stay at 1 for 20 counts", dut.cal_laps === 2'd1);
+        check_weights("offset -1.5", 0.1);
+        check_conversions("offset -1.5", 0.8);
+
+        // offset beyond 2 LSB, where c0 cancels
+        model.offset_lsb = 2.6;
+        start(1'b0);
+        check("no cal_error at 2.6 LSB offset", cal_error === 1'b0);
+        check_weights("offset 2.6", 0.1);
+
+        // one overflow is repeated
+        model.offset_lsb      = 0.3;
+        model.overflow_budget = 1;
+        start(1'b0);
+        check("single overflow repeated", cal_error === 1'b0);
+        check_weights("after overflow", 0.1);
+
+        // two overflows in a row end the calibration on the design weights
+        model.overflow_budget = 2;
+        start(1'b0);
+        check("double overflow sets cal_error", cal_error === 1'b1);
+        check("design W10 after cal_error", dut.weight[10] === 18'd61440);
+        model.overflow_budget = 0;
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // ------------------------------------------------------------ sequence rules
+
+    // raw against the decision rule: b = 1 unless line 1 finished first
+    logic [10:0] expected_raw = '0;
+
+    always @(posedge clk)
+        if (cal_done && act_req && !top_req)
+            expected_raw <= {expected_raw[9:0], ~(done & lead)};
+
+    always @(posedge dout_valid) begin
+        #1;
+        check($sformatf("raw %b, decisions %b", raw, expected_raw), raw === expected_raw);
+    end
+
+    always @(posedge clk) begin
+        #1;
+        if (smp_req)
+            check("all switches low while sampling",
+                  (up_p | dn_p | mid_p | up_n | dn_n | mid_n) == 0);
+        for (int j = 0; j <= 10; j++)
+            if (up_p[j] + dn_p[j] + mid_p[j] > 1 || up_n[j] + dn_n[j] + mid_n[j] > 1)
+                check($sformatf("one switch a side on C%0d", j), 1'b0);
+    end
+
+    initial begin
+        #50ms;
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures + 1);
+        $display("FAIL testbench timed out");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,109 @@
+# ==============================================================================
+# test_msb.py                    msb figure from synthetic bench records
+# ==============================================================================
+
+import pytest
+
+from madtdc import calibration, msb
+from madtdc.conversion import BenchError
+
+VDD = 1.2
+UNIT = 2.35e-15
+TRUE_WEIGHTS = (1.0, 1.01, 1.98, 3.02, 6.05, 10.9, 20.1, 35.8, 64.3, 127.6, 242.0)
+
+
+def record(weights=TRUE_WEIGHTS, offset_lsb=0.3, counts_per_lsb=16, c0=1,
+           blind=False):
+    """What the msb deck would print for these capacitor weights."""
+    codes = calibration.residue_codes()
+    steps = {"ref1": 1.0, "ref2": 2.0}
+    for bit in range(1, msb.BITS):
+        residue = weights[bit] - sum(weights[lower] for lower in codes[bit])
+        steps[f"res{bit}"] = 0.0 if blind else residue / weights[0]
+    values = {}
+    for name, step in steps.items():
+        first, second = calibration.measure(step, offset_lsb, counts_per_lsb, c0)
+        for suffix, reading in (("first", first), ("second", second)):
+            prefix = f"{name}_{suffix}"
+            values[f"{prefix}_lead"] = VDD if reading.line1_leads else 0.0
+            values[f"{prefix}_met"] = VDD
+            values[f"{prefix}_ovf"] = 0.0
+            for bit in range(8):
+                values[f"{prefix}_count{bit}"] = VDD if reading.count >> bit & 1 else 0.0
+    for side in "pn":
+        for bit, weight in enumerate(weights):
+            values[f"cap_{side}{bit}"] = weight * UNIT
+    return values
+
+
+def test_schedule_moves_c0_for_references_and_mirrors_polarities():
+    first, second = msb.reference_pair(2)
+    assert first.start_p[0] == "dn" and first.end_p[0] == "up"
+    assert second.start_p[0] == "up" and second.end_p[0] == "dn"
+    assert first.start_n[0] == "up" and first.end_n[0] == "dn"
+    assert all(state == "mid" for state in first.end_p[1:])
+    assert len(msb.schedule()) == 2 * (2 + 10)
+
+
+def test_residue_of_c10_moves_its_code_the_other_way():
+    first, _ = msb.residue_pair(10)
+    assert first.end_p[10] == "up"
+    assert [bit for bit in range(10) if first.end_p[bit] == "dn"] == [1, 5, 7, 8, 9]
+
+
+def test_calibration_finds_extra_units_on_c10():
+    error, result, _ = msb.weight_error(record(), msb.schedule(), VDD)
+    assert abs(error) < 0.1
+    assert result.scaled[10] == pytest.approx(512 * 242 / sum(TRUE_WEIGHTS), abs=0.1)
+
+
+def test_blind_calibration_misses_by_the_extra_units():
+    error, _, _ = msb.weight_error(record(blind=True), msb.schedule(), VDD)
+    assert error < -0.9
+
+
+@pytest.mark.parametrize("offset", [-1.5, 0.5, 1.5])
+def test_offset_cancels_in_either_sign(offset):
+    error, _, _ = msb.weight_error(record(offset_lsb=offset), msb.schedule(), VDD)
+    assert abs(error) < 0.1
+
+
+def test_capacitance_ratio_averages_sides():
+    sides = {"p": [1.0] * 10 + [242.0], "n": [1.0] * 10 + [238.0]}
+    expected = (512 * 242 / 252 + 512 * 238 / 248) / 2
+    assert msb.capacitance_ratio(sides) == pytest.approx(expected)
+
+
+def test_middle_level_fails():
+    values = record()
+    values["res4_first_count2"] = 0.6
+    with pytest.raises(BenchError):
+        msb.weight_error(values, msb.schedule(), VDD)
+
+
+def test_missing_capacitance_fails():
+    values = record()
+    del values["cap_n3"]
+    with pytest.raises(BenchError):
+        msb.weight_error(values, msb.schedule(), VDD)
+
+
+def test_uncaught_tdc_fails():
+    values = record()
+    values["ref2_second_met"] = 0.0
+    with pytest.raises(BenchError):
+        msb.weight_error(values, msb.schedule(), VDD)
+
+
+def test_overflow_fails():
+    values = record()
+    values["res9_second_ovf"] = VDD
+    with pytest.raises(calibration.GarbledCounts):
+        msb.weight_error(values, msb.schedule(), VDD)
+
+
+def test_extra_units_reach_the_c10_net():
+    text = ".subckt cdac_side top vin\nxarray top bot10 cdac_array\n.ends cdac_side\n"
+    patched = msb.cdac_side_with_extra_units(text)
+    assert patched.count("top bot10 cap_cmim") == msb.EXTRA_C10_UNITS
+    assert patched.rstrip().endswith(".ends cdac_side")
