@@ -71,6 +71,17 @@ $(BUILD)/power/controller.txt: rtl/madtdc_ctrl.sv scripts/controller_power.py \
                                scripts/controller_power.tcl scripts/controller_power_tb.sv
 	$(PYTHON) scripts/controller_power.py
 
+# ------------------------------------------------------------------ long sweeps
+LONG := benches/long/madtdc_long.toml
+
+.PHONY: vernier-sweep msb
+
+vernier-sweep: all
+	signoff sim -j 2 $(LONG) vernier_sweep --corner tt,slow
+
+msb: all
+	signoff sim -j 2 $(LONG) msb --corner tt,slow,fast --samples 2
+
 # ------------------------------------------------------------------ runs
 sim: all
 	signoff sim signoff/madtdc.toml conversion --corner tt

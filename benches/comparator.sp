@@ -1,4 +1,3 @@
-* comparator.sp: tdc_comparator polarity and decision time at 0.9 mV
 * ==============================================================================
 * comparator.sp                  polarity and decision time at 0.9 mV
 * ==============================================================================

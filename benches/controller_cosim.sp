@@ -49,11 +49,12 @@ xctrl clk rst_n cal_skip lead done tdc_met tdc_ovf
 + mid_n10 mid_n9 mid_n8 mid_n7 mid_n6 mid_n5 mid_n4 mid_n3 mid_n2 mid_n1 mid_n0
 + dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0
-+ dout_valid cal_done cal_error
++ dout_valid cal_done cal_error act_hold
 + vdd vss madtdc_ctrl
 
 * ------------------------------------------------------------------ loads
-* Every output drives the core's own input buffer
+* Every output drives the core's own input buffer. The bridge drives the
+* complement and each buffer inverts, so the checks read the buffered nets.
 xload_smp_req    smp_req    smp_req_buf    vdd vss ctrl_buffer
 xload_top_req    top_req    top_req_buf    vdd vss ctrl_buffer
 xload_act_req    act_req    act_req_buf    vdd vss ctrl_buffer
@@ -152,6 +153,7 @@ xload_raw0       raw0       raw0_buf       vdd vss ctrl_buffer
 xload_dout_valid dout_valid dout_valid_buf vdd vss ctrl_buffer
 xload_cal_done   cal_done   cal_done_buf   vdd vss ctrl_buffer
 xload_cal_error  cal_error  cal_error_buf  vdd vss ctrl_buffer
+xload_act_hold   act_hold   act_hold_buf   vdd vss ctrl_buffer
 
 .control
 set num_threads=1
@@ -159,8 +161,8 @@ tran 0.5n 2.7u
 
 * ------------------------------------------------------------------ decisions
 * smp_req falls at the end of sampling and dout_valid rises with the code
-meas tran sample_end when v(smp_req)=0.6 fall=1
-meas tran code_ready when v(dout_valid)=0.6 rise=1
+meas tran sample_end when v(smp_req_buf)=0.6 fall=1
+meas tran code_ready when v(dout_valid_buf)=0.6 rise=1
 if (code_ready le sample_end)
   echo controller_cosim: no conversion was completed
   quit 1
@@ -173,14 +175,19 @@ let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let dout_code = 0
 foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
-  let dout_code = dout_code * 2 + (v(dout$bit)[last] gt half)
+  let dout_code = dout_code * 2 + (v(dout{$bit}_buf)[last] gt half)
 end
 let raw_code = 0
 foreach bit 10 9 8 7 6 5 4 3 2 1 0
-  let raw_code = raw_code * 2 + (v(raw$bit)[last] gt half)
+  let raw_code = raw_code * 2 + (v(raw{$bit}_buf)[last] gt half)
 end
-if (v(cal_done)[last] lt half)
+if (v(cal_done_buf)[last] lt half)
   echo controller_cosim: cal_done stayed low
+  quit 1
+end
+let hold_peak = maximum(v(act_hold_buf))
+if (hold_peak gt half)
+  echo controller_cosim: act_hold rose in conversion
   quit 1
 end
 

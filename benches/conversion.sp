@@ -13,7 +13,7 @@
 .param vid=0.55
 .param tclk=125n
 .param tedge=100n
-.param trst=580n
+.param trst=205n
 .param rsource=200
 
 * ------------------------------------------------------------------ supplies
@@ -65,16 +65,24 @@ cload0  dout0  0 50f
 
 .save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
 + v(dout3) v(dout2) v(dout1) v(dout0) v(dout_valid) v(clk) v(vid_mark) v(vdd)
-+ v(xcore.topp) v(xcore.topn) v(xcore.act) v(xcore.done) v(xcore.lead) i(vsupply)
++ v(xcore.topp) v(xcore.topn) v(xcore.act) v(xcore.done) v(xcore.lead) v(xcore.smp_req) i(vsupply)
 
 .control
 set num_threads=1
-tran 0.1n 2.72u
+tran 5n 2.55u
 
-* conversion timing
+* ------------------------------------------------------------------ timing
+* The controller starts sampling at a clock edge a few clocks after reset,
+* so the conversion is found from the first rise of smp_req.
 let tclk = 125n
-let tstart = 600n
+let tedge = 100n
 let ndecide = 11
+meas tran vdd_value find v(vdd) at=2.5u
+let vhalf = vdd_value / 2
+meas tran tsample when v(xcore.smp_req)=$&vhalf rise=1
+let tstart = tedge + tclk * floor((tsample - tedge) / tclk)
+let topdiff = v(xcore.topp) - v(xcore.topn)
+echo "conversion_start = $&tstart"
 
 * ------------------------------------------------------------------ decisions
 * done and lead 1 ns ahead of each latching edge, and the top plates when act
@@ -85,11 +93,11 @@ while k <= ndecide
   let tlook = tlatch - 1n
   meas tran done_at find v(xcore.done) at=$&tlook
   meas tran lead_at find v(xcore.lead) at=$&tlook
-  let tfrom = tlatch - tclk + 2n
-  meas tran act_rise when v(xcore.act)=0.6 rise=1 from=$&tfrom
-  meas tran top_at_act find v(xcore.topp,xcore.topn) at=$&act_rise
+  let tfrom = tlatch - tclk + 5n
+  meas tran act_rise when v(xcore.act)=$&vhalf rise=1 from=$&tfrom
+  meas tran top_at_act find topdiff at=$&act_rise
   let tfinal = tlatch - 2n
-  meas tran top_final find v(xcore.topp,xcore.topn) at=$&tfinal
+  meas tran top_final find topdiff at=$&tfinal
   set index = "$&k"
   echo "decision{$index}_done = $&done_at"
   echo "decision{$index}_lead = $&lead_at"
@@ -109,7 +117,6 @@ while bit >= 0
   let bit = bit - 1
 end
 meas tran vid_value find v(vid_mark) at=10n
-meas tran vdd_value find v(vdd) at=$&tread
 let tend = tstart + 16 * tclk
 meas tran idd_avg avg i(vsupply) from=$&tstart to=$&tend
 let idd_core_ua = -idd_avg * 1e6

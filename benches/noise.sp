@@ -1,4 +1,3 @@
-* noise.sp: comparator input-referred noise, .noise estimate
 * ==============================================================================
 * noise.sp                       comparator input-referred noise estimate
 * ==============================================================================

@@ -1,4 +1,3 @@
-* offset.sp: comparator input offset by bisection
 * ==============================================================================
 * offset.sp                      comparator input offset by bisection
 * ==============================================================================
@@ -60,7 +59,8 @@ option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------ first guess
 * Inputs of 0 and 1 mV give the skew of the two lap edges, and the zero of
-* the skew is the first guess. The bisection then starts 0.05 mV either side.
+* the skew is the first guess. The bracket starts 0.05 mV either side of it and
+* one bisection step halves it.
 foreach input 0 1
   let volts = $input*1e-3
   alterparam vin = $&volts
@@ -123,22 +123,20 @@ while $bracketed eq 0
 end
 
 * ------------------------------------------------------------------ bisection
-foreach step 1
-  let middle = ($low + $high)/2
-  set middle = $&middle
-  let volts = middle*1e-3
-  alterparam vin = $&volts
-  reset
-  delete all
-  save lead out_slow vdd
-  stop when v(out_slow) > 0.5
-  tran 20p 80n
-  let level = v(lead)[length(time)-1] gt 0.5*v(vdd)[0]
-  if level eq 1
-    set high = $middle
-  else
-    set low = $middle
-  end
+let middle = ($low + $high)/2
+set middle = $&middle
+let volts = middle*1e-3
+alterparam vin = $&volts
+reset
+delete all
+save lead out_slow vdd
+stop when v(out_slow) > 0.5
+tran 20p 80n
+let level = v(lead)[length(time)-1] gt 0.5*v(vdd)[0]
+if level eq 1
+  set high = $middle
+else
+  set low = $middle
 end
 
 let offset_mv = ($low + $high)/2

@@ -19,6 +19,7 @@ sampling: differential sample through both CDAC sides
 .param cunit    = {cap_carea*1.2*1.2 + 40e-18*2*(1.2+1.2)}
 .param ctop_par = 36.5f
 .param gain     = {512*cunit/(512*cunit + ctop_par)}
+* vgain only carries the parameter into the control block
 vgain gain_probe 0 {gain}
 
 * ------------------------------------------------------------------ supplies
@@ -62,7 +63,7 @@ rmid    mid_src mid 1k
 rlow    low 0 1k
 
 * ------------------------------------------------------------------ circuit
-xphase clk smp_req top_req act_req smp smpt act vdd vss phase_gen
+xphase clk smp_req top_req act_req low smp smpt act vdd vss phase_gen
 
 xsidep topp vinp vref vcm vdd vss smp
 + low low low low low low low low low low low
@@ -79,8 +80,8 @@ xtop topp topn vcmt smpt vdd vss top_switch
 * limiter gates of the comparator, and their wires
 xlimitp vss topp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xlimitn vss topn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-cwtopp  topp 0 1f
-cwtopn  topn 0 1f
+cwire_topp topp 0 1f
+cwire_topn topn 0 1f
 
 * act load: the two delay-line NAND inputs
 xactn vss act vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -88,22 +89,27 @@ xactp vdd act vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.
 
 .control
 set num_threads=1
-save v(topp) v(topn) v(gain_probe)
+save v(topp) v(topn) v(gain_probe) v(vref_src)
 
-let lsb = 0.9/512
 let runs = 0
 foreach input -0.7 0.0012 0.55
   alterparam vid = $input
   reset
   tran 0.2n 885n
+
+  * top-plate differential after the hold edge
   let vdiff = -1
   let top_diff = v(topp) - v(topn)
   meas tran vdiff avg top_diff from=870n to=880n
+  meas tran vrefv find v(vref_src) at=870n
   if vdiff = -1
     echo sample not measured
     quit 1
   end
+
+  * error against the charge-sharing gain, in LSB of vref/512
   let g = v(gain_probe)[0]
+  let lsb = vrefv/512
   let error = (vdiff + $input*g)/lsb
   echo sample_error_lsb = $&error
   let runs = runs + 1

@@ -23,7 +23,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 0 270 0 0 {name=l1 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=cbot}
-T {boot capacitor, about 8x the gate load on vg} 60 340 0 0 0.2 0.2 {}
+T {2 x 88 fF: 8x the 22 fF of switch gates on vg} 60 340 0 0 0.2 0.2 {}
 C {lv_pmos.sym} 480 300 0 0 {name=MCHG
 w=1u
 l=0.13u
@@ -215,6 +215,7 @@ C {lab_pin.sym} 980 790 0 0 {name=l47 sig_type=std_logic lab=smpb}
 C {lab_pin.sym} 940 820 0 0 {name=l48 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 980 850 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 820 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {0.3u: minimum logic, light load} 1020 860 0 0 0.2 0.2 {}
 C {capa.sym} 1440 820 0 0 {name=CWVG
 m=1
 value=10f

@@ -7,6 +7,9 @@ E {}
 T {============================================================
 bp_switch.sch    bottom-plate switch of one bit
 ============================================================} -40 -260 0 0 0.35 0.35 {}
+T {Only mid is gated by smp. It rises at the hold edge while smp is still high, a few ns
+after smpt. The controller keeps up and dn low through sampling and the hold edge,
+so MSREF and MSGND need no gating.} -40 -120 0 0 0.25 0.25 {}
 C {iopin.sym} -300 300 0 0 {name=p1 lab=bot}
 C {iopin.sym} -300 340 0 0 {name=p2 lab=vin}
 C {ipin.sym} -300 380 0 0 {name=p3 lab=vg}
@@ -62,10 +65,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 980 270 0 0 {name=l9 sig_type=std_logic lab=bot}
-C {lab_pin.sym} 940 300 0 0 {name=l10 sig_type=std_logic lab=dng}
+C {lab_pin.sym} 940 300 0 0 {name=l10 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 980 330 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 300 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {0.3u: full vdd drive, matches MSREF} 1020 340 0 0 0.2 0.2 {}
+T {0.3u: full vdd drive, matches MSREF, gate on dn} 1020 340 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 1440 300 0 0 {name=MSCMN
 w=0.6u
 l=0.13u
@@ -98,7 +101,7 @@ C {lab_pin.sym} 1900 300 0 0 {name=l18 sig_type=std_logic lab=midb}
 C {lab_pin.sym} 1940 330 0 0 {name=l19 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1940 300 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {1.2u: takes over when a kick lifts bot above vcm} 1980 340 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 0 560 0 0 {name=MPSMP
+C {lv_pmos.sym} 0 560 0 0 {name=MPUP
 w=0.6u
 l=0.13u
 ng=1
@@ -109,12 +112,12 @@ ps=1.88u
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 530 0 0 {name=l21 sig_type=std_logic lab=smpb}
-C {lab_pin.sym} -20 560 0 0 {name=l22 sig_type=std_logic lab=smp}
+C {lab_pin.sym} 20 530 0 0 {name=l21 sig_type=std_logic lab=upb}
+C {lab_pin.sym} -20 560 0 0 {name=l22 sig_type=std_logic lab=up}
 C {lab_pin.sym} 20 590 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 560 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {minimum logic, gate by smp} 60 600 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 480 560 0 0 {name=MNSMP
+T {0.6u: MSREF gate, no smp gating needed} 60 600 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 480 560 0 0 {name=MNUP
 w=0.3u
 l=0.13u
 ng=1
@@ -125,27 +128,44 @@ ps=1.28u
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 530 0 0 {name=l25 sig_type=std_logic lab=smpb}
-C {lab_pin.sym} 460 560 0 0 {name=l26 sig_type=std_logic lab=smp}
+C {lab_pin.sym} 500 530 0 0 {name=l25 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 460 560 0 0 {name=l26 sig_type=std_logic lab=up}
 C {lab_pin.sym} 500 590 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 560 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {lv_pmos.sym} 960 560 0 0 {name=MPAUP
-w=0.3u
+T {0.3u: minimum logic, light load} 540 600 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 960 560 0 0 {name=MPSMP
+w=0.6u
 l=0.13u
 ng=1
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
+ad=0.204p
+as=0.204p
+pd=1.88u
+ps=1.88u
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 530 0 0 {name=l29 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 940 560 0 0 {name=l30 sig_type=std_logic lab=up}
+C {lab_pin.sym} 980 530 0 0 {name=l29 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} 940 560 0 0 {name=l30 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 980 590 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 560 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {up gated off while sampling} 1020 600 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 1440 560 0 0 {name=MPBUP
+T {0.6u: local smpb for the mid gate only} 1020 600 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 1440 560 0 0 {name=MNSMP
+w=0.3u
+l=0.13u
+ng=1
+ad=0.102p
+as=0.102p
+pd=1.28u
+ps=1.28u
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 530 0 0 {name=l33 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} 1420 560 0 0 {name=l34 sig_type=std_logic lab=smp}
+C {lab_pin.sym} 1460 590 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 560 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {0.3u: minimum logic, light load} 1500 600 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 1920 560 0 0 {name=MPAMID
 w=0.3u
 l=0.13u
 ng=1
@@ -156,11 +176,12 @@ ps=1.28u
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 530 0 0 {name=l33 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1420 560 0 0 {name=l34 sig_type=std_logic lab=smpb}
-C {lab_pin.sym} 1460 590 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 560 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 1920 560 0 0 {name=MNAUP
+C {lab_pin.sym} 1940 530 0 0 {name=l37 sig_type=std_logic lab=midb}
+C {lab_pin.sym} 1900 560 0 0 {name=l38 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1940 590 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 560 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {0.3u: mid held off until smp falls} 1980 600 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 0 820 0 0 {name=MPBMID
 w=0.3u
 l=0.13u
 ng=1
@@ -168,29 +189,15 @@ ad=0.102p
 as=0.102p
 pd=1.28u
 ps=1.28u
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1940 530 0 0 {name=l37 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1900 560 0 0 {name=l38 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1940 590 0 0 {name=l39 sig_type=std_logic lab=n_up}
-C {lab_pin.sym} 1940 560 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 0 820 0 0 {name=MNBUP
-w=0.3u
-l=0.13u
-ng=1
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 790 0 0 {name=l41 sig_type=std_logic lab=n_up}
+C {lab_pin.sym} 20 790 0 0 {name=l41 sig_type=std_logic lab=midb}
 C {lab_pin.sym} -20 820 0 0 {name=l42 sig_type=std_logic lab=smpb}
-C {lab_pin.sym} 20 850 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 820 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {lv_pmos.sym} 480 820 0 0 {name=MPADN
+C {lab_pin.sym} 20 850 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 820 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {0.3u: as MPAMID} 60 860 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 480 820 0 0 {name=MNAMID
 w=0.3u
 l=0.13u
 ng=1
@@ -198,15 +205,15 @@ ad=0.102p
 as=0.102p
 pd=1.28u
 ps=1.28u
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 790 0 0 {name=l45 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 460 820 0 0 {name=l46 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 500 850 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 820 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {dn gated off while sampling} 540 860 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 960 820 0 0 {name=MPBDN
+C {lab_pin.sym} 500 790 0 0 {name=l45 sig_type=std_logic lab=midb}
+C {lab_pin.sym} 460 820 0 0 {name=l46 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 500 850 0 0 {name=l47 sig_type=std_logic lab=n_mid}
+C {lab_pin.sym} 500 820 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {0.3u: series pair, light load} 540 860 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 960 820 0 0 {name=MNBMID
 w=0.3u
 l=0.13u
 ng=1
@@ -214,14 +221,31 @@ ad=0.102p
 as=0.102p
 pd=1.28u
 ps=1.28u
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 790 0 0 {name=l49 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 980 790 0 0 {name=l49 sig_type=std_logic lab=n_mid}
 C {lab_pin.sym} 940 820 0 0 {name=l50 sig_type=std_logic lab=smpb}
-C {lab_pin.sym} 980 850 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 820 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 1440 820 0 0 {name=MNADN
+C {lab_pin.sym} 980 850 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 820 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {0.3u: as MNAMID} 1020 860 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 1440 820 0 0 {name=MPMID
+w=0.6u
+l=0.13u
+ng=1
+ad=0.204p
+as=0.204p
+pd=1.88u
+ps=1.88u
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 790 0 0 {name=l53 sig_type=std_logic lab=midg}
+C {lab_pin.sym} 1420 820 0 0 {name=l54 sig_type=std_logic lab=midb}
+C {lab_pin.sym} 1460 850 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 820 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {0.6u: twice the NMOS, switches near mid-rail} 1500 860 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 1920 820 0 0 {name=MNMID
 w=0.3u
 l=0.13u
 ng=1
@@ -232,143 +256,8 @@ ps=1.28u
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 790 0 0 {name=l53 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 1420 820 0 0 {name=l54 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1460 850 0 0 {name=l55 sig_type=std_logic lab=n_dn}
-C {lab_pin.sym} 1460 820 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1920 820 0 0 {name=MNBDN
-w=0.3u
-l=0.13u
-ng=1
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1940 790 0 0 {name=l57 sig_type=std_logic lab=n_dn}
-C {lab_pin.sym} 1900 820 0 0 {name=l58 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} 1940 790 0 0 {name=l57 sig_type=std_logic lab=midg}
+C {lab_pin.sym} 1900 820 0 0 {name=l58 sig_type=std_logic lab=midb}
 C {lab_pin.sym} 1940 850 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1940 820 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {lv_pmos.sym} 0 1080 0 0 {name=MPDN
-w=0.6u
-l=0.13u
-ng=1
-ad=0.204p
-as=0.204p
-pd=1.88u
-ps=1.88u
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1050 0 0 {name=l61 sig_type=std_logic lab=dng}
-C {lab_pin.sym} -20 1080 0 0 {name=l62 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 20 1110 0 0 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1080 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 480 1080 0 0 {name=MNDN
-w=0.3u
-l=0.13u
-ng=1
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 1050 0 0 {name=l65 sig_type=std_logic lab=dng}
-C {lab_pin.sym} 460 1080 0 0 {name=l66 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 500 1110 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 1080 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {lv_pmos.sym} 960 1080 0 0 {name=MPAMID
-w=0.3u
-l=0.13u
-ng=1
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 1050 0 0 {name=l69 sig_type=std_logic lab=midb}
-C {lab_pin.sym} 940 1080 0 0 {name=l70 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 980 1110 0 0 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 1080 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {mid gated off while sampling} 1020 1120 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 1440 1080 0 0 {name=MPBMID
-w=0.3u
-l=0.13u
-ng=1
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1460 1050 0 0 {name=l73 sig_type=std_logic lab=midb}
-C {lab_pin.sym} 1420 1080 0 0 {name=l74 sig_type=std_logic lab=smpb}
-C {lab_pin.sym} 1460 1110 0 0 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 1080 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 1920 1080 0 0 {name=MNAMID
-w=0.3u
-l=0.13u
-ng=1
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1940 1050 0 0 {name=l77 sig_type=std_logic lab=midb}
-C {lab_pin.sym} 1900 1080 0 0 {name=l78 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 1940 1110 0 0 {name=l79 sig_type=std_logic lab=n_mid}
-C {lab_pin.sym} 1940 1080 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 0 1340 0 0 {name=MNBMID
-w=0.3u
-l=0.13u
-ng=1
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1310 0 0 {name=l81 sig_type=std_logic lab=n_mid}
-C {lab_pin.sym} -20 1340 0 0 {name=l82 sig_type=std_logic lab=smpb}
-C {lab_pin.sym} 20 1370 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1340 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {lv_pmos.sym} 480 1340 0 0 {name=MPMID
-w=0.6u
-l=0.13u
-ng=1
-ad=0.204p
-as=0.204p
-pd=1.88u
-ps=1.88u
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 500 1310 0 0 {name=l85 sig_type=std_logic lab=midg}
-C {lab_pin.sym} 460 1340 0 0 {name=l86 sig_type=std_logic lab=midb}
-C {lab_pin.sym} 500 1370 0 0 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 1340 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 960 1340 0 0 {name=MNMID
-w=0.3u
-l=0.13u
-ng=1
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 1310 0 0 {name=l89 sig_type=std_logic lab=midg}
-C {lab_pin.sym} 940 1340 0 0 {name=l90 sig_type=std_logic lab=midb}
-C {lab_pin.sym} 980 1370 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1340 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {0.3u: minimum logic, light load} 1980 860 0 0 0.2 0.2 {}

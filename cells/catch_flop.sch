@@ -23,93 +23,117 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {inverts the sample, so q rises on a low slow ring} 450 45 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 840 0 0 0 {name=MP1 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {input latch, clock low transparent} 870 45 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 1260 0 0 0 {name=MP2 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=a}
+C {lv_nmos.sym} 840 0 0 0 {name=MNC1 w=0.3u l=0.4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {clock delay, longer than the setup time, so a tie counts above zero} 870 45 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 1260 0 0 0 {name=MPC1 w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {input latch clock switch} 1290 45 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 0 220 0 0 {name=MN1 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=dn}
+T {clock delay, longer than the setup time, so a tie counts above zero} 1290 45 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 0 220 0 0 {name=MNC2 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {input latch pull-down} 30 265 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 420 220 0 0 {name=MPR w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 190 0 0 {name=l21 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 400 220 0 0 {name=l22 sig_type=std_logic lab=rst}
+T {clock restore} 30 265 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 420 220 0 0 {name=MPC2 w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 190 0 0 {name=l21 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 400 220 0 0 {name=l22 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 440 250 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 220 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {cuts the precharge while rst is high} 450 265 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 840 220 0 0 {name=MP3 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 190 0 0 {name=l25 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 820 220 0 0 {name=l26 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 860 250 0 0 {name=l27 sig_type=std_logic lab=y}
+T {clock restore} 450 265 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 840 220 0 0 {name=MP1 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 190 0 0 {name=l25 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 820 220 0 0 {name=l26 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 860 250 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 220 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {precharge of the evaluation node} 870 265 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 1260 220 0 0 {name=MN2 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1280 190 0 0 {name=l29 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 1240 220 0 0 {name=l30 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 1280 250 0 0 {name=l31 sig_type=std_logic lab=z}
-C {devices/lab_pin.sym} 1280 220 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {evaluation} 1290 265 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 0 440 0 0 {name=MN3 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=z}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=clk}
+T {input latch, clock low transparent} 870 265 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 1260 220 0 0 {name=MP2 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 190 0 0 {name=l29 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1240 220 0 0 {name=l30 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1280 250 0 0 {name=l31 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1280 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {input latch clock switch} 1290 265 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 0 440 0 0 {name=MN1 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {evaluation clock foot} 30 485 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 420 440 0 0 {name=MNR w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 410 0 0 {name=l37 sig_type=std_logic lab=b}
+T {input latch pull-down} 30 485 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 420 440 0 0 {name=MPR w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 410 0 0 {name=l37 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 400 440 0 0 {name=l38 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 440 470 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 440 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {reset pulls the evaluation node low} 450 485 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 840 440 0 0 {name=MP4 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 410 0 0 {name=l41 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 820 440 0 0 {name=l42 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 860 470 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 470 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 440 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {cuts the precharge while rst is high} 450 485 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 840 440 0 0 {name=MP3 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 410 0 0 {name=l41 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 820 440 0 0 {name=l42 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 860 470 0 0 {name=l43 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 860 440 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {output stage pull-up} 870 485 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 1260 440 0 0 {name=MN4 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1280 410 0 0 {name=l45 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1280 470 0 0 {name=l47 sig_type=std_logic lab=w}
+T {precharge of the evaluation node} 870 485 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 1260 440 0 0 {name=MN2 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 410 0 0 {name=l45 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1280 470 0 0 {name=l47 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1280 440 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {output stage clock switch} 1290 485 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 0 660 0 0 {name=MN5 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=w}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l50 sig_type=std_logic lab=b}
+T {evaluation} 1290 485 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 0 660 0 0 {name=MN3 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l50 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {output stage pull-down} 30 705 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 420 660 0 0 {name=MN6 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 630 0 0 {name=l53 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 400 660 0 0 {name=l54 sig_type=std_logic lab=c}
+T {evaluation clock foot} 30 705 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 420 660 0 0 {name=MNR w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 630 0 0 {name=l53 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 400 660 0 0 {name=l54 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 440 690 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 660 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {q driver} 450 705 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 840 660 0 0 {name=MP6 w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 630 0 0 {name=l57 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 820 660 0 0 {name=l58 sig_type=std_logic lab=c}
+T {reset pulls the evaluation node low} 450 705 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 840 660 0 0 {name=MP4 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 630 0 0 {name=l57 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 820 660 0 0 {name=l58 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 860 690 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {q driver} 870 705 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 1260 660 0 0 {name=MNK w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+T {output stage pull-up} 870 705 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 1260 660 0 0 {name=MN4 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 630 0 0 {name=l61 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 1240 660 0 0 {name=l62 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 1280 690 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 660 0 0 {name=l62 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1280 690 0 0 {name=l63 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 1280 660 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {weak keeper, holds c through long clock phases} 1290 705 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 0 880 0 0 {name=MPK w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {weak keeper, holds c through long clock phases} 30 925 0 0 0.18 0.18 {}
+T {output stage clock switch} 1290 705 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 0 880 0 0 {name=MN5 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=w}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {output stage pull-down} 30 925 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 420 880 0 0 {name=MN6 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 850 0 0 {name=l69 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 400 880 0 0 {name=l70 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 440 910 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 880 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {q driver} 450 925 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 840 880 0 0 {name=MP6 w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 850 0 0 {name=l73 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 820 880 0 0 {name=l74 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 860 910 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 880 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {q driver} 870 925 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 1260 880 0 0 {name=MNK w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 850 0 0 {name=l77 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 1240 880 0 0 {name=l78 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1280 910 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 880 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {weak keeper, holds c through long clock phases} 1290 925 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 0 1100 0 0 {name=MPK w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l82 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {weak keeper, holds c through long clock phases} 30 1145 0 0 0.18 0.18 {}

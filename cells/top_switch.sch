@@ -108,3 +108,4 @@ C {lab_pin.sym} 20 530 0 0 {name=l21 sig_type=std_logic lab=smptb}
 C {lab_pin.sym} -20 560 0 0 {name=l22 sig_type=std_logic lab=smpt}
 C {lab_pin.sym} 20 590 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 560 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {0.3u: minimum logic, light load} 60 600 0 0 0.2 0.2 {}

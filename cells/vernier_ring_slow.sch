@@ -130,9 +130,9 @@ C {devices/lab_pin.sym} 1240 880 0 0 {name=l78 sig_type=std_logic lab=tapb}
 C {devices/lab_pin.sym} 1280 910 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 880 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {output driver} 1290 925 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 0 1100 0 0 {name=MND w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 0 1100 0 0 {name=MND w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l82 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {gate load that makes this ring the slow one, period up by about 0.25 %} 30 1145 0 0 0.18 0.18 {}
+T {gate load that makes this ring the slow one, period up by about 0.16 %} 30 1145 0 0 0.18 0.18 {}

@@ -58,3 +58,44 @@ and its fix, in the order it was met.
    carry the error to the code. The behavioural bench leaves comparisons
    below 0.2 LSB unfinished with line 1 ahead, which costs up to 0.8 LSB, so
    its code tolerance is 0.8 LSB.
+
+1.9 act restarted the comparator during calibration
+   phase_gen drops act just after every rising clock edge, which a
+   conversion needs and a calibration measurement of several clocks cannot
+   take. The controller drives act_hold from the release of the top plates
+   until one clock after act_req falls, changing it only where act_req is low,
+   and phase_gen holds act up while act_hold is high.
+
+2. Sampling front end
+---------------------
+
+2.1 act delay depended on the clock's duty and history
+   The settling RC of about 42 ns could not recharge within the 62.5 ns half
+   clock, so each edge started from a different level and the delay did not
+   scale with the resistor. A PMOS recharges the RC node once the short
+   delayed clock falls, and the resistor was resized to 84 kOhm.
+
+2.2 vcm transmission-gate headroom at the slow corner
+   The C10 step kicked the other bottom plates by up to 0.27 V through the top
+   plate, and the gate, with about 0.2 V of overdrive at vcm, pulled them back
+   with a 3 to 5 ns time constant. Settling took 23.8 ns against 26.6 ns of
+   act delay. Doubling the gate to 0.6/1.2 um gave 10.8 ns.
+
+2.3 Floating wire estimates in cdac_array
+   The wire-load capacitors first returned to a local vss net that is no port
+   of the cell, so they floated. They return to ground now.
+
+2.4 Inverted smp in the first phase_gen
+   The smp chain had one inverter too many. It was found by reading the
+   netlist before any simulation.
+
+2.5 act delay shift after adding act_hold
+   One input gate driving both delay RCs made act rise 0.2 to 0.4 ns sooner,
+   because its clock NMOS is stronger than the separate inverters it
+   replaced. The delay resistor went from 165 to 170 um to restore the margin.
+
+2.6 Break-before-make between mid and dn
+   When the controller moves a bit from mid to dn at one edge, the vcm gate and
+   the ground switch overlap for about 90 ps at the fast corner, and 36 fC
+   flows from vcm to vss for C10. The top-plate step moves by less than 1 uV
+   and the vcm dip is common mode, so the overlap was left as it is.

@@ -59,7 +59,8 @@ module madtdc_ctrl #(
     output logic [10:0] raw,
     output logic        dout_valid,
     output logic        cal_done,
-    output logic        cal_error
+    output logic        cal_error,
+    output logic        act_hold
 );
 
     // ---------------------------------------------------------------- constants
@@ -122,7 +123,7 @@ module madtdc_ctrl #(
 
     logic [10:0] calibration_up_p, calibration_dn_p, calibration_mid_p;
     logic [10:0] calibration_up_n, calibration_dn_n, calibration_mid_n;
-    logic        calibration_top, calibration_act, calibration_tdc_rst;
+    logic        calibration_top, calibration_act, calibration_hold, calibration_tdc_rst;
     logic [1:0]  calibration_laps;
 
     assign load_weights = (mode == MODE_HOLD && cal_skip) || calibration_over;
@@ -527,6 +528,7 @@ module madtdc_ctrl #(
         calibration_mid_n   = ~(rising | falling);
         calibration_top     = !running && !(phase_next == CAL_FLOAT);
         calibration_act     = running;
+        calibration_hold    = running || phase_next == CAL_FLOAT || phase == CAL_RUN;
         calibration_tdc_rst = !running;
         calibration_laps    = cal_laps_next;
     end
@@ -807,19 +809,25 @@ module madtdc_ctrl #(
         end
     end
 
+    // act_hold keeps act up through a whole calibration measurement. It
+    // rises as the top plates are released and falls one clock after
+    // act_req, so it never moves at an edge where act_req moves.
     always_ff @(posedge control_clk or negedge reset_n) begin
         if (!reset_n) begin
-            top_req <= 1'b0;
-            tdc_rst <= 1'b1;
-            laps    <= 2'(LAPS_CONVERT);
+            top_req  <= 1'b0;
+            tdc_rst  <= 1'b1;
+            laps     <= 2'(LAPS_CONVERT);
+            act_hold <= 1'b0;
         end else if (calibrating && !calibration_over) begin
-            top_req <= calibration_top;
-            tdc_rst <= calibration_tdc_rst;
-            laps    <= calibration_laps;
+            top_req  <= calibration_top;
+            tdc_rst  <= calibration_tdc_rst;
+            laps     <= calibration_laps;
+            act_hold <= calibration_hold;
         end else if (starting) begin
-            top_req <= 1'b0;
-            tdc_rst <= 1'b1;
-            laps    <= 2'(LAPS_CONVERT);
+            top_req  <= 1'b0;
+            tdc_rst  <= 1'b1;
+            laps     <= 2'(LAPS_CONVERT);
+            act_hold <= 1'b0;
         end
     end
 

@@ -12,7 +12,7 @@ module controller_power_tb;
     logic        rst_n = 1'b0;
     logic        lead = 1'b0;
     logic [15:0] lfsr = 16'hace1;
-    logic        smp_req, top_req, act_req, tdc_rst, dout_valid, cal_done, cal_error;
+    logic        smp_req, top_req, act_req, tdc_rst, dout_valid, cal_done, cal_error, act_hold;
     logic [1:0]  laps;
     logic [10:0] up_p, dn_p, mid_p, up_n, dn_n, mid_n, raw;
     logic [11:0] dout;
@@ -23,7 +23,7 @@ module controller_power_tb;
         .tdc_met(1'b0), .tdc_ovf(1'b0), .tdc_count(8'd0),
         .smp_req, .top_req, .act_req, .laps, .tdc_rst,
         .up_p, .dn_p, .mid_p, .up_n, .dn_n, .mid_n,
-        .dout, .raw, .dout_valid, .cal_done, .cal_error
+        .dout, .raw, .dout_valid, .cal_done, .cal_error, .act_hold
     );
 
     always #62.5 clk = ~clk;

@@ -19,7 +19,7 @@ xctrl clk rst_n cal_skip lead done tdc_met tdc_ovf
 + c_mid_n10 c_mid_n9 c_mid_n8 c_mid_n7 c_mid_n6 c_mid_n5 c_mid_n4 c_mid_n3 c_mid_n2 c_mid_n1 c_mid_n0
 + c_dout11 c_dout10 c_dout9 c_dout8 c_dout7 c_dout6 c_dout5 c_dout4 c_dout3 c_dout2 c_dout1 c_dout0
 + c_raw10 c_raw9 c_raw8 c_raw7 c_raw6 c_raw5 c_raw4 c_raw3 c_raw2 c_raw1 c_raw0
-+ c_dout_valid c_cal_done c_cal_error vdd vss madtdc_ctrl
++ c_dout_valid c_cal_done c_cal_error c_act_hold vdd vss madtdc_ctrl
 
 * ------------------------------------------------------------------ control buffers
 * Every controller output enters the core through its own transistor buffer,
@@ -122,9 +122,10 @@ xbuf_raw0       c_raw0       raw0       vdd vss ctrl_buffer
 xbuf_dout_valid c_dout_valid dout_valid vdd vss ctrl_buffer
 xbuf_cal_done   c_cal_done   cal_done   vdd vss ctrl_buffer
 xbuf_cal_error  c_cal_error  cal_error  vdd vss ctrl_buffer
+xbuf_act_hold   c_act_hold   act_hold   vdd vss ctrl_buffer
 
 * ------------------------------------------------------------------ phases
-xphase clk smp_req top_req act_req smp smpt act vdd vss phase_gen
+xphase clk smp_req top_req act_req act_hold smp smpt act vdd vss phase_gen
 
 * ------------------------------------------------------------------ sampling and CDAC
 xside_p topp vinp vref vcm vdd vss smp

@@ -21,7 +21,7 @@
 + dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4
 + dout3 dout2 dout1 dout0 raw10 raw9 raw8 raw7
 + raw6 raw5 raw4 raw3 raw2 raw1 raw0 dout_valid
-+ cal_done cal_error
++ cal_done cal_error act_hold
 + vdd vss
 
 * ------------------------------------------------------------------ inputs
@@ -57,7 +57,7 @@ acontroller
 + d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4
 + d_dout3 d_dout2 d_dout1 d_dout0 d_raw10 d_raw9 d_raw8 d_raw7
 + d_raw6 d_raw5 d_raw4 d_raw3 d_raw2 d_raw1 d_raw0 d_dout_valid
-+ d_cal_done d_cal_error
++ d_cal_done d_cal_error d_act_hold
 + ]
 + madtdc_ctrl_logic
 
@@ -76,7 +76,7 @@ aout
 + d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4
 + d_dout3 d_dout2 d_dout1 d_dout0 d_raw10 d_raw9 d_raw8 d_raw7
 + d_raw6 d_raw5 d_raw4 d_raw3 d_raw2 d_raw1 d_raw0 d_dout_valid
-+ d_cal_done d_cal_error
++ d_cal_done d_cal_error d_act_hold
 + ]
 + [
 + smp_req top_req act_req laps1 laps0 tdc_rst up_p10 up_p9
@@ -91,7 +91,7 @@ aout
 + dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4
 + dout3 dout2 dout1 dout0 raw10 raw9 raw8 raw7
 + raw6 raw5 raw4 raw3 raw2 raw1 raw0 dout_valid
-+ cal_done cal_error
++ cal_done cal_error act_hold
 + ]
 + madtdc_ctrl_out
 
@@ -99,7 +99,10 @@ aout
 +                        rise_delay=50p fall_delay=50p
 .model madtdc_ctrl_logic d_cosim simulation=madtdc_cosim_library
 +                        delay=300p
-.model madtdc_ctrl_out   dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
+* The output bridge drives the complement of each output, because every
+* ctrl_buffer after it is one inverting stage. An unknown output sits at half
+* the supply in either sense.
+.model madtdc_ctrl_out   dac_bridge out_low={vdd} out_high=0 out_undef={0.5*vdd}
 +                        input_load=1f t_rise=200p t_fall=200p
 
 .ends madtdc_ctrl

@@ -129,7 +129,7 @@ module tb_madtdc_ctrl;
     logic        cal_skip = 1'b1;
     logic        lead, done, tdc_met, tdc_ovf;
     logic [7:0]  tdc_count;
-    logic        smp_req, top_req, act_req, tdc_rst, dout_valid, cal_done, cal_error;
+    logic        smp_req, top_req, act_req, tdc_rst, dout_valid, cal_done, cal_error, act_hold;
     logic [1:0]  laps;
     logic [10:0] up_p, dn_p, mid_p, up_n, dn_n, mid_n, raw;
     logic [11:0] dout;
@@ -291,6 +291,30 @@ module tb_madtdc_ctrl;
             if (up_p[j] + dn_p[j] + mid_p[j] > 1 || up_n[j] + dn_n[j] + mid_n[j] > 1)
                 check($sformatf("one switch a side on C%0d", j), 1'b0);
     end
+
+    // act_hold low in reset and conversion, high with every act_req of a
+    // calibration, and moved only at a clock edge with act_req low on both
+    // sides of it
+    logic hold_before    = 1'b0;
+    logic request_before = 1'b0;
+    time  last_edge      = 0;
+
+    always @(posedge clk) begin
+        last_edge = $time;
+        #1;
+        if (!rst_n || cal_done)
+            check("act_hold low in reset and conversion", act_hold === 1'b0);
+        else if (act_req)
+            check("act_hold high with act_req in calibration", act_hold === 1'b1);
+        if (act_hold !== hold_before)
+            check("act_hold moves with act_req low", !request_before && !act_req);
+        hold_before    = act_hold;
+        request_before = act_req;
+    end
+
+    always @(act_hold)
+        if (rst_n)
+            check("act_hold moves at a clock edge", $time == last_edge);
 
     initial begin
         #50ms;

@@ -14,7 +14,7 @@ module tb_reset;
     logic        tdc_met = 1'bx;
     logic        tdc_ovf = 1'bx;
     logic [7:0]  tdc_count = 'x;
-    logic        smp_req, top_req, act_req, tdc_rst, dout_valid, cal_done, cal_error;
+    logic        smp_req, top_req, act_req, tdc_rst, dout_valid, cal_done, cal_error, act_hold;
     logic [1:0]  laps;
     logic [10:0] up_p, dn_p, mid_p, up_n, dn_n, mid_n, raw;
     logic [11:0] dout;
@@ -23,16 +23,16 @@ module tb_reset;
 
     always #62.5 clk = ~clk;
 
-    logic [97:0] outputs;
+    logic [98:0] outputs;
 
     assign outputs = {smp_req, top_req, act_req, laps, tdc_rst,
                       up_p, dn_p, mid_p, up_n, dn_n, mid_n,
-                      dout, raw, dout_valid, cal_done, cal_error};
+                      dout, raw, dout_valid, cal_done, cal_error, act_hold};
 
-    function automatic int unknown_bits(input logic [97:0] value);
+    function automatic int unknown_bits(input logic [98:0] value);
         int count;
         count = 0;
-        for (int i = 0; i < 98; i++)
+        for (int i = 0; i < $bits(value); i++)
             if ($isunknown(value[i]))
                 count++;
         return count;
