@@ -52,12 +52,20 @@ $(COSIM)/madtdc_cosim.inc: $(COSIM)/madtdc_cosim.so
 # ------------------------------------------------------------------ controller checks
 CTRL := $(BUILD)/ctrl
 
-.PHONY: ctrl-bench reset-test power
+.PHONY: ctrl-bench ctrl-check reset-test power
 
 ctrl-bench: rtl/madtdc_ctrl.sv tests/ctrl/tb_madtdc_ctrl.sv
 	@mkdir -p $(CTRL)
 	iverilog -g2012 -o $(CTRL)/tb_madtdc_ctrl tests/ctrl/tb_madtdc_ctrl.sv rtl/madtdc_ctrl.sv
 	vvp -n $(CTRL)/tb_madtdc_ctrl
+
+# The same bench as a test that fails on any failed check.
+ctrl-check: rtl/madtdc_ctrl.sv tests/ctrl/tb_madtdc_ctrl.sv
+	@mkdir -p $(CTRL)
+	iverilog -g2012 -o $(CTRL)/tb_madtdc_ctrl tests/ctrl/tb_madtdc_ctrl.sv rtl/madtdc_ctrl.sv
+	vvp -n $(CTRL)/tb_madtdc_ctrl > $(CTRL)/check.log
+	@cat $(CTRL)/check.log
+	@grep -q '^failures = 0$$' $(CTRL)/check.log || { echo "controller bench failed"; exit 1; }
 
 reset-test: rtl/madtdc_ctrl.sv tests/ctrl/tb_reset.sv
 	@mkdir -p $(CTRL)
@@ -86,7 +94,7 @@ msb: all
 sim: all
 	signoff sim signoff/madtdc.toml conversion --corner tt
 
-test:
+test: ctrl-check
 	$(PYTHON) -m pytest -q tests
 
 clean:

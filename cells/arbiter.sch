@@ -266,3 +266,87 @@ C {devices/lab_pin.sym} 400 2200 0 0 {name=l166 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 440 2230 0 0 {name=l167 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 2200 0 0 {name=l168 sig_type=std_logic lab=vdd}
 T {lagging edge driver} 450 2245 0 0 0.18 0.18 {}
+C {devices/capa.sym} 0 2420 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 0 2390 0 0 {name=l169 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 0 2450 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 20 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 300 2420 0 0 {name=C2 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 300 2390 0 0 {name=l171 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 300 2450 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 320 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 600 2420 0 0 {name=C3 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 600 2390 0 0 {name=l173 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 600 2450 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 620 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 900 2420 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 900 2390 0 0 {name=l175 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 900 2450 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 920 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1200 2420 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1200 2390 0 0 {name=l177 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1200 2450 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1220 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1500 2420 0 0 {name=C6 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1500 2390 0 0 {name=l179 sig_type=std_logic lab=g1b}
+C {devices/lab_pin.sym} 1500 2450 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1520 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1800 2420 0 0 {name=C7 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1800 2390 0 0 {name=l181 sig_type=std_logic lab=g2b}
+C {devices/lab_pin.sym} 1800 2450 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1820 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2100 2420 0 0 {name=C8 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2100 2390 0 0 {name=l183 sig_type=std_logic lab=lead}
+C {devices/lab_pin.sym} 2100 2450 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 2120 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2400 2420 0 0 {name=C9 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2400 2390 0 0 {name=l185 sig_type=std_logic lab=dec}
+C {devices/lab_pin.sym} 2400 2450 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 2420 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2700 2420 0 0 {name=C10 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2700 2390 0 0 {name=l187 sig_type=std_logic lab=decb}
+C {devices/lab_pin.sym} 2700 2450 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 2720 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 3000 2420 0 0 {name=C11 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 3000 2390 0 0 {name=l189 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 3000 2450 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 3020 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 3300 2420 0 0 {name=C12 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 3300 2390 0 0 {name=l191 sig_type=std_logic lab=out_fast}
+C {devices/lab_pin.sym} 3300 2450 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 3320 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 3600 2420 0 0 {name=C13 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 3600 2390 0 0 {name=l193 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 3600 2450 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 3620 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 3900 2420 0 0 {name=C14 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 3900 2390 0 0 {name=l195 sig_type=std_logic lab=out_slow}
+C {devices/lab_pin.sym} 3900 2450 0 0 {name=l196 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 3920 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 4200 2420 0 0 {name=C15 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 4200 2390 0 0 {name=l197 sig_type=std_logic lab=s11}
+C {devices/lab_pin.sym} 4200 2450 0 0 {name=l198 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 4220 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 4500 2420 0 0 {name=C16 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 4500 2390 0 0 {name=l199 sig_type=std_logic lab=s12}
+C {devices/lab_pin.sym} 4500 2450 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 4520 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 4800 2420 0 0 {name=C17 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 4800 2390 0 0 {name=l201 sig_type=std_logic lab=s21}
+C {devices/lab_pin.sym} 4800 2450 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 4820 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 5100 2420 0 0 {name=C18 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 5100 2390 0 0 {name=l203 sig_type=std_logic lab=s22}
+C {devices/lab_pin.sym} 5100 2450 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 5120 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 5400 2420 0 0 {name=C19 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 5400 2390 0 0 {name=l205 sig_type=std_logic lab=dm}
+C {devices/lab_pin.sym} 5400 2450 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 5420 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 5700 2420 0 0 {name=C20 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 5700 2390 0 0 {name=l207 sig_type=std_logic lab=sl1}
+C {devices/lab_pin.sym} 5700 2450 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 5720 2460 0 0 0.18 0.18 {}
+C {devices/capa.sym} 6000 2420 0 0 {name=C21 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 6000 2390 0 0 {name=l209 sig_type=std_logic lab=sl2}
+C {devices/lab_pin.sym} 6000 2450 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 6020 2460 0 0 0.18 0.18 {}

@@ -137,3 +137,47 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=l82 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l84 sig_type=std_logic lab=vdd}
 T {weak keeper, holds c through long clock phases} 30 1145 0 0 0.18 0.18 {}
+C {devices/capa.sym} 0 1320 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 0 1290 0 0 {name=l85 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 0 1350 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 20 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 300 1320 0 0 {name=C2 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 300 1290 0 0 {name=l87 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 300 1350 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 320 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 600 1320 0 0 {name=C3 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 600 1290 0 0 {name=l89 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 600 1350 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 620 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 900 1320 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 900 1290 0 0 {name=l91 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 900 1350 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 920 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1200 1320 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1200 1290 0 0 {name=l93 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1200 1350 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1220 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1500 1320 0 0 {name=C6 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1500 1290 0 0 {name=l95 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 1500 1350 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1520 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1800 1320 0 0 {name=C7 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1800 1290 0 0 {name=l97 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1800 1350 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1820 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2100 1320 0 0 {name=C8 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2100 1290 0 0 {name=l99 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2100 1350 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 2120 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2400 1320 0 0 {name=C9 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2400 1290 0 0 {name=l101 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 2400 1350 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 2420 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2700 1320 0 0 {name=C10 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2700 1290 0 0 {name=l103 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 2700 1350 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 2720 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 3000 1320 0 0 {name=C11 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 3000 1290 0 0 {name=l105 sig_type=std_logic lab=w}
+C {devices/lab_pin.sym} 3000 1350 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 3020 1360 0 0 0.18 0.18 {}

@@ -114,3 +114,39 @@ C {devices/lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {qb driver} 30 925 0 0 0.18 0.18 {}
+C {devices/capa.sym} 0 1100 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l69 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 0 1130 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 20 1140 0 0 0.18 0.18 {}
+C {devices/capa.sym} 300 1100 0 0 {name=C2 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 300 1070 0 0 {name=l71 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 300 1130 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 320 1140 0 0 0.18 0.18 {}
+C {devices/capa.sym} 600 1100 0 0 {name=C3 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l73 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 600 1130 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 620 1140 0 0 0.18 0.18 {}
+C {devices/capa.sym} 900 1100 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 900 1070 0 0 {name=l75 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 900 1130 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 920 1140 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1200 1100 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l77 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1200 1130 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1220 1140 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1500 1100 0 0 {name=C6 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1500 1070 0 0 {name=l79 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1500 1130 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 1520 1140 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1800 1100 0 0 {name=C7 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1800 1070 0 0 {name=l81 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1800 1130 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 1820 1140 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2100 1100 0 0 {name=C8 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2100 1070 0 0 {name=l83 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 2100 1130 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 2120 1140 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2400 1100 0 0 {name=C9 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2400 1070 0 0 {name=l85 sig_type=std_logic lab=w}
+C {devices/lab_pin.sym} 2400 1130 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 2420 1140 0 0 0.18 0.18 {}

@@ -130,3 +130,43 @@ C {devices/lab_pin.sym} 1240 880 0 0 {name=l78 sig_type=std_logic lab=tapb}
 C {devices/lab_pin.sym} 1280 910 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 880 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {output driver} 1290 925 0 0 0.18 0.18 {}
+C {devices/capa.sym} 0 1320 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 0 1290 0 0 {name=l81 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 0 1350 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 20 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 300 1320 0 0 {name=C2 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 300 1290 0 0 {name=l83 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 300 1350 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 320 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 600 1320 0 0 {name=C3 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 600 1290 0 0 {name=l85 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 600 1350 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 620 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 900 1320 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 900 1290 0 0 {name=l87 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 900 1350 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 920 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1200 1320 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1200 1290 0 0 {name=l89 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1200 1350 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1220 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1500 1320 0 0 {name=C6 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1500 1290 0 0 {name=l91 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1500 1350 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1520 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1800 1320 0 0 {name=C7 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1800 1290 0 0 {name=l93 sig_type=std_logic lab=tapb}
+C {devices/lab_pin.sym} 1800 1350 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 1820 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2100 1320 0 0 {name=C8 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2100 1290 0 0 {name=l95 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 2100 1350 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 2120 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2400 1320 0 0 {name=C9 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2400 1290 0 0 {name=l97 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 2400 1350 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 2420 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2700 1320 0 0 {name=C10 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2700 1290 0 0 {name=l99 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 2700 1350 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 2720 1360 0 0 0.18 0.18 {}

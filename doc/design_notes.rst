@@ -99,3 +99,80 @@ and its fix, in the order it was met.
    the ground switch overlap for about 90 ps at the fast corner, and 36 fC
    flows from vcm to vss for C10. The top-plate step moves by less than 1 uV
    and the vcm dip is common mode, so the overlap was left as it is.
+
+2.7 act pulsed at the hold edge
+   act rose for 1.2 to 2.4 ns at the edge where act_req rose, because the
+   window let act through while clk was low and the delayed clock that closes
+   it arrives about 1.5 ns after the edge. The pulse started the delay lines.
+   act_req now gates the clock into both delay RCs, and a latch holds act low
+   until the settling delay first ends after act_req rises.
+
+2.8 Control buffers as single inverters
+   The two-inverter buffers on the 99 controller outputs were a quarter of all
+   devices of the converter, and every device is evaluated at every time
+   point. Each buffer is now one inverter and the output bridge drives the
+   complement. With one stage, dn rises about 56 ps before mid falls at the
+   fast corner, which slows the step to vss by 0.25 ns. The fast settling
+   margin is still 13 ns.
+
+3. Comparator and TDC
+---------------------
+
+3.1 Delay line looked dead at the fast corner
+   The common source node runs at 0.76 V at the fast corner, so a plain tap
+   inverter never saw a low level. A ratioed tap inverter (0.15/2 um pull-down,
+   1 um pull-up) puts its threshold above that level.
+
+3.2 Duplicate device names in the arbiter
+   Two devices shared one name and ngspice stopped with "device already
+   exists". They were renamed.
+
+3.3 Lap counter output never rose
+   The select transmission gates had gate and source swapped.
+
+3.4 No .noise data after a transient
+   A save list left the noise analysis with no vectors. The noise deck runs
+   delete all before noise and uses the sparse solver instead of KLU.
+
+3.5 Zero phase read below zero
+   catch_flop's setup time of about 170 ps made a zero phase read as a wrapped
+   count. A clock delay inside catch_flop (first inverter at L = 0.4 um) makes
+   zero phase read 2 counts.
+
+3.6 Counts read before the ripple counter settled
+   The TDC benches stopped at met and read the counter too early. They now run
+   5 ns past met.
+
+3.7 TDC needs tight simulator settings
+   T2 - T1 is 0.16 % of T2. reltol 1e-3 gave 67 counts where 45 was right, and
+   a 0.5 ns step moved T2 - T1 by 25 %. The TDC benches keep reltol 1e-4 and a
+   50 ps step.
+
+3.8 Comparator offset above the limiter's share
+   The offset sigma is 2.88 mV over 10 seeds at tt, while the limiter alone
+   gives about 1.6 mV. The minimum-length ring devices (about 11 mV threshold
+   sigma each) are the likely cause. This is not yet confirmed or fixed. The
+   slow ring's gate load went from 0.5 to 0.4 um to raise the TDC range to
+   about 300 counts.
+
+3.9 Operating point of comparator and TDC together
+   A deck holding both the comparator and vernier_tdc failed gmin stepping.
+   That deck was replaced. The whole converter's operating point converges.
+
+4. Whole converter
+------------------
+
+4.1 Conversion started two clocks later than the bench assumed
+   Reset is released through a two-flop synchroniser, so sampling starts at
+   the third rising edge after rst_n. The first run read every decision two
+   clocks early. The conversion deck now finds the start from the first rise
+   of smp_req.
+
+4.2 Timestep too small near the rise of act
+   With a maximum time step of 1 to 5 ns the whole converter stopped with
+   "timestep too small, cause unrecorded" within 20 ns of act rising, at the
+   first or second decision, with the trapezoidal and the gear method and
+   with reltol of 1e-3 and 1e-4 alike. The comparator's own bench, run with a
+   5 ps step, never showed it. A maximum step of 0.1 ns carried the same deck
+   through. The conversion deck limits the step, at the cost of about 15
+   minutes of CPU a run.

@@ -71,7 +71,7 @@ says where the cover stands today.
      - Every unit is its own instance of 1.2 x 1.2 um, so 1.20 pF a side.
      - tests/test_cdac_netlist.py sums each side's capacitance from the netlist
        at the three corners. Rows function_tt and function at 0.55 V.
-     - see status in section 2
+     - covered, figures in section 2
    * - 7
      - Calibration at every reset made each whole-converter run about 21 us.
      - high
@@ -100,9 +100,9 @@ says where the cover stands today.
      - T2 above twice the largest phase difference, or both rings counted. ovf
        when the lagging edge misses the slow ring's first half lap or the count
        reaches its terminal value.
-     - make vernier-sweep at tt and slow (section 3), and a pytest case with an
-       aliased count.
-     - see section 3
+     - make vernier-sweep at tt and slow, and a pytest case with an aliased
+       count.
+     - partly run, section 3
    * - 11
      - The CPU budget of the whole sign-off exceeded 8 cores for 30 minutes.
      - high
@@ -124,3 +124,159 @@ says where the cover stands today.
      - Faults act on the simulated view. The layout fault loads one stage node.
      - The planted faults themselves.
      - open (faults not built)
+   * - 14
+     - The plain zero count c0 = 2 N1 - N2 takes the wrong sign when the
+       comparator offset lies between 1 and 2 LSB. At 16 counts a LSB, a true
+       c0 of 4 and 1.5 LSB of offset, it reads -4 and k comes out as 1/24.
+     - high
+     - c0 = (2 N1 - N2)/(2 a1 - a2) with a = (s1 - s2)/2 for each reference,
+       and repeats where both a are zero are skipped.
+     - tests/test_calibration.py with this case and offsets of 0.5, 1.5 and
+       2.5 LSB of either sign. The controller uses the same formula and its
+       self-checking bench compares it with the Python arithmetic.
+     - fixed
+   * - 15
+     - One calibration lap count cannot keep the 2 LSB reference inside the
+       8-bit TDC at both the slow and the fast corner, because the phase per
+       LSB changes far more over the corners than the TDC rings' speed.
+     - high
+     - The controller raises the calibration lap count at start-up until the
+       1 LSB reference spans 16 to 32 counts, and keeps it for the whole
+       calibration.
+     - Controller bench (lap search). benches/tdc.sp gives 54.5, 79.4 and
+       36.7 counts a LSB at 64 laps (tt, slow, fast), so the search settles at
+       32, 16 and 32 laps.
+     - fixed in the controller; not yet run on transistors
+   * - 16
+     - decision_clocks read 11 whether or not the comparisons finished or the
+       CDAC settled, because the controller latches at fixed edges.
+     - medium
+     - The figure counts the clocks to the eleventh valid decision. A decision
+       is valid when done is high ahead of its latching edge and the top
+       plates were within a quarter LSB of their final value when act rose.
+       Otherwise the figure reads 16.
+     - madtdc/conversion.py with tests/test_conversion.py, row decision_clocks.
+       The settling bench also holds act delay against C10 settling at every
+       corner (row settling_margin).
+     - fixed
+   * - 17
+     - msb_weight passes when the calibration measures nothing, because the
+       design C10 of 240 units is within 0.08 LSB of its capacitance ratio for
+       1% unit mismatch.
+     - high
+     - The msb bench adds two units to C10 on both sides while the design
+       weights stay, so design weights are wrong by 1.06 LSB.
+     - madtdc/msb.py and tests/test_msb.py (a blind calibration misses by more
+       than 0.9 LSB).
+     - fixed in the bench; the row is open (section 4)
+
+2. CDAC capacitance
+-------------------
+
+tests/test_cdac_netlist.py counts the cap_cmim instances of cdac_array in the
+built netlist and sums them with the kit's area and perimeter terms of each
+corner. Every unit is its own instance, and the counts are 240, 128, 64, 36,
+20, 11, 6, 3, 2, 1 and 1. The figures below are netlist sums, without wire
+estimates or mismatch.
+
+.. list-table:: Capacitance of one side
+   :header-rows: 1
+
+   * - Corner
+     - Unit (fF)
+     - Side (pF)
+   * - tt (cap typ)
+     - 2.352
+     - 1.204
+   * - slow (cap wcs)
+     - 2.568
+     - 1.315
+   * - fast (cap bcs)
+     - 2.136
+     - 1.094
+
+3. Vernier sweep
+----------------
+
+make vernier-sweep feeds vernier_tdc two edges whose phase difference steps by
+0.75 ns, a tenth of 1.1 times the largest phase difference (the 2 LSB reference
+plus three sigma of offset at 32 laps, 221 counts). The table lists the steps
+that were run on the schematic. The whole 14-step sweep costs about 160 CPU
+minutes a corner, and the run at tt stopped at the 30-minute limit after the
+sixth step, so the last three steps at tt and the three at slow come from a
+copy of the deck with those steps alone. Steps 0.6 to 1.0 at tt and 0 to 0.5
+at slow were not run.
+
+.. list-table:: Counts against phase difference (schematic)
+   :header-rows: 1
+
+   * - Phase (ns)
+     - 0
+     - 0.75
+     - 1.5
+     - 2.25
+     - 3.0
+     - 3.75
+     - 8.25
+     - 11.6
+     - 16.5
+   * - tt count
+     - 2
+     - 23
+     - 45
+     - 67
+     - 89
+     - 111
+     - 244
+     - 1
+     - 1
+   * - tt ovf
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - slow count
+     -
+     -
+     -
+     -
+     -
+     -
+     - 231
+     - 1
+     - 1
+   * - slow ovf
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0
+     - 1
+     - 1
+
+The counts rise monotonically over the steps that were run, and ovf is raised
+beyond the range at both corners. An eight-seed mismatch run of the two bare
+rings at tt gave T2 - T1 of 56.6, 10.5, 50.5, -11.9, 50.0, 38.4, 20.3 and
+79.3 ps against 34 ps by design, so one seed in eight would never catch. The
+range rule (T2 above twice the largest phase difference) forces T2 to about
+21 ns and leaves T2 - T1 at 0.16 % of T2, which mismatch swamps. Counting both
+rings, as the cited method does, would allow a far larger ratio. This is open.
+
+4. msb_weight
+-------------
+
+The msb bench (madtdc/msb.py, make msb) runs a whole calibration with single
+measurements on the CDAC, switches, comparator and TDC, and combines the counts
+with madtdc/calibration.py. It has not been run on transistors. A TDC count
+takes one lap of the 21 ns fast ring, so 24 measurements of up to about 100
+counts each hold 40 to 50 us of transistor time, which is many CPU hours a run
+at the simulation speed of the whole converter (about 7 minutes a microsecond).
+The row stays open for that reason and because of the ring mismatch in
+section 3.
