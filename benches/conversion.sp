@@ -69,7 +69,7 @@ cload0  dout0  0 50f
 
 .control
 set num_threads=1
-tran 0.2n 2.55u
+tran 0.1n 2.55u
 
 * ------------------------------------------------------------------ timing
 * The controller starts sampling at a clock edge a few clocks after reset,
