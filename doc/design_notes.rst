@@ -168,11 +168,31 @@ and its fix, in the order it was met.
    clocks early. The conversion deck now finds the start from the first rise
    of smp_req.
 
-4.2 Timestep too small near the rise of act
+4.2 No wire load on ring and flop nodes
+   The ring, flop and arbiter nodes of the time-domain cells had no wire
+   capacitance. In the whole converter one delay line crawls when its limiter
+   gate sits at 0.42 V after a large step, and the lap counter's TSPC nodes
+   were driven beyond the rails. Estimated wire loads of 1 fF on signal nodes
+   and 0.5 fF on series-stack nodes, identical in both Vernier rings, were
+   added. The decision time rose by about 3 ns and T2 - T1 is unchanged.
+
+4.3 Timestep too small in the whole converter
    With a maximum time step of 1 to 5 ns the whole converter stopped with
    "timestep too small, cause unrecorded" within 20 ns of act rising, at the
-   first or second decision, with the trapezoidal and the gear method and
-   with reltol of 1e-3 and 1e-4 alike. The comparator's own bench, run with a
-   5 ps step, never showed it. A maximum step of 0.1 ns carried the same deck
-   through. The conversion deck limits the step, at the cost of about 15
-   minutes of CPU a run.
+   first or second decision, with the trapezoidal and the gear method and with
+   reltol of 1e-3 and 1e-4 alike. At 0.2 ns it still stopped at a later
+   decision in one of three runs. A maximum step of 0.1 ns carried every run
+   through, so the conversion deck limits the step to 0.1 ns, at a cost of
+   about 15 CPU minutes a run. The cause inside the simulator was not found.
+
+4.4 decision_clocks reads 16
+   The figure counts a decision as valid only when the top plates were within
+   a quarter LSB of their final value when act rose. In decisions 1 and 2 the
+   residue is 0.25 to 0.6 V, and the delay lines' kickback moves the top-plate
+   differential by 1.5 to 7.4 mV between act rising and the end of the
+   comparison, so the test counts them as unsettled and the figure reads 16 at
+   all three processes at 1.08 V and -40 C. Every decision is done before its
+   latching edge, decisions 3 to 11 stay within 0.04 mV, and the settling
+   bench gives 12.9 to 16.8 ns of margin between C10 settling and act. The
+   final value must be taken before the comparator runs, or the kickback made
+   smaller, before the row can be met. This is open.

@@ -30,4 +30,101 @@ controller corrects each conversion with the measured weights.
                                           └─► ctrl_buffer on every output ─► dout[11:0], raw[10:0], status
 ```
 
-RESULTS_PLACEHOLDER
+## 2 Pins
+
+The converter core (spice/madtdc_core.spice) has the following pins.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | core supply |
+| vref | input | 0.9 V | reference, about 3.6 pF of local decoupling inside the core |
+| vcm | input | vref/2 | bottom-plate and input common mode |
+| vcmt | input | 0.60 V | top-plate common mode, the limiters' gate voltage |
+| vinp, vinn | input | vcm ± 0.45 V | differential input, ±0.9 V full scale |
+| clk | input | 8 MHz | 16 clocks a conversion |
+| rst_n | input | low active | reset, released through a two-flop synchroniser |
+| cal_skip | input | sampled at reset | load the design weights and convert at once |
+| dout[11:0] | output | offset binary | code with two fractional bits, dout[11:2] is the 10-bit code |
+| raw[10:0] | output | | the eleven decisions of the last conversion |
+| dout_valid, cal_done, cal_error | output | | status |
+
+Sampling starts at the third rising clock edge after rst_n rises. Clocks 0 to 3
+sample, decision 1 is taken after the hold edge of clock 4 with nothing
+switched, and decision k is latched at the edge of clock 4 + k. dout is
+registered at the edge of clock 15.
+
+## 3 Results
+
+Every figure below comes from the schematic (transistors with junction areas
+and estimated wire loads, no extracted layout), from one `signoff run` of
+signoff/madtdc.toml in a clean clone, unless the row says otherwise. The
+corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, cap and res wcs) and
+fast (ff, 1.32 V, 105 C, cap and res bcs). Rows marked open stand in
+signoff/pending with their reason.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| function_tt, code error at vid -0.7 / 0.0012 / 0.55 V (LSB) | ±2 | 0 / 0 / 0 | | | met |
+| function, same inputs (LSB) | ±2 | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
+| decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 16 | 16 | 16 | open, kickback on decisions 1 and 2 fails the settling test (design notes, 4.4) |
+| supply_current at 1.2 V, 27 C (uA, core + controller 26.4) | < 80 | 41.1 | 40.2 | 42.6 | met |
+| comparator_polarity, ±0.9 mV | 1 | 1 | 1 | 1 | met on the schematic, not extracted |
+| comparator_delay (ns) | ≤ 80 | 31.5 | 38.9 | 26.5 | met on the schematic, not extracted |
+| comparator_noise, .noise estimate (mV rms) | < 0.5 | 0.099 | 0.073 | 0.134 | met on the schematic, not extracted |
+| comparator_offset, sigma of 10 seeds (mV) | reported | 2.85 | | | reported |
+| msb_weight (LSB) | ±0.25 | not run | not run | not run | open, bench outside CI (design review, section 4) |
+| enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | open, Python model not built |
+| controller_failures / checks (Icarus) | 0 / ≥ 1 | 0 / 33000 | | | met |
+| reset_unknowns (Icarus) | 0 | 0 | | | met |
+| flow_violations, setup and hold slack | | | | | open, flow script not built |
+
+The project's own rows, from the same run:
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| settling_margin, act delay less C10 settling (ns) | ≥ 0 | 16.8 | 16.2 | 12.9 |
+| act_hold, act held across clock edges | 1 | 1 | 1 | 1 |
+| act_pulse (ns) | 0 | 0 | 0 | 0 |
+| sample_error, worst of three inputs (LSB) | ±0.5 | 0.059 | 0.096 | 0.004 |
+| tdc_resolution, counts for 1 LSB at 64 laps | ≥ 16 | 59.8 | 87.6 | 40.0 |
+| cosim_code / cosim_decide_clocks | 1434 / 11 | 1434 / 11 | 1434 / 11 | 1434 / 11 |
+
+Each side of the CDAC holds 1.204 pF at tt, 1.315 pF at cap wcs and 1.094 pF
+at cap bcs, summed from the netlist by tests/test_cdac_netlist.py. The
+controller's 26.4 uA comes from OpenSTA's report_power on the synthesised
+controller at typical Liberty (1.2 V, 25 C), with the activity of 32
+conversions, and is added at every corner. One conversion run reported an
+operating point reached only through ngspice's transient fallback.
+
+## 4 Set-up
+
+The project needs the machine's ngspice 45, xschem, Verilator, Icarus, Yosys,
+OpenSTA, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest, and the
+sign-off command `signoff`, which judges every row. Only SIGNOFF PASS, the
+last line of `signoff run`, is signed off. SIGNOFF OPEN means that every
+failure stands in signoff/pending.
+
+```
+make sim      # netlists, controller library, power estimate, one conversion at tt
+make test     # controller self-checking bench and the pytest cases
+```
+
+.ci/run builds everything from source, runs `make test`, and then
+`signoff run` on each configuration in signoff/. The longer sweeps (`make
+vernier-sweep`, `make msb`) use benches/long/madtdc_long.toml and are not part
+of CI.
+
+## 5 Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | leaf cells as xschem schematics, and the project's MOS symbols with junction areas |
+| spice/ | hand-written levels: cdac_side, lap_counter, tdc_comparator, vernier_tdc, madtdc_ctrl (d_cosim), madtdc_core |
+| rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
+| benches/ | ngspice decks of the sign-off rows and the long sweeps |
+| madtdc/ | calibration arithmetic, conversion figures, CDAC capacitance, msb bench |
+| scripts/ | controller synthesis and power estimate |
+| tests/ | pytest cases, the controller's bench and reset test, planted faults |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, design notes and CPU times |
+
