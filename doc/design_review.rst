@@ -108,7 +108,7 @@ says where the cover stands today.
      - high
      - cal_skip for conversion runs, single measurements in the msb run,
        faults aimed at short benches.
-     - CPU times recorded in doc/cpu_time.rst.
+     - CPU times recorded in the CPU time document.
      - covered
    * - 12
      - A 2 LSB reference that moves C0 on one side only gives the same step as
