@@ -8,6 +8,8 @@
 * ------------------------------------------------------------------ rings
 * The leading edge starts the slow ring and the lagging edge the fast ring.
 * The fast ring stops at the catch, which freezes the count.
+* Stop gate (rst or met): minimum NMOS, 1 um series PMOS for a balanced edge,
+* because it switches once a measurement and only loads the ring's start input.
 xslow out_fast rst  slow vdd vss vernier_ring_slow
 xfast out_slow stop fast vdd vss vernier_ring_fast
 
@@ -34,6 +36,8 @@ xcatch slow fast rst met vdd vss catch_flop
 * ------------------------------------------------------------------ overflow
 * late: the fast ring has not started when the slow ring ends its first half
 * lap (its first falling edge). wrap: the count passes 255 without a catch.
+* Minimum devices, with 1 um series PMOS in the OR: ovf is read by the
+* controller at a clock edge, so its speed does not matter.
 xmn_sb slowb slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmp_sb slowb slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xhalf vdd slowb rst half halfb vdd vss count_flop
