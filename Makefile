@@ -82,13 +82,17 @@ $(BUILD)/power/controller.txt: rtl/madtdc_ctrl.sv scripts/controller_power.py \
 # ------------------------------------------------------------------ long sweeps
 LONG := benches/long/madtdc_long.toml
 
-.PHONY: vernier-sweep msb
+.PHONY: vernier-sweep crossings
 
 vernier-sweep: all
 	signoff sim -j 2 $(LONG) vernier_sweep --corner tt,slow
 
-msb: all
-	signoff sim -j 2 $(LONG) msb --corner tt,slow,fast --samples 2
+CROSSINGS := benches/long/crossings.toml
+
+crossings: all
+	for bench in comparator tdc settling sampling; do \
+	    signoff sim -j 2 $(CROSSINGS) $$bench --corner fast_low,slow_bcs,fast_wcs || exit 1; \
+	done
 
 # ------------------------------------------------------------------ runs
 sim: all

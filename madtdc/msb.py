@@ -3,13 +3,14 @@
 # ==============================================================================
 """The msb bench: one whole calibration on the CDAC, switches, comparator and TDC.
 
-The bench stands in for the controller. It writes one ngspice deck that holds
-both CDAC sides, the top switch, the comparator and the TDC, drives every
-control through its transistor buffer, and runs every measurement of a
-calibration once in one transient, so the whole record shares one mismatch
-draw. Ahead of the transient, small-signal runs of the same circuit measure
-the capacitance of every bit as the top plate sees it. The counts are
-combined by madtdc.calibration, and the figure is
+The bench stands in for the controller. Every measurement of the calibration
+is its own ngspice run of the same netlist and seed, in its own folder, so
+the whole record shares one mismatch draw while four runs go at once. Each
+run holds both CDAC sides, the top switch, the comparator and the TDC, drives
+every control through its transistor buffer, and ends a few ns after met or
+ovf. A small-signal run of the same circuit measures the capacitance of every
+bit as the top plate sees it. The counts are combined by madtdc.calibration,
+and the figure is
 
     weight_error_lsb = 512 W10 / sum(W) - 512 C10 / sum(C)
 
@@ -22,8 +23,10 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,23 +35,28 @@ from madtdc.conversion import BenchError, read_values
 
 BITS = len(calibration.DESIGN_WEIGHTS)
 EXTRA_C10_UNITS = 2
-LAP_SETTINGS = ((0, 0), (0, 1), (1, 0), (1, 1))
-COUNTS_PER_LSB = (16, 32)
+COUNT_BITS = 8
+LAPS_FIRST = 1
+LAPS_LAST = 3
+SEARCH_COUNTS = 16
+WORKERS = 4
 ROOT = Path(__file__).resolve().parent.parent
 HAND_LEVELS = ("cdac_side", "lap_counter", "tdc_comparator", "vernier_tdc")
+SAVED = ("lead", "met", "ovf") + tuple(f"count{bit}" for bit in range(COUNT_BITS))
 
 
 # ------------------------------------------------------------------ timing
 @dataclass(frozen=True)
 class Timing:
-    """One measurement window, in ns from its start."""
+    """One measurement run, in ns from its start."""
 
-    release: float = 20.0      # top plates let go of vcmt
-    switch: float = 25.0       # bottom plates take their end state
-    act: float = 55.0          # comparator and TDC start
-    read: float = 1100.0       # lead and count read
-    window: float = 1120.0     # next measurement starts
+    release: float = 5.0       # top plates let go of vcmt
+    switch: float = 10.0       # bottom plates take their end state
+    act: float = 40.0          # comparator and TDC start
+    tail: float = 5.0          # run on after met or ovf, for the ripple counter
+    limit: float = 1500.0      # last resort when neither met nor ovf rises
     edge: float = 0.5          # control edges at the buffer inputs
+    step: float = 0.05         # largest time step
 
 
 # ------------------------------------------------------------------ measurements
@@ -107,41 +115,37 @@ def schedule():
 
 
 # ------------------------------------------------------------------ deck
-def control_waves(measurements, timing):
-    """PWL points of every control input: (name, [(t_ns, level 0/1)])."""
-    waves = {}
-
-    def add(name, t, level):
-        points = waves.setdefault(name, [(0.0, None)])
-        if points[-1][1] != level:
-            points.append((t, level))
-
-    for index, measurement in enumerate(measurements):
-        t0 = index * timing.window
-        add("smpt", t0, 1)
-        add("act", t0, 0)
-        add("tdc_rst", t0, 1)
-        for side, start, end in (("p", measurement.start_p, measurement.end_p),
-                                 ("n", measurement.start_n, measurement.end_n)):
-            for bit in range(BITS):
-                for state in ("up", "dn", "mid"):
-                    name = f"{state}_{side}{bit}"
-                    add(name, t0, int(start[bit] == state))
-                    add(name, t0 + timing.switch, int(end[bit] == state))
-        add("smpt", t0 + timing.release, 0)
-        add("tdc_rst", t0 + timing.act - 5, 0)
-        add("act", t0 + timing.act, 1)
-    return waves
+def drive(level, vdd):
+    """Source level ahead of a ctrl_buffer, which inverts."""
+    return (1 - level) * vdd
 
 
-def pwl(points, vdd, edge):
-    first = points[1][1] if len(points) > 1 else 0
-    text = [f"0 {first * vdd:g}"]
-    level = first
-    for t, new in points[2:]:
-        text.append(f"{t:g}n {level * vdd:g} {t + edge:g}n {new * vdd:g}")
-        level = new
+def pwl(levels, vdd, edge):
+    """PWL text of buffer-input levels given as [(t_ns, 0 or 1)], first at 0."""
+    text = [f"0 {drive(levels[0][1], vdd):g}"]
+    level = levels[0][1]
+    for t, new in levels[1:]:
+        if new != level:
+            text.append(f"{t:g}n {drive(level, vdd):g} {t + edge:g}n {drive(new, vdd):g}")
+            level = new
     return " ".join(text)
+
+
+def control_levels(measurement, timing):
+    """Buffer-output levels of every control of one run, as [(t_ns, level)]."""
+    levels = {
+        "smpt": [(0, 1), (timing.release, 0)],
+        "act": [(0, 0), (timing.act, 1)],
+        "tdc_rst": [(0, 1), (timing.act - 5, 0)],
+        "smp": [(0, 0)],
+    }
+    for side, start, end in (("p", measurement.start_p, measurement.end_p),
+                             ("n", measurement.start_n, measurement.end_n)):
+        for bit in range(BITS):
+            for state in ("up", "dn", "mid"):
+                levels[f"{state}_{side}{bit}"] = [(0, int(start[bit] == state)),
+                                                  (timing.switch, int(end[bit] == state))]
+    return levels
 
 
 def cdac_side_with_extra_units(text):
@@ -154,9 +158,9 @@ def cdac_side_with_extra_units(text):
     return text[:match.start()] + extra + text[match.start():]
 
 
-def deck(header, netlist, measurements, timing, vdd, vref, laps, capacitance=True):
-    lines = [f"* msb calibration, laps {laps[0]}{laps[1]}",
-             f".include {header}", f".include {netlist}"]
+def circuit(header, netlist, vdd, vref, laps):
+    """Everything but the controls: supplies, both sides, comparator, TDC."""
+    lines = [f".include {header}", f".include {netlist}"]
     for level in HAND_LEVELS:
         text = (ROOT / "spice" / f"{level}.spice").read_text()
         if level == "cdac_side":
@@ -164,7 +168,7 @@ def deck(header, netlist, measurements, timing, vdd, vref, laps, capacitance=Tru
         lines.append(text)
 
     lines += [
-        "vsupply vdd 0 {vdd}".format(vdd=vdd),
+        f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         f"vrefsrc vref_src 0 dc {vref} ac 1",
         "rref vref_src vref 10",
@@ -174,16 +178,11 @@ def deck(header, netlist, measurements, timing, vdd, vref, laps, capacitance=Tru
         "rcmt vcmt_src vcmt 10",
         "rinp vinp vcm 200",
         "rinn vinn vcm 200",
-        "vsmp smp_in 0 0",
-        f"vlaps1 laps1_in 0 {laps[0] * vdd}",
-        f"vlaps0 laps0_in 0 {laps[1] * vdd}",
+        f"vlaps1 laps1_in 0 {drive(laps >> 1 & 1, vdd):g}",
+        f"vlaps0 laps0_in 0 {drive(laps & 1, vdd):g}",
+        "xbuf_laps1 laps1_in laps1 vdd vss ctrl_buffer",
+        "xbuf_laps0 laps0_in laps0 vdd vss ctrl_buffer",
     ]
-    waves = control_waves(measurements, timing)
-    for name, points in waves.items():
-        lines.append(f"v{name} {name}_in 0 dc 0 pwl({pwl(points, vdd, timing.edge)})")
-    for name in list(waves) + ["smp", "laps1", "laps0"]:
-        lines.append(f"xbuf_{name} {name}_in {name} vdd vss ctrl_buffer")
-
     for side in "pn":
         controls = " ".join(f"{state}_{side}{bit}" for state in ("up", "dn", "mid")
                             for bit in range(BITS - 1, -1, -1))
@@ -194,40 +193,78 @@ def deck(header, netlist, measurements, timing, vdd, vref, laps, capacitance=Tru
         "xtdc out_fast out_slow tdc_rst count7 count6 count5 count4 count3 count2"
         " count1 count0 met ovf vdd vss vernier_tdc",
     ]
-
-    stop = len(measurements) * timing.window
-    control = [".control", "set num_threads=1",
-               "save lead met ovf count7 count6 count5 count4 count3 count2 count1 count0"
-               " i(vcmtsrc)"]
-    if capacitance:
-        control += capacitance_runs(vdd)
-    control.append(f"tran 0.1n {stop:g}n")
-    for index, measurement in enumerate(measurements):
-        t_read = index * timing.window + timing.read
-        for signal in ("lead", "met", "ovf") + tuple(f"count{bit}" for bit in range(8)):
-            name = f"{measurement.name}_{signal}"
-            control.append(f"meas tran {name} find v({signal}) at={t_read:g}n")
-            control.append(f'echo "{name} = $&{name}"')
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+    return lines
 
 
-def capacitance_runs(vdd):
-    """Each bit of each side up, the rest at vcm, vref driven with ac 1."""
-    lines = [f"alter vsmpt dc={vdd}"]
+def controls(levels, vdd, edge):
+    lines = []
+    for name, points in levels.items():
+        lines.append(f"v{name} {name}_in 0 dc {drive(points[0][1], vdd):g} "
+                     f"pwl({pwl(points, vdd, edge)})")
+        lines.append(f"xbuf_{name} {name}_in {name} vdd vss ctrl_buffer")
+    return lines
+
+
+def measurement_deck(header, netlist, measurement, timing, vdd, vref, laps):
+    """One polarity of one measurement, ending timing.tail after met or ovf."""
+    lines = [f"* msb {measurement.name}, laps setting {laps}"]
+    lines += circuit(header, netlist, vdd, vref, laps)
+    lines += controls(control_levels(measurement, timing), vdd, timing.edge)
+
+    # The stop conditions are breakpoints 2 and 3 after the save, and are
+    # deleted at the halt so that the run can resume for its tail.
+    half = vdd / 2
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(SAVED),
+        f"stop when v(met) > {half:g}",
+        f"stop when v(ovf) > {half:g}",
+        f"tran {timing.step:g}n {timing.limit:g}n",
+        "let halt = time[length(time) - 1]",
+        f"if halt lt {(timing.limit - 1) * 1e-9:g}",
+        "  delete 2 3",
+        f"  let tail = halt + {timing.tail * 1e-9:g}",
+        "  stop when time > $&tail",
+        "  resume",
+        "end",
+        "let last = length(time) - 1",
+        "let t_end_ns = time[last]*1e9",
+        "let t_halt_ns = halt*1e9",
+        'echo "t_halt_ns = $&t_halt_ns"',
+        'echo "t_end_ns = $&t_end_ns"',
+    ]
+    for signal in SAVED:
+        lines += [f"let {signal}_end = v({signal})[last]",
+                  f'echo "{signal} = $&{signal}_end"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitance_deck(header, netlist, vdd, vref):
+    """Each bit of each side to vref alone, the rest at vcm, vref driven with ac 1."""
+    idle = {"smpt": 1, "act": 0, "tdc_rst": 1, "smp": 0}
     for side in "pn":
         for bit in range(BITS):
-            lines.append(f"alter vmid_{side}{bit} dc=0")
-            lines.append(f"alter vup_{side}{bit} dc={vdd}")
-            lines += [f"alter vmid_{other}{b} dc={vdd}" for other in "pn"
-                      for b in range(BITS) if (other, b) != (side, bit)]
-            lines.append("ac lin 1 1meg 1meg")
-            lines.append(f"let cap_{side}{bit} = abs(imag(i(vcmtsrc)))/(2*pi*1e6)")
-            lines.append(f'echo "cap_{side}{bit} = $&cap_{side}{bit}"')
-            lines.append(f"alter vup_{side}{bit} dc=0")
-    lines += [f"alter vmid_{side}{bit} dc=0" for side in "pn" for bit in range(BITS)]
-    lines.append("alter vsmpt dc=0")
-    return lines
+            idle.update({f"up_{side}{bit}": 0, f"dn_{side}{bit}": 0, f"mid_{side}{bit}": 1})
+    lines = ["* msb bit capacitances"]
+    lines += circuit(header, netlist, vdd, vref, LAPS_FIRST)
+    for name, level in idle.items():
+        lines.append(f"v{name} {name}_in 0 dc {drive(level, vdd):g}")
+        lines.append(f"xbuf_{name} {name}_in {name} vdd vss ctrl_buffer")
+
+    lines += [".control", "set num_threads=1"]
+    for side in "pn":
+        for bit in range(BITS):
+            lines += [f"alter vmid_{side}{bit} dc={drive(0, vdd):g}",
+                      f"alter vup_{side}{bit} dc={drive(1, vdd):g}",
+                      "ac lin 1 1meg 1meg",
+                      f"let cap_{side}{bit} = abs(imag(i(vcmtsrc)))/(2*pi*1e6)",
+                      f'echo "cap_{side}{bit} = $&cap_{side}{bit}"',
+                      f"alter vup_{side}{bit} dc={drive(0, vdd):g}",
+                      f"alter vmid_{side}{bit} dc={drive(1, vdd):g}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------ results
@@ -243,7 +280,7 @@ def reading(values, measurement, vdd):
 
     if not level("met") and not level("ovf"):
         raise BenchError(f"{measurement.name}: the TDC neither caught up nor overflowed")
-    count = sum(level(f"count{bit}") << bit for bit in range(8))
+    count = sum(level(f"count{bit}") << bit for bit in range(COUNT_BITS))
     return calibration.Reading(line1_leads=level("lead"), count=count, overflow=level("ovf"))
 
 
@@ -279,18 +316,101 @@ def weight_error(values, measurements, vdd):
     return measured - actual, result, sides
 
 
-# ------------------------------------------------------------------ run
+def lap_choice(first, second, laps):
+    """The controller's search: raise the laps while s1 c1 - s2 c2 < 32."""
+    difference = first.sign * first.count - second.sign * second.count
+    return difference >= 2 * SEARCH_COUNTS or laps == LAPS_LAST
+
+
+# ------------------------------------------------------------------ runs
 def simulate(folder, name, text):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    log = Path(folder) / f"{name}.log"
+    """One ngspice run in its own folder; its printed values, prefixed by name."""
+    run = Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+
+    # ngspice reads .spiceinit (the kit's OSDI models) from its working folder
+    spiceinit = Path(folder) / ".spiceinit"
+    if spiceinit.is_file():
+        shutil.copy(spiceinit, run / ".spiceinit")
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    log = run / f"{name}.log"
     with log.open("w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run,
                               stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text()
     if done.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
         raise BenchError(f"ngspice failed in {name}, see {log}")
     return read_values(output)
+
+
+def simulate_all(folder, jobs):
+    """Runs (name, prefix, deck) jobs WORKERS at a time; merged values."""
+    values = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda job: (job[1], simulate(folder, job[0], job[2])), jobs))
+    for prefix, printed in results:
+        values.update({f"{prefix}{name}": value for name, value in printed.items()})
+    return values
+
+
+def calibrate_on_transistors(folder, header, netlist, vdd, vref, timing):
+    measurements = schedule()
+    first, second = reference_pair(1)
+
+    # lap search, on the 1 LSB reference as the controller does it
+    values, laps = {}, LAPS_FIRST
+    while True:
+        jobs = [(f"laps{laps}_{m.name}", f"{m.name}_",
+                 measurement_deck(header, netlist, m, timing, vdd, vref, laps))
+                for m in (first, second)]
+        values = simulate_all(folder, jobs)
+        pair = (reading(values, first, vdd), reading(values, second, vdd))
+        print(f"laps{laps}_ref1_raw_difference = "
+              f"{pair[0].sign * pair[0].count - pair[1].sign * pair[1].count}")
+        if lap_choice(*pair, laps):
+            break
+        laps += 1
+
+    # every other measurement, the capacitances, and ref1_first again
+    jobs = [(m.name, f"{m.name}_", measurement_deck(header, netlist, m, timing, vdd, vref, laps))
+            for m in measurements if m.name not in (first.name, second.name)]
+    jobs.append(("capacitance", "", capacitance_deck(header, netlist, vdd, vref)))
+    jobs.append(("repeat_ref1_first", "repeat_",
+                 measurement_deck(header, netlist, first, timing, vdd, vref, laps)))
+    values.update(simulate_all(folder, jobs))
+    return values, laps, measurements
+
+
+def repeat_difference(values, vdd):
+    """Count difference of ref1_first run twice in two processes."""
+    first = reference_pair(1)[0]
+    again = Measurement("repeat", first.start_p, first.end_p)
+    return reading(values, again, vdd).count - reading(values, first, vdd).count
+
+
+def report(values, measurements, laps, vdd):
+    error, result, sides = weight_error(values, measurements, vdd)
+    lines = [f"laps_setting = {laps}", f"laps = {8 << laps}"]
+    for measurement in measurements:
+        taken = reading(values, measurement, vdd)
+        lines.append(f"count_{measurement.name} = {taken.count}")
+        lines.append(f"lead_{measurement.name} = {int(taken.line1_leads)}")
+    lines += [
+        f"repeat_count_difference = {repeat_difference(values, vdd)}",
+        f"zero_count = {result.zero_count:g}",
+        f"gain_k = {result.gain:g}",
+        f"counts_per_lsb = {1 / result.gain:g}",
+        f"offset_b = {result.offset:g}",
+    ]
+    for side, row in sides.items():
+        lines.append(f"cap_sum_{side}_pf = {sum(row) * 1e12:g}")
+    lines += [
+        f"w10_measured = {result.scaled[BITS - 1]:g}",
+        f"w10_capacitance = {capacitance_ratio(sides):g}",
+        f"weight_error_lsb = {error:g}",
+    ]
+    return lines
 
 
 def main():
@@ -302,40 +422,15 @@ def main():
         return 1
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
-    timing = Timing()
-    measurements = schedule()
 
     try:
-        laps = None
-        for setting in LAP_SETTINGS:
-            references = list(reference_pair(1))
-            values = simulate(folder, f"laps{setting[0]}{setting[1]}",
-                              deck(header, netlist, references, timing, vdd, vref, setting,
-                                   capacitance=False))
-            span = calibration.combine([reading(values, m, vdd) for m in references])
-            print(f"laps{setting[0]}{setting[1]}_counts = {span:g}")
-            if span >= COUNTS_PER_LSB[0]:
-                laps = setting
-                break
-        if laps is None:
-            raise BenchError("no lap count gives 16 counts for 1 LSB")
-
-        values = simulate(folder, "calibration",
-                          deck(header, netlist, measurements, timing, vdd, vref, laps))
-        error, result, sides = weight_error(values, measurements, vdd)
+        values, laps, measurements = calibrate_on_transistors(
+            folder, header, netlist, vdd, vref, Timing())
+        lines = report(values, measurements, laps, vdd)
     except (BenchError, calibration.GarbledCounts) as problem:
         print(f"msb bench failed: {problem}", file=sys.stderr)
         return 1
-
-    print(f"laps_setting = {laps[0] * 2 + laps[1]}")
-    print(f"zero_count = {result.zero_count:g}")
-    print(f"counts_per_lsb = {1 / result.gain:g}")
-    print(f"offset_b = {result.offset:g}")
-    for side, row in sides.items():
-        print(f"cap_sum_{side}_pf = {sum(row) * 1e12:g}")
-    print(f"w10_measured = {result.scaled[BITS - 1]:g}")
-    print(f"w10_capacitance = {capacitance_ratio(sides):g}")
-    print(f"weight_error_lsb = {error:g}")
+    print("\n".join(lines))
     return 0
 
 
