@@ -107,3 +107,42 @@ def test_extra_units_reach_the_c10_net():
     patched = msb.cdac_side_with_extra_units(text)
     assert patched.count("top bot10 cap_cmim") == msb.EXTRA_C10_UNITS
     assert patched.rstrip().endswith(".ends cdac_side")
+
+
+def test_controls_are_driven_inverted_through_the_buffer():
+    assert msb.drive(1, VDD) == 0
+    assert msb.drive(0, VDD) == VDD
+    text = msb.pwl([(0, 1), (5.0, 0)], VDD, 0.5)
+    assert text == "0 0 5n 0 5.5n 1.2"
+
+
+def test_lap_search_stops_at_sixteen_counts_a_reference():
+    def pair(first, second):
+        return calibration.Reading(*first), calibration.Reading(*second)
+
+    assert msb.lap_choice(*pair((True, 20), (False, 12)), 1)
+    assert not msb.lap_choice(*pair((True, 20), (False, 11)), 1)
+    assert not msb.lap_choice(*pair((False, 12), (True, 20)), 1)
+    assert not msb.lap_choice(*pair((True, 20), (True, 5)), 2)
+    assert msb.lap_choice(*pair((True, 1), (False, 1)), msb.LAPS_LAST)
+
+
+def test_repeat_difference_reads_both_runs():
+    values = record()
+    assert msb.repeat_difference({**values, **{k.replace("ref1_first", "repeat"): v
+                                               for k, v in values.items()
+                                               if k.startswith("ref1_first")}}, VDD) == 0
+    values.update({k.replace("ref1_first", "repeat"): v for k, v in values.items()
+                   if k.startswith("ref1_first")})
+    values["repeat_count0"] = VDD - values["repeat_count0"]
+    assert abs(msb.repeat_difference(values, VDD)) == 1
+
+
+def test_measurement_deck_stops_after_met():
+    first = msb.reference_pair(1)[0]
+    text = msb.measurement_deck("h.spice", "n.spice", first, msb.Timing(), VDD, 0.9, 2)
+    assert "stop when v(met) > 0.6" in text
+    assert "stop when v(ovf) > 0.6" in text
+    assert "delete 2 3" in text
+    assert text.index("save ") < text.index("stop when v(met)") < text.index("stop when v(ovf)")
+    assert "vlaps1 laps1_in 0 0" in text and "vlaps0 laps0_in 0 1.2" in text
