@@ -1,33 +1,91 @@
 * ==============================================================================
-* tdc.sp                         TDC counts for 1 LSB at 64 laps
+* tdc.sp                         Vernier TDC at its alias-risk phases
 * ==============================================================================
-
-* A whole count through the comparator at 64 laps simulates for some 40 CPU
-* minutes, so the figure is taken in two parts of one transient. The
-* comparator gives the skew of its two lap edges for 1 and 2 LSB on the top
-* plates, and the two Vernier rings, started together, give T2 - T1. The
-* counts for 1 LSB are the added skew over T2 - T1, which is the slope that
-* calibration measures (N2 - N1).
 
 .include ../spice/lap_counter.spice
 .include ../spice/tdc_comparator.spice
+.include ../spice/vernier_tdc.spice
 
-.param vcmt = 0.6
-.param vcm  = 0.45
-.param vin  = 1.758m
+.param phase    = 0
+.param lead_at  = 5n
+.param rings_at = 5n
+.param cmp_on   = 0
+.param vcmt     = 0.6
+.param vcm      = 0.45
+.param vin      = 1.758m
 * The CDAC and the limiter gates share the step, so the bottom step is scaled
 * up by (1.2 pF + gate and switch load) / 1.2 pF to leave vin on the top plates.
-.param gain = 1.133
+.param gain     = 1.133
 
-* ------------------------------------------------------------------ supplies
-vdd  vdd  0 {vdd}
+vdd vdd 0 {vdd}
+
+* ==============================================================================
+* Vernier TDC
+* ==============================================================================
+
+* ------------------------------------------------------------------ edges
+* Each edge comes through 200 Ohm and a two-inverter buffer, the same for both.
+vrst rsts 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+vld  lds  0 pwl(0 0 {lead_at} 0 {lead_at + 0.1n} {vdd})
+vlg  lgs  0 pwl(0 0 {lead_at + phase} 0 {lead_at + phase + 0.1n} {vdd})
+rrst rsts rst 200
+rld  lds  ldin 200
+rlg  lgs  lgin 200
+
+xld1 ldb      ldin 0   0   sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xld2 ldb      ldin vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xld3 out_fast ldb  0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xld4 out_fast ldb  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xlg1 lgb      lgin 0   0   sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xlg2 lgb      lgin vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xlg3 out_slow lgb  0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xlg4 out_slow lgb  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* wire estimates, buffer nodes
+cwl1 ldb      0 1f
+cwl2 lgb      0 1f
+cwl3 out_fast 0 2f
+cwl4 out_slow 0 2f
+
+xdut out_fast out_slow rst c7 c6 c5 c4 c3 c2 c1 c0 met ovf vdd 0 vernier_tdc
+
+* flop inputs as loads
+xl0 c0  0 0 l0q l0b vdd 0 count_flop
+xl1 c1  0 0 l1q l1b vdd 0 count_flop
+xl2 c2  0 0 l2q l2b vdd 0 count_flop
+xl3 c3  0 0 l3q l3b vdd 0 count_flop
+xl4 c4  0 0 l4q l4b vdd 0 count_flop
+xl5 c5  0 0 l5q l5b vdd 0 count_flop
+xl6 c6  0 0 l6q l6b vdd 0 count_flop
+xl7 c7  0 0 l7q l7b vdd 0 count_flop
+xlm met 0 0 lmq lmb vdd 0 count_flop
+xlo ovf 0 0 loq lob vdd 0 count_flop
+
+* ------------------------------------------------------------------ rings alone
+* A second ring pair, started together, gives T2 and T1 in the first run and
+* is held in reset afterwards.
+vrs rss 0 pwl(0 0 {rings_at} 0 {rings_at + 0.1n} {vdd})
+rrs rss rsin 200
+xrs1 rsb   rsin 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrs2 rsb   rsin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrs3 rstart rsb 0   0   sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrs4 rstart rsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwr1 rsb    0 1f
+cwr2 rstart 0 2f
+xrslow rstart 0 rslow vdd 0 vernier_ring_slow
+xrfast rstart 0 rfast vdd 0 vernier_ring_fast
+xlrs rslow 0 0 lrsq lrsb vdd 0 count_flop
+xlrf rfast 0 0 lrfq lrfb vdd 0 count_flop
+
+* ==============================================================================
+* comparator, for the counts a LSB
+* ==============================================================================
+
 vcmt cmts 0 {vcmt}
 rcmt cmts cmt 1k
 
-* ------------------------------------------------------------------ controls
 vhold  holdp 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vholdn holdn 0 pwl(0 0 5n 0 5.1n {vdd})
-vact   acts  0 pwl(0 0 10n 0 10.1n {vdd})
+vact   acts  0 pwl(0 0 10n 0 10.1n {vdd*cmp_on})
 rhold holdp hold 200
 rholdn holdn holdb 200
 ract  acts act 200
@@ -35,7 +93,6 @@ vlaps lapss 0 {vdd}
 rlaps1 lapss laps1 1k
 rlaps0 lapss laps0 1k
 
-* ------------------------------------------------------------------ CDAC sides
 vbp botps 0 pwl(0 {vcm} 6n {vcm} 6.2n {vcm + gain*vin/2})
 vbn botns 0 pwl(0 {vcm} 6n {vcm} 6.2n {vcm - gain*vin/2})
 rbp botps botp 100
@@ -52,68 +109,239 @@ xpp topp holdb cmt vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2
 xnn topn hold  cmt 0   sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpn topn holdb cmt vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* ------------------------------------------------------------------ comparator
-xcmp topp topn act laps1 laps0 lead done out_fast out_slow vdd 0 tdc_comparator
-
-* ------------------------------------------------------------------ Vernier rings
-vstart starts 0 pwl(0 0 10n 0 10.1n {vdd})
-rstart starts start 200
-xslow start 0 slow vdd 0 vernier_ring_slow
-xfast start 0 fast vdd 0 vernier_ring_fast
-
-* flop inputs as loads
-xl1 lead     0 0 ql1 qbl1 vdd 0 count_flop
-xl2 done     0 0 ql2 qbl2 vdd 0 count_flop
-xl3 out_fast 0 0 ql3 qbl3 vdd 0 count_flop
-xl4 out_slow 0 0 ql4 qbl4 vdd 0 count_flop
-xl5 slow     0 0 ql5 qbl5 vdd 0 count_flop
-xl6 fast     0 0 ql6 qbl6 vdd 0 count_flop
+xcmp topp topn act laps1 laps0 lead done cf cs vdd 0 tdc_comparator
+xlc1 lead 0 0 lc1q lc1b vdd 0 count_flop
+xlc2 done 0 0 lc2q lc2b vdd 0 count_flop
+xlc3 cf   0 0 lc3q lc3b vdd 0 count_flop
+xlc4 cs   0 0 lc4q lc4b vdd 0 count_flop
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear
+set step = 200p
 
-* ------------------------------------------------------------------ 1 and 2 LSB
+* ==============================================================================
+* rings alone
+* ==============================================================================
+* Values pass from run to run as variables, because each run opens a new plot.
+alterparam lead_at = 1
+reset
+save vdd rfast rslow
+tran $step 60n
+let half = 0.5*v(vdd)[0]
+meas tran s2  when v(rslow)=half rise=2
+meas tran s12 when v(rslow)=half rise=12
+meas tran f2  when v(rfast)=half rise=2
+meas tran f12 when v(rfast)=half rise=12
+meas tran ff2 when v(rfast)=half fall=2
+let t2 = (s12 - s2)/10
+let t1 = (f12 - f2)/10
+let delta = t2 - t1
+let high = ff2 - f2
+if s12 le s2 or f12 le f2 or high le 0
+  echo "tdc: rings not measured"
+  quit 1
+end
+set t2 = $&t2
+set t1 = $&t1
+set delta = $&delta
+set high = $&high
+let t2_ns = t2*1e9
+let t1_ns = t1*1e9
+let delta_ps = delta*1e12
+let delta_pct = 100*delta/t2
+let high_ns = high*1e9
+echo "t2_ns = $&t2_ns"
+echo "t1_ns = $&t1_ns"
+echo "delta_ps = $&delta_ps"
+echo "delta_pct = $&delta_pct"
+echo "fast_high_ns = $&high_ns"
+
+* Without a resolution of at least 0.2 % of T2 the phases would only run into
+* the wrap, so they are left out and their figures are not measured.
+if delta_pct lt 0.2
+  echo "tdc: no resolution, phases not measured"
+  quit 0
+end
+
+* ==============================================================================
+* phases
+* ==============================================================================
+* Each phase is t2mult T2 + dmult (T2 - T1). Kind 1 is in range (met, no ovf,
+* count within 2 of phase/(T2 - T1)), kind 2 beyond range (ovf). Each run
+* stops 5 ns after met or ovf, once the ripple count has settled.
+alterparam rings_at = 1
+alterparam lead_at = 5e-9
+set worst_error = 0
+set worst_stop = 1
+set ovf_in_range = 0
+set ovf_beyond = 1
+set zero_count = -1
+set settle_ns = 1000
+foreach index 0 1 2 3 4 5 6 7 8
+  compose t2mult values 0 0 0.5 0.5 1 1 3.4 0 16
+  compose dmult  values 0 1 -1 1 -1 1 0 259 0
+  compose kinds  values 1 1 1 1 1 1 1 2 2
+  let delay = t2mult[$index]*$t2 + dmult[$index]*$delta
+  let kind = kinds[$index]
+  let limit = 5e-9 + delay + 300*$t1 + 20e-9
+  set delay = $&delay
+  set kind = $&kind
+  set limit = $&limit
+  alterparam phase = $delay
+  reset
+  delete all
+  save vdd met ovf c0 c1 c2 c3 c4 c5 c6 c7 xdut.fastb xdut.slow xdut.eq xdut.xfast.n4 xdut.xfast.en
+  stop when v(met) > 0.5
+  stop when v(ovf) > 0.5
+  tran $step $limit
+  let settle = time[length(time)-1] + 5n
+  delete all
+  stop when time > $&settle
+  resume
+
+  let half = 0.5*v(vdd)[0]
+  let last = length(time) - 1
+  let count = (v(c0)[last] gt half) + 2*(v(c1)[last] gt half) + 4*(v(c2)[last] gt half) + 8*(v(c3)[last] gt half) + 16*(v(c4)[last] gt half) + 32*(v(c5)[last] gt half) + 64*(v(c6)[last] gt half) + 128*(v(c7)[last] gt half)
+  let caught = v(met)[last] gt half
+  let over = v(ovf)[last] gt half
+  let ideal = $delay/$delta
+  let phase_ns = $delay*1e9
+  echo "phase_ns_$index = $&phase_ns"
+  echo "count_$index = $&count"
+  echo "ideal_$index = $&ideal"
+  echo "met_$index = $&caught"
+  echo "ovf_$index = $&over"
+
+  if $kind eq 1
+    let error = abs(count - ideal)
+    if caught eq 0
+      let error = 999
+    end
+    if error gt $worst_error
+      set worst_error = $&error
+    end
+    if over eq 1
+      set ovf_in_range = 1
+    end
+    if $index eq 0
+      set zero_count = $&count
+    end
+
+    * stop: the enable of the fast ring falls before the stage edge that
+    * would start its next lap
+    let tmet = -1
+    let tcmp = -1
+    let tn4 = -1
+    let ten = -1
+    if caught eq 1
+      meas tran tmet when v(met)=half rise=1
+      let from = tmet - 0.6*$t1
+      meas tran tcmp when v(xdut.fastb)=half rise=1 td=$&from
+      meas tran tn4  when v(xdut.xfast.n4)=half rise=1 td=$&tcmp
+      meas tran ten  when v(xdut.xfast.en)=half fall=1 td=$&tcmp
+    end
+    let stop_margin = tn4 - ten
+    if tmet le 0 or tcmp ge tmet or ten le tcmp or tn4 le tcmp
+      let stop_margin = -1
+    end
+    if stop_margin lt $worst_stop
+      set worst_stop = $&stop_margin
+    end
+  else
+    if over eq 0
+      set ovf_beyond = 0
+    end
+  end
+
+  * settling: at 16 T2 the slow count wraps from 15 to 0 before the fast
+  * ring's first counted edge, the longest ripple, which eq follows. eqs
+  * samples eq at the next fast edge, T1 - (T2 - T1) or more after a slow edge.
+  if $index eq 8
+    let ts17 = -1
+    let teq = -1
+    meas tran ts17 when v(xdut.slow)=half rise=17
+    meas tran teq when v(xdut.eq)=half rise=1 td=$&ts17
+    let settle_ns = (teq - ts17)*1e9
+    if ts17 le 0 or teq le ts17
+      let settle_ns = 1000
+    end
+    set settle_ns = $&settle_ns
+  end
+end
+
+let count_error = $worst_error
+let ovf_in_range = $ovf_in_range
+let ovf_beyond = $ovf_beyond
+let zero_count = $zero_count
+let stop_margin_ns = $worst_stop*1e9
+let slow_settle_ns = $settle_ns
+let settle_margin_ns = ($t1 - $delta)*1e9 - slow_settle_ns
+echo "count_error = $&count_error"
+echo "ovf_in_range = $&ovf_in_range"
+echo "ovf_beyond = $&ovf_beyond"
+echo "zero_count = $&zero_count"
+echo "stop_margin_ns = $&stop_margin_ns"
+echo "slow_settle_ns = $&slow_settle_ns"
+echo "settle_margin_ns = $&settle_margin_ns"
+
+* ==============================================================================
+* counts a LSB at each lap setting
+* ==============================================================================
+* One 64-lap comparison for each input. The lap counters' outputs give the
+* skew at 8, 16, 32 and 64 laps, the same edges that each lap setting passes
+* to the arbiter.
+alterparam phase = 1
+alterparam lead_at = 1
+alterparam cmp_on = 1
 foreach size 1 2
   let volts = $size*1.758e-3
   alterparam vin = $&volts
   reset
   delete all
-  save vdd out_fast out_slow slow fast
-  tran 50p 400n
+  save vdd xcmp.xlaps1.q3 xcmp.xlaps1.q4 xcmp.xlaps1.q5 xcmp.xlaps1.q6 xcmp.xlaps2.q3 xcmp.xlaps2.q4 xcmp.xlaps2.q5 xcmp.xlaps2.q6
+  tran $step 400n
   let half = 0.5*v(vdd)[0]
-  meas tran lead_edge when v(out_fast)=$&half rise=1
-  meas tran lag_edge  when v(out_slow)=$&half rise=1
-  let skew = lag_edge - lead_edge
-  set skew$size = $&skew
-  if $size eq 1
-    meas tran s2  when v(slow)=$&half rise=2
-    meas tran s12 when v(slow)=$&half rise=12
-    meas tran f2  when v(fast)=$&half rise=2
-    meas tran f12 when v(fast)=$&half rise=12
-    let t2 = (s12 - s2)/10
-    let t1 = (f12 - f2)/10
-    set t2 = $&t2
-    set t1 = $&t1
+  foreach bit 3 4 5 6
+    let a$bit = -1
+    let b$bit = -1
+    meas tran a$bit when v(xcmp.xlaps1.q$bit)=half rise=1
+    meas tran b$bit when v(xcmp.xlaps2.q$bit)=half rise=1
+    if a$bit le 0 or b$bit le 0
+      echo "tdc: comparator not measured"
+      quit 1
+    end
+    let skew = abs(b$bit - a$bit)
+    set k$size$bit = $&skew
   end
 end
 
-* ------------------------------------------------------------------ figures
-let delta = $t2 - $t1
-let counts_per_lsb = ($skew2 - $skew1)/delta
-let skew_lsb_ns = ($skew2 - $skew1)*1e9
-let delta_ps = delta*1e12
-let t2_ns = $t2*1e9
-let range_counts = $t2/(2*delta)
-if delta gt 0 and $skew2 gt $skew1
-  echo "counts_per_lsb = $&counts_per_lsb"
-  echo "skew_lsb_ns = $&skew_lsb_ns"
-  echo "delta_ps = $&delta_ps"
-  echo "t2_ns = $&t2_ns"
-  echo "range_counts = $&range_counts"
-else
-  echo "tdc: no resolution"
-  quit 1
+* The controller starts at 16 laps and doubles while the 1 LSB pair (both
+* polarities, zero count included) reads under 32.
+let pair16 = 2*($k14/$delta + $zero_count)
+let pair32 = 2*($k15/$delta + $zero_count)
+let laps_selected = 64
+let counts_per_lsb = ($k26 - $k16)/$delta
+if pair32 ge 32
+  let laps_selected = 32
+  let counts_per_lsb = ($k25 - $k15)/$delta
 end
+if pair16 ge 32
+  let laps_selected = 16
+  let counts_per_lsb = ($k24 - $k14)/$delta
+end
+let counts_8 = ($k23 - $k13)/$delta
+let counts_16 = ($k24 - $k14)/$delta
+let counts_32 = ($k25 - $k15)/$delta
+let counts_64 = ($k26 - $k16)/$delta
+* 2 LSB reference plus three sigma of offset (2.85 mV at tt)
+let max_phase_counts = (2 + 3*2.85/1.758)*counts_per_lsb + $zero_count
+echo "counts_8 = $&counts_8"
+echo "counts_16 = $&counts_16"
+echo "counts_32 = $&counts_32"
+echo "counts_64 = $&counts_64"
+echo "laps_selected = $&laps_selected"
+echo "counts_per_lsb = $&counts_per_lsb"
+echo "max_phase_counts = $&max_phase_counts"
 .endc
 .end

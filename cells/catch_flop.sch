@@ -23,18 +23,18 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {inverts the sample, so q rises on a low slow ring} 450 45 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 840 0 0 0 {name=MNC1 w=0.3u l=0.4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 840 0 0 0 {name=MNC1 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=k2}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {clock delay, longer than the setup time, so a tie counts above zero} 870 45 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 1260 0 0 0 {name=MPC1 w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+T {third of three clock-delay inverters, minimum size} 870 45 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 1260 0 0 0 {name=MPC1 w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=k2}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {clock delay, longer than the setup time, so a tie counts above zero} 1290 45 0 0 0.18 0.18 {}
+T {third of three clock-delay inverters, minimum size} 1290 45 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 0 220 0 0 {name=MNC2 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=clkb}
@@ -181,3 +181,35 @@ C {devices/capa.sym} 3000 1320 0 0 {name=C11 m=1 value=0.5f footprint=1206 devic
 C {devices/lab_pin.sym} 3000 1290 0 0 {name=l105 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 3000 1350 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {wire estimate, stack node} 3020 1360 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 420 1100 0 0 {name=MNK1 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1070 0 0 {name=l200 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 400 1100 0 0 {name=l201 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 440 1130 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1100 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {clock delay, minimum size: the sample is taken about half of T2 - T1 after the fast edge} 450 1145 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 840 1100 0 0 {name=MPK1 w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1070 0 0 {name=l204 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l205 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 860 1130 0 0 {name=l206 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 1100 0 0 {name=l207 sig_type=std_logic lab=vdd}
+T {clock delay, minimum size: the sample is taken about half of T2 - T1 after the fast edge} 870 1145 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 1260 1100 0 0 {name=MNK2 w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1070 0 0 {name=l208 sig_type=std_logic lab=k2}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l209 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 1280 1130 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1100 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {clock delay, minimum size: the sample is taken about half of T2 - T1 after the fast edge} 1290 1145 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 1680 1100 0 0 {name=MPK2 w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1070 0 0 {name=l212 sig_type=std_logic lab=k2}
+C {devices/lab_pin.sym} 1660 1100 0 0 {name=l213 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 1700 1130 0 0 {name=l214 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 1100 0 0 {name=l215 sig_type=std_logic lab=vdd}
+T {clock delay, minimum size: the sample is taken about half of T2 - T1 after the fast edge} 1710 1145 0 0 0.18 0.18 {}
+C {devices/capa.sym} 3300 1320 0 0 {name=C12 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 3300 1290 0 0 {name=l216 sig_type=std_logic lab=k1}
+C {devices/lab_pin.sym} 3300 1350 0 0 {name=l217 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 3320 1360 0 0 0.18 0.18 {}
+C {devices/capa.sym} 3600 1320 0 0 {name=C13 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 3600 1290 0 0 {name=l218 sig_type=std_logic lab=k2}
+C {devices/lab_pin.sym} 3600 1350 0 0 {name=l219 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 3620 1360 0 0 0.18 0.18 {}

@@ -1,5 +1,5 @@
 * ==============================================================================
-* vernier_tdc.spice              Vernier ring TDC with catch and overflow
+* vernier_tdc.spice              Vernier ring TDC, both rings counted
 * ==============================================================================
 
 .subckt vernier_tdc out_fast out_slow rst count7 count6 count5 count4 count3
@@ -7,7 +7,7 @@
 
 * ------------------------------------------------------------------ rings
 * The leading edge starts the slow ring and the lagging edge the fast ring.
-* The fast ring stops at the catch, which freezes the count.
+* met stops the fast ring, which freezes the count.
 * Stop gate (rst or met): minimum NMOS, 1 um series PMOS for a balanced edge,
 * because it switches once a measurement and only loads the ring's start input.
 xslow out_fast rst  slow vdd vss vernier_ring_slow
@@ -20,8 +20,16 @@ xmp_h2 stopb met hm  vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd
 xmn_h3 stop stopb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmp_h3 stop stopb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
+* ------------------------------------------------------------------ lap gates
+* Both counters skip their ring's first edge. armed rises at the first falling
+* edge, while the ring is low, so a gated clock never starts with a short pulse.
+xgs slow sarm sclk slowb vdd vss lap_gate
+xas vdd  slowb rst sarm sarmb vdd vss count_flop
+xgf fast farm fclk fastb vdd vss lap_gate
+xaf vdd  fastb rst farm farmb vdd vss count_flop
+
 * ------------------------------------------------------------------ lap count of the fast ring
-xc0 qb0 fast rst count0 qb0 vdd vss count_flop
+xc0 qb0 fclk rst count0 qb0 vdd vss count_flop
 xc1 qb1 qb0  rst count1 qb1 vdd vss count_flop
 xc2 qb2 qb1  rst count2 qb2 vdd vss count_flop
 xc3 qb3 qb2  rst count3 qb3 vdd vss count_flop
@@ -30,24 +38,42 @@ xc5 qb5 qb4  rst count5 qb5 vdd vss count_flop
 xc6 qb6 qb5  rst count6 qb6 vdd vss count_flop
 xc7 qb7 qb6  rst count7 qb7 vdd vss count_flop
 
+* ------------------------------------------------------------------ lap count of the slow ring
+xs0 sqb0 sclk rst s0 sqb0 vdd vss count_flop
+xs1 sqb1 sqb0 rst s1 sqb1 vdd vss count_flop
+xs2 sqb2 sqb1 rst s2 sqb2 vdd vss count_flop
+xs3 sqb3 sqb2 rst s3 sqb3 vdd vss count_flop
+
+xeq count3 count2 count1 count0 qb3 qb2 qb1 qb0 s3 s2 s1 s0 sqb3 sqb2 sqb1 sqb0
++ eq vdd vss lap_equal
+
 * ------------------------------------------------------------------ catch
-xcatch slow fast rst met vdd vss catch_flop
+* caught is the inverted sample of the slow ring at a fast edge, and held the
+* slow level at the previous fast edge, reset low. held and eqs take the
+* gated edges: at the first fast edge held would take catch_flop's reset
+* state, which reads as a high slow level. eqs holds the equality of the lap
+* counts as they stood before this fast edge, when the slow count has had a
+* whole lap to settle. An overtaking (held high, caught high) with equal
+* counts is taken at the fast falling edge, half a lap later.
+xcatch slow fast rst caught vdd vss catch_flop
+xheld  level fclk rst held heldb vdd vss count_flop
+xeqs   eq fclk rst eqs eqsb vdd vss count_flop
+xhit   caught held eqs level hit vdd vss catch_gate
+xmet   hit fastb rst met metb vdd vss count_flop
 
 * ------------------------------------------------------------------ overflow
-* late: the fast ring has not started when the slow ring ends its first half
-* lap (its first falling edge). wrap: the count passes 255 without a catch.
+* early: the slow count reaches 16 before the fast ring's first lap ends,
+* where equal low bits could meet at a false lap. wrap: the count passes 255.
 * Minimum devices, with 1 um series PMOS in the OR: ovf is read by the
 * controller at a clock edge, so its speed does not matter.
-xmn_sb slowb slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_sb slowb slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xhalf vdd slowb rst half halfb vdd vss count_flop
-xlate qb0 half  rst late lateb vdd vss count_flop
-xwrap vdd qb7   rst wrap wrapb vdd vss count_flop
+xsixteen vdd sqb3 rst sixteen sixteenb vdd vss count_flop
+xearly sixteen farm rst early earlyb vdd vss count_flop
+xwrap vdd qb7 rst wrap wrapb vdd vss count_flop
 
-xmn_v1 ovfb late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_v2 ovfb wrap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_v1 vm   late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp_v2 ovfb wrap vm  vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_v1 ovfb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_v2 ovfb wrap  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_v1 vm   early vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_v2 ovfb wrap  vm  vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_v3 ovf ovfb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmp_v3 ovf ovfb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
