@@ -56,7 +56,7 @@ class Timing:
     tail: float = 5.0          # run on after met or ovf, for the ripple counter
     limit: float = 1500.0      # last resort when neither met nor ovf rises
     edge: float = 0.5          # control edges at the buffer inputs
-    step: float = 0.05         # largest time step
+    step: float = 0.1          # largest time step
 
 
 # ------------------------------------------------------------------ measurements
@@ -211,19 +211,19 @@ def measurement_deck(header, netlist, measurement, timing, vdd, vref, laps):
     lines += circuit(header, netlist, vdd, vref, laps)
     lines += controls(control_levels(measurement, timing), vdd, timing.edge)
 
-    # The stop conditions are breakpoints 2 and 3 after the save, and are
-    # deleted at the halt so that the run can resume for its tail.
+    # ngspice numbers stops and saved vectors in one list, so the two stops
+    # come first and are deleted as 1 and 2 at the halt, before the tail.
     half = vdd / 2
     lines += [
         ".control",
         "set num_threads=1",
-        "save " + " ".join(SAVED),
         f"stop when v(met) > {half:g}",
         f"stop when v(ovf) > {half:g}",
+        "save " + " ".join(SAVED),
         f"tran {timing.step:g}n {timing.limit:g}n",
         "let halt = time[length(time) - 1]",
         f"if halt lt {(timing.limit - 1) * 1e-9:g}",
-        "  delete 2 3",
+        "  delete 1 2",
         f"  let tail = halt + {timing.tail * 1e-9:g}",
         "  stop when time > $&tail",
         "  resume",

@@ -143,6 +143,6 @@ def test_measurement_deck_stops_after_met():
     text = msb.measurement_deck("h.spice", "n.spice", first, msb.Timing(), VDD, 0.9, 2)
     assert "stop when v(met) > 0.6" in text
     assert "stop when v(ovf) > 0.6" in text
-    assert "delete 2 3" in text
-    assert text.index("save ") < text.index("stop when v(met)") < text.index("stop when v(ovf)")
+    assert "delete 1 2" in text
+    assert text.index("stop when v(met)") < text.index("stop when v(ovf)") < text.index("save ")
     assert "vlaps1 laps1_in 0 0" in text and "vlaps0 laps0_in 0 1.2" in text
