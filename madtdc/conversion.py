@@ -7,6 +7,11 @@ code_error_lsb is the converter's code less the code that an ideal SAR with
 the design weights gives for the same input. decide_clocks counts the clocks
 from the hold edge to the eleventh valid decision. idd_ua adds the
 controller's current from the power report to the core's measured current.
+
+The settled top-plate value of a decision is extrapolated from three samples
+taken ahead of act, because the delay lines' kickback moves the floating
+plates once the comparison runs. kickback_mv_K is that movement from act
+rising to the end of comparison K.
 """
 
 import math
@@ -79,24 +84,69 @@ def code_error_lsb(dout, vid, vref):
 
 
 # ------------------------------------------------------------------ decisions
+def settled_value(samples, step, quiet):
+    """Final value and time constant of a settling exponential.
+
+    samples are three values taken step apart. A sequence that moves by no
+    more than quiet is taken as settled at its last sample, and one that does
+    not decay gives None.
+    """
+    if len(samples) != 3 or not step > 0:
+        raise BenchError("settling needs three samples at a positive spacing")
+    first, second, last = samples
+    early = second - first
+    late = last - second
+    if max(abs(early), abs(late)) <= quiet:
+        return last, 0.0
+    if early == 0:
+        return None, None
+    ratio = late / early
+    if not 0 < ratio < 1:
+        return None, None
+    return last + late * ratio / (1 - ratio), step / math.log(1 / ratio)
+
+
+def decisions(values, vdd, vref):
+    """Each decision's lateness, settling error and kickback."""
+    quarter_lsb = vref / 512 / 4
+    step = need(values, "settle_step")
+    result = []
+    for index in range(1, DECISIONS + 1):
+        name = f"decision{index}"
+        done = logic_level(need(values, f"{name}_done"), vdd, f"{name}_done")
+        samples = [need(values, f"{name}_settle{sample}") for sample in (1, 2, 3)]
+        top_act = need(values, f"{name}_top_act")
+        top_end = need(values, f"{name}_top_end")
+        final, _ = settled_value(samples, step, quarter_lsb / 16)
+        error = None if final is None else top_act - final
+        result.append({
+            "late": done == 0,
+            "settle_error": error,
+            "unsettled": error is None or abs(error) > quarter_lsb,
+            "kickback": top_end - top_act,
+        })
+    return result
+
+
 def decide_clocks(values, vdd, vref):
     """Clocks to the eleventh valid decision, or 16 when it never comes.
 
     A decision is valid when done is high ahead of its latching edge and the
-    top plates were within a quarter LSB of their final value when act rose.
+    top plates were within a quarter LSB of their settled value when act rose.
     """
-    quarter_lsb = vref / 512 / 4
-    late = unsettled = 0
-    for index in range(1, DECISIONS + 1):
-        done = need(values, f"decision{index}_done")
-        if logic_level(done, vdd, f"decision{index}_done") == 0:
-            late += 1
-        top_act = need(values, f"decision{index}_top_act")
-        top_final = need(values, f"decision{index}_top_final")
-        if abs(top_act - top_final) > quarter_lsb:
-            unsettled += 1
+    return count_clocks(decisions(values, vdd, vref))
+
+
+def count_clocks(found):
+    late = sum(decision["late"] for decision in found)
+    unsettled = sum(decision["unsettled"] for decision in found)
     clocks = DECISIONS if late == 0 and unsettled == 0 else NOT_DECIDED
     return clocks, late, unsettled
+
+
+def worst(numbers):
+    """The number of largest magnitude, as a magnitude."""
+    return max(abs(number) for number in numbers)
 
 
 def dout_code(values, vdd):
@@ -125,19 +175,28 @@ def figures(text, vref, report):
     vdd = need(values, "vdd_value")
     vid = need(values, "vid_value")
     dout = dout_code(values, vdd)
-    clocks, late, unsettled = decide_clocks(values, vdd, vref)
+    found = decisions(values, vdd, vref)
+    clocks, late, unsettled = count_clocks(found)
     core = need(values, "idd_core_ua")
     controller = controller_current_ua(report)
-    return {
+    result = {
         "dout": dout,
         "ideal_dout": ideal_dout(vid, vref),
         "code_error_lsb": code_error_lsb(dout, vid, vref),
         "decide_clocks": clocks,
         "late_decisions": late,
         "unsettled_decisions": unsettled,
-        "idd_controller_ua": controller,
-        "idd_ua": core + controller,
     }
+    for index, decision in enumerate(found, start=1):
+        result[f"kickback_mv_{index}"] = 1e3 * decision["kickback"]
+    result["kickback_mv"] = 1e3 * worst(decision["kickback"] for decision in found)
+    errors = [decision["settle_error"] for decision in found
+              if decision["settle_error"] is not None]
+    if errors:
+        result["settle_error_mv"] = 1e3 * worst(errors)
+    result["idd_controller_ua"] = controller
+    result["idd_ua"] = core + controller
+    return result
 
 
 def main():
