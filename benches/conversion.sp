@@ -12,12 +12,12 @@
 
 .param vid=0.55
 .param tclk=125n
-.param tedge=100n
-.param trst=205n
+.param tedge=50n
+.param trst=30n
 .param rsource=200
 
 * ------------------------------------------------------------------ supplies
-vsupply vdd_src 0 pwl(0 0 100n {vdd})
+vsupply vdd_src 0 pwl(0 0 20n {vdd})
 rsupply vdd_src vdd 0.5
 vground vss 0 0
 vrefsrc vref_src 0 {vref}
@@ -69,15 +69,19 @@ cload0  dout0  0 50f
 
 .control
 set num_threads=1
-tran 0.1n 2.55u
+
+* ------------------------------------------------------------------ transient
+* The maximum step of 0.1 ns carries every comparison through. Larger steps
+* stop with 'timestep too small' (design notes, 4.3).
+tran 0.1n 2.31u
 
 * ------------------------------------------------------------------ timing
 * The controller starts sampling at a clock edge a few clocks after reset,
 * so the conversion is found from the first rise of smp_req.
 let tclk = 125n
-let tedge = 100n
+let tedge = 50n
 let ndecide = 11
-meas tran vdd_value find v(vdd) at=2.5u
+meas tran vdd_value find v(vdd) at=2.25u
 let vhalf = vdd_value / 2
 meas tran tsample when v(xcore.smp_req)=$&vhalf rise=1
 let tstart = tedge + tclk * floor((tsample - tedge) / tclk)
@@ -85,25 +89,82 @@ let topdiff = v(xcore.topp) - v(xcore.topn)
 echo "conversion_start = $&tstart"
 
 * ------------------------------------------------------------------ decisions
-* done and lead 1 ns ahead of each latching edge, and the top plates when act
-* rises and 2 ns ahead of the next edge
+* done and lead 1 ns ahead of each latching edge. The top plates are sampled
+* three times ahead of act, so that the settled value can be extrapolated
+* before the delay lines' kickback moves the floating plates, and again when
+* act rises and when done rises (or 2 ns ahead of the edge when it never does).
+* Every value is preset out of range, because a failed meas keeps the value
+* of its last success.
+let settle_step = 4n
+let settle_lead = 0.5n
+let unset = 1e9
+echo "settle_step = $&settle_step"
 let k = 1
 while k <= ndecide
+  set index = "$&k"
   let tlatch = tstart + (4 + k) * tclk
   let tlook = tlatch - 1n
-  meas tran done_at find v(xcore.done) at=$&tlook
-  meas tran lead_at find v(xcore.lead) at=$&tlook
   let tfrom = tlatch - tclk + 5n
+  let act_rise = unset
   meas tran act_rise when v(xcore.act)=$&vhalf rise=1 from=$&tfrom
-  meas tran top_at_act find topdiff at=$&act_rise
-  let tfinal = tlatch - 2n
-  meas tran top_final find topdiff at=$&tfinal
-  set index = "$&k"
-  echo "decision{$index}_done = $&done_at"
-  echo "decision{$index}_lead = $&lead_at"
-  echo "decision{$index}_act = $&act_rise"
-  echo "decision{$index}_top_act = $&top_at_act"
-  echo "decision{$index}_top_final = $&top_final"
+  if act_rise ge tlatch
+    let act_rise = tlatch
+    echo "decision{$index}_act = not measured"
+  else
+    echo "decision{$index}_act = $&act_rise"
+  end
+
+  let done_at = unset
+  meas tran done_at find v(xcore.done) at=$&tlook
+  let lead_at = unset
+  meas tran lead_at find v(xcore.lead) at=$&tlook
+  let tend = tlatch - 2n
+  let done_rise = unset
+  meas tran done_rise when v(xcore.done)=$&vhalf rise=1 from=$&act_rise
+  if done_rise lt tend
+    let tend = done_rise
+  end
+
+  let sample = 1
+  while sample le 5
+    set number = "$&sample"
+    let twhen = act_rise - settle_lead - (3 - sample) * settle_step
+    if sample eq 4
+      let twhen = act_rise
+    end
+    if sample eq 5
+      let twhen = tend
+    end
+    let top_value = unset
+    meas tran top_value find topdiff at=$&twhen
+    if top_value ge unset
+      let top_value = 0
+      set top_text = "not measured"
+    else
+      set top_text = "$&top_value"
+    end
+    if sample le 3
+      echo "decision{$index}_settle{$number} = $top_text"
+    end
+    if sample eq 4
+      echo "decision{$index}_top_act = $top_text"
+    end
+    if sample eq 5
+      echo "decision{$index}_top_end = $top_text"
+    end
+    let sample = sample + 1
+  end
+
+  if done_at ge unset
+    echo "decision{$index}_done = not measured"
+  else
+    echo "decision{$index}_done = $&done_at"
+  end
+  if lead_at ge unset
+    echo "decision{$index}_lead = not measured"
+  else
+    echo "decision{$index}_lead = $&lead_at"
+  end
   let k = k + 1
 end
 

@@ -45,21 +45,126 @@ acontroller
 + d_tdc_ovf d_tdc_met d_done d_lead d_cal_skip d_rst_n d_clk
 + ]
 + [
-+ d_smp_req d_top_req d_act_req d_laps1 d_laps0 d_tdc_rst d_up_p10 d_up_p9
-+ d_up_p8 d_up_p7 d_up_p6 d_up_p5 d_up_p4 d_up_p3 d_up_p2 d_up_p1
-+ d_up_p0 d_dn_p10 d_dn_p9 d_dn_p8 d_dn_p7 d_dn_p6 d_dn_p5 d_dn_p4
-+ d_dn_p3 d_dn_p2 d_dn_p1 d_dn_p0 d_mid_p10 d_mid_p9 d_mid_p8 d_mid_p7
-+ d_mid_p6 d_mid_p5 d_mid_p4 d_mid_p3 d_mid_p2 d_mid_p1 d_mid_p0 d_up_n10
-+ d_up_n9 d_up_n8 d_up_n7 d_up_n6 d_up_n5 d_up_n4 d_up_n3 d_up_n2
-+ d_up_n1 d_up_n0 d_dn_n10 d_dn_n9 d_dn_n8 d_dn_n7 d_dn_n6 d_dn_n5
-+ d_dn_n4 d_dn_n3 d_dn_n2 d_dn_n1 d_dn_n0 d_mid_n10 d_mid_n9 d_mid_n8
-+ d_mid_n7 d_mid_n6 d_mid_n5 d_mid_n4 d_mid_n3 d_mid_n2 d_mid_n1 d_mid_n0
-+ d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4
-+ d_dout3 d_dout2 d_dout1 d_dout0 d_raw10 d_raw9 d_raw8 d_raw7
-+ d_raw6 d_raw5 d_raw4 d_raw3 d_raw2 d_raw1 d_raw0 d_dout_valid
-+ d_cal_done d_cal_error d_act_hold
++ q_smp_req q_top_req q_act_req q_laps1 q_laps0 q_tdc_rst q_up_p10 q_up_p9
++ q_up_p8 q_up_p7 q_up_p6 q_up_p5 q_up_p4 q_up_p3 q_up_p2 q_up_p1
++ q_up_p0 q_dn_p10 q_dn_p9 q_dn_p8 q_dn_p7 q_dn_p6 q_dn_p5 q_dn_p4
++ q_dn_p3 q_dn_p2 q_dn_p1 q_dn_p0 q_mid_p10 q_mid_p9 q_mid_p8 q_mid_p7
++ q_mid_p6 q_mid_p5 q_mid_p4 q_mid_p3 q_mid_p2 q_mid_p1 q_mid_p0 q_up_n10
++ q_up_n9 q_up_n8 q_up_n7 q_up_n6 q_up_n5 q_up_n4 q_up_n3 q_up_n2
++ q_up_n1 q_up_n0 q_dn_n10 q_dn_n9 q_dn_n8 q_dn_n7 q_dn_n6 q_dn_n5
++ q_dn_n4 q_dn_n3 q_dn_n2 q_dn_n1 q_dn_n0 q_mid_n10 q_mid_n9 q_mid_n8
++ q_mid_n7 q_mid_n6 q_mid_n5 q_mid_n4 q_mid_n3 q_mid_n2 q_mid_n1 q_mid_n0
++ q_dout11 q_dout10 q_dout9 q_dout8 q_dout7 q_dout6 q_dout5 q_dout4
++ q_dout3 q_dout2 q_dout1 q_dout0 q_raw10 q_raw9 q_raw8 q_raw7
++ q_raw6 q_raw5 q_raw4 q_raw3 q_raw2 q_raw1 q_raw0 q_dout_valid
++ q_cal_done q_cal_error q_act_hold
 + ]
 + madtdc_ctrl_logic
+
+* ------------------------------------------------------------------ inversion
+* Every ctrl_buffer is one inverting stage, so the controller's outputs are
+* inverted here in the logic domain. A dac_bridge given out_low above out_high
+* skips its ramp and steps in one time point, which the time step control
+* cannot follow.
+ainv_smp_req    q_smp_req    d_smp_req    madtdc_ctrl_invert
+ainv_top_req    q_top_req    d_top_req    madtdc_ctrl_invert
+ainv_act_req    q_act_req    d_act_req    madtdc_ctrl_invert
+ainv_laps1      q_laps1      d_laps1      madtdc_ctrl_invert
+ainv_laps0      q_laps0      d_laps0      madtdc_ctrl_invert
+ainv_tdc_rst    q_tdc_rst    d_tdc_rst    madtdc_ctrl_invert
+ainv_up_p10     q_up_p10     d_up_p10     madtdc_ctrl_invert
+ainv_up_p9      q_up_p9      d_up_p9      madtdc_ctrl_invert
+ainv_up_p8      q_up_p8      d_up_p8      madtdc_ctrl_invert
+ainv_up_p7      q_up_p7      d_up_p7      madtdc_ctrl_invert
+ainv_up_p6      q_up_p6      d_up_p6      madtdc_ctrl_invert
+ainv_up_p5      q_up_p5      d_up_p5      madtdc_ctrl_invert
+ainv_up_p4      q_up_p4      d_up_p4      madtdc_ctrl_invert
+ainv_up_p3      q_up_p3      d_up_p3      madtdc_ctrl_invert
+ainv_up_p2      q_up_p2      d_up_p2      madtdc_ctrl_invert
+ainv_up_p1      q_up_p1      d_up_p1      madtdc_ctrl_invert
+ainv_up_p0      q_up_p0      d_up_p0      madtdc_ctrl_invert
+ainv_dn_p10     q_dn_p10     d_dn_p10     madtdc_ctrl_invert
+ainv_dn_p9      q_dn_p9      d_dn_p9      madtdc_ctrl_invert
+ainv_dn_p8      q_dn_p8      d_dn_p8      madtdc_ctrl_invert
+ainv_dn_p7      q_dn_p7      d_dn_p7      madtdc_ctrl_invert
+ainv_dn_p6      q_dn_p6      d_dn_p6      madtdc_ctrl_invert
+ainv_dn_p5      q_dn_p5      d_dn_p5      madtdc_ctrl_invert
+ainv_dn_p4      q_dn_p4      d_dn_p4      madtdc_ctrl_invert
+ainv_dn_p3      q_dn_p3      d_dn_p3      madtdc_ctrl_invert
+ainv_dn_p2      q_dn_p2      d_dn_p2      madtdc_ctrl_invert
+ainv_dn_p1      q_dn_p1      d_dn_p1      madtdc_ctrl_invert
+ainv_dn_p0      q_dn_p0      d_dn_p0      madtdc_ctrl_invert
+ainv_mid_p10    q_mid_p10    d_mid_p10    madtdc_ctrl_invert
+ainv_mid_p9     q_mid_p9     d_mid_p9     madtdc_ctrl_invert
+ainv_mid_p8     q_mid_p8     d_mid_p8     madtdc_ctrl_invert
+ainv_mid_p7     q_mid_p7     d_mid_p7     madtdc_ctrl_invert
+ainv_mid_p6     q_mid_p6     d_mid_p6     madtdc_ctrl_invert
+ainv_mid_p5     q_mid_p5     d_mid_p5     madtdc_ctrl_invert
+ainv_mid_p4     q_mid_p4     d_mid_p4     madtdc_ctrl_invert
+ainv_mid_p3     q_mid_p3     d_mid_p3     madtdc_ctrl_invert
+ainv_mid_p2     q_mid_p2     d_mid_p2     madtdc_ctrl_invert
+ainv_mid_p1     q_mid_p1     d_mid_p1     madtdc_ctrl_invert
+ainv_mid_p0     q_mid_p0     d_mid_p0     madtdc_ctrl_invert
+ainv_up_n10     q_up_n10     d_up_n10     madtdc_ctrl_invert
+ainv_up_n9      q_up_n9      d_up_n9      madtdc_ctrl_invert
+ainv_up_n8      q_up_n8      d_up_n8      madtdc_ctrl_invert
+ainv_up_n7      q_up_n7      d_up_n7      madtdc_ctrl_invert
+ainv_up_n6      q_up_n6      d_up_n6      madtdc_ctrl_invert
+ainv_up_n5      q_up_n5      d_up_n5      madtdc_ctrl_invert
+ainv_up_n4      q_up_n4      d_up_n4      madtdc_ctrl_invert
+ainv_up_n3      q_up_n3      d_up_n3      madtdc_ctrl_invert
+ainv_up_n2      q_up_n2      d_up_n2      madtdc_ctrl_invert
+ainv_up_n1      q_up_n1      d_up_n1      madtdc_ctrl_invert
+ainv_up_n0      q_up_n0      d_up_n0      madtdc_ctrl_invert
+ainv_dn_n10     q_dn_n10     d_dn_n10     madtdc_ctrl_invert
+ainv_dn_n9      q_dn_n9      d_dn_n9      madtdc_ctrl_invert
+ainv_dn_n8      q_dn_n8      d_dn_n8      madtdc_ctrl_invert
+ainv_dn_n7      q_dn_n7      d_dn_n7      madtdc_ctrl_invert
+ainv_dn_n6      q_dn_n6      d_dn_n6      madtdc_ctrl_invert
+ainv_dn_n5      q_dn_n5      d_dn_n5      madtdc_ctrl_invert
+ainv_dn_n4      q_dn_n4      d_dn_n4      madtdc_ctrl_invert
+ainv_dn_n3      q_dn_n3      d_dn_n3      madtdc_ctrl_invert
+ainv_dn_n2      q_dn_n2      d_dn_n2      madtdc_ctrl_invert
+ainv_dn_n1      q_dn_n1      d_dn_n1      madtdc_ctrl_invert
+ainv_dn_n0      q_dn_n0      d_dn_n0      madtdc_ctrl_invert
+ainv_mid_n10    q_mid_n10    d_mid_n10    madtdc_ctrl_invert
+ainv_mid_n9     q_mid_n9     d_mid_n9     madtdc_ctrl_invert
+ainv_mid_n8     q_mid_n8     d_mid_n8     madtdc_ctrl_invert
+ainv_mid_n7     q_mid_n7     d_mid_n7     madtdc_ctrl_invert
+ainv_mid_n6     q_mid_n6     d_mid_n6     madtdc_ctrl_invert
+ainv_mid_n5     q_mid_n5     d_mid_n5     madtdc_ctrl_invert
+ainv_mid_n4     q_mid_n4     d_mid_n4     madtdc_ctrl_invert
+ainv_mid_n3     q_mid_n3     d_mid_n3     madtdc_ctrl_invert
+ainv_mid_n2     q_mid_n2     d_mid_n2     madtdc_ctrl_invert
+ainv_mid_n1     q_mid_n1     d_mid_n1     madtdc_ctrl_invert
+ainv_mid_n0     q_mid_n0     d_mid_n0     madtdc_ctrl_invert
+ainv_dout11     q_dout11     d_dout11     madtdc_ctrl_invert
+ainv_dout10     q_dout10     d_dout10     madtdc_ctrl_invert
+ainv_dout9      q_dout9      d_dout9      madtdc_ctrl_invert
+ainv_dout8      q_dout8      d_dout8      madtdc_ctrl_invert
+ainv_dout7      q_dout7      d_dout7      madtdc_ctrl_invert
+ainv_dout6      q_dout6      d_dout6      madtdc_ctrl_invert
+ainv_dout5      q_dout5      d_dout5      madtdc_ctrl_invert
+ainv_dout4      q_dout4      d_dout4      madtdc_ctrl_invert
+ainv_dout3      q_dout3      d_dout3      madtdc_ctrl_invert
+ainv_dout2      q_dout2      d_dout2      madtdc_ctrl_invert
+ainv_dout1      q_dout1      d_dout1      madtdc_ctrl_invert
+ainv_dout0      q_dout0      d_dout0      madtdc_ctrl_invert
+ainv_raw10      q_raw10      d_raw10      madtdc_ctrl_invert
+ainv_raw9       q_raw9       d_raw9       madtdc_ctrl_invert
+ainv_raw8       q_raw8       d_raw8       madtdc_ctrl_invert
+ainv_raw7       q_raw7       d_raw7       madtdc_ctrl_invert
+ainv_raw6       q_raw6       d_raw6       madtdc_ctrl_invert
+ainv_raw5       q_raw5       d_raw5       madtdc_ctrl_invert
+ainv_raw4       q_raw4       d_raw4       madtdc_ctrl_invert
+ainv_raw3       q_raw3       d_raw3       madtdc_ctrl_invert
+ainv_raw2       q_raw2       d_raw2       madtdc_ctrl_invert
+ainv_raw1       q_raw1       d_raw1       madtdc_ctrl_invert
+ainv_raw0       q_raw0       d_raw0       madtdc_ctrl_invert
+ainv_dout_valid q_dout_valid d_dout_valid madtdc_ctrl_invert
+ainv_cal_done   q_cal_done   d_cal_done   madtdc_ctrl_invert
+ainv_cal_error  q_cal_error  d_cal_error  madtdc_ctrl_invert
+ainv_act_hold   q_act_hold   d_act_hold   madtdc_ctrl_invert
 
 * ------------------------------------------------------------------ outputs
 aout
@@ -99,10 +204,9 @@ aout
 +                        rise_delay=50p fall_delay=50p
 .model madtdc_ctrl_logic d_cosim simulation=madtdc_cosim_library
 +                        delay=300p
-* The output bridge drives the complement of each output, because every
-* ctrl_buffer after it is one inverting stage. An unknown output sits at half
-* the supply in either sense.
-.model madtdc_ctrl_out   dac_bridge out_low={vdd} out_high=0 out_undef={0.5*vdd}
+.model madtdc_ctrl_invert d_inverter rise_delay=1p fall_delay=1p input_load=1f
+* An unknown output sits at half the supply.
+.model madtdc_ctrl_out   dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 +                        input_load=1f t_rise=200p t_fall=200p
 
 .ends madtdc_ctrl
