@@ -42,3 +42,41 @@ during design on the same machine.
 The CI aim of 30 minutes is not met. The 15 conversion runs (five conditions
 at each of three corners) take about 270 CPU minutes, and the small time step
 that the whole converter needs (design notes, 4.3) sets that cost.
+
+Conversion run after the bridge and start-up changes
+----------------------------------------------------
+
+The conversion deck now starts sampling at 300 ns instead of 475 ns, runs
+2.31 us, and the controller's output bridge ramps instead of stepping (design
+notes, 4.3 and 4.5). The step is still limited to 0.1 ns. The times below are
+CPU seconds of the ngspice process from /usr/bin/time, each run alone at one
+condition while up to five other ngspice runs of the project shared the
+machine. The figure before the change is read from the process table of a
+sign-off run of the previous deck on the same machine. Every run is of the
+schematic.
+
+.. list-table:: CPU time of one conversion run
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - tt, vid = 0.55 V, previous deck (2.55 us)
+     - about 656 s (10.9 minutes)
+   * - tt, vid = 0.55 V
+     - 488 s (8.1 minutes)
+   * - tt, vid = -0.7 V
+     - 485 s (8.1 minutes)
+   * - tt, vid = 0.0012 V
+     - 444 s (7.4 minutes)
+   * - slow, vid = 0.55 V
+     - 784 s (13.1 minutes)
+
+The targets of 6 minutes at tt and 9 at slow are not met. The following
+settings were tried on the whole converter at tt and rejected. The gear
+method with a 0.25 ns maximum step ran the previous 2.55 us deck through in
+555 s, but the same settings stopped with 'timestep too small' at 0.93 us
+in the shorter deck at tt and at 1.55 us at the slow corner. Steps of 1 ns
+with either method, and of 0.5 ns with the gear method, stopped within the
+first three decisions. KLU gave
+no gain: the previous deck at a 0.1 ns step had used 680 s of CPU time, more
+than the whole run with the default solver, when it was stopped.

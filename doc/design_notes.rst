@@ -185,6 +185,32 @@ and its fix, in the order it was met.
    through, so the conversion deck limits the step to 0.1 ns, at a cost of
    about 15 CPU minutes a run. The cause inside the simulator was not found.
 
+   Two causes were found later, and a third failure is still open. The
+   controller's output bridge stepped every output in one time point
+   (note 4.5). The kit's cap_cmim puts 55 mOhm in series with each
+   capacitor, so the arrays, bootstraps, phase_gen and decoupling add about
+   1,090 internal nodes with time constants near 0.1 fs, which the
+   trapezoidal rule leaves undamped. A deck of the comparator with both
+   cdac_array cells and a 1 ns maximum step stops at 115 ns with the
+   trapezoidal rule and runs through with the gear method or with the series
+   resistor raised to 55 Ohm in a copy of the model. In the whole converter,
+   with both causes removed, the gear method and maximum steps of 1, 0.5 and
+   0.25 ns still stopped: at 1 ns during the third decision, at 0.5 ns when
+   done rose in the first, and at 0.25 ns 2 ns after the first latching edge
+   at tt and 3 ns after the sixth at the slow corner. Each time the step
+   collapsed to about 1e-21 s right after an accepted point, while a
+   phase_gen delay inverter, act or a delay line was switching. itl4 of 60
+   instead of 10 left the time of failure unchanged to six digits, so Newton
+   iteration does not converge at any step. The same deck with the
+   controller replaced by sources replaying its outputs names the node vdd as
+   the cause. KLU, cshunt of 1e-18 F, adc_bridge thresholds of 0.3 and 0.7
+   vdd, an irreversible d_cosim, abstol of 1e-10, and 1.2 pF of cap_cmim on
+   vdd did not help, and a looser trtol or abstol made the failure come
+   sooner. The deck keeps the trapezoidal rule and the 0.1 ns maximum step,
+   which carries every run through. The start-up is shorter (supply ramp of
+   20 ns, reset released at 30 ns, first clock edge at 50 ns, sampling from
+   300 ns), so a run is 2.31 us instead of 2.55 us.
+
 4.4 decision_clocks reads 16
    The figure counts a decision as valid only when the top plates were within
    a quarter LSB of their final value when act rose. In decisions 1 and 2 the
@@ -196,3 +222,32 @@ and its fix, in the order it was met.
    bench gives 12.9 to 16.8 ns of margin between C10 settling and act. The
    final value must be taken before the comparator runs, or the kickback made
    smaller, before the row can be met. This is open.
+
+   The figure now takes each settled value ahead of act. The conversion deck
+   samples the top-plate differential 8.5, 4.5 and 0.5 ns before act rises,
+   and madtdc.conversion extrapolates the settling exponential through the
+   three samples (the final value is the last sample plus d2 r/(1 - r), with
+   d1 and d2 the two differences and r = d2/d1). A decision counts as settled
+   when the differential at act is within a quarter LSB of that value. Samples
+   that do not decay (r outside 0 to 1) count as unsettled, unless they move
+   by less than 1/16 of a quarter LSB, which would need a time constant above
+   60 ns to hide a quarter LSB. The movement from act rising to done rising is
+   printed as kickback_mv_1 to kickback_mv_11, with kickback_mv the largest.
+   In schematic runs of the conversion deck at the slow corner (ss, 1.08 V,
+   -40 C) every decision is settled and done in time at vid of -0.7, 0.0012
+   and 0.55 V, so decide_clocks reads 11. The largest settling error is
+   0.30 mV (at -0.7 V, against 0.44 mV), and the largest kickback is 6.1,
+   8.4 and 1.9 mV at the three inputs. At tt (1.2 V, 27 C) the figure also
+   reads 11, with kickbacks of up to 15.8 mV. The tt and ff processes at
+   1.08 V and -40 C were not run with the new figure.
+
+4.5 Controller outputs stepped in one time point
+   The output bridge was given out_low of vdd and out_high of 0, so that each
+   single-inverter ctrl_buffer receives the complement (note 2.8). With
+   out_low above out_high the dac_bridge code model skips its ramp and jumps
+   to the new level in one time point, 0.1 ps in a small test, so every
+   controller output reached its buffer as an ideal step. The complement is
+   now formed by an XSPICE inverter of 1 ps in the logic domain, and the bridge
+   ramps from 0 to vdd in 200 ps as intended. At tt with vid = 0.55 V the
+   code is unchanged, and the run takes 24,886 time points instead of 27,518
+   with the shorter start-up.
