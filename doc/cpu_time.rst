@@ -70,6 +70,10 @@ schematic.
      - 444 s (7.4 minutes)
    * - slow, vid = 0.55 V
      - 784 s (13.1 minutes)
+   * - slow, vid = -0.7 V
+     - 879 s (14.6 minutes)
+   * - slow, vid = 0.0012 V
+     - 877 s (14.6 minutes)
 
 The targets of 6 minutes at tt and 9 at slow are not met. The following
 settings were tried on the whole converter at tt and rejected. The gear

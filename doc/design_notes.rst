@@ -238,8 +238,9 @@ and its fix, in the order it was met.
    and 0.55 V, so decide_clocks reads 11. The largest settling error is
    0.30 mV (at -0.7 V, against 0.44 mV), and the largest kickback is 6.1,
    8.4 and 1.9 mV at the three inputs. At tt (1.2 V, 27 C) the figure also
-   reads 11, with kickbacks of up to 15.8 mV. The tt and ff processes at
-   1.08 V and -40 C were not run with the new figure.
+   reads 11, with kickbacks of up to 15.8 mV, and so it does for the tt
+   process at 1.08 V and -40 C with vid = 0.55 V (kickback up to 8.3 mV). The
+   ff process at 1.08 V and -40 C was not run with the new figure.
 
 4.5 Controller outputs stepped in one time point
    The output bridge was given out_low of vdd and out_high of 0, so that each
