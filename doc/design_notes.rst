@@ -189,7 +189,7 @@ and its fix, in the order it was met.
    controller's output bridge stepped every output in one time point
    (note 4.5). The kit's cap_cmim puts 55 mOhm in series with each
    capacitor, so the arrays, bootstraps, phase_gen and decoupling add about
-   1,090 internal nodes with time constants near 0.1 fs, which the
+   1,030 internal nodes with time constants near 0.1 fs, which the
    trapezoidal rule leaves undamped. A deck of the comparator with both
    cdac_array cells and a 1 ns maximum step stops at 115 ns with the
    trapezoidal rule and runs through with the gear method or with the series
@@ -202,8 +202,8 @@ and its fix, in the order it was met.
    phase_gen delay inverter, act or a delay line was switching. itl4 of 60
    instead of 10 left the time of failure unchanged to six digits, so Newton
    iteration does not converge at any step. The same deck with the
-   controller replaced by sources replaying its outputs names the node vdd as
-   the cause. KLU, cshunt of 1e-18 F, adc_bridge thresholds of 0.3 and 0.7
+   controller replaced by sources replaying its outputs stops as well, and
+   names the node vdd as the cause. KLU, cshunt of 1e-18 F, adc_bridge thresholds of 0.3 and 0.7
    vdd, an irreversible d_cosim, abstol of 1e-10, and 1.2 pF of cap_cmim on
    vdd did not help, and a looser trtol or abstol made the failure come
    sooner. The deck keeps the trapezoidal rule and the 0.1 ns maximum step,
