@@ -200,13 +200,13 @@ aout
 + ]
 + madtdc_ctrl_out
 
-.model madtdc_ctrl_in    adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-+                        rise_delay=50p fall_delay=50p
-.model madtdc_ctrl_logic d_cosim simulation=madtdc_cosim_library
-+                        delay=300p
+.model madtdc_ctrl_in     adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
++                         rise_delay=50p fall_delay=50p
+.model madtdc_ctrl_logic  d_cosim simulation=madtdc_cosim_library
++                         delay=300p
 .model madtdc_ctrl_invert d_inverter rise_delay=1p fall_delay=1p input_load=1f
 * An unknown output sits at half the supply.
-.model madtdc_ctrl_out   dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
-+                        input_load=1f t_rise=200p t_fall=200p
+.model madtdc_ctrl_out    dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++                         input_load=1f t_rise=200p t_fall=200p
 
 .ends madtdc_ctrl
