@@ -240,7 +240,10 @@ and its fix, in the order it was met.
    8.4 and 1.9 mV at the three inputs. At tt (1.2 V, 27 C) the figure also
    reads 11, with kickbacks of up to 15.8 mV, and so it does for the tt
    process at 1.08 V and -40 C with vid = 0.55 V (kickback up to 8.3 mV). The
-   ff process at 1.08 V and -40 C was not run with the new figure.
+   ff process at 1.08 V and -40 C was not run with the new figure. The
+   sign-off simulation of the conversion bench at the slow corner with
+   vid = 0.55 V gives the same figures for decision_clocks and function, and
+   40.2 uA for supply_current (ss, 1.2 V, 27 C).
 
 4.5 Controller outputs stepped in one time point
    The output bridge was given out_low of vdd and out_high of 0, so that each
