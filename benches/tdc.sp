@@ -118,7 +118,7 @@ xlc4 cs   0 0 lc4q lc4b vdd 0 count_flop
 .control
 set num_threads=1
 option method=gear
-set step = 200p
+set step = 50p
 
 * ==============================================================================
 * rings alone
@@ -167,7 +167,10 @@ end
 * ==============================================================================
 * phases
 * ==============================================================================
-* Each phase is t2mult T2 + dmult (T2 - T1). Kind 1 is in range (met, no ovf,
+* Each phase is t2mult T2 + (dplus - 1)(T2 - T1), because compose reads a
+* negative entry as a subtraction, with T2 and T1 of the rings alone. The
+* counts are judged against the TDC's own rings, measured in the first phase.
+* Kind 1 is in range (met, no ovf,
 * count within 2 of phase/(T2 - T1)), kind 2 beyond range (ovf). Each run
 * stops 5 ns after met or ovf, once the ripple count has settled.
 alterparam rings_at = 1
@@ -179,10 +182,10 @@ set ovf_beyond = 1
 set zero_count = -1
 set settle_ns = 1000
 foreach index 0 1 2 3 4 5 6 7 8
-  compose t2mult values 0 0 0.5 0.5 1 1 3.4 0 16
-  compose dmult  values 0 1 -1 1 -1 1 0 259 0
+  compose t2mult values 3.4 0 0 0.5 0.5 1 1 0 16
+  compose dplus  values 1 1 2 0 2 0 2 260 1
   compose kinds  values 1 1 1 1 1 1 1 2 2
-  let delay = t2mult[$index]*$t2 + dmult[$index]*$delta
+  let delay = t2mult[$index]*$t2 + (dplus[$index] - 1)*$delta
   let kind = kinds[$index]
   let limit = 5e-9 + delay + 300*$t1 + 20e-9
   set delay = $&delay
@@ -205,16 +208,40 @@ foreach index 0 1 2 3 4 5 6 7 8
   let count = (v(c0)[last] gt half) + 2*(v(c1)[last] gt half) + 4*(v(c2)[last] gt half) + 8*(v(c3)[last] gt half) + 16*(v(c4)[last] gt half) + 32*(v(c5)[last] gt half) + 64*(v(c6)[last] gt half) + 128*(v(c7)[last] gt half)
   let caught = v(met)[last] gt half
   let over = v(ovf)[last] gt half
-  let ideal = $delay/$delta
   let phase_ns = $delay*1e9
   echo "phase_ns_$index = $&phase_ns"
   echo "count_$index = $&count"
-  echo "ideal_$index = $&ideal"
   echo "met_$index = $&caught"
   echo "ovf_$index = $&over"
 
+  * The TDC's own rings, loaded as in use, give the T2 and T1 that the counts
+  * are judged by. At 3.4 T2, the first
+  * phase, both run well over twelve laps.
+  if $index eq 0
+    let a2 = -1
+    let a12 = -1
+    let b2 = -1
+    let b12 = -1
+    meas tran a2  when v(xdut.slow)=half rise=2
+    meas tran a12 when v(xdut.slow)=half rise=12
+    meas tran b2  when v(xdut.fastb)=half fall=2
+    meas tran b12 when v(xdut.fastb)=half fall=12
+    let own_t2 = (a12 - a2)/10
+    let own_t1 = (b12 - b2)/10
+    if a2 le 0 or b2 le 0 or a12 le a2 or b12 le b2
+      echo "tdc: own rings not measured"
+      quit 1
+    end
+    let own_delta = own_t2 - own_t1
+    set own_t2 = $&own_t2
+    set own_t1 = $&own_t1
+    set own_delta = $&own_delta
+  end
+
   if $kind eq 1
+    let ideal = $delay/$own_delta
     let error = abs(count - ideal)
+    echo "ideal_$index = $&ideal"
     if caught eq 0
       let error = 999
     end
@@ -224,7 +251,7 @@ foreach index 0 1 2 3 4 5 6 7 8
     if over eq 1
       set ovf_in_range = 1
     end
-    if $index eq 0
+    if $index eq 1
       set zero_count = $&count
     end
 
@@ -270,13 +297,17 @@ foreach index 0 1 2 3 4 5 6 7 8
   end
 end
 
+let own_t2_ns = $own_t2*1e9
+let own_delta_ps = $own_delta*1e12
+echo "own_t2_ns = $&own_t2_ns"
+echo "own_delta_ps = $&own_delta_ps"
 let count_error = $worst_error
 let ovf_in_range = $ovf_in_range
 let ovf_beyond = $ovf_beyond
 let zero_count = $zero_count
 let stop_margin_ns = $worst_stop*1e9
 let slow_settle_ns = $settle_ns
-let settle_margin_ns = ($t1 - $delta)*1e9 - slow_settle_ns
+let settle_margin_ns = ($own_t1 - $own_delta)*1e9 - slow_settle_ns
 echo "count_error = $&count_error"
 echo "ovf_in_range = $&ovf_in_range"
 echo "ovf_beyond = $&ovf_beyond"
@@ -318,22 +349,22 @@ end
 
 * The controller starts at 16 laps and doubles while the 1 LSB pair (both
 * polarities, zero count included) reads under 32.
-let pair16 = 2*($k14/$delta + $zero_count)
-let pair32 = 2*($k15/$delta + $zero_count)
+let pair16 = 2*($k14/$own_delta + $zero_count)
+let pair32 = 2*($k15/$own_delta + $zero_count)
 let laps_selected = 64
-let counts_per_lsb = ($k26 - $k16)/$delta
+let counts_per_lsb = ($k26 - $k16)/$own_delta
 if pair32 ge 32
   let laps_selected = 32
-  let counts_per_lsb = ($k25 - $k15)/$delta
+  let counts_per_lsb = ($k25 - $k15)/$own_delta
 end
 if pair16 ge 32
   let laps_selected = 16
-  let counts_per_lsb = ($k24 - $k14)/$delta
+  let counts_per_lsb = ($k24 - $k14)/$own_delta
 end
-let counts_8 = ($k23 - $k13)/$delta
-let counts_16 = ($k24 - $k14)/$delta
-let counts_32 = ($k25 - $k15)/$delta
-let counts_64 = ($k26 - $k16)/$delta
+let counts_8 = ($k23 - $k13)/$own_delta
+let counts_16 = ($k24 - $k14)/$own_delta
+let counts_32 = ($k25 - $k15)/$own_delta
+let counts_64 = ($k26 - $k16)/$own_delta
 * 2 LSB reference plus three sigma of offset (2.85 mV at tt)
 let max_phase_counts = (2 + 3*2.85/1.758)*counts_per_lsb + $zero_count
 echo "counts_8 = $&counts_8"

@@ -159,6 +159,55 @@ and its fix, in the order it was met.
    A deck holding both the comparator and vernier_tdc failed gmin stepping.
    That deck was replaced. The whole converter's operating point converges.
 
+3.10 Vernier ring mismatch
+   Eight seeds of the first rings (21 ns lap, T2 - T1 of 34 ps from one extra
+   gate load on the slow ring) gave T2 - T1 of -11.9 to 79.3 ps, so one seed
+   in eight never caught. The rings are now five stages at L = 0.62 um
+   (slow) against 0.61 um PMOS and 0.615 um NMOS (fast), so the difference
+   comes from every stage. T2 is 2.72 ns and T2 - T1 58 ps at tt, and ten
+   seeds give a sigma of 5.3 to 6.1 ps at the three corners.
+
+3.11 Held sample taken from the catch flop's reset state
+   Every phase read 0 with met high. At the first fast edge the flop that
+   holds the previous sample took catch_flop's reset output, which reads as
+   a high slow level, so an overtaking was flagged at once. That flop is now
+   clocked by the gated fast edges, which skip the first one.
+
+3.12 Catch flop samples ahead of its clock
+   catch_flop takes the slow level about 125 ps before the fast edge at its
+   clock pin (its setup time), so at zero phase the fast ring counted as
+   already ahead, no overtaking was seen and the count wrapped. The clock now
+   passes three minimum inverters before the flop's own restoring inverter,
+   which moves the sample to 0.3 to 0.7 of T2 - T1 after the fast edge (fast
+   to slow corner). The offset must stay between 0 and T2 - T1 for the count
+   to stay within 2 of phase/(T2 - T1).
+
+3.13 Slow count not settled at the equality sample
+   At the slow corner a count_flop stage takes about 0.4 ns, so the slow
+   count and the equality settled about 1 ns after a slow edge, later than
+   the fast falling edge half a lap after the catch (high time 1.17 ns), and
+   catches were missed. The equality is now sampled by a flop (eqs) at each
+   counted fast edge, on the counts of the laps before it, which are a whole
+   lap old. The overtaking and eqs are then taken at the fast falling edge.
+   Both counters skip their ring's first edge, so a catch at fast edge j
+   reads j and zero phase reads 1.
+
+3.14 Rings alone read a larger T2 - T1 than the TDC's own rings
+   The first tdc run judged its counts by T2 - T1 of a second, bare ring pair
+   in the same deck, and the counts ran 2.6 % steeper than phase/(T2 - T1),
+   2.2 counts high at 46 counts. The TDC's rings drive different loads at
+   their outputs (lap gate and catch clock on the fast ring, lap gate and catch
+   data on the slow one). The bench now measures T2 and T1 on the TDC's own
+   rings in its first, longest phase and judges every count by them.
+
+3.15 Simulator settings of the TDC benches
+   With T2 - T1 at 2 % of T2, reltol 1e-3 is enough: at tt the bare rings
+   give 58.19 ps with reltol 1e-3 and a 50 ps step, against 58.08 ps with
+   reltol 1e-4 and a 10 ps step. A 200 ps step is not, because it gave
+   48.72 ps. The tdc and vernier_sweep benches therefore keep the 50 ps step
+   and take reltol 1e-3 from the configuration. The counts of a whole tdc
+   run have not been compared with a reltol 1e-4 run.
+
 4. Whole converter
 ------------------
 
