@@ -208,6 +208,15 @@ and its fix, in the order it was met.
    and take reltol 1e-3 from the configuration. The counts of a whole tdc
    run have not been compared with a reltol 1e-4 run.
 
+3.16 Early overflow too late at 16 T2
+   At a phase of 16 T2 the tdc bench read count 1 with met high and ovf low.
+   The slow count of 16 ripples through four count_flop stages and settled
+   about 1.5 ns after the slow edge, later than the fast ring's first falling
+   edge, which samples it, so the false lap was not flagged. The flag is now
+   taken at the slow ring's sixteenth edge (a count of 15 with the first edge
+   skipped), a whole slow lap earlier. A rerun of the 16 T2 and 15.5 T2
+   phases at tt reads ovf high at both.
+
 4. Whole converter
 ------------------
 

@@ -65,9 +65,9 @@ counts selects the one of the same lap number. The equality is sampled at
 each counted fast edge on the counts of the laps before it, which are a whole
 lap old, so the slow counter has T1 - (T2 - T1) to settle after a slow edge.
 met then rises at the fast falling edge half a lap later and stops the fast
-ring before its next edge. The phase differences of the two lap counts stay
-below 16 while the phase is under 16 T2, and the early overflow flags every
-larger phase, where equal low bits could meet at a false lap.
+ring before its next edge. The two lap counts differ by less than 16 while the
+phase is under 16 T2, and the early overflow flags every larger phase, where
+equal low bits could meet at a false lap.
 
 catch_flop samples about 125 ps ahead of its clock pin, so its clock passes
 three minimum inverters. The sample is then taken 0.3 to 0.7 of T2 - T1 after

@@ -62,11 +62,18 @@ xhit   caught held eqs level hit vdd vss catch_gate
 xmet   hit fastb rst met metb vdd vss count_flop
 
 * ------------------------------------------------------------------ overflow
-* early: the slow count reaches 16 before the fast ring's first lap ends,
-* where equal low bits could meet at a false lap. wrap: the count passes 255.
+* early: the slow ring has made 16 edges (its count, first edge skipped,
+* reads 15) before the fast ring's first lap ends, where equal low bits could
+* meet at a false lap. A count of 16 came too late: its ripple ends about
+* 1.5 ns after the slow edge, after the first fast falling edge at 16 T2.
+* The count of 15 is equality with a tied word, and a ripple count passes
+* through 15 only when it reaches it, so this clock has no glitch.
+* wrap: the count passes 255.
 * Minimum devices, with 1 um series PMOS in the OR: ovf is read by the
 * controller at a clock edge, so its speed does not matter.
-xsixteen vdd sqb3 rst sixteen sixteenb vdd vss count_flop
+xfull vdd vdd vdd vdd vss vss vss vss s3 s2 s1 s0 sqb3 sqb2 sqb1 sqb0 full vdd vss
++ lap_equal
+xsixteen vdd full rst sixteen sixteenb vdd vss count_flop
 xearly sixteen farm rst early earlyb vdd vss count_flop
 xwrap vdd qb7 rst wrap wrapb vdd vss count_flop
 
