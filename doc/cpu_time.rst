@@ -30,6 +30,12 @@ during design on the same machine.
      - about 130 s
    * - tdc at one corner
      - about 250 s
+   * - tdc at tt, nine alias-risk phases and the comparator at 1 and 2 LSB,
+       50 ps step (signoff sim of the bench tdc, one run)
+     - 1454 s
+   * - rings, one mismatch sample of the bare ring pair (30 a run of make
+       ring-mismatch, two at a time)
+     - about 15 s
    * - sampling at one corner
      - 107 to 152 s
    * - settling at one corner

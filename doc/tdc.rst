@@ -155,3 +155,179 @@ T2 - T1 is positive in every seed, and its sigma (5.3 to 6.1 ps) is under a
 fifth of the design value (11.6 ps), the limit of the rows ring_delta and
 ring_delta_sigma.
 
+3. TDC at the alias-risk phases
+-------------------------------
+
+The tdc bench (benches/tdc.sp) drives the bare vernier_tdc with two edges, each
+through 200 Ohm and a two-inverter buffer, and loads every output with a flop
+input. A second ring pair, running alone, sets the phases from its T2 and
+T2 - T1. The counts are judged by T2 and T1 of the TDC's own rings, measured in
+the first phase, whose outputs carry the TDC's loads. A second part of the
+bench drives the comparator with 1 and 2 LSB on its top plates through the
+CDAC capacitance and takes the counts a LSB at each lap setting, choosing the
+setting as the controller does.
+
+The table below gives the counts of one run of `signoff sim
+signoff/madtdc.toml tdc --corner tt` (schematic with estimated wire loads)
+and the phases that a stopped run at the slow corner completed. Both runs used
+the early overflow at a slow count of 16 (design notes, 3.16), which read
+count 1 with ovf low at 16 T2 at tt. With the flag now at the sixteenth slow
+edge, a run of the same deck limited to the phases 16 T2 and 15.5 T2 reads
+ovf high at both, at tt and at slow. The whole bench has not been rerun since,
+and the fast corner has not been run.
+
+.. list-table:: Counts at the alias-risk phases
+   :header-rows: 1
+
+   * - Phase
+     - tt phase (ns)
+     - tt count
+     - tt phase/(T2 - T1)
+     - slow count
+     - slow phase/(T2 - T1)
+   * - 3.4 T2
+     - 9.264
+     - 163
+     - 162.73
+     - 173
+     - 171.58
+   * - 0
+     - 0.000
+     - 1
+     - 0.00
+     - 1
+     - 0.00
+   * - T2 - T1
+     - 0.058
+     - 2
+     - 1.02
+     - 2
+     - 1.02
+   * - 0.5 T2 - (T2 - T1)
+     - 1.304
+     - 24
+     - 22.91
+     - 25
+     - 24.21
+   * - 0.5 T2 + (T2 - T1)
+     - 1.420
+     - 26
+     - 24.95
+     - 27
+     - 26.25
+   * - T2 - (T2 - T1)
+     - 2.666
+     - 48
+     - 46.84
+     - 51
+     - 49.44
+   * - T2 + (T2 - T1)
+     - 2.783
+     - 50
+     - 48.88
+     - 53
+     - 51.48
+   * - 259 (T2 - T1)
+     - 15.071
+     - 2 (ovf)
+     - beyond range
+     - not run
+     - not run
+   * - 16 T2
+     - 43.593
+     - 1
+     - beyond range
+     - not run
+     - not run
+
+The figures of the rows follow. The slow column holds what the stopped run
+measured.
+
+.. list-table:: Figures of the tdc bench
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - T2 - T1 of the rings alone as a share of T2, percent (tdc_step)
+     - 1.5 to 3
+     - 2.14
+     - 2.02
+     - not run
+   * - T2 and T2 - T1 of the TDC's own rings
+     - none
+     - 2.724 ns, 56.9 ps
+     - T2 - T1 58.2 ps
+     - not run
+   * - largest abs(count - phase/(T2 - T1)) in range (tdc_count_error)
+     - at most 2
+     - 1.16
+     - 1.56 (first seven phases)
+     - not run
+   * - ovf at an in-range phase (tdc_ovf_in_range)
+     - 0
+     - 0
+     - 0 (first seven phases)
+     - not run
+   * - ovf beyond range and at 16 T2 (tdc_ovf_beyond)
+     - 1
+     - 0 (1 at 259 (T2 - T1), 0 at 16 T2, see above)
+     - not run
+     - not run
+   * - counts a LSB at 8, 16, 32 and 64 laps
+     - none
+     - 3.9, 8.5, 17.5, 35.4
+     - not run
+     - not run
+   * - lap count selected, counts a LSB there (tdc_resolution)
+     - at least 16
+     - 32 laps, 17.5
+     - not run
+     - not run
+   * - 7 LSB plus zero count at that lap count (tdc_range)
+     - at most 255
+     - 121
+     - not run
+     - not run
+   * - slow count settling to eq after the slow ring's sixteenth edge, ns
+     - none
+     - 1.54
+     - not run
+     - not run
+   * - T1 less T2 - T1 less that settling, ns (tdc_settle_margin)
+     - at least 0
+     - 1.07
+     - not run
+     - not run
+   * - stop ahead of the fast ring's next lap, ns (tdc_stop_margin)
+     - at least 0
+     - 0.17
+     - not run
+     - not run
+
+The tt run took 1454 CPU seconds (24 minutes), three times the aim of 8
+minutes a corner. Most of it is the 259 (T2 - T1) phase, which runs the fast
+ring through 256 laps, the 3.4 T2 phase and the two 400 ns comparator runs,
+each at a 50 ps step (design notes, 3.15).
+
+4. Phase sweep
+--------------
+
+`make vernier-sweep` runs benches/vernier_sweep.sp at tt and slow: 14 phases
+18.98 (T2 - T1) apart from zero to 246.75 (T2 - T1), 1.1 times the largest
+phase difference (7 LSB at 32 counts a LSB), then 259 (T2 - T1) and 16 T2. It
+reports whether the counts rise with the phase, ovf beyond range and the
+largest count error. The sweep has not been run on this design.
+
+5. Planted fault
+----------------
+
+tests/faults/vernier_sizing.patch gives the fast ring the slow ring's gate
+lengths. The tdc bench run on a patched copy at tt measured T2 - T1 of 0 ps, so
+the row tdc_step read 0 percent against its floor of 1.5 percent, and the bench
+left the phases out as not measured. The [[fault]] entry in
+signoff/madtdc.toml names that row. `signoff run` with its faults has not been
+run.
+
