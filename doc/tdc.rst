@@ -1,0 +1,333 @@
+.. ==============================================================================
+.. tdc.rst                        Vernier TDC, design and measured figures
+.. ==============================================================================
+
+Vernier TDC
+===========
+
+1. Design
+---------
+
+The TDC (spice/vernier_tdc.spice) measures the time between the comparator's
+leading edge (out_fast) and its lagging edge (out_slow). The leading edge
+starts the slow ring (period T2) and the lagging edge the fast ring (period
+T1). Both rings are counted. The fast ring gains T2 - T1 on the slow ring
+every lap, and the catch is the fast edge that overtakes the slow edge of the
+same lap number. The count is then the phase over T2 - T1, whatever the ratio
+of the phase to T2, so the range is set by the 8-bit counter.
+
+Both rings are five-stage inverter rings with a start gate, and every stage of
+the fast ring is 10 nm (PMOS) and 5 nm (NMOS) shorter than the slow ring's
+0.62 um. The difference therefore comes from every stage, and the gate area
+(0.6 and 1.2 um2 a device) keeps the mismatch of T2 - T1 near a tenth of its
+value. Both rings carry the same estimated wire loads.
+
+The following blocks make up the TDC.
+
+.. list-table:: Blocks of the TDC
+   :header-rows: 1
+
+   * - Block
+     - Cell
+     - Function
+   * - slow and fast ring
+     - vernier_ring_slow, vernier_ring_fast
+     - T2 of 2.72 ns and T1 of 2.66 ns at tt
+   * - lap gates
+     - lap_gate, count_flop
+     - pass ring edges to a lap counter from the second edge on
+   * - fast lap counter
+     - count_flop x 8
+     - the count, count7 to count0
+   * - slow lap counter
+     - count_flop x 4
+     - low four bits of the slow laps
+   * - equality
+     - lap_equal
+     - eq, the low four bits of both counts are equal
+   * - catch
+     - catch_flop, count_flop x 2
+     - caught (inverted slow level at a fast edge), held (slow level at the
+       previous counted fast edge, reset low), eqs (eq at each counted fast
+       edge)
+   * - overtaking
+     - catch_gate, count_flop
+     - met rises at the fast falling edge after held, caught and eqs are all
+       high, and stops the fast ring
+   * - overflow
+     - count_flop x 3
+     - ovf when the fast count passes 255, or when the slow count reaches 16
+       before the fast ring's first lap ends
+
+An overtaking is the slow level sampled high at one fast edge and low at the
+next. It happens once every T2/(T2 - T1) laps, and the equality of the lap
+counts selects the one of the same lap number. The equality is sampled at
+each counted fast edge on the counts of the laps before it, which are a whole
+lap old, so the slow counter has T1 - (T2 - T1) to settle after a slow edge.
+met then rises at the fast falling edge half a lap later and stops the fast
+ring before its next edge. The two lap counts differ by less than 16 while the
+phase is under 16 T2, and the early overflow flags every larger phase, where
+equal low bits could meet at a false lap.
+
+catch_flop samples about 125 ps ahead of its clock pin, so its clock passes
+three minimum inverters. The sample is then taken 0.3 to 0.7 of T2 - T1 after
+the fast edge. A catch at fast edge j reads j, so zero phase reads 1 and every
+count lies between 0 and 2 above phase/(T2 - T1).
+
+2. Ring pair
+------------
+
+The bare ring pair (benches/rings.sp) is started by one buffered edge, and
+each ring drives the counter and catch inputs that load it in the TDC. T2 and
+T1 are taken over ten laps from the second edge. The table gives T2 - T1 of
+every seed from one run of `make ring-mismatch` (signoff sim of the bench
+rings in benches/long/madtdc_long.toml, 10 mismatch samples at each corner,
+schematic with estimated wire loads). That run used catch_flop before its
+clock delay was added, where catch_flop is only a load on the fast ring's
+output driver. The design value of T2 - T1 is 58.1 ps at tt, 59.4 ps at slow
+and 61.1 ps at fast (no mismatch).
+
+.. list-table:: T2 - T1 of the bare ring pair over 10 seeds (ps)
+   :header-rows: 1
+
+   * - Seed
+     - tt
+     - slow
+     - fast
+   * - 1
+     - 59.1
+     - 55.6
+     - 66.0
+   * - 2
+     - 58.3
+     - 60.1
+     - 60.1
+   * - 3
+     - 66.6
+     - 68.9
+     - 69.3
+   * - 4
+     - 62.1
+     - 66.3
+     - 63.0
+   * - 5
+     - 60.3
+     - 64.5
+     - 61.1
+   * - 6
+     - 65.5
+     - 65.4
+     - 70.5
+   * - 7
+     - 50.1
+     - 49.9
+     - 53.6
+   * - 8
+     - 65.6
+     - 68.8
+     - 66.9
+   * - 9
+     - 56.9
+     - 62.5
+     - 56.3
+   * - 10
+     - 66.4
+     - 66.4
+     - 71.0
+   * - mean
+     - 61.1
+     - 62.8
+     - 63.8
+   * - sigma
+     - 5.28
+     - 6.09
+     - 6.00
+   * - smallest
+     - 50.1
+     - 49.9
+     - 53.6
+   * - mean T2 (ns)
+     - 2.720
+     - 2.937
+     - 2.755
+
+T2 - T1 is positive in every seed, and its sigma (5.3 to 6.1 ps) is under a
+fifth of the design value (11.6 ps), the limit of the rows ring_delta and
+ring_delta_sigma.
+
+3. TDC at the alias-risk phases
+-------------------------------
+
+The tdc bench (benches/tdc.sp) drives the bare vernier_tdc with two edges, each
+through 200 Ohm and a two-inverter buffer, and loads every output with a flop
+input. A second ring pair, running alone, sets the phases from its T2 and
+T2 - T1. The counts are judged by T2 and T1 of the TDC's own rings, measured in
+the first phase, whose outputs carry the TDC's loads. A second part of the
+bench drives the comparator with 1 and 2 LSB on its top plates through the
+CDAC capacitance and takes the counts a LSB at each lap setting, choosing the
+setting as the controller does.
+
+The table below gives the counts of one run of `signoff sim
+signoff/madtdc.toml tdc --corner tt` (schematic with estimated wire loads)
+and the phases that a stopped run at the slow corner completed. Both runs used
+the early overflow at a slow count of 16 (design notes, 3.16), which read
+count 1 with ovf low at 16 T2 at tt. With the flag now at the sixteenth slow
+edge, a run of the same deck limited to the phases 16 T2 and 15.5 T2 reads
+ovf high at both, at tt and at slow. The whole bench has not been rerun since,
+and the fast corner has not been run.
+
+.. list-table:: Counts at the alias-risk phases
+   :header-rows: 1
+
+   * - Phase
+     - tt phase (ns)
+     - tt count
+     - tt phase/(T2 - T1)
+     - slow count
+     - slow phase/(T2 - T1)
+   * - 3.4 T2
+     - 9.264
+     - 163
+     - 162.73
+     - 173
+     - 171.58
+   * - 0
+     - 0.000
+     - 1
+     - 0.00
+     - 1
+     - 0.00
+   * - T2 - T1
+     - 0.058
+     - 2
+     - 1.02
+     - 2
+     - 1.02
+   * - 0.5 T2 - (T2 - T1)
+     - 1.304
+     - 24
+     - 22.91
+     - 25
+     - 24.21
+   * - 0.5 T2 + (T2 - T1)
+     - 1.420
+     - 26
+     - 24.95
+     - 27
+     - 26.25
+   * - T2 - (T2 - T1)
+     - 2.666
+     - 48
+     - 46.84
+     - 51
+     - 49.44
+   * - T2 + (T2 - T1)
+     - 2.783
+     - 50
+     - 48.88
+     - 53
+     - 51.48
+   * - 259 (T2 - T1)
+     - 15.071
+     - 2 (ovf)
+     - beyond range
+     - not run
+     - not run
+   * - 16 T2
+     - 43.593
+     - 1
+     - beyond range
+     - not run
+     - not run
+
+The figures of the rows follow. The slow column holds what the stopped run
+measured.
+
+.. list-table:: Figures of the tdc bench
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - T2 - T1 of the rings alone as a share of T2, percent (tdc_step)
+     - 1.5 to 3
+     - 2.14
+     - 2.02
+     - not run
+   * - T2 and T2 - T1 of the TDC's own rings
+     - none
+     - 2.724 ns, 56.9 ps
+     - T2 - T1 58.2 ps
+     - not run
+   * - largest abs(count - phase/(T2 - T1)) in range (tdc_count_error)
+     - at most 2
+     - 1.16
+     - 1.56 (first seven phases)
+     - not run
+   * - ovf at an in-range phase (tdc_ovf_in_range)
+     - 0
+     - 0
+     - 0 (first seven phases)
+     - not run
+   * - ovf beyond range and at 16 T2 (tdc_ovf_beyond)
+     - 1
+     - 0 (1 at 259 (T2 - T1), 0 at 16 T2, see above)
+     - not run
+     - not run
+   * - counts a LSB at 8, 16, 32 and 64 laps
+     - none
+     - 3.9, 8.5, 17.5, 35.4
+     - not run
+     - not run
+   * - lap count selected, counts a LSB there (tdc_resolution)
+     - at least 16
+     - 32 laps, 17.5
+     - not run
+     - not run
+   * - 7 LSB plus zero count at that lap count (tdc_range)
+     - at most 255
+     - 121
+     - not run
+     - not run
+   * - slow count settling to eq after the slow ring's sixteenth edge, ns
+     - none
+     - 1.54
+     - not run
+     - not run
+   * - T1 less T2 - T1 less that settling, ns (tdc_settle_margin)
+     - at least 0
+     - 1.07
+     - not run
+     - not run
+   * - stop ahead of the fast ring's next lap, ns (tdc_stop_margin)
+     - at least 0
+     - 0.17
+     - not run
+     - not run
+
+The tt run took 1454 CPU seconds (24 minutes), three times the aim of 8
+minutes a corner. Most of it is the 259 (T2 - T1) phase, which runs the fast
+ring through 256 laps, the 3.4 T2 phase and the two 400 ns comparator runs,
+each at a 50 ps step (design notes, 3.15).
+
+4. Phase sweep
+--------------
+
+`make vernier-sweep` runs benches/vernier_sweep.sp at tt and slow: 14 phases
+18.98 (T2 - T1) apart from zero to 246.75 (T2 - T1), 1.1 times the largest
+phase difference (7 LSB at 32 counts a LSB), then 259 (T2 - T1) and 16 T2. It
+reports whether the counts rise with the phase, ovf beyond range and the
+largest count error. The sweep has not been run on this design.
+
+5. Planted fault
+----------------
+
+tests/faults/vernier_sizing.patch gives the fast ring the slow ring's gate
+lengths. The tdc bench run on a patched copy at tt measured T2 - T1 of 0 ps, so
+the row tdc_step read 0 percent against its floor of 1.5 percent, and the bench
+left the phases out as not measured. The [[fault]] entry in
+signoff/madtdc.toml names that row. `signoff run` with its faults has not been
+run.
+
