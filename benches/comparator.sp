@@ -1,3 +1,4 @@
+comparator: polarity and decision time at 0.9 mV on the CDAC arrays
 * ==============================================================================
 * comparator.sp                  polarity and decision time at 0.9 mV
 * ==============================================================================
@@ -7,43 +8,62 @@
 
 .param vcmt = 0.6
 .param vcm  = 0.45
-.param vin  = 0.9m
-.param sign = 1
-* The CDAC and the limiter gates share the step, so the bottom step is scaled
-* up by (1.2 pF + gate and switch load) / 1.2 pF to leave vin on the top plates.
-.param gain = 1.133
+.param step = 0
+.param cu   = 2.35f
+.param tau  = 0.5n
+.param edge = 0.1n
 
 * ------------------------------------------------------------------ supplies
-vdd  vdd  0 {vdd}
-vcmt cmts 0 {vcmt}
-rcmt cmts cmt 1k
+vdd     vdd      0 {vdd}
+vcmtsrc vcmt_src 0 {vcmt}
+rcmt    vcmt_src vcmt 50
+ccmt    vcmt     0    10p
 
 * ------------------------------------------------------------------ controls
-vhold  holdp 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-vholdn holdn 0 pwl(0 0 5n 0 5.1n {vdd})
-vact   acts  0 pwl(0 0 10n 0 10.1n {vdd})
-rhold holdp hold 200
-rholdn holdn holdb 200
-ract  acts act 200
+vsmpt smpt_src 0 pwl(0 {vdd} 5n {vdd} {5n+edge} 0)
+vact  act_src  0 pwl(0 0 12n 0 {12n+edge} {vdd})
+rsmpt smpt_src smpt 200
+ract  act_src  act  200
 rlaps1 laps1 0 1k
 rlaps0 laps0 0 1k
 
 * ------------------------------------------------------------------ CDAC sides
-vbp botps 0 pwl(0 {vcm} 6n {vcm} 6.2n {vcm + sign*gain*vin/2})
-vbn botns 0 pwl(0 {vcm} 6n {vcm} 6.2n {vcm - sign*gain*vin/2})
-rbp botps botp 100
-rbn botns botn 100
-cdacp topp botp 1.2p
-cdacn topn botn 1.2p
-* wire estimates, top plates
-cwp topp 0 20f
-cwn topn 0 20f
+* Every bottom plate sits at vcm through its own resistor, sized for the same
+* 0.5 ns time constant on every bit, and the input step arrives on all of them
+* as a CDAC move does. The step needed for vin on the top plates is measured
+* by a first run that stops before act.
+vbp botp_src 0 pwl(0 {vcm} 6n {vcm} {6n+2*edge} {vcm + step/2})
+vbn botn_src 0 pwl(0 {vcm} 6n {vcm} {6n+2*edge} {vcm - step/2})
 
-* top-plate hold switches
-xnp topp hold  cmt 0   sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpp topp holdb cmt vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnn topn hold  cmt 0   sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpn topn holdb cmt vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+rp10 botp_src botp10 {tau/(240*cu)}
+rp9  botp_src botp9  {tau/(128*cu)}
+rp8  botp_src botp8  {tau/(64*cu)}
+rp7  botp_src botp7  {tau/(36*cu)}
+rp6  botp_src botp6  {tau/(20*cu)}
+rp5  botp_src botp5  {tau/(11*cu)}
+rp4  botp_src botp4  {tau/(6*cu)}
+rp3  botp_src botp3  {tau/(3*cu)}
+rp2  botp_src botp2  {tau/(2*cu)}
+rp1  botp_src botp1  {tau/cu}
+rp0  botp_src botp0  {tau/cu}
+
+rn10 botn_src botn10 {tau/(240*cu)}
+rn9  botn_src botn9  {tau/(128*cu)}
+rn8  botn_src botn8  {tau/(64*cu)}
+rn7  botn_src botn7  {tau/(36*cu)}
+rn6  botn_src botn6  {tau/(20*cu)}
+rn5  botn_src botn5  {tau/(11*cu)}
+rn4  botn_src botn4  {tau/(6*cu)}
+rn3  botn_src botn3  {tau/(3*cu)}
+rn2  botn_src botn2  {tau/(2*cu)}
+rn1  botn_src botn1  {tau/cu}
+rn0  botn_src botn0  {tau/cu}
+
+xarrayp topp botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 cdac_array
+xarrayn topn botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 cdac_array
+
+* ------------------------------------------------------------------ top plates
+xtop topp topn vcmt smpt vdd 0 top_switch
 
 * ------------------------------------------------------------------ comparator
 xdut topp topn act laps1 laps0 lead done out_fast out_slow vdd 0 tdc_comparator
@@ -57,21 +77,45 @@ xl4 out_slow 0 0 ql4 qbl4 vdd 0 count_flop
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save act done lead topp topn vdd
+
+* ------------------------------------------------------------------ CDAC transfer
+* A 1 mV differential step on the bottom plates, read on the top plates just
+* before act, gives the share that the comparator and switch loads leave.
+alterparam step = 1e-3
+reset
+save topp topn
+tran 20p 11.9n
+meas tran vp0 find v(topp) at=5.9n
+meas tran vn0 find v(topn) at=5.9n
+meas tran vp1 find v(topp) at=11.9n
+meas tran vn1 find v(topn) at=11.9n
+let transfer = ((vp1 - vn1) - (vp0 - vn0))/1e-3
+if transfer le 0.5 or transfer gt 1
+  echo "comparator: CDAC transfer out of range"
+  quit 1
+end
+set transfer = $&transfer
 
 * ------------------------------------------------------------------ both polarities
 foreach polarity 1 -1
-  alterparam sign = $polarity
+  let volts = $polarity*0.9e-3/$transfer
+  alterparam step = $&volts
   reset
-  tran 20p 75n
+  delete all
+  save act done lead topp topn vdd
+  tran 20p 77n
   let half  = 0.5*v(vdd)[0]
-  let delay = -1
+  let tact  = -1
+  let tdone = -1
   meas tran tact  when v(act)=$&half rise=1
   meas tran tdone when v(done)=$&half rise=1
-  meas tran level find v(lead) at=74n
-  meas tran vp    find v(topp) at=9.9n
-  meas tran vn    find v(topn) at=9.9n
-  let delay = (tdone - tact)*1e9
+  meas tran level find v(lead) at=76n
+  meas tran vp    find v(topp) at=11.9n
+  meas tran vn    find v(topn) at=11.9n
+  let delay = -1
+  if tact gt 0 and tdone gt tact
+    let delay = (tdone - tact)*1e9
+  end
   let right = (level gt half) eq ($polarity gt 0)
   let vid   = (vp - vn)*1e3
   if $polarity gt 0
@@ -93,6 +137,7 @@ if $delay_pos gt 0 and $delay_neg gt 0
   echo "decision_ns = $&decision_ns"
   echo "vid_pos_mv = $vid_pos"
   echo "vid_neg_mv = $vid_neg"
+  echo "cdac_transfer = $transfer"
 else
   echo "comparator: no decision"
   quit 1
