@@ -159,6 +159,34 @@ and its fix, in the order it was met.
    A deck holding both the comparator and vernier_tdc failed gmin stepping.
    That deck was replaced. The whole converter's operating point converges.
 
+3.10 Operating point of the noise deck
+   With the held lines of the .noise part and the comparator on both
+   cdac_array cells in one deck, gmin and source stepping failed on the first
+   analysis, and the transient operating point stopped at the vcmt node. The
+   same circuit converges once it is built again under the control options, so
+   the deck runs reset before its first analysis.
+
+3.11 trrandom voltage sources stopped the transient
+   Unit random levels from trrandom voltage sources stopped the first
+   transient with "timestep too small" at the first new level, at the sensing
+   node of the .noise part. The levels are now trrandom currents into 1 Ohm.
+
+3.12 trrandom held its level for nanoseconds
+   trrandom draws a new level only at a time-step breakpoint. Without one, a
+   level was held from one breakpoint of another source to the next, which
+   acted as a random bias current held through much of a comparison. A pulse
+   source of the same period now places a breakpoint at every tick. Each
+   breakpoint cuts the time step, to about 9 ps on average at a 50 ps tick,
+   and one comparison then took about 2 CPU minutes, so the tick is 100 ps.
+
+3.13 Stationary ring noise sources moved the top plates
+   The first jitter sources ran for the whole transient at the density of a
+   switching device. On held nodes they drove the high-impedance common
+   source node, the top plates moved by about 0.5 mV between comparisons, and
+   with the held levels of 3.12 the lap-edge skew spread by up to 2 ns. Every
+   source is now switched on only while its node is between its rails and its
+   stage input selects the device it stands for.
+
 4. Whole converter
 ------------------
 
