@@ -24,7 +24,8 @@ noise: comparator input-referred noise, limiters and delay-line jitter
 * on only while its node is between its rails and its stage input selects that
 * device, because a device that carries no current makes next to no noise and
 * a stationary source on a held node overstates the top-plate noise many times.
-* The devices are silent in transient, so these sources are the only noise there.
+* The devices are silent in transient, so these sources are the only noise
+* there, and their draws follow the seed of the run.
 * Each source holds a level for one tick (100 ps), a fraction of a starved
 * falling edge, which reads the integrated noise a few percent low.
 * One transient runs the comparator on the CDAC arrays through a sequence of
@@ -372,6 +373,7 @@ let slope = mean(dv*ds)/mean(dv*dv)
 let rest  = ds - slope*dv
 let spread_ps  = sqrt(mean(rest*rest)*count/(count - 2))
 let jitter_mv  = spread_ps/abs(slope)
+* one line's share of the skew spread
 let jitter_ps  = spread_ps/sqrt(2)
 let input_mv   = sqrt($limiter_mv^2 + jitter_mv^2)
 let window_ns  = $window*1e9

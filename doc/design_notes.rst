@@ -187,6 +187,14 @@ and its fix, in the order it was met.
    source is now switched on only while its node is between its rails and its
    stage input selects the device it stands for.
 
+3.14 Noise bench over its CPU time
+   The noise bench takes 20.5 CPU minutes at tt against an aim of 8. Its 16
+   comparisons are 0.85 us of transient with a breakpoint every 100 ps, and
+   the five lone lines of the .noise part and the 40 sources are evaluated at
+   every time point. This is open. The levers are a random source that needs
+   no breakpoints and fewer lone lines, because 16 comparisons is already the
+   fewest that give a stable spread.
+
 4. Whole converter
 ------------------
 
