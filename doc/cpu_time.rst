@@ -34,10 +34,24 @@ during design on the same machine.
      - 107 to 152 s
    * - settling at one corner
      - 61 to 117 s
+   * - comparator on the cdac_array cells, both polarities, at tt, slow and fast
+     - 62, 78 and 67 s
+   * - noise at tt (.noise part and 16 comparisons with ring noise sources)
+     - 20.5 minutes
+   * - noise at slow (ss, 1.08 V, -40 C)
+     - 27.0 minutes
+   * - noise at fast (ff, 1.32 V, 105 C)
+     - not run
+   * - offset on the cdac_array cells, one mismatch sample at tt
+     - about 84 s
    * - msb, one calibration
      - not run (40 to 50 us of transistor time, several CPU hours)
    * - whole CI in a clean clone (build, tests, signoff run)
      - 43 minutes of wall time on 8 cores, of which the spec check took 42
+
+The comparator, noise and offset rows are single ``signoff sim`` runs of the
+schematic, made while other simulations shared the machine. The offset row of
+130 s belongs to the earlier deck with ideal capacitors.
 
 The CI aim of 30 minutes is not met. The 15 conversion runs (five conditions
 at each of three corners) take about 270 CPU minutes, and the small time step

@@ -188,7 +188,8 @@ and its fix, in the order it was met.
    stage input selects the device it stands for.
 
 3.14 Noise bench over its CPU time
-   The noise bench takes 20.5 CPU minutes at tt against an aim of 8. Its 16
+   The noise bench takes 20.5 CPU minutes at tt and 27.0 at slow against an
+   aim of 8, and was not run at fast for that reason. Its 16
    comparisons are 0.85 us of transient with a breakpoint every 100 ps, and
    the five lone lines of the .noise part and the 40 sources are evaluated at
    every time point. This is open. The levers are a random source that needs
