@@ -217,6 +217,43 @@ and its fix, in the order it was met.
    skipped), a whole slow lap earlier. A rerun of the 16 T2 and 15.5 T2
    phases at tt reads ovf high at both.
 
+3.17 Operating point of the noise deck
+   With the held lines of the .noise part and the comparator on both
+   cdac_array cells in one deck, gmin and source stepping failed on the first
+   analysis, and the transient operating point stopped at the vcmt node. The
+   same circuit converges once it is built again under the control options, so
+   the deck runs reset before its first analysis.
+
+3.18 trrandom voltage sources stopped the transient
+   Unit random levels from trrandom voltage sources stopped the first
+   transient with "timestep too small" at the first new level, at the sensing
+   node of the .noise part. The levels are now trrandom currents into 1 Ohm.
+
+3.19 trrandom held its level for nanoseconds
+   trrandom draws a new level only at a time-step breakpoint. Without one, a
+   level was held from one breakpoint of another source to the next, which
+   acted as a random bias current held through much of a comparison. A pulse
+   source of the same period now places a breakpoint at every tick. Each
+   breakpoint cuts the time step, to about 9 ps on average at a 50 ps tick,
+   and one comparison then took about 2 CPU minutes, so the tick is 100 ps.
+
+3.20 Stationary ring noise sources moved the top plates
+   The first jitter sources ran for the whole transient at the density of a
+   switching device. On held nodes they drove the high-impedance common
+   source node, the top plates moved by about 0.5 mV between comparisons, and
+   with the held levels of 3.19 the lap-edge skew spread by up to 2 ns. Every
+   source is now switched on only while its node is between its rails and its
+   stage input selects the device it stands for.
+
+3.21 Noise bench over its CPU time
+   The noise bench takes 20.5 CPU minutes at tt and 27.0 at slow against an
+   aim of 8, and was not run at fast for that reason. Its 16
+   comparisons are 0.85 us of transient with a breakpoint every 100 ps, and
+   the five lone lines of the .noise part and the 40 sources are evaluated at
+   every time point. This is open. The levers are a random source that needs
+   no breakpoints and fewer lone lines, because 16 comparisons is already the
+   fewest that give a stable spread.
+
 4. Whole converter
 ------------------
 
