@@ -22,19 +22,19 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {reset inverter} 450 45 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 840 0 0 0 {name=MPS w=2u l=0.61u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 840 0 0 0 {name=MPS w=2u l=0.615u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {start gate, pull-up as a ring stage, fast-ring stage size} 870 45 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 1260 0 0 0 {name=MPE w=2u l=0.61u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1260 0 0 0 {name=MPE w=2u l=0.615u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {start gate, pull-up as a ring stage, fast-ring stage size} 1290 45 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 0 220 0 0 {name=MPF w=2u l=0.61u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 0 220 0 0 {name=MPF w=2u l=0.615u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=vdd}
@@ -63,49 +63,49 @@ C {devices/lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by 0.8 %} 30 485 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 420 440 0 0 {name=MP1 w=2u l=0.61u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %} 30 485 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 420 440 0 0 {name=MP1 w=2u l=0.615u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 410 0 0 {name=l37 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 400 440 0 0 {name=l38 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 440 470 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 440 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {L 0.61 um, 10 nm under the slow ring, shortens T1 by 1.3 %} 450 485 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.8 %} 450 485 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 840 440 0 0 {name=MN2 w=1u l=0.615u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 410 0 0 {name=l41 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 820 440 0 0 {name=l42 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 860 470 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 440 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by 0.8 %} 870 485 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %} 870 485 0 0 0.18 0.18 {}
 C {lv_pmos.sym} 1260 440 0 0 {name=MP2 w=2u l=0.61u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 410 0 0 {name=l45 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1280 470 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 440 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {L 0.61 um, 10 nm under the slow ring, shortens T1 by 1.3 %} 1290 485 0 0 0.18 0.18 {}
+T {L 0.61 um, 10 nm under the slow ring in this one stage, trims T2 - T1 to about 40 ps} 1290 485 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 0 660 0 0 {name=MN3 w=1u l=0.615u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l50 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by 0.8 %} 30 705 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 420 660 0 0 {name=MP3 w=2u l=0.61u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %} 30 705 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 420 660 0 0 {name=MP3 w=2u l=0.615u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 630 0 0 {name=l53 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 400 660 0 0 {name=l54 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 440 690 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 660 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {L 0.61 um, 10 nm under the slow ring, shortens T1 by 1.3 %} 450 705 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.8 %} 450 705 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 840 660 0 0 {name=MN4 w=1u l=0.615u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 630 0 0 {name=l57 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 820 660 0 0 {name=l58 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 860 690 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 660 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by 0.8 %} 870 705 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 1260 660 0 0 {name=MP4 w=2u l=0.61u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %} 870 705 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 1260 660 0 0 {name=MP4 w=2u l=0.615u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 630 0 0 {name=l61 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 1240 660 0 0 {name=l62 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1280 690 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 660 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {L 0.61 um, 10 nm under the slow ring, shortens T1 by 1.3 %} 1290 705 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.8 %} 1290 705 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 0 880 0 0 {name=MNT w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=tapb}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=n1}

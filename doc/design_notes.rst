@@ -165,7 +165,8 @@ and its fix, in the order it was met.
    in eight never caught. The rings are now five stages at L = 0.62 um
    (slow) against 0.61 um PMOS and 0.615 um NMOS (fast), so the difference
    comes from every stage. T2 is 2.72 ns and T2 - T1 58 ps at tt, and ten
-   seeds give a sigma of 5.3 to 6.1 ps at the three corners.
+   seeds give a sigma of 5.3 to 6.1 ps at the three corners. T2 - T1 was
+   later lowered to 40 ps (note 3.22).
 
 3.11 Held sample taken from the catch flop's reset state
    Every phase read 0 with met high. At the first fast edge the flop that
@@ -253,6 +254,20 @@ and its fix, in the order it was met.
    every time point. This is open. The levers are a random source that needs
    no breakpoints and fewer lone lines, because 16 comparisons is already the
    fewest that give a stable spread.
+
+3.22 Calibration ran at 64 laps at tt
+   With T2 - T1 at 58 ps, the first transistor calibration at tt (msb bench,
+   sample 1) read a 1 LSB pair of 11, 25 and 57 raw counts at 16, 32 and 64
+   laps, so the lap search went to 64 laps and each measurement ran 300 to
+   460 ns. On the real CDAC the comparator sees about 0.87 of the bottom-plate
+   step (the transfer that the comparator bench measures), so the tdc bench's
+   17.5 counts a LSB at 32 laps, taken on ideal capacitors, read about 12 in
+   the calibration. T2 - T1 was lowered to about 40 ps (1.48 % of T2 at tt):
+   every device of the fast ring is now 5 nm shorter than the slow ring's
+   0.62 um, and the PMOS of one stage 10 nm shorter. The range at the slow
+   corner, 255 counts of 40 ps, still holds the 3.4 T2 phase. The own row
+   tdc_step covers 1 to 3 % of T2, and the ring mismatch row takes a fifth of
+   the new 40 ps.
 
 4. Whole converter
 ------------------
@@ -350,3 +365,48 @@ and its fix, in the order it was met.
    ramps from 0 to vdd in 200 ps as intended. At tt with vid = 0.55 V the
    code is unchanged, and the run takes 24,886 time points instead of 27,518
    with the shorter start-up.
+
+5. Calibration on transistors
+-----------------------------
+
+5.1 Controls of the first msb deck were inverted
+   The first msb deck drove every control's buffer input with the true level,
+   while ctrl_buffer is one inverter (note 2.8), so smp was high and every
+   bottom plate took the opposite state. It was found by reading the deck
+   before the first run. The bench now drives each buffer with the
+   complement, and a test checks it.
+
+5.2 Stop conditions share one list with the saved vectors
+   Each measurement run halts at met or ovf and resumes for 5 ns, with the
+   two stop conditions deleted at the halt. ngspice numbers stop conditions
+   and saved vectors in one list, so the deletion by number missed after a
+   save of eleven vectors and the run ended 0.05 ns after met, before the
+   ripple count settled. The two stops now come before the save and are
+   deleted as 1 and 2.
+
+5.3 Worker folders without the kit's initialisation
+   Every measurement runs in its own folder, where ngspice found no
+   .spiceinit and loaded none of the kit's OSDI models. The bench copies the
+   .spiceinit of the sign-off folder into each worker folder.
+
+5.4 Command bench saw only cdac_array
+   With cell = "cdac_array" the sign-off netlist held that one cell, so the
+   comparator and TDC were unknown. The bench lists every leaf cell of the
+   calibration path.
+
+5.5 Simulator settings of the msb runs
+   With T2 - T1 near 2 % of T2, a measurement at reltol 1e-3 and a 0.1 ns
+   maximum step gave the same counts as reltol 1e-4 with a 50 ps step (11
+   and 26 for ref1_first and res10_first at 32 laps, tt, no mismatch), while
+   a 0.2 ns step read 9 for the first. The runs use the configuration's
+   reltol of 1e-3 and a 0.1 ns step, about 0.4 CPU s a ns of transistor time
+   at tt.
+
+5.6 Zero count absorbs the comparator's curvature
+   The first calibration at tt read c0 = -7 counts, while the TDC reads 1 at
+   zero phase. The references read 28.5 counts a LSB for 1 LSB and 32 for
+   2 LSB, because the delay lines' skew is not linear in the input over
+   +-3 LSB, and c0 = (2 N1 - N2)/(2 a1 - a2) takes up that curvature. Most
+   residues keep one lead in both polarities, where c0 cancels, and the
+   weight error stayed at -0.010 LSB. This is left as it is.
+

@@ -168,7 +168,95 @@ says where the cover stands today.
        weights stay, so design weights are wrong by 1.06 LSB.
      - madtdc/msb.py and tests/test_msb.py (a blind calibration misses by more
        than 0.9 LSB).
-     - fixed in the bench; the row is open (section 4)
+     - fixed, row msb_weight in the sign-off (section 4)
+
+A review of the first converter, after it had landed, read its netlists,
+benches, comparator waveforms, design notes and CPU times, and read the
+revised TDC and budget once more. Its cases are numbered after the project's
+own cases 14 to 17 and are listed in the next table with the run that covers
+each.
+
+.. list-table:: Review of the first converter
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 18
+     - The first-lap catch forced T2 to about 21 ns with T2 - T1 of 34 ps
+       (0.16 %). Eight seeds of the bare rings gave T2 - T1 of -11.9 to
+       79.3 ps, so one seed in eight never catches, and every count cost 21 ns
+       of transistor time.
+     - high
+     - Both rings are counted and the catch is an overtaking with equal lap
+       counts. The rings are short (T2 of 2.7 ns) and T2 - T1 comes from a
+       5 nm shorter gate in every stage of the fast ring.
+     - make ring-mismatch (10 seeds at tt, slow and fast, rows ring_delta and
+       ring_delta_sigma), the tdc bench at its alias-risk phases at every
+       corner, and row msb_weight in the sign-off.
+     - fixed, figures in the Vernier TDC document
+   * - 19
+     - With four-bit lap counts, a phase of 16 T2 or more meets equal low bits
+       at a false lap (48.65 ns read 88 counts for 487, ovf low).
+     - medium
+     - ovf also rises when the slow ring makes its sixteenth edge before the
+       fast ring's first lap ends.
+     - tdc bench phase at 16 T2, row tdc_ovf_beyond.
+     - fixed
+   * - 20
+     - The overtaking rule applied to the inverted catch_flop output fires at
+       slow falling edges, a held sample reset high flags an overtaking at the
+       first fast edge, and the old 'late' term flags every phase above T2/2.
+     - low
+     - The rule is stated on the sampled slow level, the held sample is reset
+       low, and the 'late' term is removed.
+     - tdc bench phases 0, 0.5 T2 and T2 each plus and less T2 - T1, rows
+       tdc_count_error and tdc_ovf_in_range.
+     - fixed
+   * - 21
+     - A whole-converter run took 17 CPU minutes at tt and 22 to 25 at slow
+       under a 0.1 ns step forced by an unexplained 'timestep too small', so
+       CI could not hold the agreement row and six transistor calibrations.
+     - high
+     - The controller's output bridge ramps instead of stepping, the cap_cmim
+       ringing under the trapezoidal rule is understood, the start-up is
+       shorter, msb runs end 5 ns after met at a 0.1 ns step, and the TDC is
+       retuned so that the calibration runs at 32 laps at tt.
+     - CPU time document, before and after; CI wall time on a clean clone.
+     - partly fixed: 7.4 to 8.1 CPU minutes at tt and 13 to 15 at slow
+       against 6 and 9, a third cause of the step failure is open (design
+       notes, 4.3)
+   * - 22
+     - decision_clocks read 16 at every process, because the delay lines'
+       kickback moves the floating top plates by 1.5 to 7.4 mV during
+       decisions 1 and 2, which the figure counted as CDAC settling.
+     - medium
+     - The settled value is extrapolated from three samples ahead of act, and
+       each decision's kickback is printed as its own figure.
+     - tests/test_conversion.py (known answer, unsettled, late, factor of two
+       in the time constant, swapped sign) and row decision_clocks.
+     - fixed, 11 clocks at 1.08 V and -40 C
+   * - 23
+     - The noise estimate held the limiters' noise alone, while the delay
+       lines' jitter over eight laps is of the same order.
+     - medium
+     - The noise bench adds the jitter of the delay lines from transient runs
+       with seeded current sources at the ring nodes, sized from .noise.
+     - Row comparator_noise, which prints both parts and their total.
+     - fixed
+   * - 24
+     - The comparator bench drove the top plates through ideal 1.2 pF
+       capacitors and its own hold transistors.
+     - low
+     - The comparator, noise and offset benches use the cdac_array cells and
+       top_switch.
+     - Rows comparator_polarity, comparator_delay, comparator_noise and
+       comparator_offset.
+     - fixed
 
 2. CDAC capacitance
 -------------------
