@@ -50,9 +50,10 @@ SAVED = ("lead", "met", "ovf") + tuple(f"count{bit}" for bit in range(COUNT_BITS
 class Timing:
     """One measurement run, in ns from its start."""
 
-    release: float = 5.0       # top plates let go of vcmt
-    switch: float = 10.0       # bottom plates take their end state
-    act: float = 40.0          # comparator and TDC start
+    ramp: float = 5.0          # supplies and controls rise from zero
+    release: float = 15.0      # top plates let go of vcmt
+    switch: float = 20.0       # bottom plates take their end state
+    act: float = 50.0          # comparator and TDC start
     tail: float = 5.0          # run on after met or ovf, for the ripple counter
     limit: float = 1500.0      # last resort when neither met nor ovf rises
     edge: float = 0.5          # control edges at the buffer inputs
@@ -120,9 +121,9 @@ def drive(level, vdd):
     return (1 - level) * vdd
 
 
-def pwl(levels, vdd, edge):
-    """PWL text of buffer-input levels given as [(t_ns, 0 or 1)], first at 0."""
-    text = [f"0 {drive(levels[0][1], vdd):g}"]
+def pwl(levels, vdd, edge, ramp):
+    """PWL text of buffer-input levels given as [(t_ns, 0 or 1)], from zero."""
+    text = [f"0 0 {ramp:g}n {drive(levels[0][1], vdd):g}"]
     level = levels[0][1]
     for t, new in levels[1:]:
         if new != level:
@@ -158,8 +159,17 @@ def cdac_side_with_extra_units(text):
     return text[:match.start()] + extra + text[match.start():]
 
 
-def circuit(header, netlist, vdd, vref, laps):
-    """Everything but the controls: supplies, both sides, comparator, TDC."""
+def circuit(header, netlist, vdd, vref, laps, ramp):
+    """Everything but the controls: supplies, both sides, comparator, TDC.
+
+    With ramp > 0 every source rises from zero, because the operating point
+    of the whole calibration path at full supply fails at the slow corner.
+    """
+    def source(value, extra=""):
+        if ramp > 0:
+            return f"pwl(0 0 {ramp:g}n {value:g}){extra}"
+        return f"dc {value:g}{extra}"
+
     lines = [f".include {header}", f".include {netlist}"]
     for level in HAND_LEVELS:
         text = (ROOT / "spice" / f"{level}.spice").read_text()
@@ -168,18 +178,18 @@ def circuit(header, netlist, vdd, vref, laps):
         lines.append(text)
 
     lines += [
-        f"vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {source(vdd)}",
         "vground vss 0 0",
-        f"vrefsrc vref_src 0 dc {vref} ac 1",
+        f"vrefsrc vref_src 0 {source(vref, ' ac 1')}",
         "rref vref_src vref 10",
-        f"vcmsrc vcm_src 0 {vref / 2}",
+        f"vcmsrc vcm_src 0 {source(vref / 2)}",
         "rcm vcm_src vcm 10",
-        "vcmtsrc vcmt_src 0 0.6",
+        f"vcmtsrc vcmt_src 0 {source(0.6)}",
         "rcmt vcmt_src vcmt 10",
         "rinp vinp vcm 200",
         "rinn vinn vcm 200",
-        f"vlaps1 laps1_in 0 {drive(laps >> 1 & 1, vdd):g}",
-        f"vlaps0 laps0_in 0 {drive(laps & 1, vdd):g}",
+        f"vlaps1 laps1_in 0 {source(drive(laps >> 1 & 1, vdd))}",
+        f"vlaps0 laps0_in 0 {source(drive(laps & 1, vdd))}",
         "xbuf_laps1 laps1_in laps1 vdd vss ctrl_buffer",
         "xbuf_laps0 laps0_in laps0 vdd vss ctrl_buffer",
     ]
@@ -196,11 +206,10 @@ def circuit(header, netlist, vdd, vref, laps):
     return lines
 
 
-def controls(levels, vdd, edge):
+def controls(levels, vdd, edge, ramp):
     lines = []
     for name, points in levels.items():
-        lines.append(f"v{name} {name}_in 0 dc {drive(points[0][1], vdd):g} "
-                     f"pwl({pwl(points, vdd, edge)})")
+        lines.append(f"v{name} {name}_in 0 pwl({pwl(points, vdd, edge, ramp)})")
         lines.append(f"xbuf_{name} {name}_in {name} vdd vss ctrl_buffer")
     return lines
 
@@ -208,8 +217,8 @@ def controls(levels, vdd, edge):
 def measurement_deck(header, netlist, measurement, timing, vdd, vref, laps):
     """One polarity of one measurement, ending timing.tail after met or ovf."""
     lines = [f"* msb {measurement.name}, laps setting {laps}"]
-    lines += circuit(header, netlist, vdd, vref, laps)
-    lines += controls(control_levels(measurement, timing), vdd, timing.edge)
+    lines += circuit(header, netlist, vdd, vref, laps, timing.ramp)
+    lines += controls(control_levels(measurement, timing), vdd, timing.edge, timing.ramp)
 
     # ngspice numbers stops and saved vectors in one list, so the two stops
     # come first and are deleted as 1 and 2 at the halt, before the tail.
@@ -248,7 +257,7 @@ def capacitance_deck(header, netlist, vdd, vref):
         for bit in range(BITS):
             idle.update({f"up_{side}{bit}": 0, f"dn_{side}{bit}": 0, f"mid_{side}{bit}": 1})
     lines = ["* msb bit capacitances"]
-    lines += circuit(header, netlist, vdd, vref, LAPS_FIRST)
+    lines += circuit(header, netlist, vdd, vref, LAPS_FIRST, 0)
     for name, level in idle.items():
         lines.append(f"v{name} {name}_in 0 dc {drive(level, vdd):g}")
         lines.append(f"xbuf_{name} {name}_in {name} vdd vss ctrl_buffer")

@@ -64,17 +64,20 @@ xmet   hit fastb rst met metb vdd vss count_flop
 * ------------------------------------------------------------------ overflow
 * early: the slow ring has made 16 edges (its count, first edge skipped,
 * reads 15) before the fast ring's first lap ends, where equal low bits could
-* meet at a false lap. A count of 16 came too late: its ripple ends about
-* 1.5 ns after the slow edge, after the first fast falling edge at 16 T2.
-* The count of 15 is equality with a tied word, and a ripple count passes
-* through 15 only when it reaches it, so this clock has no glitch.
+* meet at a false lap. The count of 15 is equality with a tied word, and a
+* ripple count passes through 15 only when it reaches it, so it gives no
+* glitch. It reaches the flop only while the fast ring is not yet armed.
+* Held with its clock high and its data changing, a count_flop leaks its
+* evaluation node: at 105 C a flop that sampled the flag at the fast ring's
+* arming read ovf some 120 ns later. Here clock and data stay still once the
+* fast ring runs.
 * wrap: the count passes 255.
 * Minimum devices, with 1 um series PMOS in the OR: ovf is read by the
 * controller at a clock edge, so its speed does not matter.
 xfull vdd vdd vdd vdd vss vss vss vss s3 s2 s1 s0 sqb3 sqb2 sqb1 sqb0 full vdd vss
 + lap_equal
-xsixteen vdd full rst sixteen sixteenb vdd vss count_flop
-xearly sixteen farm rst early earlyb vdd vss count_flop
+xgfull full farmb fullclk fullb vdd vss lap_gate
+xearly vdd fullclk rst early earlyb vdd vss count_flop
 xwrap vdd qb7 rst wrap wrapb vdd vss count_flop
 
 xmn_v1 ovfb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
