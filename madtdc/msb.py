@@ -159,11 +159,12 @@ def cdac_side_with_extra_units(text):
     return text[:match.start()] + extra + text[match.start():]
 
 
-def circuit(header, netlist, vdd, vref, laps, ramp):
+def circuit(header, netlist, vdd, vref, laps, ramp, time_domain=True):
     """Everything but the controls: supplies, both sides, comparator, TDC.
 
     With ramp > 0 every source rises from zero, because the operating point
     of the whole calibration path at full supply fails at the slow corner.
+    Without the time-domain blocks the CDAC alone finds its operating point.
     """
     def source(value, extra=""):
         if ramp > 0:
@@ -197,12 +198,13 @@ def circuit(header, netlist, vdd, vref, laps, ramp):
         controls = " ".join(f"{state}_{side}{bit}" for state in ("up", "dn", "mid")
                             for bit in range(BITS - 1, -1, -1))
         lines.append(f"xside_{side} top{side} vin{side} vref vcm vdd vss smp {controls} cdac_side")
-    lines += [
-        "xtop topp topn vcmt smpt vdd vss top_switch",
-        "xcomp topp topn act laps1 laps0 lead done out_fast out_slow vdd vss tdc_comparator",
-        "xtdc out_fast out_slow tdc_rst count7 count6 count5 count4 count3 count2"
-        " count1 count0 met ovf vdd vss vernier_tdc",
-    ]
+    lines.append("xtop topp topn vcmt smpt vdd vss top_switch")
+    if time_domain:
+        lines += [
+            "xcomp topp topn act laps1 laps0 lead done out_fast out_slow vdd vss tdc_comparator",
+            "xtdc out_fast out_slow tdc_rst count7 count6 count5 count4 count3 count2"
+            " count1 count0 met ovf vdd vss vernier_tdc",
+        ]
     return lines
 
 
@@ -251,13 +253,17 @@ def measurement_deck(header, netlist, measurement, timing, vdd, vref, laps):
 
 
 def capacitance_deck(header, netlist, vdd, vref):
-    """Each bit of each side to vref alone, the rest at vcm, vref driven with ac 1."""
-    idle = {"smpt": 1, "act": 0, "tdc_rst": 1, "smp": 0}
+    """Each bit of each side to vref alone, the rest at vcm, vref driven with ac 1.
+
+    The top plates are held at vcmt, so the comparator and TDC carry no signal
+    and are left out: with them the operating point fails at the slow corner.
+    """
+    idle = {"smpt": 1, "smp": 0}
     for side in "pn":
         for bit in range(BITS):
             idle.update({f"up_{side}{bit}": 0, f"dn_{side}{bit}": 0, f"mid_{side}{bit}": 1})
     lines = ["* msb bit capacitances"]
-    lines += circuit(header, netlist, vdd, vref, LAPS_FIRST, 0)
+    lines += circuit(header, netlist, vdd, vref, LAPS_FIRST, 0, time_domain=False)
     for name, level in idle.items():
         lines.append(f"v{name} {name}_in 0 dc {drive(level, vdd):g}")
         lines.append(f"xbuf_{name} {name}_in {name} vdd vss ctrl_buffer")

@@ -150,3 +150,10 @@ def test_measurement_deck_stops_after_met():
     assert "vlaps1 laps1_in 0 pwl(0 0 5n 0)" in text
     assert "vlaps0 laps0_in 0 pwl(0 0 5n 1.2)" in text
     assert "vsupply vdd 0 pwl(0 0 5n 1.2)" in text
+
+
+def test_capacitance_deck_holds_the_cdac_alone():
+    text = msb.capacitance_deck("h.spice", "n.spice", VDD, 0.9)
+    assert "xside_p topp" in text and "xtop topp topn" in text
+    assert "xcomp " not in text and "xtdc " not in text
+    assert text.count("ac lin 1 1meg 1meg") == 2 * msb.BITS
