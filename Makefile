@@ -93,7 +93,7 @@ ring-mismatch: all
 CROSSINGS := benches/long/crossings.toml
 
 crossings: all
-	for bench in comparator tdc settling sampling; do \
+	for bench in comparator rings settling sampling; do \
 	    signoff sim -j 2 $(CROSSINGS) $$bench --corner fast_low,slow_bcs,fast_wcs || exit 1; \
 	done
 
