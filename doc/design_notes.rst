@@ -179,9 +179,10 @@ and its fix, in the order it was met.
    clock pin (its setup time), so at zero phase the fast ring counted as
    already ahead, no overtaking was seen and the count wrapped. The clock now
    passes three minimum inverters before the flop's own restoring inverter,
-   which moves the sample to 0.3 to 0.7 of T2 - T1 after the fast edge (fast
-   to slow corner). The offset must stay between 0 and T2 - T1 for the count
-   to stay within 2 of phase/(T2 - T1).
+   which moves the sample to 0.3 to 0.7 of the first rings' 58 ps after the
+   fast edge (fast to slow corner). The offset must stay between 0 and
+   T2 - T1 for the count to stay within 2 of phase/(T2 - T1), which the 40 ps
+   of the retuned rings (note 3.22) leaves with little margin at slow.
 
 3.13 Slow count not settled at the equality sample
    At the slow corner a count_flop stage takes about 0.4 ns, so the slow

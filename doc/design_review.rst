@@ -100,9 +100,11 @@ says where the cover stands today.
      - T2 above twice the largest phase difference, or both rings counted. ovf
        when the lagging edge misses the slow ring's first half lap or the count
        reaches its terminal value.
-     - make vernier-sweep at tt and slow, and a pytest case with an aliased
-       count.
-     - partly run, section 3
+     - The tdc bench at the alias-risk phases at every corner (rows
+       tdc_count_error, tdc_ovf_in_range, tdc_ovf_beyond) and a pytest case
+       with an aliased count. The whole sweep (make vernier-sweep) has not been
+       run on the TDC that counts both rings.
+     - fixed by case 18; sweep not run (section 3)
    * - 11
      - The CPU budget of the whole sign-off exceeded 8 cores for 30 minutes.
      - high
@@ -143,10 +145,11 @@ says where the cover stands today.
      - The controller raises the calibration lap count at start-up until the
        1 LSB reference spans 16 to 32 counts, and keeps it for the whole
        calibration.
-     - Controller bench (lap search). benches/tdc.sp gives 54.5, 79.4 and
-       36.7 counts a LSB at 64 laps (tt, slow, fast), so the search settles at
-       32, 16 and 32 laps.
-     - fixed in the controller; not yet run on transistors
+     - Controller bench (lap search). The msb bench runs the same search on
+       transistors at every corner and prints the lap count it settles at
+       (section 4), and the tdc bench holds counts_per_lsb at the selected
+       lap count (row tdc_resolution).
+     - fixed, run on transistors (section 4)
    * - 16
      - decision_clocks read 11 whether or not the comparisons finished or the
        CDAC settled, because the controller latches at fixed edges.
@@ -283,88 +286,16 @@ estimates or mismatch.
      - 2.136
      - 1.094
 
-3. Vernier sweep
-----------------
+3. Vernier TDC
+--------------
 
-make vernier-sweep feeds vernier_tdc two edges whose phase difference steps by
-0.75 ns, a tenth of 1.1 times the largest phase difference (the 2 LSB reference
-plus three sigma of offset at 32 laps, 221 counts). The table lists the steps
-that were run on the schematic. The whole 14-step sweep costs about 160 CPU
-minutes a corner, and the run at tt stopped at the 30-minute limit after the
-sixth step, so the last three steps at tt and the three at slow come from a
-copy of the deck with those steps alone. Steps 0.6 to 1.0 at tt and 0 to 0.5
-at slow were not run.
-
-.. list-table:: Counts against phase difference (schematic)
-   :header-rows: 1
-
-   * - Phase (ns)
-     - 0
-     - 0.75
-     - 1.5
-     - 2.25
-     - 3.0
-     - 3.75
-     - 8.25
-     - 11.6
-     - 16.5
-   * - tt count
-     - 2
-     - 23
-     - 45
-     - 67
-     - 89
-     - 111
-     - 244
-     - 1
-     - 1
-   * - tt ovf
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 1
-     - 1
-   * - slow count
-     -
-     -
-     -
-     -
-     -
-     -
-     - 231
-     - 1
-     - 1
-   * - slow ovf
-     -
-     -
-     -
-     -
-     -
-     -
-     - 0
-     - 1
-     - 1
-
-The counts rise monotonically over the steps that were run, and ovf is raised
-beyond the range at both corners. An eight-seed mismatch run of the two bare
-rings at tt gave T2 - T1 of 56.6, 10.5, 50.5, -11.9, 50.0, 38.4, 20.3 and
-79.3 ps against 34 ps by design, so one seed in eight would never catch. The
-range rule (T2 above twice the largest phase difference) forces T2 to about
-21 ns and leaves T2 - T1 at 0.16 % of T2, which mismatch swamps. Counting both
-rings, as the cited method does, would allow a far larger ratio. This is open.
+The first TDC (a 21 ns slow ring with a first-lap catch) was replaced by the
+TDC that counts both rings (cases 18 to 20). Its ring mismatch over 10 seeds,
+its counts at the alias-risk phases at every corner and its planted fault are
+given in the Vernier TDC document. The whole phase sweep (make vernier-sweep)
+has not been run on the new TDC.
 
 4. msb_weight
 -------------
 
-The msb bench (madtdc/msb.py, make msb) runs a whole calibration with single
-measurements on the CDAC, switches, comparator and TDC, and combines the counts
-with madtdc/calibration.py. It has not been run on transistors. A TDC count
-takes one lap of the 21 ns fast ring, so 24 measurements of up to about 100
-counts each hold 40 to 50 us of transistor time, which is many CPU hours a run
-at the simulation speed of the whole converter (about 7 minutes a microsecond).
-The row stays open for that reason and because of the ring mismatch in
-section 3.
+MSB_TEXT

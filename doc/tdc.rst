@@ -16,11 +16,14 @@ every lap, and the catch is the fast edge that overtakes the slow edge of the
 same lap number. The count is then the phase over T2 - T1, whatever the ratio
 of the phase to T2, so the range is set by the 8-bit counter.
 
-Both rings are five-stage inverter rings with a start gate, and every stage of
-the fast ring is 10 nm (PMOS) and 5 nm (NMOS) shorter than the slow ring's
-0.62 um. The difference therefore comes from every stage, and the gate area
-(0.6 and 1.2 um2 a device) keeps the mismatch of T2 - T1 near a tenth of its
-value. Both rings carry the same estimated wire loads.
+Both rings are five-stage inverter rings with a start gate. Every device of
+the fast ring is 5 nm shorter than the slow ring's 0.62 um, and the PMOS of
+one stage 10 nm shorter, which sets T2 - T1 to about 40 ps (1.48 % of T2 at
+tt). The difference therefore comes from every stage, and the gate area (0.6
+and 1.2 um2 a device) keeps the mismatch of T2 - T1 near a seventh of its
+value. Both rings carry the same estimated wire loads. T2 - T1 was first 58 ps,
+and was lowered so that a calibration at tt runs at 32 comparator laps on the
+real CDAC (design notes, 3.22).
 
 The following blocks make up the TDC.
 
@@ -32,7 +35,7 @@ The following blocks make up the TDC.
      - Function
    * - slow and fast ring
      - vernier_ring_slow, vernier_ring_fast
-     - T2 of 2.72 ns and T1 of 2.66 ns at tt
+     - T2 of 2.72 ns and T1 of 2.68 ns at tt
    * - lap gates
      - lap_gate, count_flop
      - pass ring edges to a lap counter from the second edge on
@@ -70,9 +73,11 @@ phase is under 16 T2, and the early overflow flags every larger phase, where
 equal low bits could meet at a false lap.
 
 catch_flop samples about 125 ps ahead of its clock pin, so its clock passes
-three minimum inverters. The sample is then taken 0.3 to 0.7 of T2 - T1 after
-the fast edge. A catch at fast edge j reads j, so zero phase reads 1 and every
-count lies between 0 and 2 above phase/(T2 - T1).
+three minimum inverters. The sample is then taken about 17 to 41 ps after the
+fast edge (fast to slow corner, measured with the first rings). A catch at fast
+edge j reads j, so zero phase reads 1, and every count lies between 0 and 2
+above phase/(T2 - T1) while that delay stays under T2 - T1. With T2 - T1 at
+40 ps the slow corner is at the edge of that window.
 
 2. Ring pair
 ------------
@@ -82,10 +87,9 @@ each ring drives the counter and catch inputs that load it in the TDC. T2 and
 T1 are taken over ten laps from the second edge. The table gives T2 - T1 of
 every seed from one run of `make ring-mismatch` (signoff sim of the bench
 rings in benches/long/madtdc_long.toml, 10 mismatch samples at each corner,
-schematic with estimated wire loads). That run used catch_flop before its
-clock delay was added, where catch_flop is only a load on the fast ring's
-output driver. The design value of T2 - T1 is 58.1 ps at tt, 59.4 ps at slow
-and 61.1 ps at fast (no mismatch).
+schematic with estimated wire loads) on the retuned rings. The design value
+of T2 - T1 (no mismatch, same bench) is 40.3 ps at tt, 40.8 ps at slow and
+42.8 ps at fast, with T2 of 2.718, 2.934 and 2.754 ns.
 
 .. list-table:: T2 - T1 of the bare ring pair over 10 seeds (ps)
    :header-rows: 1
@@ -95,65 +99,63 @@ and 61.1 ps at fast (no mismatch).
      - slow
      - fast
    * - 1
-     - 59.1
-     - 55.6
-     - 66.0
+     - 41.3
+     - 36.9
+     - 47.7
    * - 2
-     - 58.3
-     - 60.1
-     - 60.1
+     - 40.5
+     - 41.5
+     - 41.8
    * - 3
-     - 66.6
-     - 68.9
-     - 69.3
+     - 48.9
+     - 50.4
+     - 51.1
    * - 4
-     - 62.1
-     - 66.3
-     - 63.0
+     - 44.3
+     - 47.8
+     - 44.7
    * - 5
-     - 60.3
-     - 64.5
-     - 61.1
+     - 42.5
+     - 45.9
+     - 42.8
    * - 6
-     - 65.5
-     - 65.4
-     - 70.5
+     - 47.8
+     - 46.8
+     - 52.2
    * - 7
-     - 50.1
-     - 49.9
-     - 53.6
+     - 32.1
+     - 31.1
+     - 35.1
    * - 8
-     - 65.6
-     - 68.8
-     - 66.9
+     - 47.8
+     - 50.3
+     - 48.6
    * - 9
-     - 56.9
-     - 62.5
-     - 56.3
+     - 39.1
+     - 43.9
+     - 37.9
    * - 10
-     - 66.4
-     - 66.4
-     - 71.0
+     - 48.7
+     - 47.9
+     - 52.8
    * - mean
-     - 61.1
-     - 62.8
-     - 63.8
+     - 43.3
+     - 44.3
+     - 45.5
    * - sigma
-     - 5.28
-     - 6.09
-     - 6.00
+     - 5.34
+     - 6.18
+     - 6.06
    * - smallest
-     - 50.1
-     - 49.9
-     - 53.6
-   * - mean T2 (ns)
-     - 2.720
-     - 2.937
-     - 2.755
+     - 32.1
+     - 31.1
+     - 35.1
 
-T2 - T1 is positive in every seed, and its sigma (5.3 to 6.1 ps) is under a
-fifth of the design value (11.6 ps), the limit of the rows ring_delta and
-ring_delta_sigma.
+T2 - T1 is positive in every seed, and its sigma (5.3 to 6.2 ps) is under a
+fifth of the design value (8.0 ps), the limit of the rows ring_delta and
+ring_delta_sigma. Before the retune the same run gave a mean of 61.1 to
+63.8 ps with a sigma of 5.3 to 6.1 ps, so the spread is set by the gate area
+and not by the length difference.
 
 3. TDC at the alias-risk phases
 -------------------------------

@@ -1,0 +1,97 @@
+.. ==============================================================================
+.. crossings.rst                  block benches at the range crossings
+.. ==============================================================================
+
+Range crossings
+===============
+
+1. Conditions
+-------------
+
+The sign-off corners pair slow transistors with the cold end, low supply and
+worst-case passives, and fast transistors with the hot end, high supply and
+best-case passives. Each block's shortest bench was also run once, outside CI,
+at the crossings that the specification's ranges allow, listed in the table
+below. The slow and cold crossing is the sign-off's own slow corner, where CI
+already runs every block bench.
+
+.. list-table:: Crossing corners (benches/long/crossings.toml)
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - fast_low
+     - ff
+     - 1.08
+     - 105
+     - bcs
+   * - slow_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - fast_wcs
+     - ff
+     - 1.32
+     - 105
+     - wcs
+
+2. Results
+----------
+
+Every figure comes from one run of `make crossings` (signoff sim of each bench
+in benches/long/crossings.toml at the three corners), on the schematic with
+estimated wire loads. The TDC block's shortest bench is the bare ring pair;
+the tdc bench itself was not run at the crossings, because it takes about
+24 CPU minutes a corner.
+
+.. list-table:: Block figures at the crossings
+   :header-rows: 1
+
+   * - Bench, figure (limit)
+     - fast_low
+     - slow_bcs
+     - fast_wcs
+   * - comparator, polarity at ±0.9 mV (1)
+     - 1
+     - 1
+     - 1
+   * - comparator, decision time (at most 80 ns)
+     - 26.6 ns
+     - 38.7 ns
+     - 26.6 ns
+   * - rings, T2 - T1 (above 0)
+     - 52.7 ps
+     - 40.8 ps
+     - 42.8 ps
+   * - rings, T2
+     - 3.45 ns
+     - 2.93 ns
+     - 2.75 ns
+   * - settling, act delay less C10 settling (at least 0)
+     - 13.2 ns
+     - 9.6 ns
+     - 20.4 ns
+   * - settling, act held across clock edges (1)
+     - 1
+     - 1
+     - 1
+   * - settling, act pulse (0)
+     - 0 ns
+     - 0 ns
+     - 0 ns
+   * - sampling, worst front-end error of three inputs (±0.5 LSB)
+     - 0.035 LSB
+     - 0.145 LSB
+     - 0.004 LSB
+
+Every block works and meets its rows at the three crossings, so no block was
+changed and no crossing row was added to the sign-off. Two figures are the
+tightest of all runs. The settling margin is smallest at slow_bcs (9.6 ns),
+where the act delay comes from a best-case resistor while the switches are
+slow. T2 - T1 is largest at fast_low (52.7 ps), where the ring is slow at the
+low supply and the hot end, so the TDC gives the fewest counts a LSB there and
+the controller's lap search may settle one step higher than at fast.
