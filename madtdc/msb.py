@@ -50,7 +50,7 @@ SAVED = ("lead", "met", "ovf") + tuple(f"count{bit}" for bit in range(COUNT_BITS
 class Timing:
     """One measurement run, in ns from its start."""
 
-    ramp: float = 5.0          # supplies and controls rise from zero
+    ramp: float = 5.0          # comparator and TDC supply rises from zero
     release: float = 15.0      # top plates let go of vcmt
     switch: float = 20.0       # bottom plates take their end state
     act: float = 50.0          # comparator and TDC start
@@ -121,9 +121,9 @@ def drive(level, vdd):
     return (1 - level) * vdd
 
 
-def pwl(levels, vdd, edge, ramp):
-    """PWL text of buffer-input levels given as [(t_ns, 0 or 1)], from zero."""
-    text = [f"0 0 {ramp:g}n {drive(levels[0][1], vdd):g}"]
+def pwl(levels, vdd, edge):
+    """PWL text of buffer-input levels given as [(t_ns, 0 or 1)], first at 0."""
+    text = [f"0 {drive(levels[0][1], vdd):g}"]
     level = levels[0][1]
     for t, new in levels[1:]:
         if new != level:
@@ -162,14 +162,12 @@ def cdac_side_with_extra_units(text):
 def circuit(header, netlist, vdd, vref, laps, ramp, time_domain=True):
     """Everything but the controls: supplies, both sides, comparator, TDC.
 
-    With ramp > 0 every source rises from zero, because the operating point
-    of the whole calibration path at full supply fails at the slow corner.
-    Without the time-domain blocks the CDAC alone finds its operating point.
+    The operating point of the whole calibration path at full supply fails at
+    the slow corner, while the CDAC, switches and buffers alone find theirs.
+    With ramp > 0 the comparator and TDC take their supply (vdd_td) from a
+    ramp that starts at zero, so they power up at the start of the run while
+    the top plates already sit at vcmt.
     """
-    def source(value, extra=""):
-        if ramp > 0:
-            return f"pwl(0 0 {ramp:g}n {value:g}){extra}"
-        return f"dc {value:g}{extra}"
 
     lines = [f".include {header}", f".include {netlist}"]
     for level in HAND_LEVELS:
@@ -179,18 +177,19 @@ def circuit(header, netlist, vdd, vref, laps, ramp, time_domain=True):
         lines.append(text)
 
     lines += [
-        f"vsupply vdd 0 {source(vdd)}",
+        f"vsupply vdd 0 {vdd}",
+        f"vtdsupply vdd_td 0 pwl(0 0 {ramp:g}n {vdd})" if ramp > 0 else "vtdsupply vdd_td vdd 0",
         "vground vss 0 0",
-        f"vrefsrc vref_src 0 {source(vref, ' ac 1')}",
+        f"vrefsrc vref_src 0 dc {vref} ac 1",
         "rref vref_src vref 10",
-        f"vcmsrc vcm_src 0 {source(vref / 2)}",
+        f"vcmsrc vcm_src 0 {vref / 2}",
         "rcm vcm_src vcm 10",
-        f"vcmtsrc vcmt_src 0 {source(0.6)}",
+        "vcmtsrc vcmt_src 0 0.6",
         "rcmt vcmt_src vcmt 10",
         "rinp vinp vcm 200",
         "rinn vinn vcm 200",
-        f"vlaps1 laps1_in 0 {source(drive(laps >> 1 & 1, vdd))}",
-        f"vlaps0 laps0_in 0 {source(drive(laps & 1, vdd))}",
+        f"vlaps1 laps1_in 0 {drive(laps >> 1 & 1, vdd):g}",
+        f"vlaps0 laps0_in 0 {drive(laps & 1, vdd):g}",
         "xbuf_laps1 laps1_in laps1 vdd vss ctrl_buffer",
         "xbuf_laps0 laps0_in laps0 vdd vss ctrl_buffer",
     ]
@@ -201,17 +200,18 @@ def circuit(header, netlist, vdd, vref, laps, ramp, time_domain=True):
     lines.append("xtop topp topn vcmt smpt vdd vss top_switch")
     if time_domain:
         lines += [
-            "xcomp topp topn act laps1 laps0 lead done out_fast out_slow vdd vss tdc_comparator",
+            "xcomp topp topn act laps1 laps0 lead done out_fast out_slow vdd_td vss"
+            " tdc_comparator",
             "xtdc out_fast out_slow tdc_rst count7 count6 count5 count4 count3 count2"
-            " count1 count0 met ovf vdd vss vernier_tdc",
+            " count1 count0 met ovf vdd_td vss vernier_tdc",
         ]
     return lines
 
 
-def controls(levels, vdd, edge, ramp):
+def controls(levels, vdd, edge):
     lines = []
     for name, points in levels.items():
-        lines.append(f"v{name} {name}_in 0 pwl({pwl(points, vdd, edge, ramp)})")
+        lines.append(f"v{name} {name}_in 0 pwl({pwl(points, vdd, edge)})")
         lines.append(f"xbuf_{name} {name}_in {name} vdd vss ctrl_buffer")
     return lines
 
@@ -220,7 +220,7 @@ def measurement_deck(header, netlist, measurement, timing, vdd, vref, laps):
     """One polarity of one measurement, ending timing.tail after met or ovf."""
     lines = [f"* msb {measurement.name}, laps setting {laps}"]
     lines += circuit(header, netlist, vdd, vref, laps, timing.ramp)
-    lines += controls(control_levels(measurement, timing), vdd, timing.edge, timing.ramp)
+    lines += controls(control_levels(measurement, timing), vdd, timing.edge)
 
     # ngspice numbers stops and saved vectors in one list, so the two stops
     # come first and are deleted as 1 and 2 at the halt, before the tail.

@@ -112,10 +112,10 @@ def test_extra_units_reach_the_c10_net():
 def test_controls_are_driven_inverted_through_the_buffer():
     assert msb.drive(1, VDD) == 0
     assert msb.drive(0, VDD) == VDD
-    text = msb.pwl([(0, 1), (5.0, 0)], VDD, 0.5, 2)
-    assert text == "0 0 2n 0 5n 0 5.5n 1.2"
-    text = msb.pwl([(0, 0), (5.0, 1)], VDD, 0.5, 2)
-    assert text == "0 0 2n 1.2 5n 1.2 5.5n 0"
+    text = msb.pwl([(0, 1), (5.0, 0)], VDD, 0.5)
+    assert text == "0 0 5n 0 5.5n 1.2"
+    text = msb.pwl([(0, 0), (5.0, 1)], VDD, 0.5)
+    assert text == "0 1.2 5n 1.2 5.5n 0"
 
 
 def test_lap_search_stops_at_sixteen_counts_a_reference():
@@ -147,9 +147,10 @@ def test_measurement_deck_stops_after_met():
     assert "stop when v(ovf) > 0.6" in text
     assert "delete 1 2" in text
     assert text.index("stop when v(met)") < text.index("stop when v(ovf)") < text.index("save ")
-    assert "vlaps1 laps1_in 0 pwl(0 0 5n 0)" in text
-    assert "vlaps0 laps0_in 0 pwl(0 0 5n 1.2)" in text
-    assert "vsupply vdd 0 pwl(0 0 5n 1.2)" in text
+    assert "vlaps1 laps1_in 0 0" in text and "vlaps0 laps0_in 0 1.2" in text
+    assert "vsupply vdd 0 1.2" in text
+    assert "vtdsupply vdd_td 0 pwl(0 0 5n 1.2)" in text
+    assert "vdd_td vss tdc_comparator" in text and "met ovf vdd_td vss vernier_tdc" in text
 
 
 def test_capacitance_deck_holds_the_cdac_alone():

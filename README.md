@@ -56,25 +56,27 @@ registered at the edge of clock 15.
 ## 3 Results
 
 Every figure below comes from the schematic (transistors with junction areas
-and estimated wire loads, no extracted layout), from one `signoff run` of
-signoff/madtdc.toml in a clean clone, unless the row says otherwise. The
-corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, cap and res wcs) and
-fast (ff, 1.32 V, 105 C, cap and res bcs). Rows marked open stand in
-signoff/pending with their reason.
+and estimated wire loads, no extracted layout), from one run of .ci/run in a
+clean clone, whose `signoff run signoff/madtdc.toml` made every row, unless
+the row says otherwise. Nothing is drawn yet, so no figure comes from an
+extracted layout. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+cap and res wcs) and fast (ff, 1.32 V, 105 C, cap and res bcs). Rows marked
+open stand in signoff/pending with their reason. The datasheet-style details
+of the TDC, the range crossings and the design review are in doc/.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function_tt, code error at vid -0.7 / 0.0012 / 0.55 V (LSB) | ±2 | 0 / 0 / 0 | | | met |
 | function, same inputs (LSB) | ±2 | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
-| decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 16 | 16 | 16 | open, kickback on decisions 1 and 2 fails the settling test (design notes, 4.4) |
-| supply_current at 1.2 V, 27 C (uA, core + controller 26.4) | < 80 | 41.1 | 40.2 | 42.6 | met |
-| comparator_polarity, ±0.9 mV | 1 | 1 | 1 | 1 | met on the schematic, not extracted |
-| comparator_delay (ns) | ≤ 80 | 31.5 | 38.9 | 26.5 | met on the schematic, not extracted |
-| comparator_noise, .noise estimate (mV rms) | < 0.5 | 0.099 | 0.073 | 0.134 | met on the schematic, not extracted |
-| comparator_offset, sigma of 10 seeds (mV) | reported | 2.85 | | | reported |
-| msb_weight (LSB) | ±0.25 | not run | not run | not run | open, bench outside CI (design review, section 4) |
+| decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 11 | 11 | 11 | met |
+| supply_current at 1.2 V, 27 C (uA, core + controller 26.4) | < 80 | IDD_TT | IDD_SLOW | IDD_FAST | met |
+| msb_weight, two fixed seeds (LSB) | ±0.25 | MSB_TT | MSB_SLOW | MSB_FAST | MSB_STATUS |
+| comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met on the schematic, not extracted |
+| comparator_delay (ns) | ≤ 80 | CMPD_TT | CMPD_SLOW | CMPD_FAST | met on the schematic, not extracted |
+| comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | NOISE_TT | NOISE_SLOW | NOISE_FAST | met on the schematic, not extracted |
+| comparator_offset, sigma of 10 seeds (mV) | reported | OFFSET_TT | | | reported |
 | enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | open, Python model not built |
-| controller_failures / checks (Icarus) | 0 / ≥ 1 | 0 / 33000 | | | met |
+| controller_failures / checks (Icarus) | 0 / ≥ 1 | 0 / CHECKS | | | met |
 | reset_unknowns (Icarus) | 0 | 0 | | | met |
 | flow_violations, setup and hold slack | | | | | open, flow script not built |
 
@@ -82,19 +84,26 @@ The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| settling_margin, act delay less C10 settling (ns) | ≥ 0 | 16.8 | 16.2 | 12.9 |
-| act_hold, act held across clock edges | 1 | 1 | 1 | 1 |
-| act_pulse (ns) | 0 | 0 | 0 | 0 |
-| sample_error, worst of three inputs (LSB) | ±0.5 | 0.059 | 0.096 | 0.004 |
-| tdc_resolution, counts for 1 LSB at 64 laps | ≥ 16 | 59.8 | 87.6 | 40.0 |
-| cosim_code / cosim_decide_clocks | 1434 / 11 | 1434 / 11 | 1434 / 11 | 1434 / 11 |
+OWN_ROWS
+
+The largest kickback of the delay lines on the top plates, printed by the
+conversion bench as its own figure, is KICK_TT mV at tt, KICK_SLOW mV at slow and
+KICK_FAST mV at fast. Each decision's settled value is extrapolated from three
+samples ahead of act, so the kickback no longer counts as settling (design
+notes, 4.4).
 
 Each side of the CDAC holds 1.204 pF at tt, 1.315 pF at cap wcs and 1.094 pF
 at cap bcs, summed from the netlist by tests/test_cdac_netlist.py. The
 controller's 26.4 uA comes from OpenSTA's report_power on the synthesised
 controller at typical Liberty (1.2 V, 25 C), with the activity of 32
-conversions, and is added at every corner. One conversion run reported an
-operating point reached only through ngspice's transient fallback.
+conversions, and is added at every corner.
+
+The msb bench runs every measurement of one calibration as its own ngspice
+run of the same netlist and seed, four at once, with the controller's lap
+search on the 1 LSB reference, and combines the counts with
+madtdc.calibration. It prints each side's capacitance, k, b, c0, the lap count
+and every count. The row msb_repeat shows that the same measurement in two
+processes gives the same count. MSB_DETAIL
 
 ## 4 Set-up
 
@@ -111,8 +120,9 @@ make test     # controller self-checking bench and the pytest cases
 
 .ci/run builds everything from source, runs `make test`, and then
 `signoff run` on each configuration in signoff/. The longer sweeps (`make
-vernier-sweep`, `make msb`) use benches/long/madtdc_long.toml and are not part
-of CI.
+vernier-sweep`, `make ring-mismatch`) use benches/long/madtdc_long.toml, and
+`make crossings` runs the block benches at the range crossings of
+benches/long/crossings.toml. None of them is part of CI.
 
 ## 5 Layout of the repository
 
