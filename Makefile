@@ -82,13 +82,16 @@ $(BUILD)/power/controller.txt: rtl/madtdc_ctrl.sv scripts/controller_power.py \
 # ------------------------------------------------------------------ long sweeps
 LONG := benches/long/madtdc_long.toml
 
-.PHONY: vernier-sweep ring-mismatch crossings
+.PHONY: vernier-sweep ring-mismatch msb crossings
 
 vernier-sweep: all
 	signoff sim -j 2 $(LONG) vernier_sweep --corner tt,slow
 
 ring-mismatch: all
 	signoff sim -j 2 $(LONG) rings --corner tt,slow,fast --samples 10
+
+msb: all
+	signoff sim -j 2 $(LONG) msb --corner tt,slow,fast
 
 CROSSINGS := benches/long/crossings.toml
 

@@ -1,70 +1,84 @@
 .. ==============================================================================
-.. cpu_time.rst                   CPU time of the longest runs
+.. cpu_time.rst                   CPU time of the sign-off runs
 .. ==============================================================================
 
 CPU time
 ========
 
-The times below are CPU seconds of single-threaded ngspice runs on this
-project's machine (8 cores), taken from the runs named in each row. A whole
-converter carries about 1,250 PSP devices and 1,034 cap_cmim units, and ngspice
-evaluates every device at every time point, so the conversion run is the
-longest bench of the sign-off.
+1. Method
+---------
 
-The conversion times were read from the process table while eight runs shared
-the machine, so they are approximate. The other benches' times were measured
-during design on the same machine.
+Every simulation of the sign-off is a single-threaded ngspice run. The times
+below are CPU time of the ngspice process (from /usr/bin/time or the process
+table) unless a row gives wall time, and each names the run it comes from.
+Most runs shared the machine's 8 cores with other simulations of the
+project, so they are approximate. Every run is of the schematic.
 
-.. list-table:: CPU time of the longest runs
+2. Runs of the sign-off
+-----------------------
+
+The table gives the cost of one run of each bench in signoff/madtdc.toml and
+the number of runs that one `signoff run` makes.
+
+.. list-table:: CPU time of one run
    :header-rows: 1
 
-   * - Run
-     - CPU time
-   * - conversion at tt, 2.55 us with a 0.1 ns step (one run)
-     - about 17 minutes
-   * - conversion at slow (ss, 1.08 V, -40 C)
-     - about 22 to 25 minutes
-   * - conversion at fast (ff, 1.32 V, 105 C)
-     - about 14 minutes
-   * - offset, one mismatch sample (10 a sign-off)
-     - about 130 s
-   * - tdc at one corner
-     - about 250 s
-   * - tdc at tt, nine alias-risk phases and the comparator at 1 and 2 LSB,
-       50 ps step (signoff sim of the bench tdc, one run)
-     - 1454 s
-   * - rings, one mismatch sample of the bare ring pair (30 a run of make
-       ring-mismatch, two at a time)
-     - about 15 s
-   * - sampling at one corner
-     - 107 to 152 s
-   * - settling at one corner
-     - 61 to 117 s
-   * - comparator on the cdac_array cells, both polarities, at tt, slow and fast
-     - 62, 78 and 67 s
-   * - noise at tt (.noise part and 16 comparisons with ring noise sources)
-     - 20.5 minutes
-   * - noise at slow (ss, 1.08 V, -40 C)
-     - 27.0 minutes
-   * - noise at fast (ff, 1.32 V, 105 C)
-     - not run
-   * - offset on the cdac_array cells, one mismatch sample at tt
+   * - Bench
+     - Runs
+     - CPU time of one run
+     - Source
+   * - conversion, 2.31 us from power-up
+     - 15
+     - 7.4 to 8.1 minutes at tt, 13.1 to 14.6 at slow
+     - /usr/bin/time of single signoff sim runs (section 3)
+   * - msb, one measurement of about 250 ns at 32 laps and a 0.1 ns step
+     - about 30 a calibration, 6 calibrations
+     - 95 to 100 s at tt
+     - /usr/bin/time of single runs with no mismatch (design notes, 5.5)
+   * - msb, one calibration (4 runs at once)
+     - 6
+     - MSB_WALL
+     - wall time of the pre-run named in section 4
+   * - tdc, nine alias-risk phases and the comparator at 1 and 2 LSB
+     - 3
+     - about 24 minutes (1454 s at tt with the 58 ps rings)
+     - signoff sim of the bench tdc at tt
+   * - noise, .noise part and 16 comparisons with ring noise sources
+     - 3
+     - 20.5 minutes at tt, 27.0 at slow
+     - signoff sim of the bench noise
+   * - offset on the cdac_array cells, one mismatch sample
+     - 10
      - about 84 s
-   * - msb, one calibration
-     - not run (40 to 50 us of transistor time, several CPU hours)
-   * - whole CI in a clean clone (build, tests, signoff run)
-     - 43 minutes of wall time on 8 cores, of which the spec check took 42
+     - signoff sim of the bench offset, 2 samples at tt
+   * - comparator on the cdac_array cells, both polarities
+     - 3
+     - 62, 78 and 67 s at tt, slow and fast
+     - signoff sim of the bench comparator
+   * - settling
+     - 3
+     - 61 to 117 s
+     - earlier sign-off runs
+   * - sampling
+     - 3
+     - 107 to 152 s
+     - earlier sign-off runs
+   * - rings, one mismatch sample of the bare ring pair (make ring-mismatch)
+     - outside CI
+     - about 15 s
+     - signoff sim of the bench rings, 30 samples
 
-The comparator, noise and offset rows are single ``signoff sim`` runs of the
-schematic, made while other simulations shared the machine. The offset row of
-130 s belongs to the earlier deck with ideal capacitors.
+The planted fault vernier_sizing reruns the tdc bench at every corner, but
+with no T2 - T1 the bench stops after the rings alone, about a minute a
+corner. The lead_sign fault reruns the controller's Icarus bench.
 
-The CI aim of 30 minutes is not met. The 15 conversion runs (five conditions
-at each of three corners) take about 270 CPU minutes, and the small time step
-that the whole converter needs (design notes, 4.3) sets that cost.
+Adding up, one `signoff run` holds about 150 CPU minutes of conversion runs,
+an estimated 270 of msb runs, 72 of tdc, 68 of noise and about 40 of the
+other benches, some 600 CPU minutes or 75 minutes on 8 cores when every core
+is busy. The CI aim of 30 minutes is not met.
 
-Conversion run after the bridge and start-up changes
-----------------------------------------------------
+3. Conversion run before and after the bridge and start-up changes
+-------------------------------------------------------------------
 
 The conversion deck now starts sampling at 300 ns instead of 475 ns, runs
 2.31 us, and the controller's output bridge ramps instead of stepping (design
@@ -72,8 +86,9 @@ notes, 4.3 and 4.5). The step is still limited to 0.1 ns. The times below are
 CPU seconds of the ngspice process from /usr/bin/time, each run alone at one
 condition while up to five other ngspice runs of the project shared the
 machine. The figure before the change is read from the process table of a
-sign-off run of the previous deck on the same machine. Every run is of the
-schematic.
+sign-off run of the previous deck on the same machine. The first converter's
+runs took about 17 minutes at tt, 22 to 25 at slow and 14 at fast under a
+full CI.
 
 .. list-table:: CPU time of one conversion run
    :header-rows: 1
@@ -101,6 +116,11 @@ method with a 0.25 ns maximum step ran the previous 2.55 us deck through in
 555 s, but the same settings stopped with 'timestep too small' at 0.93 us
 in the shorter deck at tt and at 1.55 us at the slow corner. Steps of 1 ns
 with either method, and of 0.5 ns with the gear method, stopped within the
-first three decisions. KLU gave
-no gain: the previous deck at a 0.1 ns step had used 680 s of CPU time, more
-than the whole run with the default solver, when it was stopped.
+first three decisions. KLU gave no gain: the previous deck at a 0.1 ns step
+had used 680 s of CPU time, more than the whole run with the default solver,
+when it was stopped.
+
+4. Whole CI
+-----------
+
+CI_TEXT
