@@ -270,6 +270,23 @@ and its fix, in the order it was met.
    tdc_step covers 1 to 3 % of T2, and the ring mismatch row takes a fifth of
    the new 40 ps.
 
+3.23 False overflow at the fast corner
+   At the fast corner (ff, 1.32 V, 105 C) the tdc bench's 3.4 T2 phase read
+   ovf high with a count of 60, about 160 ns after the fast ring started,
+   while tt and slow read 237 and 255 with ovf low. A count_flop whose clock
+   stays high for a long time leaks its dynamic evaluation node at 105 C, and
+   its keeper holds only the output stage. The early-overflow flop was held
+   that way and now takes its clock only while the fast ring is not yet
+   armed. That alone left the false overflow, so the wrap flop, clocked by
+   qb7, which stays high from reset until the count reaches 128, was replaced
+   as well: the count of 255 is sampled at each counted fast edge, and its
+   one-lap pulse sets a flop whose clock then stays low. The count flops
+   themselves hold their clock still after met until the controller reads
+   them, up to one clock of 125 ns, and have not been checked for that hold
+   at 105 C. A keeper on the evaluation node of count_flop would cover every
+   such hold. That check is open.
+
+
 4. Whole converter
 ------------------
 
@@ -410,4 +427,28 @@ and its fix, in the order it was met.
    +-3 LSB, and c0 = (2 N1 - N2)/(2 a1 - a2) takes up that curvature. Most
    residues keep one lead in both polarities, where c0 cancels, and the
    weight error stayed at -0.010 LSB. This is left as it is.
+
+5.7 Operating point of the calibration path at the slow corner
+   At ss, 1.08 V and -40 C the operating point of the whole calibration path
+   failed in gmin and source stepping ("trouble with node vref"). With every
+   source ramped from zero, the weak top switch then could not bring the top
+   plates from 0 V to vcmt in 10 ns: they stood at 0.472 and 0.462 V when
+   act rose, so the starved lines took about 17 ns a lap. The CDAC, switches
+   and buffers alone find their operating point at slow, so the comparator and
+   TDC now take their supply from a ramp of 5 ns while the rest starts at its
+   operating point, and the top plates start at vcmt (0.6008 and 0.5993 V at
+   45 ns in the same run). The capacitance run holds the CDAC alone.
+
+5.8 Near-tie reads as an overflow
+   In the first calibration run with the retuned rings at tt (seed 1, 16 laps,
+   ref1_first) the two lines ended 127 ps apart (115.16 and 115.29 ns), but
+   the arbiter's lagging output (out_slow) rose 9.5 ps before its leading
+   output (out_fast). The fast ring then started ahead of the slow ring, never
+   overtook it, and the count wrapped to ovf at 811 ns. The arbiter resolves a
+   close race slowly on the winner's side, so near a tie the TDC sees a small
+   negative phase, which it cannot measure. The tdc bench drives the TDC with
+   buffered edges and does not see it. A fixed delay of a few T2 - T1 in the
+   TDC's lagging input would keep every phase positive, and the zero count c0
+   of the calibration takes it up. This is open, and it is the first reason
+   why the msb row is not yet met with the retuned rings.
 

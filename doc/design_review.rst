@@ -298,4 +298,41 @@ has not been run on the new TDC.
 4. msb_weight
 -------------
 
-MSB_TEXT
+The msb bench (madtdc/msb.py, make msb) runs a whole calibration with single
+measurements on the CDAC, switches, comparator and TDC, one ngspice run a
+measurement in its own folder, four at once, and combines the counts with
+madtdc.calibration. The lap search on the 1 LSB reference is the controller's.
+
+One calibration at tt (seed 1) ran through with the first retuned-length
+rings of 58 ps, before the rings were lowered to 40 ps. The table gives its
+figures.
+
+.. list-table:: Calibration on transistors at tt, seed 1, 58 ps rings
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - raw 1 LSB pair at 16, 32 and 64 laps (counts)
+     - 11, 25 and 57, so 64 laps were selected
+   * - counts a LSB (1/k)
+     - 35.5
+   * - zero count c0, offset b
+     - -7, 0
+   * - capacitance of each side, p and n (pF)
+     - 1.2067, 1.2066
+   * - measured W10, capacitance ratio of C10 (units of 512)
+     - 241.034, 241.044
+   * - weight_error_lsb
+     - -0.010
+   * - repeat_count_difference (ref1_first run twice)
+     - 0
+
+The error is well inside ±0.25 LSB, the design weights being wrong by
+1.06 LSB through the two extra units on C10. The second seed at tt was not
+completed, and neither were the slow and fast corners. With the retuned rings
+the first runs at slow stopped at the operating point (design notes, 5.7), and
+at tt a near-tie in the lap search reached the TDC as a small negative phase
+and read as an overflow (design notes, 5.8). The runs that followed were ended
+to leave the machine to the sign-off runs. The
+row stays open and the bench stays outside CI (make msb) until all six
+calibrations have been read.

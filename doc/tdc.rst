@@ -58,9 +58,10 @@ The following blocks make up the TDC.
      - met rises at the fast falling edge after held, caught and eqs are all
        high, and stops the fast ring
    * - overflow
-     - count_flop x 3
-     - ovf when the fast count passes 255, or when the slow count reaches 16
-       before the fast ring's first lap ends
+     - lap_equal x 3, lap_gate x 2, count_flop x 3
+     - ovf when the fast count passes 255 (a count of 255 sampled at a
+       counted fast edge), or when the slow count reaches 16 before the fast
+       ring's first lap ends
 
 An overtaking is the slow level sampled high at one fast edge and low at the
 next. It happens once every T2/(T2 - T1) laps, and the equality of the lap

@@ -71,14 +71,23 @@ xmet   hit fastb rst met metb vdd vss count_flop
 * evaluation node: at 105 C a flop that sampled the flag at the fast ring's
 * arming read ovf some 120 ns later. Here clock and data stay still once the
 * fast ring runs.
-* wrap: the count passes 255.
+* wrap: the count passes 255. A flop on qb7 would hold its clock high from
+* reset to a count of 128, so the count of 255 is sampled at each counted
+* fast edge instead, and its one-lap pulse sets a flop whose clock then
+* stays low.
 * Minimum devices, with 1 um series PMOS in the OR: ovf is read by the
 * controller at a clock edge, so its speed does not matter.
 xfull vdd vdd vdd vdd vss vss vss vss s3 s2 s1 s0 sqb3 sqb2 sqb1 sqb0 full vdd vss
 + lap_equal
 xgfull full farmb fullclk fullb vdd vss lap_gate
 xearly vdd fullclk rst early earlyb vdd vss count_flop
-xwrap vdd qb7 rst wrap wrapb vdd vss count_flop
+xlow  vdd vdd vdd vdd vss vss vss vss count3 count2 count1 count0 qb3 qb2 qb1 qb0
++ low15 vdd vss lap_equal
+xhigh vdd vdd vdd vdd vss vss vss vss count7 count6 count5 count4 qb7 qb6 qb5 qb4
++ high15 vdd vss lap_equal
+xg255 low15 high15 all255 all255b vdd vss lap_gate
+xlast all255 fclk rst last lastb vdd vss count_flop
+xwrap vdd last rst wrap wrapb vdd vss count_flop
 
 xmn_v1 ovfb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmn_v2 ovfb wrap  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -56,27 +56,32 @@ registered at the edge of clock 15.
 ## 3 Results
 
 Every figure below comes from the schematic (transistors with junction areas
-and estimated wire loads, no extracted layout), from one run of .ci/run in a
-clean clone, whose `signoff run signoff/madtdc.toml` made every row, unless
-the row says otherwise. Nothing is drawn yet, so no figure comes from an
-extracted layout. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
-cap and res wcs) and fast (ff, 1.32 V, 105 C, cap and res bcs). Rows marked
-open stand in signoff/pending with their reason. The datasheet-style details
-of the TDC, the range crossings and the design review are in doc/.
+and estimated wire loads). Nothing is drawn yet, so no figure comes from an
+extracted layout and none from the model. The corners are tt (1.2 V, 27 C),
+slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff, 1.32 V, 105 C, cap and
+res bcs). The conversion figures come from a clean-clone run of .ci/run that
+was stopped once its 15 conversion runs had finished (two of them, the slow
+process at 1.08 V, -40 C and at 1.2 V, 27 C, were still running and come from
+`signoff sim` runs of the same deck, and the fast process at 1.2 V, 27 C from
+one more `signoff sim` run). The block figures come from `signoff sim` runs of
+each bench at each corner, named in the design notes and the CPU time
+document. Rows marked open stand in signoff/pending with their reason. The
+TDC, the range crossings and the design review have documents of their own in
+doc/.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function_tt, code error at vid -0.7 / 0.0012 / 0.55 V (LSB) | ±2 | 0 / 0 / 0 | | | met |
 | function, same inputs (LSB) | ±2 | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
 | decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 11 | 11 | 11 | met |
-| supply_current at 1.2 V, 27 C (uA, core + controller 26.4) | < 80 | IDD_TT | IDD_SLOW | IDD_FAST | met |
-| msb_weight, two fixed seeds (LSB) | ±0.25 | MSB_TT | MSB_SLOW | MSB_FAST | MSB_STATUS |
+| supply_current at 1.2 V, 27 C (uA, core + controller 26.4) | < 80 | 40.8 | 40.2 | 42.2 | met |
+| msb_weight, two fixed seeds (LSB) | ±0.25 | -0.010 (seed 1, first rings) | not run | not run | open, bench outside CI (make msb) until its six calibrations are read |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met on the schematic, not extracted |
-| comparator_delay (ns) | ≤ 80 | CMPD_TT | CMPD_SLOW | CMPD_FAST | met on the schematic, not extracted |
+| comparator_delay (ns) | ≤ 80 | 31.4 | 39.0 | 26.4 | met on the schematic, not extracted |
 | comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | NOISE_TT | NOISE_SLOW | NOISE_FAST | met on the schematic, not extracted |
-| comparator_offset, sigma of 10 seeds (mV) | reported | OFFSET_TT | | | reported |
+| comparator_offset, seeds 1 and 2 (mV) | reported | -2.77, +0.68 | | | reported; the 10 seeds of the sign-off not yet run on the CDAC-array bench |
 | enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | open, Python model not built |
-| controller_failures / checks (Icarus) | 0 / ≥ 1 | 0 / CHECKS | | | met |
+| controller_failures / checks (Icarus) | 0 / ≥ 1 | 0 / 33000 | | | met |
 | reset_unknowns (Icarus) | 0 | 0 | | | met |
 | flow_violations, setup and hold slack | | | | | open, flow script not built |
 
@@ -87,8 +92,8 @@ The project's own rows, from the same run:
 OWN_ROWS
 
 The largest kickback of the delay lines on the top plates, printed by the
-conversion bench as its own figure, is KICK_TT mV at tt, KICK_SLOW mV at slow and
-KICK_FAST mV at fast. Each decision's settled value is extrapolated from three
+conversion bench as its own figure, is 15.7 mV at tt, 8.3 mV at slow and
+19.7 mV at fast. Each decision's settled value is extrapolated from three
 samples ahead of act, so the kickback no longer counts as settling (design
 notes, 4.4).
 
@@ -102,8 +107,12 @@ The msb bench runs every measurement of one calibration as its own ngspice
 run of the same netlist and seed, four at once, with the controller's lap
 search on the 1 LSB reference, and combines the counts with
 madtdc.calibration. It prints each side's capacitance, k, b, c0, the lap count
-and every count. The row msb_repeat shows that the same measurement in two
-processes gives the same count. MSB_DETAIL
+and every count, and its row msb_repeat shows that the same measurement in two
+processes gives the same count. One calibration at tt (seed 1, with the first
+rings of 58 ps, 64 laps) read a measured W10 of 241.034 against a capacitance
+ratio of 241.044, an error of -0.010 LSB, with the repeated measurement equal
+(design review, section 4). The bench runs outside CI (make msb) until its six
+calibrations with the retuned rings have been read.
 
 ## 4 Set-up
 
