@@ -35,14 +35,15 @@ the number of runs that one `signoff run` makes.
      - about 30 a calibration, 6 calibrations
      - 95 to 100 s at tt
      - /usr/bin/time of single runs with no mismatch (design notes, 5.5)
-   * - msb, one calibration (4 runs at once)
+   * - msb, one calibration (4 runs at once, make msb, outside CI)
      - 6
-     - MSB_WALL
-     - wall time of the pre-run named in section 4
+     - about 45 minutes of wall time at tt with the 58 ps rings at 64 laps
+     - one calibration at tt, seed 1, while the machine was shared
    * - tdc, nine alias-risk phases and the comparator at 1 and 2 LSB
      - 3
-     - about 24 minutes (1454 s at tt with the 58 ps rings)
-     - signoff sim of the bench tdc at tt
+     - 1454 s at tt with the 58 ps rings; over 35 minutes of wall time at
+       slow with the retuned rings, whose range holds more laps
+     - signoff sim of the bench tdc
    * - noise, .noise part and 16 comparisons with ring noise sources
      - 3
      - 20.5 minutes at tt, 27.0 at slow
@@ -73,9 +74,11 @@ with no T2 - T1 the bench stops after the rings alone, about a minute a
 corner. The lead_sign fault reruns the controller's Icarus bench.
 
 Adding up, one `signoff run` holds about 150 CPU minutes of conversion runs,
-an estimated 270 of msb runs, 72 of tdc, 68 of noise and about 40 of the
-other benches, some 600 CPU minutes or 75 minutes on 8 cores when every core
-is busy. The CI aim of 30 minutes is not met.
+about 100 of tdc, 68 of noise and about 40 of the other benches, some 360 CPU
+minutes or 45 minutes on 8 cores when every core is busy, with the slow tdc
+run as the longest single run. The msb bench would add an estimated 270 CPU
+minutes and stays outside CI until its calibrations are read. The CI aim of
+30 minutes is not met.
 
 3. Conversion run before and after the bridge and start-up changes
 -------------------------------------------------------------------
@@ -123,4 +126,10 @@ when it was stopped.
 4. Whole CI
 -----------
 
-CI_TEXT
+A clean-clone run of .ci/run with the msb bench in the sign-off ran the build
+and the tests in about 3 minutes and its 15 conversion runs within the first
+45 minutes, while the msb runs took the remaining cores. It was stopped after
+55 minutes, because the msb runs at the slow corner had stalled at the
+operating point (design notes, 5.7) and the whole run would have passed the
+120 minutes that CI allows. The msb bench was then moved out of the sign-off,
+and no clean-clone run of the configuration as it now stands has been made.

@@ -287,6 +287,15 @@ and its fix, in the order it was met.
    such hold. That check is open.
 
 
+3.24 False catch at the fast corner
+   With both overflow flops changed (note 3.23), the 3.4 T2 phase at the fast
+   corner read met at a count of 96 with ovf low, against 222 by phase, while
+   tt read 237 against 236. The false event still comes 150 to 260 ns into a
+   long count and only at 105 C, so a count_flop held in one clock phase for
+   many laps (the upper fast count bits, the slow count) is the likely cause,
+   as in note 3.23. It is not yet found, and the rows of the tdc bench that it
+   fails at the fast corner stand open.
+
 4. Whole converter
 ------------------
 

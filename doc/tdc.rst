@@ -170,167 +170,83 @@ bench drives the comparator with 1 and 2 LSB on its top plates through the
 CDAC capacitance and takes the counts a LSB at each lap setting, choosing the
 setting as the controller does.
 
-The table below gives the counts of one run of `signoff sim
-signoff/madtdc.toml tdc --corner tt` (schematic with estimated wire loads)
-and the phases that a stopped run at the slow corner completed. Both runs used
-the early overflow at a slow count of 16 (design notes, 3.16), which read
-count 1 with ovf low at 16 T2 at tt. With the flag now at the sixteenth slow
-edge, a run of the same deck limited to the phases 16 T2 and 15.5 T2 reads
-ovf high at both, at tt and at slow. The whole bench has not been rerun since,
-and the fast corner has not been run.
+The table gives the counts of one `signoff sim` run of the bench at each
+corner on the retuned rings with both overflow changes of the design notes
+(3.23), schematic with estimated wire loads. The slow run had finished five
+phases, and the comparator part of no corner had finished, when this
+document was written. The figures of the unfinished parts come from the
+sign-off run of CI.
 
-.. list-table:: Counts at the alias-risk phases
+.. list-table:: Counts at the alias-risk phases (count, ovf)
    :header-rows: 1
 
    * - Phase
-     - tt phase (ns)
-     - tt count
-     - tt phase/(T2 - T1)
-     - slow count
-     - slow phase/(T2 - T1)
-   * - 3.4 T2
-     - 9.264
-     - 163
-     - 162.73
-     - 173
-     - 171.58
-   * - 0
-     - 0.000
-     - 1
-     - 0.00
-     - 1
-     - 0.00
-   * - T2 - T1
-     - 0.058
-     - 2
-     - 1.02
-     - 2
-     - 1.02
-   * - 0.5 T2 - (T2 - T1)
-     - 1.304
-     - 24
-     - 22.91
-     - 25
-     - 24.21
-   * - 0.5 T2 + (T2 - T1)
-     - 1.420
-     - 26
-     - 24.95
-     - 27
-     - 26.25
-   * - T2 - (T2 - T1)
-     - 2.666
-     - 48
-     - 46.84
-     - 51
-     - 49.44
-   * - T2 + (T2 - T1)
-     - 2.783
-     - 50
-     - 48.88
-     - 53
-     - 51.48
-   * - 259 (T2 - T1)
-     - 15.071
-     - 2 (ovf)
-     - beyond range
-     - not run
-     - not run
-   * - 16 T2
-     - 43.593
-     - 1
-     - beyond range
-     - not run
-     - not run
-
-The figures of the rows follow. The slow column holds what the stopped run
-measured.
-
-.. list-table:: Figures of the tdc bench
-   :header-rows: 1
-
-   * - Figure (row)
-     - Limit
      - tt
      - slow
      - fast
-   * - T2 - T1 of the rings alone as a share of T2, percent (tdc_step)
-     - 1.5 to 3
-     - 2.14
-     - 2.02
-     - not run
-   * - T2 and T2 - T1 of the TDC's own rings
-     - none
-     - 2.724 ns, 56.9 ps
-     - T2 - T1 58.2 ps
-     - not run
-   * - largest abs(count - phase/(T2 - T1)) in range (tdc_count_error)
-     - at most 2
-     - 1.16
-     - 1.56 (first seven phases)
-     - not run
-   * - ovf at an in-range phase (tdc_ovf_in_range)
-     - 0
-     - 0
-     - 0 (first seven phases)
-     - not run
-   * - ovf beyond range and at 16 T2 (tdc_ovf_beyond)
+   * - 3.4 T2
+     - 237 (236.0 by phase)
+     - 255 (254.8)
+     - 96, met (222.2): false catch
+   * - zero
      - 1
-     - 0 (1 at 259 (T2 - T1), 0 at 16 T2, see above)
-     - not run
-     - not run
-   * - counts a LSB at 8, 16, 32 and 64 laps
-     - none
-     - 3.9, 8.5, 17.5, 35.4
-     - not run
-     - not run
-   * - lap count selected, counts a LSB there (tdc_resolution)
-     - at least 16
-     - 32 laps, 17.5
-     - not run
-     - not run
-   * - 7 LSB plus zero count at that lap count (tdc_range)
-     - at most 255
-     - 121
-     - not run
-     - not run
-   * - slow count settling to eq after the slow ring's sixteenth edge, ns
-     - none
-     - 1.54
-     - not run
-     - not run
-   * - T1 less T2 - T1 less that settling, ns (tdc_settle_margin)
-     - at least 0
-     - 1.07
-     - not run
-     - not run
-   * - stop ahead of the fast ring's next lap, ns (tdc_stop_margin)
-     - at least 0
-     - 0.17
-     - not run
-     - not run
+     - 2
+     - 1
+   * - T2 - T1
+     - 2
+     - 3
+     - 2
+   * - 0.5 T2 - (T2 - T1)
+     - 35
+     - 38
+     - 33
+   * - 0.5 T2 + (T2 - T1)
+     - 37
+     - 40
+     - 35
+   * - T2 - (T2 - T1)
+     - 70
+     - not finished
+     - 66
+   * - T2 + (T2 - T1)
+     - 72
+     - not finished
+     - 68
+   * - 259 (T2 - T1)
+     - ovf
+     - not finished
+     - 135, met: false catch
+   * - 16 T2
+     - ovf
+     - not finished
+     - ovf
 
-The tt run took 1454 CPU seconds (24 minutes), three times the aim of 8
-minutes a corner. Most of it is the 259 (T2 - T1) phase, which runs the fast
-ring through 256 laps, the 3.4 T2 phase and the two 400 ns comparator runs,
-each at a 50 ps step (design notes, 3.15).
+At tt every row of the bench that the phases set is met: the worst count
+error is 1.60 counts, no in-range phase raises ovf, both phases beyond the
+range do, the slow count settles 0.95 ns ahead of the equality sample, and met
+stops the fast ring 0.18 ns ahead of its next edge. T2 - T1 of the rings alone
+is 1.47, 1.38 and 1.54 % of T2 at tt, slow and fast. At the fast corner (105 C)
+a false catch ends both long counts, 150 to 260 ns after the fast ring starts
+(design notes, 3.24), so the rows tdc_count_error and tdc_ovf_beyond are
+missed there and stand open. The bench takes about 30 CPU minutes a corner,
+most of it in the 3.4 T2 and 259 (T2 - T1) phases and the two 400 ns
+comparator runs at a 50 ps step (design notes, 3.15).
 
 4. Phase sweep
 --------------
 
-`make vernier-sweep` runs benches/vernier_sweep.sp at tt and slow: 14 phases
-18.98 (T2 - T1) apart from zero to 246.75 (T2 - T1), 1.1 times the largest
-phase difference (7 LSB at 32 counts a LSB), then 259 (T2 - T1) and 16 T2. It
-reports whether the counts rise with the phase, ovf beyond range and the
-largest count error. The sweep has not been run on this design.
+`make vernier-sweep` runs benches/vernier_sweep.sp at tt and slow: phases
+evenly spaced from zero to 1.1 times the largest phase difference (7 LSB at
+32 counts a LSB), then 259 (T2 - T1) and 16 T2. It reports whether the counts
+rise with the phase, ovf beyond range and the largest count error. The sweep
+has not been run on this design.
 
 5. Planted fault
 ----------------
 
-tests/faults/vernier_sizing.patch gives the fast ring the slow ring's gate
-lengths. The tdc bench run on a patched copy at tt measured T2 - T1 of 0 ps, so
-the row tdc_step read 0 percent against its floor of 1.5 percent, and the bench
-left the phases out as not measured. The [[fault]] entry in
-signoff/madtdc.toml names that row. `signoff run` with its faults has not been
-run.
-
+tests/faults/vernier_sizing.patch gives every device of the fast ring the
+slow ring's 0.62 um. The tdc bench run on a patched copy at tt (with the first
+58 ps rings) measured T2 - T1 of 0 ps, so the row tdc_step read 0 percent
+against its floor, and the bench left the phases out as not measured. The
+[[fault]] entry in signoff/madtdc.toml names that row, and the sign-off runs it
+at every corner.

@@ -78,7 +78,7 @@ doc/.
 | msb_weight, two fixed seeds (LSB) | ±0.25 | -0.010 (seed 1, first rings) | not run | not run | open, bench outside CI (make msb) until its six calibrations are read |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met on the schematic, not extracted |
 | comparator_delay (ns) | ≤ 80 | 31.4 | 39.0 | 26.4 | met on the schematic, not extracted |
-| comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | NOISE_TT | NOISE_SLOW | NOISE_FAST | met on the schematic, not extracted |
+| comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | 0.100 | 0.075 | 0.147 | met on the schematic, not extracted |
 | comparator_offset, seeds 1 and 2 (mV) | reported | -2.77, +0.68 | | | reported; the 10 seeds of the sign-off not yet run on the CDAC-array bench |
 | enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | open, Python model not built |
 | controller_failures / checks (Icarus) | 0 / ≥ 1 | 0 / 33000 | | | met |
@@ -89,7 +89,23 @@ The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-OWN_ROWS
+| settling_margin, act delay less C10 settling (ns) | ≥ 0 | 16.8 | 16.2 | 12.9 |
+| act_hold, act held across clock edges | 1 | 1 | 1 | 1 |
+| act_pulse (ns) | 0 | 0 | 0 | 0 |
+| sample_error, worst of three inputs (LSB) | ±0.5 | 0.059 | 0.096 | 0.004 |
+| tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.47 | 1.38 | 1.54 |
+| tdc_count_error, worst in-range count less phase/(T2 - T1) | ≤ 2 | 1.60 | 2.0 (five phases) | 126, open |
+| tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | 0 / 1 | 0 (five phases) / not finished | 0 / 0, open |
+| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | not finished | not finished | not finished |
+| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | not finished | not finished | not finished |
+| tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | 0.95 / 0.18 | not finished | 1.43 / 0.30 |
+| cosim_code / cosim_decide_clocks | 1434 / 11 | 1434 / 11 | 1434 / 11 | 1434 / 11 |
+
+The settling, act and sampling rows come from the previous clean-clone
+sign-off run, because their blocks and benches have not changed since. The
+TDC rows come from one `signoff sim` run of the tdc bench at each corner,
+on the retuned rings; the slow run and the comparator part of every corner had not finished when this table was written, and their figures are those of the sign-off run of CI. The co-simulation rows come from one `signoff sim` run at each
+corner after the change of the controller's output bridge.
 
 The largest kickback of the delay lines on the top plates, printed by the
 conversion bench as its own figure, is 15.7 mV at tt, 8.3 mV at slow and
