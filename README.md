@@ -85,7 +85,7 @@ doc/.
 | reset_unknowns (Icarus) | 0 | 0 | | | met |
 | flow_violations, setup and hold slack | | | | | open, flow script not built |
 
-The project's own rows, from the same run:
+The project's own rows are listed below.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
