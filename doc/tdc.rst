@@ -172,9 +172,9 @@ setting as the controller does.
 
 The table gives the counts of one `signoff sim` run of the bench at each
 corner on the retuned rings with both overflow changes of the design notes
-(3.23), schematic with estimated wire loads. The slow run had finished five
-phases, and the comparator part of no corner had finished, when this
-document was written. The figures of the unfinished parts come from the
+(3.23), schematic with estimated wire loads. The slow run had finished seven
+phases, and the comparator part had finished at tt alone, when this document
+was written. The figures of the unfinished parts come from the
 sign-off run of CI.
 
 .. list-table:: Counts at the alias-risk phases (count, ovf)
@@ -206,11 +206,11 @@ sign-off run of CI.
      - 35
    * - T2 - (T2 - T1)
      - 70
-     - not finished
+     - 75
      - 66
    * - T2 + (T2 - T1)
      - 72
-     - not finished
+     - 77
      - 68
    * - 259 (T2 - T1)
      - ovf
@@ -224,7 +224,9 @@ sign-off run of CI.
 At tt every row of the bench that the phases set is met: the worst count
 error is 1.60 counts, no in-range phase raises ovf, both phases beyond the
 range do, the slow count settles 0.95 ns ahead of the equality sample, and met
-stops the fast ring 0.18 ns ahead of its next edge. T2 - T1 of the rings alone
+stops the fast ring 0.18 ns ahead of its next edge. The comparator part
+selects 32 laps at tt, where 1 LSB spans 25.4 counts and the largest phase
+difference (7 LSB and the zero count) 175 counts. T2 - T1 of the rings alone
 is 1.47, 1.38 and 1.54 % of T2 at tt, slow and fast. At the fast corner (105 C)
 a false catch ends both long counts, 150 to 260 ns after the fast ring starts
 (design notes, 3.24), so the rows tdc_count_error and tdc_ovf_beyond are

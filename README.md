@@ -94,10 +94,10 @@ The project's own rows are listed below.
 | act_pulse (ns) | 0 | 0 | 0 | 0 |
 | sample_error, worst of three inputs (LSB) | ±0.5 | 0.059 | 0.096 | 0.004 |
 | tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.47 | 1.38 | 1.54 |
-| tdc_count_error, worst in-range count less phase/(T2 - T1) | ≤ 2 | 1.60 | 2.0 (five phases) | 126, open |
-| tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | 0 / 1 | 0 (five phases) / not finished | 0 / 0, open |
-| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | not finished | not finished | not finished |
-| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | not finished | not finished | not finished |
+| tdc_count_error, worst in-range count less phase/(T2 - T1) | ≤ 2 | 1.60 | 2.0 (seven phases) | 126, open |
+| tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | 0 / 1 | 0 (seven phases) / not finished | 0 / 0, open |
+| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.4 at 32 laps | not finished | not finished |
+| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 175 | not finished | not finished |
 | tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | 0.95 / 0.18 | not finished | 1.43 / 0.30 |
 | cosim_code / cosim_decide_clocks | 1434 / 11 | 1434 / 11 | 1434 / 11 | 1434 / 11 |
 
