@@ -164,7 +164,7 @@ def circuit(header, netlist, vdd, vref, laps, ramp, time_domain=True):
 
     The operating point of the whole calibration path at full supply fails at
     the slow corner, while the CDAC, switches and buffers alone find theirs.
-    With ramp > 0 the comparator and TDC take their supply (vdd_td) from a
+    The comparator and TDC take their supply (vdd_td) from a
     ramp that starts at zero, so they power up at the start of the run while
     the top plates already sit at vcmt.
     """
@@ -178,7 +178,6 @@ def circuit(header, netlist, vdd, vref, laps, ramp, time_domain=True):
 
     lines += [
         f"vsupply vdd 0 {vdd}",
-        f"vtdsupply vdd_td 0 pwl(0 0 {ramp:g}n {vdd})" if ramp > 0 else "vtdsupply vdd_td vdd 0",
         "vground vss 0 0",
         f"vrefsrc vref_src 0 dc {vref} ac 1",
         "rref vref_src vref 10",
@@ -200,6 +199,7 @@ def circuit(header, netlist, vdd, vref, laps, ramp, time_domain=True):
     lines.append("xtop topp topn vcmt smpt vdd vss top_switch")
     if time_domain:
         lines += [
+            f"vtdsupply vdd_td 0 pwl(0 0 {ramp:g}n {vdd})",
             "xcomp topp topn act laps1 laps0 lead done out_fast out_slow vdd_td vss"
             " tdc_comparator",
             "xtdc out_fast out_slow tdc_rst count7 count6 count5 count4 count3 count2"

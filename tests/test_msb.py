@@ -156,5 +156,5 @@ def test_measurement_deck_stops_after_met():
 def test_capacitance_deck_holds_the_cdac_alone():
     text = msb.capacitance_deck("h.spice", "n.spice", VDD, 0.9)
     assert "xside_p topp" in text and "xtop topp topn" in text
-    assert "xcomp " not in text and "xtdc " not in text
+    assert "xcomp " not in text and "xtdc " not in text and "vdd_td" not in text
     assert text.count("ac lin 1 1meg 1meg") == 2 * msb.BITS
