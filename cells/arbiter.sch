@@ -208,13 +208,13 @@ C {devices/lab_pin.sym} 1280 1540 0 0 {name=l128 sig_type=std_logic lab=vdd}
 T {done driver} 1290 1585 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 0 1760 0 0 {name=MNOF w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1730 0 0 {name=l129 sig_type=std_logic lab=out_fast}
-C {devices/lab_pin.sym} -20 1760 0 0 {name=l130 sig_type=std_logic lab=decb}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l130 sig_type=std_logic lab=orb}
 C {devices/lab_pin.sym} 20 1790 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1760 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {leading edge driver} 30 1805 0 0 0.18 0.18 {}
+T {leading edge driver, rises with the first input edge} 30 1805 0 0 0.18 0.18 {}
 C {lv_pmos.sym} 420 1760 0 0 {name=MPOF w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 1730 0 0 {name=l133 sig_type=std_logic lab=out_fast}
-C {devices/lab_pin.sym} 400 1760 0 0 {name=l134 sig_type=std_logic lab=decb}
+C {devices/lab_pin.sym} 400 1760 0 0 {name=l134 sig_type=std_logic lab=orb}
 C {devices/lab_pin.sym} 440 1790 0 0 {name=l135 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 1760 0 0 {name=l136 sig_type=std_logic lab=vdd}
 T {leading edge driver} 450 1805 0 0 0.18 0.18 {}
@@ -223,37 +223,25 @@ C {devices/lab_pin.sym} 860 1730 0 0 {name=l137 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 820 1760 0 0 {name=l138 sig_type=std_logic lab=in1}
 C {devices/lab_pin.sym} 860 1790 0 0 {name=l139 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 1760 0 0 {name=l140 sig_type=std_logic lab=vdd}
-T {lagging edge, NAND of both inputs and dec} 870 1805 0 0 0.18 0.18 {}
+T {lagging edge, NAND of both inputs: falls with the second input edge} 870 1805 0 0 0.18 0.18 {}
 C {lv_pmos.sym} 1260 1760 0 0 {name=MPL2 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1730 0 0 {name=l141 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1240 1760 0 0 {name=l142 sig_type=std_logic lab=in2}
 C {devices/lab_pin.sym} 1280 1790 0 0 {name=l143 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 1760 0 0 {name=l144 sig_type=std_logic lab=vdd}
-T {lagging edge, NAND of both inputs and dec} 1290 1805 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 0 1980 0 0 {name=MPL3 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1950 0 0 {name=l145 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} -20 1980 0 0 {name=l146 sig_type=std_logic lab=dec}
-C {devices/lab_pin.sym} 20 2010 0 0 {name=l147 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1980 0 0 {name=l148 sig_type=std_logic lab=vdd}
-T {lagging edge, NAND of both inputs and dec} 30 2025 0 0 0.18 0.18 {}
-C {lv_nmos.sym} 420 1980 0 0 {name=MNL3 w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 1950 0 0 {name=l149 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 400 1980 0 0 {name=l150 sig_type=std_logic lab=dec}
-C {devices/lab_pin.sym} 440 2010 0 0 {name=l151 sig_type=std_logic lab=sl1}
-C {devices/lab_pin.sym} 440 1980 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {dec on top, so out_slow never leads out_fast} 450 2025 0 0 0.18 0.18 {}
+T {lagging edge, NAND of both inputs: falls with the second input edge} 1290 1805 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 840 1980 0 0 {name=MNL1 w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 1950 0 0 {name=l153 sig_type=std_logic lab=sl1}
+C {devices/lab_pin.sym} 860 1950 0 0 {name=l153 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 820 1980 0 0 {name=l154 sig_type=std_logic lab=in1}
 C {devices/lab_pin.sym} 860 2010 0 0 {name=l155 sig_type=std_logic lab=sl2}
 C {devices/lab_pin.sym} 860 1980 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {lagging edge, NAND of both inputs and dec} 870 2025 0 0 0.18 0.18 {}
+T {lagging edge, NAND of both inputs: falls with the second input edge} 870 2025 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 1260 1980 0 0 {name=MNL2 w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1950 0 0 {name=l157 sig_type=std_logic lab=sl2}
 C {devices/lab_pin.sym} 1240 1980 0 0 {name=l158 sig_type=std_logic lab=in2}
 C {devices/lab_pin.sym} 1280 2010 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1980 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {lagging edge, NAND of both inputs and dec} 1290 2025 0 0 0.18 0.18 {}
+T {lagging edge, NAND of both inputs: falls with the second input edge} 1290 2025 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 0 2200 0 0 {name=MNOS w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2170 0 0 {name=l161 sig_type=std_logic lab=out_slow}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l162 sig_type=std_logic lab=sb}
@@ -342,11 +330,39 @@ C {devices/capa.sym} 5400 2420 0 0 {name=C19 m=1 value=0.5f footprint=1206 devic
 C {devices/lab_pin.sym} 5400 2390 0 0 {name=l205 sig_type=std_logic lab=dm}
 C {devices/lab_pin.sym} 5400 2450 0 0 {name=l206 sig_type=std_logic lab=vss}
 T {wire estimate, stack node} 5420 2460 0 0 0.18 0.18 {}
-C {devices/capa.sym} 5700 2420 0 0 {name=C20 m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 5700 2390 0 0 {name=l207 sig_type=std_logic lab=sl1}
-C {devices/lab_pin.sym} 5700 2450 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {wire estimate, stack node} 5720 2460 0 0 0.18 0.18 {}
 C {devices/capa.sym} 6000 2420 0 0 {name=C21 m=1 value=0.5f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 6000 2390 0 0 {name=l209 sig_type=std_logic lab=sl2}
 C {devices/lab_pin.sym} 6000 2450 0 0 {name=l210 sig_type=std_logic lab=vss}
 T {wire estimate, stack node} 6020 2460 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 0 2640 0 0 {name=MPO1 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2610 0 0 {name=l201 sig_type=std_logic lab=po}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l202 sig_type=std_logic lab=in1}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2640 0 0 {name=l204 sig_type=std_logic lab=vdd}
+T {leading edge NOR, pull-up only resets, minimum} 30 2685 0 0 0.18 0.18 {}
+C {lv_pmos.sym} 420 2640 0 0 {name=MPO2 w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 2610 0 0 {name=l205 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 400 2640 0 0 {name=l206 sig_type=std_logic lab=in2}
+C {devices/lab_pin.sym} 440 2670 0 0 {name=l207 sig_type=std_logic lab=po}
+C {devices/lab_pin.sym} 440 2640 0 0 {name=l208 sig_type=std_logic lab=vdd}
+T {leading edge NOR, pull-up only resets, minimum} 450 2685 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 840 2640 0 0 {name=MNO1 w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 2610 0 0 {name=l209 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 820 2640 0 0 {name=l210 sig_type=std_logic lab=in1}
+C {devices/lab_pin.sym} 860 2670 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 2640 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {leading edge, NOR of both inputs: falls with the first input edge, without waiting for the mutex, so the phase is the input skew at every size} 870 2685 0 0 0.18 0.18 {}
+C {lv_nmos.sym} 1260 2640 0 0 {name=MNO2 w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2610 0 0 {name=l213 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 1240 2640 0 0 {name=l214 sig_type=std_logic lab=in2}
+C {devices/lab_pin.sym} 1280 2670 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 2640 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {as MNO1, the same input load as the NAND} 1290 2685 0 0 0.18 0.18 {}
+C {devices/capa.sym} 0 2860 0 0 {name=C22 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 0 2830 0 0 {name=l217 sig_type=std_logic lab=orb}
+C {devices/lab_pin.sym} 0 2890 0 0 {name=l218 sig_type=std_logic lab=vss}
+T {wire estimate, signal node} 20 2900 0 0 0.18 0.18 {}
+C {devices/capa.sym} 300 2860 0 0 {name=C23 m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 300 2830 0 0 {name=l219 sig_type=std_logic lab=po}
+C {devices/lab_pin.sym} 300 2890 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {wire estimate, stack node} 320 2900 0 0 0.18 0.18 {}
