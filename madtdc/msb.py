@@ -39,6 +39,7 @@ COUNT_BITS = 8
 LAPS_FIRST = 1
 LAPS_LAST = 3
 SEARCH_COUNTS = 16
+ZERO_ALLOWANCE = 4  # largest zero count of the tdc bench
 WORKERS = 4
 ROOT = Path(__file__).resolve().parent.parent
 HAND_LEVELS = ("cdac_side", "lap_counter", "tdc_comparator", "vernier_tdc")
@@ -332,9 +333,12 @@ def weight_error(values, measurements, vdd):
 
 
 def lap_choice(first, second, laps):
-    """The controller's search: raise the laps while s1 c1 - s2 c2 < 32."""
+    """The controller's search: raise the laps while s1 c1 - s2 c2 < 40.
+
+    The raw pair is 2 (x + c0) for x counts a LSB and a zero count c0.
+    """
     difference = first.sign * first.count - second.sign * second.count
-    return difference >= 2 * SEARCH_COUNTS or laps == LAPS_LAST
+    return difference >= 2 * (SEARCH_COUNTS + ZERO_ALLOWANCE) or laps == LAPS_LAST
 
 
 # ------------------------------------------------------------------ runs

@@ -226,6 +226,10 @@ module madtdc_ctrl #(
     localparam int REPEAT_BITS = 8;
     localparam int LAPS_FIRST  = 1;
     localparam int LAPS_LAST   = 3;
+    // 16 counts a LSB plus the largest zero count of the tdc bench (4 at slow),
+    // both polarities. The doubling then leaves under 36 counts a LSB, whose
+    // 7 LSB phase stays inside the 8-bit count.
+    localparam logic signed [9:0] SEARCH_PAIR = 10'sd40;
 
     // Lower-weight code that each residue is measured against
     function automatic logic [10:0] residue_code(input logic [3:0] k);
@@ -351,9 +355,11 @@ module madtdc_ctrl #(
                         polarity_next = 1'b0;
                         case (stage)
                             // The lap search reads the raw 1 LSB pair, c0 included,
-                            // because c0 is not known yet.
+                            // because c0 is not known yet. The pair is 2 (x + c0)
+                            // for x counts a LSB, so SEARCH_PAIR = 2 (16 + 4) gives
+                            // at least 16 counts a LSB up to a zero count of 4.
                             STAGE_SEARCH:
-                                if (pair_difference < 10'sd32 && cal_laps != 2'(LAPS_LAST)) begin
+                                if (pair_difference < SEARCH_PAIR && cal_laps != 2'(LAPS_LAST)) begin
                                     cal_laps_next = cal_laps + 1'b1;
                                 end else begin
                                     stage_next            = STAGE_REFERENCE;

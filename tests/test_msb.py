@@ -118,13 +118,16 @@ def test_controls_are_driven_inverted_through_the_buffer():
     assert text == "0 1.2 5n 1.2 5.5n 0"
 
 
-def test_lap_search_stops_at_sixteen_counts_a_reference():
+def test_lap_search_stops_at_a_pair_of_forty():
     def pair(first, second):
         return calibration.Reading(*first), calibration.Reading(*second)
 
-    assert msb.lap_choice(*pair((True, 20), (False, 12)), 1)
-    assert not msb.lap_choice(*pair((True, 20), (False, 11)), 1)
-    assert not msb.lap_choice(*pair((False, 12), (True, 20)), 1)
+    # 16 counts a LSB with a zero count of 4 read as 20 on either side
+    assert msb.lap_choice(*pair((True, 20), (False, 20)), 1)
+    assert msb.lap_choice(*pair((True, 24), (False, 16)), 1)
+    assert not msb.lap_choice(*pair((True, 24), (False, 15)), 1)
+    assert not msb.lap_choice(*pair((True, 19), (False, 19)), 2)
+    assert not msb.lap_choice(*pair((False, 16), (True, 24)), 1)
     assert not msb.lap_choice(*pair((True, 20), (True, 5)), 2)
     assert msb.lap_choice(*pair((True, 1), (False, 1)), msb.LAPS_LAST)
 
