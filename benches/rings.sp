@@ -18,7 +18,7 @@ cws2 start  0 2f
 
 * ------------------------------------------------------------------ rings
 xslow start 0 slow vdd 0 vernier_ring_slow
-xfast start 0 fast vdd 0 vernier_ring_fast
+xfast start vdd fast vdd 0 vernier_ring_fast
 
 * counter and catch inputs as loads
 xls slow 0 0 lsq lsb vdd 0 count_flop

@@ -72,7 +72,7 @@ xrs4 rstart rsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=
 cwr1 rsb    0 1f
 cwr2 rstart 0 2f
 xrslow rstart 0 rslow vdd 0 vernier_ring_slow
-xrfast rstart 0 rfast vdd 0 vernier_ring_fast
+xrfast rstart vdd rfast vdd 0 vernier_ring_fast
 xlrs rslow 0 0 lrsq lrsb vdd 0 count_flop
 xlrf rfast 0 0 lrfq lrfb vdd 0 count_flop
 
@@ -169,10 +169,15 @@ end
 * ==============================================================================
 * Each phase is t2mult T2 + (dplus - 1)(T2 - T1), because compose reads a
 * negative entry as a subtraction, with T2 and T1 of the rings alone. The
-* counts are judged against the TDC's own rings, measured in the first phase.
-* Kind 1 is in range (met, no ovf,
-* count within 2 of phase/(T2 - T1)), kind 2 beyond range (ovf). Each run
-* stops 5 ns after met or ovf, once the ripple count has settled.
+* counts are judged against the TDC's own rings, measured at 3.4 T2. Kind 1
+* is in range (met, no ovf, count less the zero count within 2 of
+* phase/(T2 - T1)), kind 2 beyond range (ovf). The zero phase runs first and
+* gives the zero count c0, which the calibration removes. 3.4 T2 (kind 3) is
+* judged in range while phase/(T2 - T1) + c0 is under 255.5 and beyond it
+* otherwise: at the slow corner it lies a few counts past 255. 3.2 T2 is the
+* long phase that stays in range at every corner. The phase at -0.25 (T2 - T1)
+* is a near-tie whose lagging edge arrives first.
+* Each run stops 5 ns after met or ovf, once the ripple count has settled.
 alterparam rings_at = 1
 alterparam lead_at = 5e-9
 set worst_error = 0
@@ -181,10 +186,10 @@ set ovf_in_range = 0
 set ovf_beyond = 1
 set zero_count = -1
 set settle_ns = 1000
-foreach index 0 1 2 3 4 5 6 7 8
-  compose t2mult values 3.4 0 0 0.5 0.5 1 1 0 16
-  compose dplus  values 1 1 2 0 2 0 2 260 1
-  compose kinds  values 1 1 1 1 1 1 1 2 2
+foreach index 0 1 2 3 4 5 6 7 8 9 10
+  compose t2mult values 0 3.4 0 0.5 0.5 1 1 0 16 0 3.2
+  compose dplus  values 1 1 2 0 2 0 2 260 1 0.75 1
+  compose kinds  values 1 3 1 1 1 1 1 2 2 1 1
   let delay = t2mult[$index]*$t2 + (dplus[$index] - 1)*$delta
   let kind = kinds[$index]
   let limit = 5e-9 + delay + 300*$t1 + 20e-9
@@ -194,7 +199,7 @@ foreach index 0 1 2 3 4 5 6 7 8
   alterparam phase = $delay
   reset
   delete all
-  save vdd met ovf c0 c1 c2 c3 c4 c5 c6 c7 xdut.fastb xdut.slow xdut.eq xdut.xfast.n4 xdut.xfast.en
+  save vdd met ovf c0 c1 c2 c3 c4 c5 c6 c7 xdut.fastb xdut.slow xdut.eq xdut.xfast.n4 xdut.fen
   stop when v(met) > 0.5
   stop when v(ovf) > 0.5
   tran $step $limit
@@ -215,9 +220,8 @@ foreach index 0 1 2 3 4 5 6 7 8
   echo "ovf_$index = $&over"
 
   * The TDC's own rings, loaded as in use, give the T2 and T1 that the counts
-  * are judged by. At 3.4 T2, the first
-  * phase, both run well over twelve laps.
-  if $index eq 0
+  * are judged by. At 3.4 T2 both run well over twelve laps.
+  if $index eq 1
     let a2 = -1
     let a12 = -1
     let b2 = -1
@@ -238,8 +242,20 @@ foreach index 0 1 2 3 4 5 6 7 8
     set own_delta = $&own_delta
   end
 
-  if $kind eq 1
-    let ideal = $delay/$own_delta
+  if $index eq 0
+    set zero_count = $&count
+  end
+  if $kind eq 3
+    let ideal = $delay/$own_delta + $zero_count
+    let inside = ideal lt 255.5
+    echo "long_in_range = $&inside"
+    set kind = 2
+    if inside eq 1
+      set kind = 1
+    end
+  end
+  if $kind eq 1 and $index gt 0
+    let ideal = $delay/$own_delta + $zero_count
     let error = abs(count - ideal)
     echo "ideal_$index = $&ideal"
     if caught eq 0
@@ -248,11 +264,13 @@ foreach index 0 1 2 3 4 5 6 7 8
     if error gt $worst_error
       set worst_error = $&error
     end
+  end
+  if $kind eq 1
     if over eq 1
       set ovf_in_range = 1
     end
-    if $index eq 1
-      set zero_count = $&count
+    if caught eq 0
+      set worst_error = 999
     end
 
     * stop: the enable of the fast ring falls before the stage edge that
@@ -266,7 +284,7 @@ foreach index 0 1 2 3 4 5 6 7 8
       let from = tmet - 0.6*$t1
       meas tran tcmp when v(xdut.fastb)=half rise=1 td=$&from
       meas tran tn4  when v(xdut.xfast.n4)=half rise=1 td=$&tcmp
-      meas tran ten  when v(xdut.xfast.en)=half fall=1 td=$&tcmp
+      meas tran ten  when v(xdut.fen)=half fall=1 td=$&tcmp
     end
     let stop_margin = tn4 - ten
     if tmet le 0 or tcmp ge tmet or ten le tcmp or tn4 le tcmp
@@ -348,16 +366,16 @@ foreach size 1 2
 end
 
 * The controller starts at 16 laps and doubles while the 1 LSB pair (both
-* polarities, zero count included) reads under 32.
+* polarities, zero count included) reads under 40.
 let pair16 = 2*($k14/$own_delta + $zero_count)
 let pair32 = 2*($k15/$own_delta + $zero_count)
 let laps_selected = 64
 let counts_per_lsb = ($k26 - $k16)/$own_delta
-if pair32 ge 32
+if pair32 ge 40
   let laps_selected = 32
   let counts_per_lsb = ($k25 - $k15)/$own_delta
 end
-if pair16 ge 32
+if pair16 ge 40
   let laps_selected = 16
   let counts_per_lsb = ($k24 - $k14)/$own_delta
 end

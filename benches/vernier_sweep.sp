@@ -66,7 +66,7 @@ xrs4 rstart rsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=
 cwr1 rsb    0 1f
 cwr2 rstart 0 2f
 xrslow rstart 0 rslow vdd 0 vernier_ring_slow
-xrfast rstart 0 rfast vdd 0 vernier_ring_fast
+xrfast rstart vdd rfast vdd 0 vernier_ring_fast
 xlrs rslow 0 0 lrsq lrsb vdd 0 count_flop
 xlrf rfast 0 0 lrfq lrfb vdd 0 count_flop
 
@@ -124,7 +124,9 @@ end
 * phase falls at many fractions of a count, then 259 (T2 - T1) and 16 T2
 * beyond the range, with T2 and T1 of the rings alone. The first run, the
 * longest, also gives T2 and T1 of the TDC's own rings, loaded as in use,
-* which the counts are judged by. Each run stops 5 ns after met or ovf.
+* which the counts are judged by. The zero phase runs second: its count c0,
+* which the calibration removes, is taken from every count before it is
+* judged. Each run stops 5 ns after met or ovf.
 alterparam rings_at = 1
 alterparam lead_at = 5e-9
 set previous = 1000
@@ -132,7 +134,8 @@ set monotonic = 1
 set ovf_in_range = 0
 set ovf_beyond = 1
 set worst_error = 0
-foreach index 13 12 11 10 9 8 7 6 5 4 3 2 1 0 14 15
+set zero_count = 0
+foreach index 13 0 12 11 10 9 8 7 6 5 4 3 2 1 14 15
   let delay = $index*18.98*$delta
   let kind = 1
   if $index eq 14
@@ -189,20 +192,39 @@ foreach index 13 12 11 10 9 8 7 6 5 4 3 2 1 0 14 15
   echo "ideal_$index = $&ideal"
   echo "ovf_$index = $&over"
   if $kind eq 1
-    let error = abs(count - ideal)
+    * the first phase waits for the zero count
+    if $index eq 13
+      set count13 = $&count
+      set ideal13 = $&ideal
+      let error = 0
+    end
+    if $index eq 0
+      set zero_count = $&count
+      let error = abs($count13 - $ideal13 - count)
+    end
+    if $index ne 13 and $index ne 0
+      let error = abs(count - ideal - $zero_count)
+    end
     if caught eq 0
       let error = 999
     end
     if error gt $worst_error
       set worst_error = $&error
     end
-    if count ge $previous
-      set monotonic = 0
+    if $index ne 0
+      if count ge $previous
+        set monotonic = 0
+      end
+      set previous = $&count
+    end
+    if $index eq 1
+      if count le $zero_count
+        set monotonic = 0
+      end
     end
     if over eq 1
       set ovf_in_range = 1
     end
-    set previous = $&count
   else
     if over eq 0
       set ovf_beyond = 0

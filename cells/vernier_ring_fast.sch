@@ -4,24 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {vernier_ring_fast: Vernier ring with start gate} 0 -160 0 0 0.4 0.4 {}
+T {vernier_ring_fast: Vernier ring with start gate, enabled while en is high} 0 -160 0 0 0.4 0.4 {}
+T {en comes straight from the TDC's stop gate, one gate after met, so that met stops the ring within half a lap} 0 -110 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=start}
-C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=rst}
+C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -300 80 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vss}
-C {lv_nmos.sym} 0 0 0 0 {name=MNRS w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {reset inverter} 30 45 0 0 0.18 0.18 {}
-C {lv_pmos.sym} 420 0 0 0 {name=MPRS w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {reset inverter} 450 45 0 0 0.18 0.18 {}
 C {lv_pmos.sym} 840 0 0 0 {name=MPS w=2u l=0.615u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=start}

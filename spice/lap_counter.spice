@@ -5,13 +5,16 @@
 .subckt lap_counter clk rst laps1 laps0 out vdd vss
 
 * ------------------------------------------------------------------ ripple chain
-xb0 qb0 clk rst q0 qb0 vdd vss count_flop
-xb1 qb1 qb0 rst q1 qb1 vdd vss count_flop
-xb2 qb2 qb1 rst q2 qb2 vdd vss count_flop
-xb3 qb3 qb2 rst q3 qb3 vdd vss count_flop
-xb4 qb4 qb3 rst q4 qb4 vdd vss count_flop
-xb5 qb5 qb4 rst q5 qb5 vdd vss count_flop
-xb6 qb6 qb5 rst q6 qb6 vdd vss count_flop
+* keep_flop: at 64 laps an upper bit's clock stays high for up to 32 laps,
+* longer than a dynamic node holds at 105 C (design notes, 3.24). Both lines'
+* counters are the same, so the flops' slower edge adds no skew.
+xb0 qb0 clk rst q0 qb0 vdd vss keep_flop
+xb1 qb1 qb0 rst q1 qb1 vdd vss keep_flop
+xb2 qb2 qb1 rst q2 qb2 vdd vss keep_flop
+xb3 qb3 qb2 rst q3 qb3 vdd vss keep_flop
+xb4 qb4 qb3 rst q4 qb4 vdd vss keep_flop
+xb5 qb5 qb4 rst q5 qb5 vdd vss keep_flop
+xb6 qb6 qb5 rst q6 qb6 vdd vss keep_flop
 
 * ------------------------------------------------------------------ lap select
 * Minimum devices: laps is static during a comparison, so the select path

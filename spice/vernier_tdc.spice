@@ -8,17 +8,35 @@
 * ------------------------------------------------------------------ rings
 * The leading edge starts the slow ring and the lagging edge the fast ring.
 * met stops the fast ring, which freezes the count.
-* Stop gate (rst or met): minimum NMOS, 1 um series PMOS for a balanced edge,
-* because it switches once a measurement and only loads the ring's start input.
+* Stop gate: en = NOR(rst, met) drives the fast ring's enable directly, one
+* gate after met, because met must stop the ring within half a lap at the
+* slow corner (design notes, 3.25). 1 um NMOS, because en carries 3 um of
+* 0.615 um start-gate devices; 2 um series PMOS, as en rises once a
+* measurement, at the end of reset.
 xslow out_fast rst  slow vdd vss vernier_ring_slow
-xfast out_slow stop fast vdd vss vernier_ring_fast
+xfast lag      fen  fast vdd vss vernier_ring_fast
 
-xmn_h1 stopb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmn_h2 stopb met vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_h1 hm    rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp_h2 stopb met hm  vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_h3 stop stopb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_h3 stop stopb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_h1 fen rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_h2 fen met vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_h1 hm  rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_h2 fen met hm  vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ------------------------------------------------------------------ lagging-edge delay
+* At a near-tie the arbiter can pass the lagging edge a few ps ahead of the
+* leading one (9.5 ps in a calibration at tt, design notes 5.8). The fast
+* ring would then start first, never catch up and read as an overflow. Two
+* inverters delay the lagging edge by one to two T2 - T1 at every corner,
+* which the zero count c0 takes up and the calibration removes.
+* First inverter minimum, to load the arbiter's output little; second 1 um /
+* 2 um, because it drives the fast ring's 3 um of 0.615 um start gates.
+xmn_d1 lagb out_slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_d1 lagb out_slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmn_d2 lag  lagb     vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_d2 lag  lagb     vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* wire estimates, signal nodes
+cwd1 lagb vss 1f
+cwd2 lag  vss 1f
+
 
 * ------------------------------------------------------------------ lap gates
 * Both counters skip their ring's first edge. armed rises at the first falling
@@ -29,14 +47,19 @@ xgf fast farm fclk fastb vdd vss lap_gate
 xaf vdd  fastb rst farm farmb vdd vss count_flop
 
 * ------------------------------------------------------------------ lap count of the fast ring
-xc0 qb0 fclk rst count0 qb0 vdd vss count_flop
-xc1 qb1 qb0  rst count1 qb1 vdd vss count_flop
-xc2 qb2 qb1  rst count2 qb2 vdd vss count_flop
-xc3 qb3 qb2  rst count3 qb3 vdd vss count_flop
-xc4 qb4 qb3  rst count4 qb4 vdd vss count_flop
-xc5 qb5 qb4  rst count5 qb5 vdd vss count_flop
-xc6 qb6 qb5  rst count6 qb6 vdd vss count_flop
-xc7 qb7 qb6  rst count7 qb7 vdd vss count_flop
+* keep_flop: a count bit's clock can stay high for up to 128 laps, and the
+* count and met are held after met until the controller reads them, which a
+* dynamic node does not survive at 105 C (design notes, 3.24). The slow
+* count, held for at most 8 laps, keeps the faster count_flop, because its
+* ripple must settle within T1 - (T2 - T1).
+xc0 qb0 fclk rst count0 qb0 vdd vss keep_flop
+xc1 qb1 qb0  rst count1 qb1 vdd vss keep_flop
+xc2 qb2 qb1  rst count2 qb2 vdd vss keep_flop
+xc3 qb3 qb2  rst count3 qb3 vdd vss keep_flop
+xc4 qb4 qb3  rst count4 qb4 vdd vss keep_flop
+xc5 qb5 qb4  rst count5 qb5 vdd vss keep_flop
+xc6 qb6 qb5  rst count6 qb6 vdd vss keep_flop
+xc7 qb7 qb6  rst count7 qb7 vdd vss keep_flop
 
 * ------------------------------------------------------------------ lap count of the slow ring
 xs0 sqb0 sclk rst s0 sqb0 vdd vss count_flop
@@ -55,11 +78,29 @@ xeq count3 count2 count1 count0 qb3 qb2 qb1 qb0 s3 s2 s1 s0 sqb3 sqb2 sqb1 sqb0
 * counts as they stood before this fast edge, when the slow count has had a
 * whole lap to settle. An overtaking (held high, caught high) with equal
 * counts is taken at the fast falling edge, half a lap later.
+* The counts are equal from one overtaking to the next and stop being equal
+* right after the true one. When the fast edge meets the slow edge within
+* catch_flop's aperture, the sample can resolve late or high, so that the
+* overtaking shows only at the next fast edge, where the counts already
+* differ (design notes, 3.28). eqd holds eqs of the previous fast edge, and
+* the catch takes eqs or eqd: such a catch reads one count high. A false
+* overtaking has unequal counts at both edges.
 xcatch slow fast rst caught vdd vss catch_flop
 xheld  level fclk rst held heldb vdd vss count_flop
 xeqs   eq fclk rst eqs eqsb vdd vss count_flop
-xhit   caught held eqs level hit vdd vss catch_gate
-xmet   hit fastb rst met metb vdd vss count_flop
+xeqd   eqs fclk rst eqd eqdb vdd vss count_flop
+* eqs or eqd: minimum devices with 1 um series PMOS, as the ovf OR; hit has
+* half a lap to settle before met samples it.
+xmn_e1 eqorb eqs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmn_e2 eqorb eqd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_e1 em    eqs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_e2 eqorb eqd em  vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_e3 eqor eqorb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_e3 eqor eqorb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xhit   caught held eqor level hit vdd vss catch_gate
+* met is held, with its clock high once the fast ring has stopped, until
+* the controller reads it, so it is a keep_flop.
+xmet   hit fastb rst met metb vdd vss keep_flop
 
 * ------------------------------------------------------------------ overflow
 * early: the slow ring has made 16 edges (its count, first edge skipped,
