@@ -282,19 +282,100 @@ and its fix, in the order it was met.
    as well: the count of 255 is sampled at each counted fast edge, and its
    one-lap pulse sets a flop whose clock then stays low. The count flops
    themselves hold their clock still after met until the controller reads
-   them, up to one clock of 125 ns, and have not been checked for that hold
-   at 105 C. A keeper on the evaluation node of count_flop would cover every
-   such hold. That check is open.
+   them, up to one clock of 125 ns. Those flops are now keep_flop
+   (note 3.24).
 
 
 3.24 False catch at the fast corner
    With both overflow flops changed (note 3.23), the 3.4 T2 phase at the fast
    corner read met at a count of 96 with ovf low, against 222 by phase, while
-   tt read 237 against 236. The false event still comes 150 to 260 ns into a
-   long count and only at 105 C, so a count_flop held in one clock phase for
-   many laps (the upper fast count bits, the slow count) is the likely cause,
-   as in note 3.23. It is not yet found, and the rows of the tdc bench that it
-   fails at the fast corner stand open.
+   tt read 237 against 236. The false event came 150 to 260 ns into a long
+   count and only at 105 C. A single run of that phase at the fast corner,
+   with every count bit saved, showed count7 set at lap 128 and falling
+   again 160 ns later while its clock (qb6) stayed high: the count read 89
+   at lap 217. After the rising edge the flop's data (its own qb) falls, so
+   the input latch node a floats low and leaks up through the clocked PMOS,
+   and the evaluation node b, dynamic while the clock is high, follows. The
+   false catch at 96 is the same loss in another bit, whose count met equal
+   low bits at a false overtaking. Weak keepers (0.15 um / 1 um) on both
+   dynamic nodes of count_flop, while the clock is high, removed the loss:
+   the same run counted all 224 fast edges. They cost speed, which the
+   timing arcs of the slow corner cannot give. In a four-bit ripple counter
+   at the slow corner (a deck of the flop alone, 2.9 ns clock) the clock to
+   q delay rose from 351 ps to 507 ps and the ripple from 1.81 to 2.49 ns,
+   and the tdc bench read a settle margin of -0.60 ns and a stop margin of
+   -0.14 ns at slow. Most of the cost was the keeper that held b low: at the
+   clock edge that keeps b high, it pulls b down until c has fallen. The
+   flops whose clock can stay high for long are now a separate cell,
+   keep_flop, with two keepers only: a held low while b is high (clocked
+   foot), and b held high while c is low. That covers the state that was
+   lost (the flop has just set q, its data has fallen, and a floats low).
+   Its clock to q delay in the same deck is 441 ps at slow and 189 ps at
+   fast (156 ps without keepers). Both cells held q for 500 ns with the
+   clock high at 105 C in both states in that deck, which therefore does
+   not show the loss; the long phases of the tdc bench at the fast corner
+   are the check. keep_flop takes the fast count, met (held
+   with its clock high once the ring stops, until the controller reads it)
+   and the comparator's lap counters. The slow count, whose clocks stay high
+   for 8 laps at most and whose ripple sets the settle arc, keeps
+   count_flop, as do the flops whose data is tied high.
+
+3.25 met stopped the fast ring late at the slow corner
+   The CI sign-off run read tdc_stop_margin of -0.084 ns at slow (tt +0.18,
+   fast +0.30): met is taken at the fast falling edge and must bring the
+   ring's enable low before the stage edge that would start the next lap.
+   The path was met, a NOR with rst, an inverter into the ring's reset pin,
+   and the ring's own minimum inverter onto en, which carries 3 um of
+   0.615 um start-gate devices. A 1 um inverter inside the ring alone was
+   not enough once met became a keep_flop. vernier_ring_fast now takes en as
+   its pin, and the NOR of rst and met (1 um NMOS) drives it directly, two
+   gates fewer. The slow ring keeps its reset pin and inverter; en is static
+   while a ring runs, so T2 and T1 are unchanged.
+
+3.26 Lap search left 15.8 counts a LSB at the fast corner
+   The controller raised the laps while the raw 1 LSB pair s1 c1 - s2 c2 read
+   under 32. That pair is 2 (x + c0) for x counts a LSB and a zero count c0,
+   so with c0 of 1 the search stopped at 32 laps at the fast corner, where
+   x is 15.8 (CI sign-off run, row tdc_resolution). The threshold is now
+   2 (16 + 4) = 40, 4 being the largest zero count that the tdc bench reads
+   at any corner with the lagging-edge delay of note 3.27 (3, 4 and 2 at tt,
+   slow and fast, tdc bench of the bare TDC). The doubling then leaves x under 36, whose 7 LSB phase
+   stays inside the 8-bit count.
+
+3.27 Arbiter compressed every skew under 280 ps
+   The arbiter raised out_fast from its mutex's decision and out_slow from
+   the AND of both inputs and that decision, so that out_slow would never
+   lead out_fast. A deck of the arbiter alone, driven through two inverters
+   with skews from -300 to +300 ps at tt, read an output skew of -6.0 to
+   -6.6 ps for every input skew up to 150 ps and +15 to +22 ps at 300 ps: the
+   mutex resolves some 280 ps after the first edge, and until then out_slow
+   waits for it. The TDC saw a dead zone of about 7 counts a side, read the
+   near-tie of note 5.8 as a negative phase, and the first calibration at tt
+   came out with a zero count of -7 (note 5.6). out_fast now rises with the
+   first input edge (a NOR of both inputs) and out_slow with the second (a
+   NAND of both inputs), without the mutex, which keeps only lead and done.
+   The same deck reads an output skew of |input skew| + 20 ps beyond 100 ps
+   and 55.5 to 57.7 ps within 10 ps of a tie, where the inputs' edges
+   overlap: a curvature of under one count, always positive.
+   The TDC's lagging input also passes two inverters (minimum, then 1 um /
+   2 um into the fast ring's start gates), which add one to two T2 - T1 and
+   keep a tie positive against mismatch of the two output paths. The zero
+   count takes both up. The tdc bench judges every count less the zero count
+   and has a phase of -0.25 (T2 - T1) whose lagging edge arrives first.
+
+3.28 A catch lost to catch_flop's aperture at the slow corner
+   With keep_flop and the direct enable (notes 3.24, 3.25), the tdc bench's
+   phase of 0.5 T2 - (T2 - T1) at the slow corner read ovf with met low,
+   where the run before had read 41. A run of that phase alone showed the
+   overtaking edge: caught rose for 400 ps and fell again, because the fast
+   edge met the slow edge within catch_flop's aperture, and by the next fast
+   edge the lap counts had stopped being equal, as they do right after the
+   true overtaking. No later overtaking has equal counts, so the count ran to
+   the wrap. How near the edges come at the overtaking lap is set by the
+   phase modulo T2 - T1, so any corner can meet it. The catch now takes the
+   equality of this fast edge or of the one before (a count_flop eqd and an
+   OR into catch_gate). An overtaking read one edge late then reads one
+   count high; a false overtaking has unequal counts at both edges.
 
 4. Whole converter
 ------------------
@@ -458,6 +539,6 @@ and its fix, in the order it was met.
    negative phase, which it cannot measure. The tdc bench drives the TDC with
    buffered edges and does not see it. A fixed delay of a few T2 - T1 in the
    TDC's lagging input would keep every phase positive, and the zero count c0
-   of the calibration takes it up. This is open, and it is the first reason
-   why the msb row is not yet met with the retuned rings.
+   of the calibration takes it up. The cause was the arbiter's output logic,
+   now changed together with such a delay (note 3.27).
 

@@ -260,6 +260,52 @@ each.
      - Rows comparator_polarity, comparator_delay, comparator_noise and
        comparator_offset.
      - fixed
+   * - 25
+     - A count_flop whose clock stays high for many laps loses its state at
+       105 C: count7 of the fast count fell 160 ns after it was set, and the
+       3.4 T2 phase read 96 against 222.
+     - high
+     - The flops whose clock can stay high for long (the fast count, met and
+       the lap counters) are keep_flop, a count_flop with two weak keepers
+       (design notes, 3.24).
+     - tdc bench at the fast corner, rows tdc_count_error and tdc_ovf_beyond.
+     - fixed
+   * - 26
+     - met brought the fast ring's enable low 0.084 ns after the stage edge
+       that starts the next lap at the slow corner.
+     - medium
+     - The fast ring takes its enable as a pin, driven by the 1 um NOR of rst
+       and met, two gates fewer (design notes, 3.25).
+     - tdc bench, row tdc_stop_margin.
+     - fixed
+   * - 27
+     - The lap search on the raw 1 LSB pair, which holds twice the zero
+       count, stopped at 15.8 counts a LSB at the fast corner.
+     - medium
+     - The search threshold is 2 (16 + 4), with 4 the largest zero count of
+       the tdc bench (design notes, 3.26).
+     - tdc bench, row tdc_resolution; controller bench (lap search).
+     - fixed
+   * - 28
+     - The arbiter passed both edges to the TDC only after its mutex had
+       resolved, so every skew under about 280 ps read the same, and a
+       near-tie reached the TDC as a negative phase.
+     - high
+     - out_fast and out_slow follow the first and the second input edge
+       without the mutex, and the TDC's lagging input is delayed by one to
+       two T2 - T1 (design notes, 3.27).
+     - tdc bench phase at -0.25 (T2 - T1); msb bench.
+     - fixed in the design; the msb bench is run at tt (section 4)
+   * - 29
+     - When the fast edge met the slow edge within catch_flop's aperture at
+       the overtaking lap, the overtaking showed one edge late, where the lap
+       counts were no longer equal, and the count ran to the wrap (slow
+       corner, 0.5 T2 - (T2 - T1)).
+     - high
+     - The catch takes the equality of this fast edge or of the one before
+       (design notes, 3.28).
+     - tdc bench at every corner, rows tdc_count_error and tdc_ovf_in_range.
+     - fixed
 
 2. CDAC capacitance
 -------------------

@@ -40,7 +40,7 @@ The following blocks make up the TDC.
      - lap_gate, count_flop
      - pass ring edges to a lap counter from the second edge on
    * - fast lap counter
-     - count_flop x 8
+     - keep_flop x 8
      - the count, count7 to count0
    * - slow lap counter
      - count_flop x 4
@@ -49,12 +49,12 @@ The following blocks make up the TDC.
      - lap_equal
      - eq, the low four bits of both counts are equal
    * - catch
-     - catch_flop, count_flop x 2
+     - catch_flop, count_flop x 3, OR
      - caught (inverted slow level at a fast edge), held (slow level at the
        previous counted fast edge, reset low), eqs (eq at each counted fast
-       edge)
+       edge), eqd (eqs of the edge before); the catch takes eqs or eqd
    * - overtaking
-     - catch_gate, count_flop
+     - catch_gate, keep_flop
      - met rises at the fast falling edge after held, caught and eqs are all
        high, and stops the fast ring
    * - overflow
@@ -69,7 +69,10 @@ counts selects the one of the same lap number. The equality is sampled at
 each counted fast edge on the counts of the laps before it, which are a whole
 lap old, so the slow counter has T1 - (T2 - T1) to settle after a slow edge.
 met then rises at the fast falling edge half a lap later and stops the fast
-ring before its next edge. The two lap counts differ by less than 16 while the
+ring before its next edge. When the two edges meet within catch_flop's
+aperture, the overtaking can show one fast edge late, where the counts have
+just stopped being equal, so the catch also takes the equality of the edge
+before, and such a catch reads one count high (design notes, 3.28). The two lap counts differ by less than 16 while the
 phase is under 16 T2, and the early overflow flags every larger phase, where
 equal low bits could meet at a false lap.
 
@@ -79,6 +82,24 @@ fast edge (fast to slow corner, measured with the first rings). A catch at fast
 edge j reads j, so zero phase reads 1, and every count lies between 0 and 2
 above phase/(T2 - T1) while that delay stays under T2 - T1. With T2 - T1 at
 40 ps the slow corner is at the edge of that window.
+
+The lagging edge reaches the fast ring through two inverters (minimum, then
+1 um / 2 um into the start gates), which delay it by one to two T2 - T1. A tie
+therefore reads a few counts (the zero count c0, 3, 4 and 2 at tt, slow and
+fast), and a lagging edge that arrives up to that delay early still reads a
+count instead of an overflow. The calibration removes c0, and the tdc bench
+judges every count less the zero count. The arbiter in front of the TDC
+raises out_fast with the first input edge and out_slow with the second,
+without waiting for its mutex, so that the phase follows the input skew at
+every size (design notes, 3.27).
+
+count_flop is a true single-phase flop. The fast count, met and the
+comparator's lap counters use keep_flop, the same flop with two weak keepers
+on its dynamic nodes, because at 105 C an upper count bit, whose clock stays
+high for up to 128 laps, lost its state within 160 ns (design notes, 3.24).
+The slow count keeps the faster count_flop for its settle arc. The fast
+ring's enable is its pin, driven by the NOR of rst and met, so that met stops
+the ring within half a lap at the slow corner (design notes, 3.25).
 
 2. Ring pair
 ------------
