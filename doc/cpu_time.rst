@@ -39,11 +39,12 @@ the number of runs that one `signoff run` makes.
      - 6
      - about 45 minutes of wall time at tt with the 58 ps rings at 64 laps
      - one calibration at tt, seed 1, while the machine was shared
-   * - tdc, nine alias-risk phases and the comparator at 1 and 2 LSB
+   * - tdc, eleven phases and the comparator at 1 and 2 LSB
      - 3
-     - 1454 s at tt with the 58 ps rings; over 35 minutes of wall time at
-       slow with the retuned rings, whose range holds more laps
-     - signoff sim of the bench tdc
+     - 42 and 43 minutes of wall time at tt and fast on a shared machine;
+       in the CI run the slow run took about 75 minutes of wall time
+     - signoff sim of the bench tdc (build/signoff/tdc_g_*), and the
+       sign-off run of CI
    * - noise, .noise part and 16 comparisons with ring noise sources
      - 3
      - 20.5 minutes at tt, 27.0 at slow
@@ -126,10 +127,18 @@ when it was stopped.
 4. Whole CI
 -----------
 
-A clean-clone run of .ci/run with the msb bench in the sign-off ran the build
-and the tests in about 3 minutes and its 15 conversion runs within the first
-45 minutes, while the msb runs took the remaining cores. It was stopped after
-55 minutes, because the msb runs at the slow corner had stalled at the
-operating point (design notes, 5.7) and the whole run would have passed the
-120 minutes that CI allows. The msb bench was then moved out of the sign-off,
-and no clean-clone run of the configuration as it now stands has been made.
+A clean-clone run of .ci/run of the commit that carries the TDC changes of
+the design notes (3.24 to 3.28) started at 08:09:47 and had not ended at 10:29, when this document was written. The build
+and the tests took about 3 minutes. The sign-off starts its runs in its own
+order: the 15 conversion runs, noise, comparator and offset came first, and
+the three tdc runs started only after about 60 minutes, so the slow tdc run
+(eleven phases and the comparator part) was the critical path. For the first
+35 minutes three more tdc runs of the same design, and until about 09:40 four
+msb calibrations at low priority, shared the machine, so the wall time is
+longer than that of an unshared run. Wall times of single runs in that CI run,
+from their files: conversion 15 to 17 minutes at tt and fast and 41 at slow,
+noise 26 to 34 minutes, offset about 5 minutes a sample, comparator, settling
+and sampling 1 to 1.5 minutes.
+
+The earlier clean-clone run, before these changes (nine tdc phases), ended
+after 89 minutes (5346 s) and failed on tdc_resolution and tdc_stop_margin.

@@ -15,6 +15,11 @@ at the crossings that the specification's ranges allow, listed in the table
 below. The slow and cold crossing is the sign-off's own slow corner, where CI
 already runs every block bench.
 
+These runs predate the changes of the design notes 3.24 to 3.28 (the
+arbiter's output edges, keep_flop in the fast count and the lap counters, the
+fast ring's enable pin and the catch on the previous equality), and have not
+been repeated on the design as it now stands.
+
 .. list-table:: Crossing corners (benches/long/crossings.toml)
    :header-rows: 1
 

@@ -347,38 +347,47 @@ has not been run on the new TDC.
 The msb bench (madtdc/msb.py, make msb) runs a whole calibration with single
 measurements on the CDAC, switches, comparator and TDC, one ngspice run a
 measurement in its own folder, four at once, and combines the counts with
-madtdc.calibration. The lap search on the 1 LSB reference is the controller's.
+madtdc.calibration. The lap search on the 1 LSB reference is the controller's,
+with the threshold of 40 on the raw pair.
 
-One calibration at tt (seed 1) ran through with the first retuned-length
-rings of 58 ps, before the rings were lowered to 40 ps. The table gives its
-figures.
+The first calibration at tt (seed 1, first 58 ps rings, 64 laps) read
+-0.010 LSB with a zero count of -7: the arbiter then held its outputs until
+its mutex had resolved, which compressed every skew under about 280 ps
+(design notes, 3.27). With the retuned rings a near-tie read as an overflow.
+The table gives the two calibrations at tt after the arbiter change, with
+keep_flop and the direct fast-ring enable, from one `signoff sim` run of the
+bench msb at tt (2 samples), schematic with estimated wire loads. The catch
+on the previous equality (design notes, 3.28) came after this run.
 
-.. list-table:: Calibration on transistors at tt, seed 1, 58 ps rings
+.. list-table:: Calibration on transistors at tt
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - raw 1 LSB pair at 16, 32 and 64 laps (counts)
-     - 11, 25 and 57, so 64 laps were selected
-   * - counts a LSB (1/k)
-     - 35.5
-   * - zero count c0, offset b
-     - -7, 0
+     - Seed 1
+     - Seed 2
+   * - raw 1 LSB pair at 16 and 32 laps (counts)
+     - 24, 48: 32 laps
+     - 26, 54: 32 laps
+   * - counts a LSB (1/k), zero count c0, offset b
+     - 19.5, 4.5, 0
+     - 27.0, 2, 0
    * - capacitance of each side, p and n (pF)
-     - 1.2067, 1.2066
+     - 1.20711, 1.20710
+     - 1.20641, 1.20662
    * - measured W10, capacitance ratio of C10 (units of 512)
-     - 241.034, 241.044
+     - 241.071, 241.044
+     - 241.047, 240.995
    * - weight_error_lsb
-     - -0.010
+     - +0.027
+     - +0.052
    * - repeat_count_difference (ref1_first run twice)
      - 0
+     - 0
 
-The error is well inside ±0.25 LSB, the design weights being wrong by
-1.06 LSB through the two extra units on C10. The second seed at tt was not
-completed, and neither were the slow and fast corners. With the retuned rings
-the first runs at slow stopped at the operating point (design notes, 5.7), and
-at tt a near-tie in the lap search reached the TDC as a small negative phase
-and read as an overflow (design notes, 5.8). The runs that followed were ended
-to leave the machine to the sign-off runs. The
-row stays open and the bench stays outside CI (make msb) until all six
-calibrations have been read.
+Both are well inside ±0.25 LSB, the design weights being wrong by about
+1.06 LSB through the two extra units on C10. At slow and fast one run of
+the bench on the same design read seed 1 only: -0.100 LSB at slow (16 laps,
+17.5 counts a LSB, c0 4) and +0.006 LSB at fast (64 laps, 24.5 counts a LSB,
+c0 1.5), with repeat differences of 0. Their second seeds were stopped for
+time and have not been read. The row stays open and
+the bench stays outside CI, because six calibrations cost several CPU hours.

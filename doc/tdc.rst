@@ -191,69 +191,106 @@ bench drives the comparator with 1 and 2 LSB on its top plates through the
 CDAC capacitance and takes the counts a LSB at each lap setting, choosing the
 setting as the controller does.
 
-The table gives the counts of one `signoff sim` run of the bench at each
-corner on the retuned rings with both overflow changes of the design notes
-(3.23), schematic with estimated wire loads. The slow run had finished seven
-phases, and the comparator part had finished at tt alone, when this document
-was written. The figures of the unfinished parts come from the
-sign-off run of CI.
+The table gives the counts of one `signoff sim` run of the bench at tt and at
+fast (build/signoff/tdc_g_*) on the design of this document (keep_flop, the
+direct fast-ring enable, the lagging-edge delay and the catch on eqs or eqd),
+schematic with estimated wire loads. The slow column comes from the sign-off
+run of CI on the same commit. Each in-range count is judged less the zero
+count.
 
-.. list-table:: Counts at the alias-risk phases (count, ovf)
+.. list-table:: Counts at the alias-risk phases (count, with phase/(T2 - T1) + c0)
    :header-rows: 1
 
    * - Phase
      - tt
      - slow
      - fast
-   * - 3.4 T2
-     - 237 (236.0 by phase)
-     - 255 (254.8)
-     - 96, met (222.2): false catch
-   * - zero
-     - 1
-     - 2
-     - 1
-   * - T2 - T1
-     - 2
+   * - zero (c0)
      - 3
+     - 4
      - 2
+   * - 3.4 T2
+     - 240 (239.7)
+     - ovf
+     - 228 (226.4)
+   * - T2 - T1
+     - 4 (4.0)
+     - 6 (5.0)
+     - 3 (3.0)
    * - 0.5 T2 - (T2 - T1)
-     - 35
-     - 38
-     - 33
+     - 37 (36.8)
+     - 41 (40.4)
+     - 35 (34.0)
    * - 0.5 T2 + (T2 - T1)
-     - 37
-     - 40
-     - 35
+     - 39 (38.8)
+     - 43 (42.5)
+     - 37 (36.0)
    * - T2 - (T2 - T1)
-     - 70
-     - 75
-     - 66
+     - 72 (71.6)
+     - 78 (77.8)
+     - 68 (67.0)
    * - T2 + (T2 - T1)
-     - 72
-     - 77
-     - 68
+     - 74 (73.6)
+     - 80 (79.9)
+     - 70 (69.0)
    * - 259 (T2 - T1)
      - ovf
-     - not finished
-     - 135, met: false catch
+     - ovf
+     - ovf
    * - 16 T2
      - ovf
-     - not finished
      - ovf
+     - ovf
+   * - -0.25 (T2 - T1)
+     - 3 (2.7)
+     - 4 (3.7)
+     - 2 (1.7)
+   * - 3.2 T2
+     - 226 (225.7)
+     - 242 (243.6)
+     - 215 (213.2)
 
-At tt every row of the bench that the phases set is met: the worst count
-error is 1.60 counts, no in-range phase raises ovf, both phases beyond the
-range do, the slow count settles 0.95 ns ahead of the equality sample, and met
-stops the fast ring 0.18 ns ahead of its next edge. The comparator part
-selects 32 laps at tt, where 1 LSB spans 25.4 counts and the largest phase
-difference (7 LSB and the zero count) 175 counts. T2 - T1 of the rings alone
-is 1.47, 1.38 and 1.54 % of T2 at tt, slow and fast. At the fast corner (105 C)
-a false catch ends both long counts, 150 to 260 ns after the fast ring starts
-(design notes, 3.24), so the rows tdc_count_error and tdc_ovf_beyond are
-missed there and stand open. The bench takes about 30 CPU minutes a corner,
-most of it in the 3.4 T2 and 259 (T2 - T1) phases and the two 400 ns
-comparator runs at a 50 ps step (design notes, 3.15).
+.. list-table:: Rows of the tdc bench
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - tdc_step (% of T2)
+     - 1.48
+     - 1.40
+     - 1.54
+   * - tdc_count_error (counts)
+     - 0.42
+     - 1.61
+     - 1.84
+   * - tdc_ovf_in_range / tdc_ovf_beyond
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+   * - laps selected, tdc_resolution (counts a LSB)
+     - 32, 25.3
+     - not finished
+     - 64, 32.9
+   * - tdc_range (counts)
+     - 176.8
+     - not finished
+     - 227.8
+   * - tdc_settle_margin / tdc_stop_margin (ns)
+     - 0.94 / 0.24
+     - 0.11 / 0.04
+     - 1.44 / 0.36
+
+The 3.4 T2 phase lies beyond the 8-bit range at the slow corner once the zero
+count is added (phase/(T2 - T1) + c0 of about 258), so the bench judges it
+there as a phase beyond the range, and 3.2 T2 is the long phase in range at
+every corner. The largest count error at fast, 1.84 counts, comes from the
+long phases, where a T2 - T1 taken over ten early laps of the TDC's own rings
+is applied to some 215 laps. The tt and fast runs took 42 and 43 minutes of
+wall time while the machine was shared with other runs; most of a run is in
+the long phases and the two 400 ns comparator runs at a 50 ps step (design
+notes, 3.15). The sign-off run's times are in the CPU time document.
 
 4. Phase sweep
 --------------

@@ -59,27 +59,23 @@ Every figure below comes from the schematic (transistors with junction areas
 and estimated wire loads). Nothing is drawn yet, so no figure comes from an
 extracted layout and none from the model. The corners are tt (1.2 V, 27 C),
 slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff, 1.32 V, 105 C, cap and
-res bcs). The conversion figures come from a clean-clone run of .ci/run that
-was stopped once its 15 conversion runs had finished (two of them, the slow
-process at 1.08 V, -40 C and at 1.2 V, 27 C, were still running and come from
-`signoff sim` runs of the same deck, and the fast process at 1.2 V, 27 C from
-one more `signoff sim` run). The block figures come from `signoff sim` runs of
-each bench at each corner, named in the design notes and the CPU time
-document. Rows marked open stand in signoff/pending with their reason. The
-TDC, the range crossings and the design review have documents of their own in
-doc/.
+res bcs). Unless a row says otherwise, the figures come from the sign-off run
+of a clean-clone .ci/run of the commit that carries the arbiter, keep_flop and
+catch changes of the design notes (3.24 to 3.28). Rows marked open stand in
+signoff/pending with their reason. The TDC, the range crossings and the design
+review have documents of their own in doc/.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function_tt, code error at vid -0.7 / 0.0012 / 0.55 V (LSB) | ±2 | 0 / 0 / 0 | | | met |
 | function, same inputs (LSB) | ±2 | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
 | decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 11 | 11 | 11 | met |
-| supply_current at 1.2 V, 27 C (uA, core + controller 26.4) | < 80 | 40.8 | 40.2 | 42.2 | met |
-| msb_weight, two fixed seeds (LSB) | ±0.25 | -0.010 (seed 1, first rings) | not run | not run | open, bench outside CI (make msb) until its six calibrations are read |
-| comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met on the schematic, not extracted |
-| comparator_delay (ns) | ≤ 80 | 31.4 | 39.0 | 26.4 | met on the schematic, not extracted |
-| comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | 0.100 | 0.075 | 0.147 | met on the schematic, not extracted |
-| comparator_offset, seeds 1 and 2 (mV) | reported | -2.77, +0.68 | | | reported; the 10 seeds of the sign-off not yet run on the CDAC-array bench |
+| supply_current at 1.2 V, 27 C (uA, core + controller 26.1) | < 80 | 41.4 | 40.5 | 43.0 | met |
+| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.027, +0.052 | -0.100 (seed 1; seed 2 not read) | +0.006 (seed 1; seed 2 not read) | open, bench outside CI (make msb); figures from `signoff sim` runs of the bench msb, named below |
+| comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met |
+| comparator_delay (ns) | ≤ 80 | 31.6 | 39.3 | 26.5 | met |
+| comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | 0.100 | 0.074 | 0.144 | met |
+| comparator_offset, sigma of 10 seeds (mV) | reported | 1.47 (sample sigma of the ten printed offsets) | | | reported |
 | enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | open, Python model not built |
 | controller_failures / checks (Icarus) | 0 / ≥ 1 | 0 / 33000 | | | met |
 | reset_unknowns (Icarus) | 0 | 0 | | | met |
@@ -93,29 +89,23 @@ The project's own rows are listed below.
 | act_hold, act held across clock edges | 1 | 1 | 1 | 1 |
 | act_pulse (ns) | 0 | 0 | 0 | 0 |
 | sample_error, worst of three inputs (LSB) | ±0.5 | 0.059 | 0.096 | 0.004 |
-| tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.47 | 1.38 | 1.54 |
-| tdc_count_error, worst in-range count less phase/(T2 - T1) | ≤ 2 | 1.60 | 2.0 (seven phases) | 126, open |
-| tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | 0 / 1 | 0 (seven phases) / not finished | 0 / 0, open |
-| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.4 at 32 laps | not finished | not finished |
-| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 175 | not finished | not finished |
-| tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | 0.95 / 0.18 | not finished | 1.43 / 0.30 |
+| tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.48 | 1.40 | 1.54 |
+| tdc_count_error, worst in-range count less c0 less phase/(T2 - T1) | ≤ 2 | 0.42 | 1.61 | 1.84 |
+| tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
+| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.3 at 32 laps | not finished | 32.9 at 64 laps |
+| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 176.8 | not finished | 227.8 |
+| tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | 0.94 / 0.24 | 0.11 / 0.04 | 1.44 / 0.36 |
 | cosim_code / cosim_decide_clocks | 1434 / 11 | 1434 / 11 | 1434 / 11 | 1434 / 11 |
 
-The settling, act and sampling rows come from the previous clean-clone
-sign-off run, because their blocks and benches have not changed since. The
-TDC rows come from one `signoff sim` run of the tdc bench at each corner,
-on the retuned rings; the slow run and the comparator part of every corner had not finished when this table was written, and their figures are those of the sign-off run of CI. The co-simulation rows come from one `signoff sim` run at each
-corner after the change of the controller's output bridge.
-
 The largest kickback of the delay lines on the top plates, printed by the
-conversion bench as its own figure, is 15.7 mV at tt, 8.3 mV at slow and
-19.7 mV at fast. Each decision's settled value is extrapolated from three
-samples ahead of act, so the kickback no longer counts as settling (design
-notes, 4.4).
+conversion bench as its own figure, is 16.1 mV at tt, 13.1 mV at slow and
+19.6 mV at fast over the five conversions of each process. Each decision's
+settled value is extrapolated from three samples ahead of act, so the
+kickback does not count as settling (design notes, 4.4).
 
 Each side of the CDAC holds 1.204 pF at tt, 1.315 pF at cap wcs and 1.094 pF
 at cap bcs, summed from the netlist by tests/test_cdac_netlist.py. The
-controller's 26.4 uA comes from OpenSTA's report_power on the synthesised
+controller's 26.1 uA comes from OpenSTA's report_power on the synthesised
 controller at typical Liberty (1.2 V, 25 C), with the activity of 32
 conversions, and is added at every corner.
 
@@ -124,11 +114,20 @@ run of the same netlist and seed, four at once, with the controller's lap
 search on the 1 LSB reference, and combines the counts with
 madtdc.calibration. It prints each side's capacitance, k, b, c0, the lap count
 and every count, and its row msb_repeat shows that the same measurement in two
-processes gives the same count. One calibration at tt (seed 1, with the first
-rings of 58 ps, 64 laps) read a measured W10 of 241.034 against a capacitance
-ratio of 241.044, an error of -0.010 LSB, with the repeated measurement equal
-(design review, section 4). The bench runs outside CI (make msb) until its six
-calibrations with the retuned rings have been read.
+processes gives the same count. The tt figures come from one `signoff sim` run
+of the bench msb at tt (build/signoff/msb_f, both seeds, 32 laps, 19.5 and
+27.0 counts a LSB, repeat difference 0), on the design before the catch on
+the previous equality (design notes, 3.28), which changes only a catch whose
+edges meet within catch_flop's aperture. At slow and fast one `signoff sim` run of the bench at each corner on the
+same design (build/signoff/msb_sfinal and msb_ffinal) read seed 1 only:
+-0.100 LSB at slow (16 laps, 17.5 counts a LSB, c0 4) and +0.006 LSB at fast
+(64 laps, 24.5 counts a LSB, c0 1.5), each with a repeat difference of 0.
+Their second seeds were stopped so that the first could finish in the time
+left, and have not been read. The capacitance run at slow reads 1.197 pF a
+side, against 1.315 pF summed from the netlist at cap wcs; the cause has not
+been looked into. The bench runs
+outside CI, because six calibrations cost several CPU hours (design review,
+section 4).
 
 ## 4 Set-up
 
