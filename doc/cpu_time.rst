@@ -128,7 +128,7 @@ when it was stopped.
 -----------
 
 A clean-clone run of .ci/run of the commit that carries the TDC changes of
-the design notes (3.24 to 3.28) started at 08:09:47 and had not ended at 10:29, when this document was written. The build
+the design notes (3.24 to 3.28) started at 08:09:47 and ended at 10:36 in SIGNOFF OPEN (146 minutes of wall time, 599 CPU minutes). The build
 and the tests took about 3 minutes. The sign-off starts its runs in its own
 order: the 15 conversion runs, noise, comparator and offset came first, and
 the three tdc runs started only after about 60 minutes, so the slow tdc run

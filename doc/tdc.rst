@@ -271,11 +271,11 @@ count.
      - 0 / 1
    * - laps selected, tdc_resolution (counts a LSB)
      - 32, 25.3
-     - not finished
+     - 16, 19.0
      - 64, 32.9
    * - tdc_range (counts)
      - 176.8
-     - not finished
+     - 134.1
      - 227.8
    * - tdc_settle_margin / tdc_stop_margin (ns)
      - 0.94 / 0.24

@@ -92,8 +92,8 @@ The project's own rows are listed below.
 | tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.48 | 1.40 | 1.54 |
 | tdc_count_error, worst in-range count less c0 less phase/(T2 - T1) | ≤ 2 | 0.42 | 1.61 | 1.84 |
 | tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
-| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.3 at 32 laps | not finished | 32.9 at 64 laps |
-| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 176.8 | not finished | 227.8 |
+| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.3 at 32 laps | 19.0 at 16 laps | 32.9 at 64 laps |
+| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 176.8 | 134.1 | 227.8 |
 | tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | 0.94 / 0.24 | 0.11 / 0.04 | 1.44 / 0.36 |
 | cosim_code / cosim_decide_clocks | 1434 / 11 | 1434 / 11 | 1434 / 11 | 1434 / 11 |
 
