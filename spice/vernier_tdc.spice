@@ -22,11 +22,12 @@ xmp_h1 hm  rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4
 xmp_h2 fen met hm  vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ------------------------------------------------------------------ lagging-edge delay
-* At a near-tie the arbiter can pass the lagging edge a few ps ahead of the
-* leading one (9.5 ps in a calibration at tt, design notes 5.8). The fast
-* ring would then start first, never catch up and read as an overflow. Two
-* inverters delay the lagging edge by one to two T2 - T1 at every corner,
-* which the zero count c0 takes up and the calibration removes.
+* A lagging edge that reached the fast ring first would never be caught and
+* would read as an overflow. The arbiter's NOR and NAND outputs give about
+* 55 ps at a tie at tt (design notes, 3.27); two inverters add one to two
+* T2 - T1 at every corner, so that a tie stays positive against mismatch of
+* those two paths. The zero count c0 takes it up and the calibration removes
+* it.
 * First inverter minimum, to load the arbiter's output little; second 1 um /
 * 2 um, because it drives the fast ring's 3 um of 0.615 um start gates.
 xmn_d1 lagb out_slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
