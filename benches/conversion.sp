@@ -17,21 +17,23 @@
 .param rsource=200
 
 * ------------------------------------------------------------------ supplies
+* The references and the input rise with the supply, so that the operating
+* point at t = 0 has every node at zero (design notes, 4.6).
 vsupply vdd_src 0 pwl(0 0 20n {vdd})
 rsupply vdd_src vdd 0.5
 vground vss 0 0
-vrefsrc vref_src 0 {vref}
+vrefsrc vref_src 0 pwl(0 0 20n {vref})
 rref    vref_src vref 10
-vcmsrc  vcm_src 0 {vref/2}
+vcmsrc  vcm_src 0 pwl(0 0 20n {vref/2})
 rcm     vcm_src vcm 10
-vcmtsrc vcmt_src 0 0.6
+vcmtsrc vcmt_src 0 pwl(0 0 20n 0.6)
 rcmt    vcmt_src vcmt 10
 
 * ------------------------------------------------------------------ input
 * Each input leaves the common mode with a 5 ns edge before the hold phase ends.
-vinpsrc vinp_src 0 pwl(0 {vref/2} 50n {vref/2} 55n {vref/2 + vid/2})
+vinpsrc vinp_src 0 pwl(0 0 20n {vref/2} 50n {vref/2} 55n {vref/2 + vid/2})
 rinp    vinp_src vinp {rsource}
-vinnsrc vinn_src 0 pwl(0 {vref/2} 50n {vref/2} 55n {vref/2 - vid/2})
+vinnsrc vinn_src 0 pwl(0 0 20n {vref/2} 50n {vref/2} 55n {vref/2 - vid/2})
 rinn    vinn_src vinn {rsource}
 vidmark vid_mark 0 {vid}
 

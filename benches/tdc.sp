@@ -6,6 +6,9 @@
 .include ../spice/tdc_comparator.spice
 .include ../spice/vernier_tdc.spice
 
+* tdc_part picks the phases of one run (see the phases section); the sign-off
+* runs the five parts side by side.
+.param tdc_part = 1
 .param phase    = 0
 .param lead_at  = 5n
 .param rings_at = 5n
@@ -18,6 +21,7 @@
 .param gain     = 1.133
 
 vdd vdd 0 {vdd}
+vpart part_mark 0 {tdc_part}
 
 * ==============================================================================
 * Vernier TDC
@@ -120,20 +124,32 @@ set num_threads=1
 option method=gear
 set step = 50p
 
+* The rings alone and the phases start from zero on every node (uic) rather
+* than from an operating point: the counters' latches give Newton no single
+* solution, and the operating point took about 33 s of source stepping at
+* slow. vrst holds every counter and ring in reset for the first 3 ns, before
+* any edge, and ring and flag edges are measured from 4 ns on, past the
+* moment at the start when every inverter output is high. The comparator runs
+* keep the operating point, which puts the top plates at vcmt before hold
+* falls.
+
 * ==============================================================================
 * rings alone
 * ==============================================================================
 * Values pass from run to run as variables, because each run opens a new plot.
 alterparam lead_at = 1
 reset
-save vdd rfast rslow
-tran $step 60n
+save vdd rfast rslow part_mark
+tran $step 60n uic
 let half = 0.5*v(vdd)[0]
-meas tran s2  when v(rslow)=half rise=2
-meas tran s12 when v(rslow)=half rise=12
-meas tran f2  when v(rfast)=half rise=2
-meas tran f12 when v(rfast)=half rise=12
-meas tran ff2 when v(rfast)=half fall=2
+let part = v(part_mark)[0]
+set part = $&part
+echo "tdc_part = $part"
+meas tran s2  when v(rslow)=half rise=2 td=4n
+meas tran s12 when v(rslow)=half rise=12 td=4n
+meas tran f2  when v(rfast)=half rise=2 td=4n
+meas tran f12 when v(rfast)=half rise=12 td=4n
+meas tran ff2 when v(rfast)=half fall=2 td=4n
 let t2 = (s12 - s2)/10
 let t1 = (f12 - f2)/10
 let delta = t2 - t1
@@ -168,16 +184,56 @@ end
 * phases
 * ==============================================================================
 * Each phase is t2mult T2 + (dplus - 1)(T2 - T1), because compose reads a
-* negative entry as a subtraction, with T2 and T1 of the rings alone. The
-* counts are judged against the TDC's own rings, measured at 3.4 T2. Kind 1
-* is in range (met, no ovf, count less the zero count within 2 of
-* phase/(T2 - T1)), kind 2 beyond range (ovf). The zero phase runs first and
-* gives the zero count c0, which the calibration removes. 3.4 T2 (kind 3) is
-* judged in range while phase/(T2 - T1) + c0 is under 255.5 and beyond it
-* otherwise: at the slow corner it lies a few counts past 255. 3.2 T2 is the
-* long phase that stays in range at every corner. The phase at -0.25 (T2 - T1)
-* is a near-tie whose lagging edge arrives first.
-* Each run stops 5 ns after met or ovf, once the ripple count has settled.
+* negative entry as a subtraction, with T2 and T1 of the rings alone. Kind 1
+* is in range (met, no ovf, count less the zero count c0 within 2 of
+* phase/(T2 - T1)), kind 2 beyond range (ovf). 3.4 T2 (kind 3) is judged in
+* range while phase/(T2 - T1) + c0 is under 255.5 and beyond it otherwise: at
+* the slow corner it lies a few counts past 255. 3.2 T2 is the long phase that
+* stays in range at every corner. The phase at -0.25 (T2 - T1) is a near-tie
+* whose lagging edge arrives first.
+*
+* The phases are split over five runs, tdc_part 1 to 5, so that no run holds
+* more than one long phase:
+*   1  zero, T2 + d (own rings), d, 0.5 T2 - d, 0.5 T2 + d, T2 - d,
+*      -0.25 d and 16 T2 (settling)
+*   2  zero and 3.4 T2 (own rings)
+*   3  zero and 3.2 T2 (own rings)
+*   4  259 d, beyond the range
+*   5  zero and 0.5 T2 + d (own rings), then the counts a LSB
+* with d = T2 - T1. Every run that judges a count runs the zero phase first,
+* for its c0, and measures the TDC's own rings, loaded as in use, in a phase
+* where both run well over own_laps + 2 laps, ahead of the phases it judges:
+* the counts are judged against T2 - T1 of the same run. A run prints the figures
+* of the phase kinds that it holds. In run 2, 3.4 T2 is of one kind, and the
+* figure of the other kind keeps its starting value, which passes.
+* Each phase stops 5 ns after met or ovf, once the ripple count has settled.
+set phases = ( 0 6 2 3 4 5 9 8 )
+set own_at = 6
+set own_laps = 40
+if $part eq 2
+  set phases = ( 0 1 )
+  set own_at = 1
+  set own_laps = 150
+end
+if $part eq 3
+  set phases = ( 0 10 )
+  set own_at = 10
+  set own_laps = 150
+end
+if $part eq 4
+  set phases = ( 7 )
+  set own_at = -1
+end
+if $part eq 5
+  set phases = ( 0 4 )
+  set own_at = 4
+  set own_laps = 20
+end
+if $part lt 1 or $part gt 5
+  echo "tdc: tdc_part must be 1 to 5"
+  quit 1
+end
+
 alterparam rings_at = 1
 alterparam lead_at = 5e-9
 set worst_error = 0
@@ -186,7 +242,7 @@ set ovf_in_range = 0
 set ovf_beyond = 1
 set zero_count = -1
 set settle_ns = 1000
-foreach index 0 1 2 3 4 5 6 7 8 9 10
+foreach index $phases
   compose t2mult values 0 3.4 0 0.5 0.5 1 1 0 16 0 3.2
   compose dplus  values 1 1 2 0 2 0 2 260 1 0.75 1
   compose kinds  values 1 3 1 1 1 1 1 2 2 1 1
@@ -200,9 +256,11 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
   reset
   delete all
   save vdd met ovf c0 c1 c2 c3 c4 c5 c6 c7 xdut.fastb xdut.slow xdut.eq xdut.xfast.n4 xdut.fen
-  stop when v(met) > 0.5
-  stop when v(ovf) > 0.5
-  tran $step $limit
+  * From zero every inverter output starts high for a moment, so the stops
+  * wait for the end of reset.
+  stop when v(met) > 0.5 when time > 4n
+  stop when v(ovf) > 0.5 when time > 4n
+  tran $step $limit uic
   let settle = time[length(time)-1] + 5n
   delete all
   stop when time > $&settle
@@ -220,18 +278,21 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
   echo "ovf_$index = $&over"
 
   * The TDC's own rings, loaded as in use, give the T2 and T1 that the counts
-  * are judged by. At 3.4 T2 both run well over twelve laps.
-  if $index eq 1
+  * are judged by, each averaged over own_laps laps from the second: 20 to
+  * 150, as many as the phase runs, so that the average spans most of the
+  * laps that a long count is made of.
+  if $index eq $own_at
     let a2 = -1
     let a12 = -1
     let b2 = -1
     let b12 = -1
-    meas tran a2  when v(xdut.slow)=half rise=2
-    meas tran a12 when v(xdut.slow)=half rise=12
-    meas tran b2  when v(xdut.fastb)=half fall=2
-    meas tran b12 when v(xdut.fastb)=half fall=12
-    let own_t2 = (a12 - a2)/10
-    let own_t1 = (b12 - b2)/10
+    let own_end = 2 + $own_laps
+    meas tran a2  when v(xdut.slow)=half rise=2 td=4n
+    meas tran a12 when v(xdut.slow)=half rise=$&own_end td=4n
+    meas tran b2  when v(xdut.fastb)=half fall=2 td=4n
+    meas tran b12 when v(xdut.fastb)=half fall=$&own_end td=4n
+    let own_t2 = (a12 - a2)/$own_laps
+    let own_t1 = (b12 - b2)/$own_laps
     if a2 le 0 or b2 le 0 or a12 le a2 or b12 le b2
       echo "tdc: own rings not measured"
       quit 1
@@ -280,7 +341,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
     let tn4 = -1
     let ten = -1
     if caught eq 1
-      meas tran tmet when v(met)=half rise=1
+      meas tran tmet when v(met)=half rise=1 td=4n
       let from = tmet - 0.6*$t1
       meas tran tcmp when v(xdut.fastb)=half rise=1 td=$&from
       meas tran tn4  when v(xdut.xfast.n4)=half rise=1 td=$&tcmp
@@ -305,7 +366,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
   if $index eq 8
     let ts17 = -1
     let teq = -1
-    meas tran ts17 when v(xdut.slow)=half rise=17
+    meas tran ts17 when v(xdut.slow)=half rise=17 td=4n
     meas tran teq when v(xdut.eq)=half rise=1 td=$&ts17
     let settle_ns = (teq - ts17)*1e9
     if ts17 le 0 or teq le ts17
@@ -315,24 +376,34 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
   end
 end
 
-let own_t2_ns = $own_t2*1e9
-let own_delta_ps = $own_delta*1e12
-echo "own_t2_ns = $&own_t2_ns"
-echo "own_delta_ps = $&own_delta_ps"
+* ------------------------------------------------------------------ figures of the part
 let count_error = $worst_error
 let ovf_in_range = $ovf_in_range
 let ovf_beyond = $ovf_beyond
-let zero_count = $zero_count
 let stop_margin_ns = $worst_stop*1e9
-let slow_settle_ns = $settle_ns
-let settle_margin_ns = ($own_t1 - $own_delta)*1e9 - slow_settle_ns
-echo "count_error = $&count_error"
-echo "ovf_in_range = $&ovf_in_range"
-echo "ovf_beyond = $&ovf_beyond"
-echo "zero_count = $&zero_count"
-echo "stop_margin_ns = $&stop_margin_ns"
-echo "slow_settle_ns = $&slow_settle_ns"
-echo "settle_margin_ns = $&settle_margin_ns"
+if $part ne 4
+  let own_t2_ns = $own_t2*1e9
+  let own_delta_ps = $own_delta*1e12
+  let zero_count = $zero_count
+  echo "own_t2_ns = $&own_t2_ns"
+  echo "own_delta_ps = $&own_delta_ps"
+  echo "zero_count = $&zero_count"
+  echo "count_error = $&count_error"
+  echo "ovf_in_range = $&ovf_in_range"
+  echo "stop_margin_ns = $&stop_margin_ns"
+end
+if $part le 2 or $part eq 4
+  echo "ovf_beyond = $&ovf_beyond"
+end
+if $part eq 1
+  let slow_settle_ns = $settle_ns
+  let settle_margin_ns = ($own_t1 - $own_delta)*1e9 - slow_settle_ns
+  echo "slow_settle_ns = $&slow_settle_ns"
+  echo "settle_margin_ns = $&settle_margin_ns"
+end
+if $part ne 5
+  quit 0
+end
 
 * ==============================================================================
 * counts a LSB at each lap setting

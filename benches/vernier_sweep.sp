@@ -75,6 +75,11 @@ set num_threads=1
 option method=gear
 set step = 50p
 
+* Every run starts from zero on every node (uic), with vrst holding the TDC
+* in reset for the first 3 ns, and edges are measured from 4 ns on, past the
+* moment at the start when every inverter output is high (design notes,
+* 3.29).
+
 * ==============================================================================
 * rings alone
 * ==============================================================================
@@ -82,13 +87,13 @@ set step = 50p
 alterparam lead_at = 1
 reset
 save vdd rfast rslow
-tran $step 60n
+tran $step 60n uic
 let half = 0.5*v(vdd)[0]
-meas tran s2  when v(rslow)=half rise=2
-meas tran s12 when v(rslow)=half rise=12
-meas tran f2  when v(rfast)=half rise=2
-meas tran f12 when v(rfast)=half rise=12
-meas tran ff2 when v(rfast)=half fall=2
+meas tran s2  when v(rslow)=half rise=2 td=4n
+meas tran s12 when v(rslow)=half rise=12 td=4n
+meas tran f2  when v(rfast)=half rise=2 td=4n
+meas tran f12 when v(rfast)=half rise=12 td=4n
+meas tran ff2 when v(rfast)=half fall=2 td=4n
 let t2 = (s12 - s2)/10
 let t1 = (f12 - f2)/10
 let delta = t2 - t1
@@ -123,8 +128,8 @@ end
 * 14 phases 18.98 (T2 - T1) apart from 246.75 (T2 - T1) down to zero, so the
 * phase falls at many fractions of a count, then 259 (T2 - T1) and 16 T2
 * beyond the range, with T2 and T1 of the rings alone. The first run, the
-* longest, also gives T2 and T1 of the TDC's own rings, loaded as in use,
-* which the counts are judged by. The zero phase runs second: its count c0,
+* longest, also gives T2 and T1 of the TDC's own rings, loaded as in use and
+* averaged over 150 laps, which the counts are judged by. The zero phase runs second: its count c0,
 * which the calibration removes, is taken from every count before it is
 * judged. Each run stops 5 ns after met or ovf.
 alterparam rings_at = 1
@@ -154,9 +159,9 @@ foreach index 13 0 12 11 10 9 8 7 6 5 4 3 2 1 14 15
   reset
   delete all
   save vdd met ovf c0 c1 c2 c3 c4 c5 c6 c7 xdut.slow xdut.fastb
-  stop when v(met) > 0.5
-  stop when v(ovf) > 0.5
-  tran $step $limit
+  stop when v(met) > 0.5 when time > 4n
+  stop when v(ovf) > 0.5 when time > 4n
+  tran $step $limit uic
   let settle = time[length(time)-1] + 5n
   delete all
   stop when time > $&settle
@@ -172,15 +177,15 @@ foreach index 13 0 12 11 10 9 8 7 6 5 4 3 2 1 14 15
     let a12 = -1
     let b2 = -1
     let b12 = -1
-    meas tran a2  when v(xdut.slow)=half rise=2
-    meas tran a12 when v(xdut.slow)=half rise=12
-    meas tran b2  when v(xdut.fastb)=half fall=2
-    meas tran b12 when v(xdut.fastb)=half fall=12
+    meas tran a2  when v(xdut.slow)=half rise=2 td=4n
+    meas tran a12 when v(xdut.slow)=half rise=152 td=4n
+    meas tran b2  when v(xdut.fastb)=half fall=2 td=4n
+    meas tran b12 when v(xdut.fastb)=half fall=152 td=4n
     if a2 le 0 or b2 le 0 or a12 le a2 or b12 le b2
       echo "vernier_sweep: own rings not measured"
       quit 1
     end
-    let own_delta = (a12 - a2)/10 - (b12 - b2)/10
+    let own_delta = (a12 - a2)/150 - (b12 - b2)/150
     set own_delta = $&own_delta
     let own_delta_ps = own_delta*1e12
     echo "own_delta_ps = $&own_delta_ps"

@@ -377,6 +377,37 @@ and its fix, in the order it was met.
    OR into catch_gate). An overtaking read one edge late then reads one
    count high; a false overtaking has unequal counts at both edges.
 
+3.29 The tdc bench held CI's longest run
+   A clean-clone run of .ci/run took 146 minutes of wall time, over the
+   120 that CI allows, and a later one was stopped at 120 minutes. The
+   sign-off starts the tdc runs after the other benches, and the tdc bench
+   was one run a corner of eleven phases and two comparator runs: at slow it
+   took about 85 minutes of wall time in that run. Two causes:
+   - every phase reset the deck and solved an operating point, and at slow
+     each took about 33 s of gmin and source stepping, both failing, before
+     ngspice's transient operating point found one (a deck of the slow tdc
+     netlist with op alone: 3,473 iterations);
+   - the three long phases (3.4 T2, 3.2 T2 and 259 (T2 - T1)), each some
+     250 fast laps, ran one after the other in the same run.
+   The phases now start from zero on every node (uic), with vrst holding the
+   counters and rings in reset for the first 3 ns, and every ring and flag
+   edge is measured from 4 ns on, because at the start every inverter output
+   is high for a moment. The first try without that delay stopped every
+   phase at once on ovf and counted the 16th slow edge as the 17th. The
+   phases are split over five runs a corner by a parameter tdc_part, each
+   long phase in its own run, and each row names the parts that hold its
+   phases. A slow run of the five parts, with up to eleven other simulations
+   on the machine, took 9 to 16 minutes a part, the comparator part the
+   longest.
+   Each part that judges counts measures the TDC's own rings in one of its
+   phases. Over laps 2 to 12, as before, the 3.2 T2 phase at slow read
+   T2 - T1 of 39.04 ps and a count error of 2.89; the 3.4 T2 phase had read
+   39.25 ps, and the count of 242 over 3.2 T2 implies 39.52 ps. The rings'
+   periods drift over the first laps, so ten laps do not give the mean over a
+   long count. T2 and T1 are now averaged over 150 laps in the long phases,
+   40 in T2 + (T2 - T1) and 20 in 0.5 T2 + (T2 - T1): the same 3.2 T2 count
+   is then within 0.06 of 242.06.
+
 4. Whole converter
 ------------------
 
@@ -473,6 +504,21 @@ and its fix, in the order it was met.
    ramps from 0 to vdd in 200 ps as intended. At tt with vid = 0.55 V the
    code is unchanged, and the run takes 24,886 time points instead of 27,518
    with the shorter start-up.
+
+4.6 Operating point of the conversion deck at the slow corner
+   At slow the conversion deck's operating point failed dynamic gmin
+   stepping and took about 90 s of a run: the supply starts at zero, while
+   the reference, the common modes and the input stood at their full values
+   from t = 0 and drove the switches' junctions with no supply. They now rise
+   with the supply over the same 20 ns, so that the operating point has every
+   node at zero, and it takes 1.6 s. A 0.9 us run of the slow deck (vid =
+   0.55 V) to the first decision read top-plate voltages within 40 uV of the
+   earlier deck's. Larger maximum steps were tried again on the whole slow run
+   with the ramped sources: 0.3 ns stopped with 'timestep too small' at
+   1.46 us; 0.2 ns ran through with the same code, decide_clocks of 11,
+   kickbacks within 0.4 mV and idd within 0.02 uA of the CI run. Because
+   0.2 ns had stopped once in three runs before (note 4.3), the deck keeps
+   0.1 ns.
 
 5. Calibration on transistors
 -----------------------------

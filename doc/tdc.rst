@@ -185,11 +185,46 @@ and not by the length difference.
 The tdc bench (benches/tdc.sp) drives the bare vernier_tdc with two edges, each
 through 200 Ohm and a two-inverter buffer, and loads every output with a flop
 input. A second ring pair, running alone, sets the phases from its T2 and
-T2 - T1. The counts are judged by T2 and T1 of the TDC's own rings, measured in
-the first phase, whose outputs carry the TDC's loads. A second part of the
-bench drives the comparator with 1 and 2 LSB on its top plates through the
-CDAC capacitance and takes the counts a LSB at each lap setting, choosing the
-setting as the controller does.
+T2 - T1. The comparator, driven with 1 and 2 LSB on its top plates through the
+CDAC capacitance, gives the counts a LSB at each lap setting, and the bench
+chooses the setting as the controller does.
+
+The bench runs as five parts a corner, side by side (parameter tdc_part, one
+sign-off run each), so that no run holds more than one long phase (design
+notes, 3.29):
+
+.. list-table:: Parts of the tdc bench
+   :header-rows: 1
+
+   * - Part
+     - Phases, in order
+     - Rows
+   * - 1
+     - zero, T2 + (T2 - T1), T2 - T1, 0.5 T2 - (T2 - T1), 0.5 T2 + (T2 - T1),
+       T2 - (T2 - T1), -0.25 (T2 - T1), 16 T2
+     - step, count error, ovf in range and beyond, settle and stop margins
+   * - 2
+     - zero, 3.4 T2
+     - step, count error, ovf in range and beyond, stop margin
+   * - 3
+     - zero, 3.2 T2
+     - step, count error, ovf in range, stop margin
+   * - 4
+     - 259 (T2 - T1)
+     - step, ovf beyond
+   * - 5
+     - zero, 0.5 T2 + (T2 - T1), then the comparator at 1 and 2 LSB
+     - step, count error, ovf in range, stop margin, resolution, range
+
+Every part that judges counts runs the zero phase first for its zero count
+c0, and measures T2 and T1 of the TDC's own rings, whose outputs carry the
+TDC's loads, in its second phase: averaged over 40 laps in T2 + (T2 - T1),
+150 in 3.4 T2 and 3.2 T2, and 20 in 0.5 T2 + (T2 - T1). Each count is judged
+less c0 against the phase over that T2 - T1 of the same run. In part 2 the
+3.4 T2 phase is of one kind at a corner, in range or beyond, and the figure of
+the other kind keeps its starting value, which passes. The phases start from
+zero on every node with the TDC in reset for 3 ns, instead of from an
+operating point.
 
 The table gives the counts of one `signoff sim` run of the bench at tt and at
 fast (build/signoff/tdc_g_*) on the design of this document (keep_flop, the
