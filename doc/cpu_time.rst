@@ -29,8 +29,12 @@ the number of runs that one `signoff run` makes.
      - Source
    * - conversion, 2.31 us from power-up
      - 15
-     - 7.4 to 8.1 minutes at tt, 13.1 to 14.6 at slow
-     - /usr/bin/time of single signoff sim runs (section 3)
+     - 7.4 to 8.1 minutes at tt, 13.1 to 14.6 at slow, before the
+       references rose with the supply; 19.4 minutes at slow (vid = 0.55 V)
+       after, with eleven other simulations on the machine
+     - /usr/bin/time of single signoff sim runs (section 3); the slow run's
+       deck of the CI run with ramped references, run in ngspice by hand
+       (design notes, 4.6)
    * - msb, one measurement of about 250 ns at 32 laps and a 0.1 ns step
      - about 30 a calibration, 6 calibrations
      - 95 to 100 s at tt
@@ -39,12 +43,15 @@ the number of runs that one `signoff run` makes.
      - 6
      - about 45 minutes of wall time at tt with the 58 ps rings at 64 laps
      - one calibration at tt, seed 1, while the machine was shared
-   * - tdc, eleven phases and the comparator at 1 and 2 LSB
-     - 3
-     - 42 and 43 minutes of wall time at tt and fast on a shared machine;
-       in the CI run the slow run took about 75 minutes of wall time
-     - signoff sim of the bench tdc (build/signoff/tdc_g_*), and the
-       sign-off run of CI
+   * - tdc, five parts a corner (eleven phases and the comparator at 1 and
+       2 LSB)
+     - 15
+     - 9 to 16 minutes of wall time a part at slow, the comparator part the
+       longest; 9 to 11 at tt and 8 at fast; each with 8 to 12 simulations
+       on the machine. As one run of eleven phases it had taken about 85
+       minutes of wall time at slow in a CI run.
+     - signoff sim of the bench tdc (build/signoff/madtdc.sim.tdc at slow,
+       build/signoff/tdc_h_tt and tdc_h_fast), from the runs' files
    * - noise, .noise part and 16 comparisons with ring noise sources
      - 3
      - 20.5 minutes at tt, 27.0 at slow
@@ -70,16 +77,19 @@ the number of runs that one `signoff run` makes.
      - about 15 s
      - signoff sim of the bench rings, 30 samples
 
-The planted fault vernier_sizing reruns the tdc bench at every corner, but
-with no T2 - T1 the bench stops after the rings alone, about a minute a
-corner. The lead_sign fault reruns the controller's Icarus bench.
+The planted fault vernier_sizing reruns the row tdc_step, that is each part
+of the tdc bench at every corner (15 runs), but with no T2 - T1 each run stops
+after the rings alone. The lead_sign fault reruns the controller's Icarus
+bench. In the CI run of section 4 both took 186 s of wall time together.
 
-Adding up, one `signoff run` holds about 150 CPU minutes of conversion runs,
-about 100 of tdc, 68 of noise and about 40 of the other benches, some 360 CPU
-minutes or 45 minutes on 8 cores when every core is busy, with the slow tdc
-run as the longest single run. The msb bench would add an estimated 270 CPU
-minutes and stays outside CI until its calibrations are read. The CI aim of
-30 minutes is not met.
+Adding up the CI run of section 4 (CPU time of its processes, with all eight
+cores busy for most of it): 454 CPU minutes in all, of which the 15
+conversion runs take about 190, the three noise runs about 60, the 15 tdc
+parts about 150, the ten offset samples about 35 and the rest about 15. With
+eight cores busy a run takes about twice its time alone, so the CPU minutes
+of a full run are not those of a run alone. The msb bench would add six
+calibrations of some 26 runs each, several hundred CPU minutes at that load,
+and stays outside CI.
 
 3. Conversion run before and after the bridge and start-up changes
 -------------------------------------------------------------------
@@ -127,18 +137,28 @@ when it was stopped.
 4. Whole CI
 -----------
 
-A clean-clone run of .ci/run of the commit that carries the TDC changes of
-the design notes (3.24 to 3.28) started at 08:09:47 and ended at 10:36 in SIGNOFF OPEN (146 minutes of wall time, 599 CPU minutes). The build
-and the tests took about 3 minutes. The sign-off starts its runs in its own
-order: the 15 conversion runs, noise, comparator and offset came first, and
-the three tdc runs started only after about 60 minutes, so the slow tdc run
-(eleven phases and the comparator part) was the critical path. For the first
-35 minutes three more tdc runs of the same design, and until about 09:40 four
-msb calibrations at low priority, shared the machine, so the wall time is
-longer than that of an unshared run. Wall times of single runs in that CI run,
-from their files: conversion 15 to 17 minutes at tt and fast and 41 at slow,
-noise 26 to 34 minutes, offset about 5 minutes a sample, comparator, settling
-and sampling 1 to 1.5 minutes.
+A clean-clone run of .ci/run of the commit that splits the tdc bench into
+five parts and ramps the conversion deck's references with the supply (design
+notes, 3.29 and 4.6) took 3790 s (63 minutes) of wall time and 454 CPU
+minutes, on this machine's eight cores with nothing else running, and ended
+in SIGNOFF OPEN with only pending rows failing. The build and the tests took
+about 3 minutes, the specification rows 3566 s and the faults 186 s. Wall
+times of single runs, from their files: conversion 10 minutes at tt and fast
+and 19 at slow (one slow run 10), noise 18 to 24 minutes, offset 3.3 to 4.1
+minutes a sample, the tdc parts 8 to 11 minutes at tt and fast and 10 to 16
+at slow. The sign-off starts the tdc parts after the conversion, noise,
+comparator and offset runs, 31 minutes into the specification rows, and the
+last part ended 60 minutes after CI started.
 
-The earlier clean-clone run, before these changes (nine tdc phases), ended
-after 89 minutes (5346 s) and failed on tdc_resolution and tdc_stop_margin.
+The clean-clone run before these changes, of the commit that carries the TDC
+changes of the design notes (3.24 to 3.28), took 146 minutes of wall time and
+599 CPU minutes and ended in SIGNOFF OPEN. Three more tdc runs and four msb
+calibrations shared the machine for part of it. The three tdc runs started
+only after about 60 minutes, and the slow one (eleven phases and the
+comparator part in one run) took about 85 minutes. In that run the
+conversion took 15 to 17 minutes at tt and fast and 41 at slow, noise 26 to
+34 minutes and offset about 5 minutes a sample. A run of the same commit as
+CI, on this machine with nothing else running, was stopped at 120 minutes.
+
+The run before that, before the TDC changes (nine tdc phases), ended after 89
+minutes (5346 s) and failed on tdc_resolution and tdc_stop_margin.

@@ -398,7 +398,9 @@ and its fix, in the order it was met.
    long phase in its own run, and each row names the parts that hold its
    phases. A slow run of the five parts, with up to eleven other simulations
    on the machine, took 9 to 16 minutes a part, the comparator part the
-   longest.
+   longest. With the conversion deck's change (note 4.6), a clean-clone run
+   of .ci/run took 63 minutes of wall time and 454 CPU minutes (CPU time
+   document, section 4).
    Each part that judges counts measures the TDC's own rings in one of its
    phases. Over laps 2 to 12, as before, the 3.2 T2 phase at slow read
    T2 - T1 of 39.04 ps and a count error of 2.89; the 3.4 T2 phase had read
@@ -406,7 +408,9 @@ and its fix, in the order it was met.
    periods drift over the first laps, so ten laps do not give the mean over a
    long count. T2 and T1 are now averaged over 150 laps in the long phases,
    40 in T2 + (T2 - T1) and 20 in 0.5 T2 + (T2 - T1): the same 3.2 T2 count
-   is then within 0.06 of 242.06.
+   is then within 0.06 of 242.06. In the CI run the largest count errors are
+   0.26, 0.95 and 0.90 at tt, slow and fast, against 0.42, 1.61 and 1.84
+   before.
 
 4. Whole converter
 ------------------
@@ -518,7 +522,10 @@ and its fix, in the order it was met.
    1.46 us; 0.2 ns ran through with the same code, decide_clocks of 11,
    kickbacks within 0.4 mV and idd within 0.02 uA of the CI run. Because
    0.2 ns had stopped once in three runs before (note 4.3), the deck keeps
-   0.1 ns.
+   0.1 ns. In the next clean-clone CI run, with all eight cores busy, a
+   conversion run took 10 minutes of wall time at tt and fast and 19 at slow,
+   against 15 to 17 and 41 in the CI run before; part of that difference is
+   the load of other runs on the machine then (CPU time document, section 4).
 
 5. Calibration on transistors
 -----------------------------

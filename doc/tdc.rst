@@ -226,12 +226,12 @@ the other kind keeps its starting value, which passes. The phases start from
 zero on every node with the TDC in reset for 3 ns, instead of from an
 operating point.
 
-The table gives the counts of one `signoff sim` run of the bench at tt and at
-fast (build/signoff/tdc_g_*) on the design of this document (keep_flop, the
-direct fast-ring enable, the lagging-edge delay and the catch on eqs or eqd),
-schematic with estimated wire loads. The slow column comes from the sign-off
-run of CI on the same commit. Each in-range count is judged less the zero
-count.
+The tables give the counts and rows of the sign-off run of a clean-clone
+.ci/run of the commit that splits the bench into parts (design notes, 3.29),
+on the design of this document (keep_flop, the direct fast-ring enable, the
+lagging-edge delay and the catch on eqs or eqd), schematic with estimated wire
+loads. Each in-range count is judged less the zero count, against the T2 - T1
+of its own part; the ideal in brackets is phase/(T2 - T1) + c0 of that part.
 
 .. list-table:: Counts at the alias-risk phases (count, with phase/(T2 - T1) + c0)
    :header-rows: 1
@@ -245,29 +245,29 @@ count.
      - 4
      - 2
    * - 3.4 T2
-     - 240 (239.7)
+     - 240 (239.9)
      - ovf
-     - 228 (226.4)
+     - 228 (227.5)
    * - T2 - T1
      - 4 (4.0)
      - 6 (5.0)
      - 3 (3.0)
    * - 0.5 T2 - (T2 - T1)
-     - 37 (36.8)
-     - 41 (40.4)
-     - 35 (34.0)
-   * - 0.5 T2 + (T2 - T1)
-     - 39 (38.8)
-     - 43 (42.5)
-     - 37 (36.0)
+     - 37 (36.9)
+     - 41 (40.1)
+     - 35 (34.1)
+   * - 0.5 T2 + (T2 - T1), parts 1 and 5
+     - 39 (38.9)
+     - 43 (42.2, 42.3)
+     - 37 (36.1, 36.3)
    * - T2 - (T2 - T1)
-     - 72 (71.6)
-     - 78 (77.8)
-     - 68 (67.0)
+     - 72 (71.8)
+     - 78 (77.3)
+     - 68 (67.2)
    * - T2 + (T2 - T1)
-     - 74 (73.6)
-     - 80 (79.9)
-     - 70 (69.0)
+     - 74 (73.8)
+     - 80 (79.4)
+     - 70 (69.2)
    * - 259 (T2 - T1)
      - ovf
      - ovf
@@ -281,9 +281,9 @@ count.
      - 4 (3.7)
      - 2 (1.7)
    * - 3.2 T2
-     - 226 (225.7)
-     - 242 (243.6)
-     - 215 (213.2)
+     - 226 (225.9)
+     - 242 (242.0)
+     - 215 (214.2)
 
 .. list-table:: Rows of the tdc bench
    :header-rows: 1
@@ -294,38 +294,40 @@ count.
      - fast
    * - tdc_step (% of T2)
      - 1.48
-     - 1.40
+     - 1.41
      - 1.54
    * - tdc_count_error (counts)
-     - 0.42
-     - 1.61
-     - 1.84
+     - 0.26
+     - 0.95
+     - 0.90
    * - tdc_ovf_in_range / tdc_ovf_beyond
      - 0 / 1
      - 0 / 1
      - 0 / 1
    * - laps selected, tdc_resolution (counts a LSB)
-     - 32, 25.3
-     - 16, 19.0
-     - 64, 32.9
+     - 32, 25.4
+     - 16, 18.9
+     - 64, 33.1
    * - tdc_range (counts)
-     - 176.8
-     - 134.1
-     - 227.8
+     - 177.2
+     - 133.5
+     - 229.5
    * - tdc_settle_margin / tdc_stop_margin (ns)
      - 0.94 / 0.24
      - 0.11 / 0.04
      - 1.44 / 0.36
 
-The 3.4 T2 phase lies beyond the 8-bit range at the slow corner once the zero
-count is added (phase/(T2 - T1) + c0 of about 258), so the bench judges it
-there as a phase beyond the range, and 3.2 T2 is the long phase in range at
-every corner. The largest count error at fast, 1.84 counts, comes from the
-long phases, where a T2 - T1 taken over ten early laps of the TDC's own rings
-is applied to some 215 laps. The tt and fast runs took 42 and 43 minutes of
-wall time while the machine was shared with other runs; most of a run is in
-the long phases and the two 400 ns comparator runs at a 50 ps step (design
-notes, 3.15). The sign-off run's times are in the CPU time document.
+T2 - T1 of the TDC's own rings reads 39.0 to 39.1 ps at tt, 39.4 to 39.5 ps at
+slow and 41.5 to 41.7 ps at fast over the parts, against 40.3, 41.4 and 42.4 ps
+of the rings alone. The 3.4 T2 phase lies beyond the 8-bit range at the slow
+corner once the zero count is added (phase/(T2 - T1) + c0 of about 257), so
+the bench judges it there as a phase beyond the range, and 3.2 T2 is the long
+phase in range at every corner. The largest count errors, 0.95 at slow and
+0.90 at fast, are in part 1, at T2 + (T2 - T1) and 0.5 T2 - (T2 - T1), whose
+T2 - T1 is averaged over 40 laps. Before the split, with T2 - T1 taken over
+ten early laps, the same design read 1.61 and 1.84. The parts took 8 to 16
+minutes of wall time each in that run, the comparator part at slow the
+longest; the CPU time document has the times.
 
 4. Phase sweep
 --------------

@@ -60,8 +60,9 @@ and estimated wire loads). Nothing is drawn yet, so no figure comes from an
 extracted layout and none from the model. The corners are tt (1.2 V, 27 C),
 slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff, 1.32 V, 105 C, cap and
 res bcs). Unless a row says otherwise, the figures come from the sign-off run
-of a clean-clone .ci/run of the commit that carries the arbiter, keep_flop and
-catch changes of the design notes (3.24 to 3.28). Rows marked open stand in
+of a clean-clone .ci/run of the commit that splits the tdc bench into five
+parts and ramps the conversion deck's references with the supply (design
+notes, 3.29 and 4.6); that run took 63 minutes of wall time. Rows marked open stand in
 signoff/pending with their reason. The TDC, the range crossings and the design
 review have documents of their own in doc/.
 
@@ -89,16 +90,16 @@ The project's own rows are listed below.
 | act_hold, act held across clock edges | 1 | 1 | 1 | 1 |
 | act_pulse (ns) | 0 | 0 | 0 | 0 |
 | sample_error, worst of three inputs (LSB) | ±0.5 | 0.059 | 0.096 | 0.004 |
-| tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.48 | 1.40 | 1.54 |
-| tdc_count_error, worst in-range count less c0 less phase/(T2 - T1) | ≤ 2 | 0.42 | 1.61 | 1.84 |
+| tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.48 | 1.41 | 1.54 |
+| tdc_count_error, worst in-range count less c0 less phase/(T2 - T1) | ≤ 2 | 0.26 | 0.95 | 0.90 |
 | tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
-| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.3 at 32 laps | 19.0 at 16 laps | 32.9 at 64 laps |
-| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 176.8 | 134.1 | 227.8 |
+| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.4 at 32 laps | 18.9 at 16 laps | 33.1 at 64 laps |
+| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 177.2 | 133.5 | 229.5 |
 | tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | 0.94 / 0.24 | 0.11 / 0.04 | 1.44 / 0.36 |
 | cosim_code / cosim_decide_clocks | 1434 / 11 | 1434 / 11 | 1434 / 11 | 1434 / 11 |
 
 The largest kickback of the delay lines on the top plates, printed by the
-conversion bench as its own figure, is 16.1 mV at tt, 13.1 mV at slow and
+conversion bench as its own figure, is 16.1 mV at tt, 11.2 mV at slow and
 19.6 mV at fast over the five conversions of each process. Each decision's
 settled value is extrapolated from three samples ahead of act, so the
 kickback does not count as settling (design notes, 4.4).
