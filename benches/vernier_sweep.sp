@@ -8,8 +8,10 @@
 .param lead_at  = 5n
 .param rings_at = 5n
 * The largest phase difference is the 2 LSB reference plus three sigma of
-* comparator offset, about 7 LSB, at the calibration lap count, where 1 LSB
-* spans at most 32 counts: 224 counts. The sweep runs to 1.1 times that.
+* comparator offset, about 7 LSB, at the calibration lap count. The sweep is
+* made at tt and slow, where 1 LSB spans 25.4 and 18.9 counts at that lap
+* count (tdc bench, CI run); it takes 32 counts, or 224 counts for 7 LSB, and
+* runs to 1.1 times that.
 
 vdd vdd 0 {vdd}
 
@@ -125,13 +127,17 @@ end
 * ==============================================================================
 * sweep
 * ==============================================================================
-* 14 phases 18.98 (T2 - T1) apart from 246.75 (T2 - T1) down to zero, so the
-* phase falls at many fractions of a count, then 259 (T2 - T1) and 16 T2
-* beyond the range, with T2 and T1 of the rings alone. The first run, the
-* longest, also gives T2 and T1 of the TDC's own rings, loaded as in use and
-* averaged over 150 laps, which the counts are judged by. The zero phase runs second: its count c0,
-* which the calibration removes, is taken from every count before it is
-* judged. Each run stops 5 ns after met or ovf.
+* A first phase of T2 + (T2 - T1) gives T2 - T1 of the TDC's own rings,
+* loaded as in use, over 40 laps, and is not judged. The sweep then runs 14
+* phases 18.98 of those T2 - T1 apart, from 246.75 down to zero, so the phase
+* falls at many fractions of a count and the largest stays in range with a
+* zero count of up to 8, then 259 (T2 - T1) of the rings alone and 16 T2
+* beyond the range. Phases set by the rings alone would carry their larger
+* T2 - T1 (by 2 to 3 %) and put the largest phase past the wrap. The largest
+* phase, the longest run, also gives T2 - T1 of the TDC's own rings averaged
+* over 150 laps, which the counts are judged by. The zero phase runs next:
+* its count c0, which the calibration removes, is taken from every count
+* before it is judged. Each run stops 5 ns after met or ovf.
 alterparam rings_at = 1
 alterparam lead_at = 5e-9
 set previous = 1000
@@ -140,9 +146,14 @@ set ovf_in_range = 0
 set ovf_beyond = 1
 set worst_error = 0
 set zero_count = 0
-foreach index 13 0 12 11 10 9 8 7 6 5 4 3 2 1 14 15
-  let delay = $index*18.98*$delta
+set sweep_delta = $delta
+foreach index 16 13 0 12 11 10 9 8 7 6 5 4 3 2 1 14 15
+  let delay = $index*18.98*$sweep_delta
   let kind = 1
+  if $index eq 16
+    let delay = $t2 + $delta
+    let kind = 0
+  end
   if $index eq 14
     let delay = 259*$delta
     let kind = 2
@@ -172,6 +183,26 @@ foreach index 13 0 12 11 10 9 8 7 6 5 4 3 2 1 14 15
   let count = (v(c0)[last] gt half) + 2*(v(c1)[last] gt half) + 4*(v(c2)[last] gt half) + 8*(v(c3)[last] gt half) + 16*(v(c4)[last] gt half) + 32*(v(c5)[last] gt half) + 64*(v(c6)[last] gt half) + 128*(v(c7)[last] gt half)
   let caught = v(met)[last] gt half
   let over = v(ovf)[last] gt half
+  if $index eq 16
+    let a2 = -1
+    let a42 = -1
+    let b2 = -1
+    let b42 = -1
+    meas tran a2  when v(xdut.slow)=half rise=2 td=4n
+    meas tran a42 when v(xdut.slow)=half rise=42 td=4n
+    meas tran b2  when v(xdut.fastb)=half fall=2 td=4n
+    meas tran b42 when v(xdut.fastb)=half fall=42 td=4n
+    if a2 le 0 or b2 le 0 or a42 le a2 or b42 le b2
+      echo "vernier_sweep: own rings not measured"
+      quit 1
+    end
+    let sweep_delta = (a42 - a2)/40 - (b42 - b2)/40
+    set sweep_delta = $&sweep_delta
+    let sweep_delta_ps = sweep_delta*1e12
+    echo "sweep_delta_ps = $&sweep_delta_ps"
+    echo "count_16 = $&count"
+    continue
+  end
   if $index eq 13
     let a2 = -1
     let a12 = -1

@@ -201,7 +201,9 @@ each.
      - make ring-mismatch (10 seeds at tt, slow and fast, rows ring_delta and
        ring_delta_sigma), the tdc bench at its alias-risk phases at every
        corner, and row msb_weight in the sign-off.
-     - fixed, figures in the Vernier TDC document
+     - fixed for the catch: T2 - T1 positive in every seed; the spread is
+       over a fifth of the design value at slow (sigma 8.80 ps against
+       8.0 ps), pending; figures in the Vernier TDC document
    * - 19
      - With four-bit lap counts, a phase of 16 T2 or more meets equal low bits
        at a false lap (48.65 ns read 88 counts for 487, ovf low).

@@ -109,9 +109,10 @@ each ring drives the counter and catch inputs that load it in the TDC. T2 and
 T1 are taken over ten laps from the second edge. The table gives T2 - T1 of
 every seed from one run of `make ring-mismatch` (signoff sim of the bench
 rings in benches/long/madtdc_long.toml, 10 mismatch samples at each corner,
-schematic with estimated wire loads) on the retuned rings. The design value
-of T2 - T1 (no mismatch, same bench) is 40.3 ps at tt, 40.8 ps at slow and
-42.8 ps at fast, with T2 of 2.718, 2.934 and 2.754 ns.
+schematic with estimated wire loads) on the rings of this document, with the
+fast ring's enable as its pin (design notes, 3.25). With no mismatch, the rings
+alone of the tdc bench read T2 - T1 of 40.3 ps at tt, 41.4 ps at slow and
+42.4 ps at fast, with T2 of 2.725, 2.939 and 2.760 ns (CI run).
 
 .. list-table:: T2 - T1 of the bare ring pair over 10 seeds (ps)
    :header-rows: 1
@@ -121,63 +122,68 @@ of T2 - T1 (no mismatch, same bench) is 40.3 ps at tt, 40.8 ps at slow and
      - slow
      - fast
    * - 1
-     - 41.3
-     - 36.9
-     - 47.7
-   * - 2
-     - 40.5
-     - 41.5
-     - 41.8
-   * - 3
-     - 48.9
-     - 50.4
-     - 51.1
-   * - 4
-     - 44.3
-     - 47.8
-     - 44.7
-   * - 5
      - 42.5
-     - 45.9
-     - 42.8
-   * - 6
-     - 47.8
-     - 46.8
-     - 52.2
-   * - 7
-     - 32.1
-     - 31.1
-     - 35.1
-   * - 8
-     - 47.8
-     - 50.3
-     - 48.6
-   * - 9
+     - 39.2
+     - 48.4
+   * - 2
+     - 38.9
+     - 42.0
+     - 38.7
+   * - 3
      - 39.1
-     - 43.9
-     - 37.9
+     - 38.4
+     - 42.6
+   * - 4
+     - 38.8
+     - 39.6
+     - 40.9
+   * - 5
+     - 45.9
+     - 53.0
+     - 43.2
+   * - 6
+     - 46.9
+     - 46.2
+     - 50.9
+   * - 7
+     - 35.2
+     - 35.3
+     - 37.4
+   * - 8
+     - 56.9
+     - 62.0
+     - 57.1
+   * - 9
+     - 50.4
+     - 56.6
+     - 48.5
    * - 10
-     - 48.7
-     - 47.9
-     - 52.8
+     - 49.1
+     - 48.1
+     - 53.0
    * - mean
-     - 43.3
-     - 44.3
-     - 45.5
+     - 44.4
+     - 46.0
+     - 46.1
    * - sigma
-     - 5.34
-     - 6.18
-     - 6.06
+     - 6.68
+     - 8.80
+     - 6.48
    * - smallest
-     - 32.1
-     - 31.1
-     - 35.1
+     - 35.2
+     - 35.3
+     - 37.4
 
-T2 - T1 is positive in every seed, and its sigma (5.3 to 6.2 ps) is under a
-fifth of the design value (8.0 ps), the limit of the rows ring_delta and
-ring_delta_sigma. Before the retune the same run gave a mean of 61.1 to
-63.8 ps with a sigma of 5.3 to 6.1 ps, so the spread is set by the gate area
-and not by the length difference.
+T2 - T1 is positive in every seed (35.2 ps at least). Its sample sigma is
+6.68 ps at tt and 6.48 ps at fast, under a fifth of the 40 ps design value
+(8.0 ps, row ring_delta_sigma), but 8.80 ps at slow, over it: the row is
+missed at slow and stands in signoff/pending with this figure. The mean over
+the seeds (44.4 to 46.1 ps) lies above the value with no mismatch. The run
+before the fast ring lost its reset inverter gave sigmas of 5.34, 6.18 and
+6.06 ps with other draws; removing two devices from the ring cell changes
+which mismatch each seed draws, and ten seeds give a sigma only to about
++-25 %. A smaller spread needs more gate area in the ring stages, which
+slows the rings and moves every TDC row; it has not been tried.
 
 3. TDC at the alias-risk phases
 -------------------------------

@@ -130,6 +130,12 @@ been looked into. The bench runs
 outside CI, because six calibrations cost several CPU hours (design review,
 section 4).
 
+The bare ring pair over 10 mismatch seeds (`make ring-mismatch`, outside CI)
+reads T2 - T1 of 35.2 ps at least, positive in every seed, with a sample sigma
+of 6.68 ps at tt, 8.80 ps at slow and 6.48 ps at fast. The row
+ring_delta_sigma (under 8.0 ps, a fifth of the design value) is missed at slow
+and stands in signoff/pending; the TDC document has every seed.
+
 ## 4 Set-up
 
 The project needs the machine's ngspice 45, xschem, Verilator, Icarus, Yosys,
