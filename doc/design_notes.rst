@@ -412,6 +412,17 @@ and its fix, in the order it was met.
    0.26, 0.95 and 0.90 at tt, slow and fast, against 0.42, 1.61 and 1.84
    before.
 
+3.30 Largest phase of the vernier sweep past the wrap
+   The first run of make vernier-sweep on this TDC read ovf at its largest
+   phase, 246.75 (T2 - T1) of the rings alone, at tt and at slow. The TDC's
+   own rings, loaded as in use, have a T2 - T1 2 to 3 % smaller than the
+   rings alone (39.1 against 40.2 ps at tt), so the phase was 253.5 counts,
+   and with the zero count of 3 it lay past 255. The sweep now starts with a
+   phase of T2 + (T2 - T1) that measures T2 - T1 of the TDC's own rings over
+   40 laps, and sets its 14 in-range phases in that unit: the largest is
+   246.75 counts, in range for a zero count of up to 8. At tt it then read
+   250 against 249.7.
+
 4. Whole converter
 ------------------
 

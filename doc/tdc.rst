@@ -338,11 +338,81 @@ longest; the CPU time document has the times.
 4. Phase sweep
 --------------
 
-`make vernier-sweep` runs benches/vernier_sweep.sp at tt and slow: phases
-evenly spaced from zero to 1.1 times the largest phase difference (7 LSB at
-32 counts a LSB), then 259 (T2 - T1) and 16 T2. It reports whether the counts
-rise with the phase, ovf beyond range and the largest count error. The sweep
-has not been run on this design.
+`make vernier-sweep` runs benches/vernier_sweep.sp at tt and slow. A first
+phase of T2 + (T2 - T1) measures T2 - T1 of the TDC's own rings over 40 laps
+(39.12 ps at tt, 39.58 ps at slow), and 14 phases follow, 18.98 of those
+T2 - T1 apart from 246.75 down to zero: 1.1 times the largest phase
+difference (7 LSB at 32 counts a LSB), at many fractions of a count. Then
+259 (T2 - T1) of the rings alone and 16 T2 lie beyond the range (design
+notes, 3.30). The counts are judged less the zero count against T2 - T1 of
+the own rings averaged over 150 laps in the largest phase (39.12 ps at tt,
+39.52 ps at slow).
+
+The table gives the counts of one run of `make vernier-sweep`
+(build/signoff/sweep_h, schematic with estimated wire loads), with
+phase/(T2 - T1) + c0 in brackets.
+
+.. list-table:: Counts over the phase sweep
+   :header-rows: 1
+
+   * - Phase, in T2 - T1 of the first phase
+     - tt
+     - slow
+   * - 0 x 18.98
+     - 3 (c0)
+     - 4 (c0)
+   * - 1 x 18.98
+     - 22 (22.0)
+     - 24 (23.0)
+   * - 2 x 18.98
+     - 41 (41.0)
+     - 42 (42.0)
+   * - 3 x 18.98
+     - 60 (59.9)
+     - 62 (61.0)
+   * - 4 x 18.98
+     - 79 (78.9)
+     - 80 (80.0)
+   * - 5 x 18.98
+     - 98 (97.9)
+     - 99 (99.1)
+   * - 6 x 18.98
+     - 117 (116.9)
+     - 119 (118.1)
+   * - 7 x 18.98
+     - 136 (135.9)
+     - 137 (137.1)
+   * - 8 x 18.98
+     - 155 (154.8)
+     - 157 (156.1)
+   * - 9 x 18.98
+     - 174 (173.8)
+     - 176 (175.1)
+   * - 10 x 18.98
+     - 193 (192.8)
+     - 194 (194.1)
+   * - 11 x 18.98
+     - 212 (211.8)
+     - 214 (213.1)
+   * - 12 x 18.98
+     - 231 (230.8)
+     - 232 (232.1)
+   * - 13 x 18.98
+     - 250 (249.7)
+     - 252 (251.1)
+   * - 259 (T2 - T1) of the rings alone
+     - ovf
+     - ovf
+   * - 16 T2
+     - ovf
+     - ovf
+
+The counts rise with the phase at both corners (row vernier_monotonic), ovf
+is low at every phase in range and high at both phases beyond it (row
+vernier_ovf_beyond), and the largest count error is 0.26 at tt and 0.99 at
+slow (row vernier_count_error, at most 2), the slow one at the smallest
+phase. The runs took about 38 minutes of wall time at tt and 46 at slow,
+sharing the machine with up to nine other simulations.
 
 5. Planted fault
 ----------------
