@@ -102,15 +102,18 @@ says where the cover stands today.
        reaches its terminal value.
      - The tdc bench at the alias-risk phases at every corner (rows
        tdc_count_error, tdc_ovf_in_range, tdc_ovf_beyond) and a pytest case
-       with an aliased count. The whole sweep (make vernier-sweep) has not been
-       run on the TDC that counts both rings.
-     - fixed by case 18; sweep not run (section 3)
+       with an aliased count. The whole sweep (make vernier-sweep) at tt and
+       slow, rows vernier_monotonic, vernier_ovf_beyond and
+       vernier_count_error.
+     - fixed by case 18; sweep met at tt and slow (section 3)
    * - 11
      - The CPU budget of the whole sign-off exceeded 8 cores for 30 minutes.
      - high
      - cal_skip for conversion runs, single measurements in the msb run,
-       faults aimed at short benches.
-     - CPU times recorded in the CPU time document.
+       faults aimed at short benches; the tdc bench in five parts that run
+       side by side (design notes, 3.29).
+     - CPU times recorded in the CPU time document; the clean-clone CI run
+       of that document took 63 minutes of wall time on 8 cores.
      - covered
    * - 12
      - A 2 LSB reference that moves C0 on one side only gives the same step as
@@ -341,7 +344,10 @@ The first TDC (a 21 ns slow ring with a first-lap catch) was replaced by the
 TDC that counts both rings (cases 18 to 20). Its ring mismatch over 10 seeds,
 its counts at the alias-risk phases at every corner and its planted fault are
 given in the Vernier TDC document. The whole phase sweep (make vernier-sweep)
-has not been run on the new TDC.
+ran at tt and slow on this TDC: the counts rise with the phase, ovf is high
+beyond the range and low within it, and the largest count error is 0.26 at tt
+and 0.99 at slow. The ring spread over 10 seeds is over a fifth of the design
+value at slow (sigma 8.80 ps against 8.0 ps) and stands in signoff/pending.
 
 4. msb_weight
 -------------
