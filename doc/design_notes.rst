@@ -423,6 +423,23 @@ and its fix, in the order it was met.
    246.75 counts, in range for a zero count of up to 8. At tt it then read
    250 against 249.7.
 
+3.31 Ring spread over its limit at the slow corner
+   make ring-mismatch on the rings of this design read a sample sigma of
+   T2 - T1 over 10 seeds of 6.68 ps at tt, 8.80 ps at slow and 6.48 ps at
+   fast, against 8.0 ps, a fifth of the 40 ps design value (row
+   ring_delta_sigma). Every seed stays positive (35.2 ps at least), so no seed
+   loses the catch. The spread comes from threshold mismatch of the ring
+   stages (1 um / 2 um at L = 0.62 um against 0.615 um), and the slow corner,
+   at -40 C and 1.08 V, has the least overdrive, so the same mismatch moves
+   the stage delay most. Ten seeds give a sigma only to about +-25 %, and the
+   run before the fast ring lost its reset inverter read 6.18 ps at slow with
+   other draws. The fix, not yet made, is more gate area in every ring stage
+   of both rings: widths 1.6 times larger at the same lengths keep T2 nearly
+   where it is, since each stage mostly drives the next, and cut the sigma by
+   about 1.26 to some 7 ps at slow; the TDC rows, whose margins at slow are
+   thin (settle 0.11 ns, stop 0.035 ns), must then be run again. The row
+   stands in signoff/pending with its figures.
+
 4. Whole converter
 ------------------
 
