@@ -432,8 +432,9 @@ and its fix, in the order it was met.
    stages (1 um / 2 um at L = 0.62 um against 0.615 um), and the slow corner,
    at -40 C and 1.08 V, has the least overdrive, so the same mismatch moves
    the stage delay most. Ten seeds give a sigma only to about +-25 %, and the
-   run before the fast ring lost its reset inverter read 6.18 ps at slow with
-   other draws. The fix, not yet made, is more gate area in every ring stage
+   run before the fast ring lost its reset inverter read 6.18 ps at slow;
+   whether a seed draws the same mismatch after that change was not checked.
+   The fix, not yet made, is more gate area in every ring stage
    of both rings: widths 1.6 times larger at the same lengths keep T2 nearly
    where it is, since each stage mostly drives the next, and cut the sigma by
    about 1.26 to some 7 ps at slow; the TDC rows, whose margins at slow are

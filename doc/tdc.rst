@@ -180,9 +180,8 @@ T2 - T1 is positive in every seed (35.2 ps at least). Its sample sigma is
 missed at slow and stands in signoff/pending with this figure. The mean over
 the seeds (44.4 to 46.1 ps) lies above the value with no mismatch. The run
 before the fast ring lost its reset inverter gave sigmas of 5.34, 6.18 and
-6.06 ps with other draws; removing two devices from the ring cell changes
-which mismatch each seed draws, and ten seeds give a sigma only to about
-+-25 %. A smaller spread needs more gate area in the ring stages, which
+6.06 ps; whether a seed draws the same mismatch after that change was not
+checked, and ten seeds give a sigma only to about +-25 %. A smaller spread needs more gate area in the ring stages, which
 slows the rings and moves every TDC row; it has not been tried.
 
 3. TDC at the alias-risk phases
