@@ -41,8 +41,13 @@ the number of runs that one `signoff run` makes.
      - /usr/bin/time of single runs with no mismatch (design notes, 5.5)
    * - msb, one calibration (4 runs at once, make msb, outside CI)
      - 6
-     - about 45 minutes of wall time at tt with the 58 ps rings at 64 laps
-     - one calibration at tt, seed 1, while the machine was shared
+     - 19 minutes of wall time for the two at tt side by side (32 laps),
+       25 and 24 at slow one after the other (16 laps), 52 for the two at
+       fast side by side (64 laps); earlier about 45 minutes at tt with the
+       58 ps rings at 64 laps
+     - signoff sim of the bench msb, 2 samples at each corner
+       (build/signoff/msb_t2, msb_s2, msb_f2), from the runs' files, while
+       the machine was shared with other runs
    * - tdc, five parts a corner (eleven phases and the comparator at 1 and
        2 LSB)
      - 15

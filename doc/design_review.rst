@@ -362,40 +362,49 @@ The first calibration at tt (seed 1, first 58 ps rings, 64 laps) read
 -0.010 LSB with a zero count of -7: the arbiter then held its outputs until
 its mutex had resolved, which compressed every skew under about 280 ps
 (design notes, 3.27). With the retuned rings a near-tie read as an overflow.
-The table gives the two calibrations at tt after the arbiter change, with
-keep_flop and the direct fast-ring enable, from one `signoff sim` run of the
-bench msb at tt (2 samples), schematic with estimated wire loads. The catch
-on the previous equality (design notes, 3.28) came after this run.
+The table gives the six calibrations on the design of the last CI run
+(keep_flop, the direct fast-ring enable, the lagging-edge delay and the catch
+on the previous equality), from one `signoff sim` run of the bench msb at each
+corner (2 samples; build/signoff/msb_t2, msb_s2 and msb_f2), schematic with
+estimated wire loads.
 
-.. list-table:: Calibration on transistors at tt
+.. list-table:: Calibration on transistors, seeds 1 and 2
    :header-rows: 1
 
    * - Figure
-     - Seed 1
-     - Seed 2
-   * - raw 1 LSB pair at 16 and 32 laps (counts)
-     - 24, 48: 32 laps
-     - 26, 54: 32 laps
-   * - counts a LSB (1/k), zero count c0, offset b
-     - 19.5, 4.5, 0
-     - 27.0, 2, 0
+     - tt
+     - slow
+     - fast
+   * - raw 1 LSB pair at 16, 32 and 64 laps (counts)
+     - 24, 48 and 25, 54: 32 laps
+     - 42 and 48: 16 laps
+     - 16, 29, 52 and 14, 29, 56: 64 laps
+   * - counts a LSB (1/k), zero count c0
+     - 19.5, 4.5 and 27, 2
+     - 18, 3 and 18.5, 5.5
+     - 24.5, 1.5 and 28, 0.5
    * - capacitance of each side, p and n (pF)
-     - 1.20711, 1.20710
-     - 1.20641, 1.20662
+     - 1.2071, 1.2071 and 1.2064, 1.2066
+     - 1.1973, 1.1970 and 1.1942, 1.1993
+     - 1.0979, 1.0982 and 1.0976, 1.0977
    * - measured W10, capacitance ratio of C10 (units of 512)
-     - 241.071, 241.044
-     - 241.047, 240.995
+     - 241.048, 241.044 and 241.049, 240.995
+     - 241.026, 241.122 and 240.997, 241.063
+     - 241.049, 241.043 and 241.001, 240.995
    * - weight_error_lsb
-     - +0.027
-     - +0.052
+     - +0.004 and +0.054
+     - -0.095 and -0.067
+     - +0.006 and +0.006
    * - repeat_count_difference (ref1_first run twice)
-     - 0
-     - 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
 
-Both are well inside ±0.25 LSB, the design weights being wrong by about
-1.06 LSB through the two extra units on C10. At slow and fast one run of
-the bench on the same design read seed 1 only: -0.100 LSB at slow (16 laps,
-17.5 counts a LSB, c0 4) and +0.006 LSB at fast (64 laps, 24.5 counts a LSB,
-c0 1.5), with repeat differences of 0. Their second seeds were stopped for
-time and have not been read. The row stays open and
-the bench stays outside CI, because six calibrations cost several CPU hours.
+All six are well inside ±0.25 LSB, the design weights being wrong by about
+1.06 LSB through the two extra units on C10. The offset b reads 0 in all six.
+The earlier runs at tt, before the catch on the previous equality (design
+notes, 3.28), read +0.027 and +0.052; the seed-1 runs at slow and fast read
+-0.100 and +0.006. The capacitance at slow lies below the sum of the netlist
+at cap wcs (1.315 pF); the cause has not been looked into. The row stays open
+and the bench stays outside CI: a calibration is some 26 runs, and six of
+them would add several hundred CPU minutes to a CI run of 454.

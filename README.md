@@ -72,7 +72,7 @@ review have documents of their own in doc/.
 | function, same inputs (LSB) | ±2 | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
 | decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 11 | 11 | 11 | met |
 | supply_current at 1.2 V, 27 C (uA, core + controller 26.1) | < 80 | 41.4 | 40.5 | 43.0 | met |
-| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.027, +0.052 | -0.100 (seed 1; seed 2 not read) | +0.006 (seed 1; seed 2 not read) | open, bench outside CI (make msb); figures from `signoff sim` runs of the bench msb, named below |
+| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.004, +0.054 | -0.095, -0.067 | +0.006, +0.006 | open, bench outside CI (make msb); figures from `signoff sim` runs of the bench msb, named below |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met |
 | comparator_delay (ns) | ≤ 80 | 31.6 | 39.3 | 26.5 | met |
 | comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | 0.100 | 0.074 | 0.144 | met |
@@ -115,20 +115,20 @@ run of the same netlist and seed, four at once, with the controller's lap
 search on the 1 LSB reference, and combines the counts with
 madtdc.calibration. It prints each side's capacitance, k, b, c0, the lap count
 and every count, and its row msb_repeat shows that the same measurement in two
-processes gives the same count. The tt figures come from one `signoff sim` run
-of the bench msb at tt (build/signoff/msb_f, both seeds, 32 laps, 19.5 and
-27.0 counts a LSB, repeat difference 0), on the design before the catch on
-the previous equality (design notes, 3.28), which changes only a catch whose
-edges meet within catch_flop's aperture. At slow and fast one `signoff sim` run of the bench at each corner on the
-same design (build/signoff/msb_sfinal and msb_ffinal) read seed 1 only:
--0.100 LSB at slow (16 laps, 17.5 counts a LSB, c0 4) and +0.006 LSB at fast
-(64 laps, 24.5 counts a LSB, c0 1.5), each with a repeat difference of 0.
-Their second seeds were stopped so that the first could finish in the time
-left, and have not been read. The capacitance run at slow reads 1.197 pF a
-side, against 1.315 pF summed from the netlist at cap wcs; the cause has not
-been looked into. The bench runs
-outside CI, because six calibrations cost several CPU hours (design review,
-section 4).
+processes gives the same count. The figures come from one `signoff sim` run
+of the bench msb at each corner, both seeds, on the design of the CI run
+(build/signoff/msb_t2, msb_s2 and msb_f2): 32 laps at tt (19.5 and 27 counts
+a LSB, c0 4.5 and 2), 16 at slow (18 and 18.5, c0 3 and 5.5) and 64 at fast
+(24.5 and 28, c0 1.5 and 0.5), with a repeat difference of 0 in all six.
+The capacitance run reads 1.207 pF a side at tt, 1.194 to 1.199 pF at slow
+and 1.098 pF at fast, against 1.204, 1.315 and 1.094 pF summed from the
+netlist at cap typ, wcs and bcs; the cause of the low slow figure has not
+been looked into. Each calibration runs four measurements at once: the two
+at tt ran side by side in 19 minutes of wall time, the two at slow one after
+the other in 25 and 24, and the two at fast side by side in 52, on a machine
+shared with other runs. The bench runs outside CI, because
+six calibrations would add several hundred CPU minutes to a CI run of 454
+(design review, section 4).
 
 The bare ring pair over 10 mismatch seeds (`make ring-mismatch`, outside CI)
 reads T2 - T1 of 35.2 ps at least, positive in every seed, with a sample sigma
