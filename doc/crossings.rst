@@ -15,10 +15,10 @@ at the crossings that the specification's ranges allow, listed in the table
 below. The slow and cold crossing is the sign-off's own slow corner, where CI
 already runs every block bench.
 
-These runs predate the changes of the design notes 3.24 to 3.28 (the
-arbiter's output edges, keep_flop in the fast count and the lap counters, the
-fast ring's enable pin and the catch on the previous equality), and have not
-been repeated on the design as it now stands.
+The figures below come from a run on the design of the last CI run, after
+the changes of the design notes 3.24 to 3.28 (the arbiter's output edges,
+keep_flop in the fast count and the lap counters, the fast ring's enable pin
+and the catch on the previous equality).
 
 .. list-table:: Crossing corners (benches/long/crossings.toml)
    :header-rows: 1
@@ -50,8 +50,8 @@ been repeated on the design as it now stands.
 Every figure comes from one run of `make crossings` (signoff sim of each bench
 in benches/long/crossings.toml at the three corners), on the schematic with
 estimated wire loads. The TDC block's shortest bench is the bare ring pair;
-the tdc bench itself was not run at the crossings, because it takes about
-24 CPU minutes a corner.
+the tdc bench itself was not run at the crossings, because its five parts
+take 8 to 16 minutes each a corner.
 
 .. list-table:: Block figures at the crossings
    :header-rows: 1
@@ -65,12 +65,12 @@ the tdc bench itself was not run at the crossings, because it takes about
      - 1
      - 1
    * - comparator, decision time (at most 80 ns)
-     - 26.6 ns
-     - 38.7 ns
-     - 26.6 ns
+     - 26.8 ns
+     - 39.0 ns
+     - 26.7 ns
    * - rings, T2 - T1 (above 0)
-     - 52.7 ps
-     - 40.8 ps
+     - 52.8 ps
+     - 41.4 ps
      - 42.8 ps
    * - rings, T2
      - 3.45 ns
@@ -93,10 +93,13 @@ the tdc bench itself was not run at the crossings, because it takes about
      - 0.145 LSB
      - 0.004 LSB
 
+The run before those changes read decision times of 26.6, 38.7 and 26.6 ns
+and T2 - T1 of 52.7, 40.8 and 42.8 ps; the other figures are unchanged.
+
 Every block works and meets its rows at the three crossings, so no block was
 changed and no crossing row was added to the sign-off. Two figures are the
 tightest of all runs. The settling margin is smallest at slow_bcs (9.6 ns),
 where the act delay comes from a best-case resistor while the switches are
-slow. T2 - T1 is largest at fast_low (52.7 ps), where the ring is slow at the
+slow. T2 - T1 is largest at fast_low (52.8 ps), where the ring is slow at the
 low supply and the hot end, so the TDC gives the fewest counts a LSB there and
 the controller's lap search may settle one step higher than at fast.
