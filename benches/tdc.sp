@@ -203,9 +203,11 @@ end
 * with d = T2 - T1. Every run that judges a count runs the zero phase first,
 * for its c0, and measures the TDC's own rings, loaded as in use, in a phase
 * where both run well over own_laps + 2 laps, ahead of the phases it judges:
-* the counts are judged against T2 - T1 of the same run. A run prints the figures
-* of the phase kinds that it holds. In run 2, 3.4 T2 is of one kind, and the
-* figure of the other kind keeps its starting value, which passes.
+* the counts are judged against T2 - T1 of the same run. A run prints only
+* the figures of phases that it holds at every corner: ovf_beyond comes from
+* runs 1 and 4. 3.4 T2 in run 2 is in range at tt and fast and past it at
+* slow, so it is judged through count_error either way: as a count in range,
+* or, past the range, as a count error of 999 unless ovf rose.
 * Each phase stops 5 ns after met or ovf, once the ripple count has settled.
 set phases = ( 0 6 2 3 4 5 9 8 )
 set own_at = 6
@@ -314,14 +316,15 @@ foreach index $phases
     if inside eq 1
       set kind = 1
     end
+    * Past the range, a count read without ovf is an aliased count.
+    if inside eq 0 and over eq 0
+      set worst_error = 999
+    end
   end
   if $kind eq 1 and $index gt 0
     let ideal = $delay/$own_delta + $zero_count
     let error = abs(count - ideal)
     echo "ideal_$index = $&ideal"
-    if caught eq 0
-      let error = 999
-    end
     if error gt $worst_error
       set worst_error = $&error
     end
@@ -392,7 +395,7 @@ if $part ne 4
   echo "ovf_in_range = $&ovf_in_range"
   echo "stop_margin_ns = $&stop_margin_ns"
 end
-if $part le 2 or $part eq 4
+if $part eq 1 or $part eq 4
   echo "ovf_beyond = $&ovf_beyond"
 end
 if $part eq 1

@@ -411,6 +411,14 @@ and its fix, in the order it was met.
    is then within 0.06 of 242.06. In the CI run the largest count errors are
    0.26, 0.95 and 0.90 at tt, slow and fast, against 0.42, 1.61 and 1.84
    before.
+   In that first split, part 2 printed ovf_beyond at tt and fast, where its
+   3.4 T2 phase is in range, and count_error at slow, where it is past the
+   range and the zero phase is not judged for a count: each time a starting
+   value that could not fail. A
+   part now prints only figures of phases it holds at every corner, and 3.4 T2
+   past the range read without ovf counts as a count error of 999; ovf_beyond
+   comes from parts 1 and 4. The bench also set a missed catch to 999 twice;
+   once remains.
 
 3.30 Largest phase of the vernier sweep past the wrap
    The first run of make vernier-sweep on this TDC read ovf at its largest

@@ -210,7 +210,8 @@ notes, 3.29):
      - step, count error, ovf in range and beyond, settle and stop margins
    * - 2
      - zero, 3.4 T2
-     - step, count error, ovf in range and beyond, stop margin
+     - step, count error (3.4 T2 in range, or past it without ovf), ovf in
+       range, stop margin
    * - 3
      - zero, 3.2 T2
      - step, count error, ovf in range, stop margin
@@ -225,9 +226,11 @@ Every part that judges counts runs the zero phase first for its zero count
 c0, and measures T2 and T1 of the TDC's own rings, whose outputs carry the
 TDC's loads, in its second phase: averaged over 40 laps in T2 + (T2 - T1),
 150 in 3.4 T2 and 3.2 T2, and 20 in 0.5 T2 + (T2 - T1). Each count is judged
-less c0 against the phase over that T2 - T1 of the same run. In part 2 the
-3.4 T2 phase is of one kind at a corner, in range or beyond, and the figure of
-the other kind keeps its starting value, which passes. The phases start from
+less c0 against the phase over that T2 - T1 of the same run. A part prints
+only the figures of phases that it holds at every corner. The 3.4 T2 phase of
+part 2 is in range at tt and fast and past it at slow, so it is judged through
+the count error either way: as a count in range, or, past the range, as an
+error of 999 unless ovf rose. ovf beyond the range comes from parts 1 and 4. The phases start from
 zero on every node with the TDC in reset for 3 ns, instead of from an
 operating point.
 
