@@ -39,15 +39,14 @@ the number of runs that one `signoff run` makes.
      - about 30 a calibration, 6 calibrations
      - 95 to 100 s at tt
      - /usr/bin/time of single runs with no mismatch (design notes, 5.5)
-   * - msb, one calibration (4 runs at once, make msb, outside CI)
+   * - msb, one calibration (4 runs at once)
      - 6
-     - 19 minutes of wall time for the two at tt side by side (32 laps),
-       25 and 24 at slow one after the other (16 laps), 52 for the two at
-       fast side by side (64 laps); earlier about 45 minutes at tt with the
-       58 ps rings at 64 laps
-     - signoff sim of the bench msb, 2 samples at each corner
-       (build/signoff/msb_t2, msb_s2, msb_f2), from the runs' files, while
-       the machine was shared with other runs
+     - 24 and 26 minutes of wall time at tt (32 laps), 40 and 36 at slow
+       (16 laps), 50 and 59 at fast (64 laps), three calibrations at a time
+       with 19 to 21 simulations on the machine; the sum of the wall times of
+       the runs of one calibration was 77 to 191 minutes under that load
+     - signoff sim of the bench msb, 2 samples at each corner (run msb_w17),
+       from the runs' files
    * - tdc, five parts a corner (eleven phases and the comparator at 1 and
        2 LSB)
      - 15
@@ -87,14 +86,17 @@ of the tdc bench at every corner (15 runs), but with no T2 - T1 each run stops
 after the rings alone. The lead_sign fault reruns the controller's Icarus
 bench. In the CI run of section 4 both took 186 s of wall time together.
 
-Adding up the CI run of section 4 (CPU time of its processes, with all eight
-cores busy for most of it): 454 CPU minutes in all, of which the 15
+Adding up the earlier CI run of section 4, without the msb bench (CPU time of
+its processes, with all eight cores busy for most of it): 454 CPU minutes in all, of which the 15
 conversion runs take about 190, the three noise runs about 60, the 15 tdc
 parts about 150, the ten offset samples about 35 and the rest about 15. With
 eight cores busy a run takes about twice its time alone, so the CPU minutes
-of a full run are not those of a run alone. The msb bench would add six
-calibrations of some 26 runs each, several hundred CPU minutes at that load,
-and stays outside CI.
+of a full run are not those of a run alone.
+
+The msb bench is part of the sign-off since the commit of design note 3.31:
+six calibrations of 26 to 30 runs each. From the run of section 5, one
+calibration takes about 40 CPU minutes at tt alone, and the longer runs at
+64 laps make fast the costliest; section 4 gives the whole CI with it.
 
 3. Conversion run before and after the bridge and start-up changes
 -------------------------------------------------------------------
@@ -167,3 +169,54 @@ CI, on this machine with nothing else running, was stopped at 120 minutes.
 
 The run before that, before the TDC changes (nine tdc phases), ended after 89
 minutes (5346 s) and failed on tdc_resolution and tdc_stop_margin.
+
+5. Cost of one msb measurement run
+----------------------------------
+
+One measurement of the msb bench (res10_first of tt sample 1 at 32 laps, the
+deck of signoff sim run msb_t2, rings before design note 3.31) was run alone in
+ngspice with `rusage all`, with nothing else on the machine but other ngspice
+runs of the project. It took 102 CPU s for 272 ns of transistor time: 2822
+time points, on average 0.097 ns apart, so the 0.1 ns maximum step sets
+nearly every step, and 15522 Newton iterations, 5.5 a time point. Loading the
+devices took 88 s of the 100 s of analysis, factoring and solving the 6752
+equations 9 s. The circuit holds 1597 MOSFETs: 685 in vernier_tdc, 408 in
+tdc_comparator (most of them in the lap counters and flops), 354 in the two
+cdac_side cells and 144 in the 72 control buffers, besides 1032 cap_cmim.
+The cost therefore follows the Newton iterations over the MOSFETs, and the
+simulator settings do not move it:
+
+.. list-table:: One msb measurement under other simulator settings
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Iterations
+     - CPU s
+     - Count
+   * - reltol 1e-3, 0.1 ns step (the bench)
+     - 2822
+     - 15522
+     - 102
+     - 32
+   * - reltol 1e-3, 0.15 ns step
+     - 2152
+     - 15118
+     - 122
+     - 32
+   * - reltol 2e-3, 0.1 ns step
+     - 2812
+     - 15147
+     - 109
+     - 32
+   * - gear method, 0.1 ns step
+     - 3348
+     - 18145
+     - 130
+     - 31
+
+With a 0.15 ns step each time point needs seven iterations instead of 5.5, so
+the run is no shorter, and ref1_first of the same calibration read 13 counts
+against 12 at 0.1 ns. The CPU times of the last three rows were taken with up
+to seven other simulations on the machine and are high by up to a quarter.
+The bench keeps reltol 1e-3 and the 0.1 ns step (design notes, 5.5).

@@ -69,13 +69,13 @@ take 8 to 16 minutes each a corner.
      - 39.0 ns
      - 26.7 ns
    * - rings, T2 - T1 (above 0)
-     - 52.8 ps
-     - 41.4 ps
-     - 42.8 ps
+     - 53.0 ps
+     - 41.3 ps
+     - 42.9 ps
    * - rings, T2
-     - 3.45 ns
-     - 2.93 ns
-     - 2.75 ns
+     - 3.39 ns
+     - 2.85 ns
+     - 2.71 ns
    * - settling, act delay less C10 settling (at least 0)
      - 13.2 ns
      - 9.6 ns
@@ -94,12 +94,16 @@ take 8 to 16 minutes each a corner.
      - 0.004 LSB
 
 The run before those changes read decision times of 26.6, 38.7 and 26.6 ns
-and T2 - T1 of 52.7, 40.8 and 42.8 ps; the other figures are unchanged.
+and T2 - T1 of 52.7, 40.8 and 42.8 ps; the other figures are unchanged. The
+ring rows come from a later run of the bench rings alone at the three
+crossings (signoff sim run cross_rings_w17), on the wider ring stages of
+design note 3.31; before them the rings read T2 - T1 of 52.8, 41.4 and
+42.8 ps with T2 of 3.45, 2.93 and 2.75 ns.
 
 Every block works and meets its rows at the three crossings, so no block was
 changed and no crossing row was added to the sign-off. Two figures are the
 tightest of all runs. The settling margin is smallest at slow_bcs (9.6 ns),
 where the act delay comes from a best-case resistor while the switches are
-slow. T2 - T1 is largest at fast_low (52.8 ps), where the ring is slow at the
+slow. T2 - T1 is largest at fast_low (53.0 ps), where the ring is slow at the
 low supply and the hot end, so the TDC gives the fewest counts a LSB there and
 the controller's lap search may settle one step higher than at fast.

@@ -432,22 +432,36 @@ and its fix, in the order it was met.
    250 against 249.7.
 
 3.31 Ring spread over its limit at the slow corner
-   make ring-mismatch on the rings of this design read a sample sigma of
-   T2 - T1 over 10 seeds of 6.68 ps at tt, 8.80 ps at slow and 6.48 ps at
+   make ring-mismatch on the rings of the previous design read a sample sigma
+   of T2 - T1 over 10 seeds of 6.68 ps at tt, 8.80 ps at slow and 6.48 ps at
    fast, against 8.0 ps, a fifth of the 40 ps design value (row
-   ring_delta_sigma). Every seed stays positive (35.2 ps at least), so no seed
-   loses the catch. The spread comes from threshold mismatch of the ring
-   stages (1 um / 2 um at L = 0.62 um against 0.615 um), and the slow corner,
-   at -40 C and 1.08 V, has the least overdrive, so the same mismatch moves
-   the stage delay most. Ten seeds give a sigma only to about +-25 %, and the
-   run before the fast ring lost its reset inverter read 6.18 ps at slow;
-   whether a seed draws the same mismatch after that change was not checked.
-   The fix, not yet made, is more gate area in every ring stage
-   of both rings: widths 1.6 times larger at the same lengths keep T2 nearly
-   where it is, since each stage mostly drives the next, and cut the sigma by
-   about 1.26 to some 7 ps at slow; the TDC rows, whose margins at slow are
-   thin (settle 0.11 ns, stop 0.035 ns), must then be run again. The row
-   stands in signoff/pending with its figures.
+   ring_delta_sigma). Every seed stayed positive (35.2 ps at least). The
+   spread comes from threshold mismatch of the ring stages (1 um / 2 um at
+   L = 0.62 um against 0.615 um), and the slow corner, at -40 C and 1.08 V,
+   has the least overdrive, so the same mismatch moves the stage delay most.
+   Every device that carries the ring's edges (the four inverters and the
+   start gate's feedback pull-up and pull-down stack) is now 1.6 times wider
+   at the same length, 1.6 um / 3.2 um, so that the gate area is 1.0 and
+   2.0 um2 a device. Each stage mostly drives the next, so T2 moves little:
+   2.664 ns at tt against 2.720 before. The start gate's two pull-ups on start
+   and en are off while the ring runs and keep 2 um.
+   The first try widened those two as well. The tdc bench at slow then read
+   tdc_stop_margin of -0.003 ns (part 5, signoff sim run tdc_w16), because en
+   carried 1.6 times the gate area through the same 1 um NMOS of the stop gate.
+   With the two pull-ups back at 2 um, en carries 3.6 um against 3.0 before,
+   and the stop gate's NMOS on met is 1.4 um instead of 1 um. The slow part 5
+   then read 0.034 ns (signoff sim run tdc_w17).
+   make ring-mismatch on this design (signoff sim run rm_w17, schematic)
+   reads a sigma of 5.71 ps at tt, 7.00 ps at slow and 5.77 ps at fast, with
+   T2 - T1 of 35.6 ps at least. Ten seeds give a sigma only to about +-25 %,
+   so the slow figure, 1.0 ps under the limit, lies within the uncertainty of
+   ten seeds; the expected cut from the area alone was a factor of 1.26.
+   Every tdc row stays met at every corner (signoff sim run tdc_w17), but
+   the wider stages drive the same wire loads faster, and T1 at slow is
+   about 85 ps shorter (2.813 against 2.898 ns). The slow count has
+   T1 - (T2 - T1) to settle before the equality sample, so tdc_settle_margin
+   at slow fell from 0.11 to 0.029 ns. It is the thinnest margin of the TDC,
+   and no mismatch run covers it.
 
 4. Whole converter
 ------------------

@@ -55,7 +55,7 @@ says where the cover stands today.
        compares 512 W10/sum(W) with 512 C10/sum(C).
      - tests/test_calibration.py: one extra count in C1's residue moves raw W10
        by about 9.6 LSB and scaled W10 by under 0.05 LSB. Row msb_weight.
-     - covered by pytest; row msb_weight open
+     - covered by pytest; row msb_weight met at every corner (section 4)
    * - 5
      - Comparator noise of 0.30 mV is 0.17 LSB a comparison. Single
        measurements gave a worst calibrated ENOB of 3.4 to 8.8 bits.
@@ -204,9 +204,10 @@ each.
      - make ring-mismatch (10 seeds at tt, slow and fast, rows ring_delta and
        ring_delta_sigma), the tdc bench at its alias-risk phases at every
        corner, and row msb_weight in the sign-off.
-     - fixed for the catch: T2 - T1 positive in every seed; the spread is
-       over a fifth of the design value at slow (sigma 8.80 ps against
-       8.0 ps), pending; figures in the Vernier TDC document
+     - fixed: T2 - T1 positive in every seed, with a sigma under a fifth of
+       the design value at every corner after the ring stages were widened
+       (7.00 ps at slow against 8.0 ps, design notes, 3.31); figures in the
+       Vernier TDC document
    * - 19
      - With four-bit lap counts, a phase of 16 T2 or more meets equal low bits
        at a false lap (48.65 ns read 88 counts for 487, ovf low).
@@ -300,7 +301,8 @@ each.
        without the mutex, and the TDC's lagging input is delayed by one to
        two T2 - T1 (design notes, 3.27).
      - tdc bench phase at -0.25 (T2 - T1); msb bench.
-     - fixed in the design; the msb bench is run at tt (section 4)
+     - fixed in the design; the msb bench runs at every corner in the
+       sign-off (section 4)
    * - 29
      - When the fast edge met the slow edge within catch_flop's aperture at
        the overtaking lap, the overtaking showed one edge late, where the lap
@@ -345,15 +347,18 @@ TDC that counts both rings (cases 18 to 20). Its ring mismatch over 10 seeds,
 its counts at the alias-risk phases at every corner and its planted fault are
 given in the Vernier TDC document. The whole phase sweep (make vernier-sweep)
 ran at tt and slow on this TDC: the counts rise with the phase, ovf is high
-beyond the range and low within it, and the largest count error is 0.26 at tt
-and 0.99 at slow. The ring spread over 10 seeds is over a fifth of the design
-value at slow (sigma 8.80 ps against 8.0 ps) and stands in signoff/pending.
+beyond the range and low within it; the Vernier TDC document has its count
+errors. The ring spread over 10 seeds was over a fifth of the design value at
+slow (sigma 8.80 ps against 8.0 ps) until every ring stage that carries the
+ring's edges was made 1.6 times wider; it now reads 5.71, 7.00 and 5.77 ps at
+tt, slow and fast (design notes, 3.31).
 
 4. msb_weight
 -------------
 
-The msb bench (madtdc/msb.py, make msb) runs a whole calibration with single
-measurements on the CDAC, switches, comparator and TDC, one ngspice run a
+The msb bench (madtdc/msb.py, in signoff/madtdc.toml; make msb runs it
+alone) runs a whole calibration with single measurements on the CDAC,
+switches, comparator and TDC, one ngspice run a
 measurement in its own folder, four at once, and combines the counts with
 madtdc.calibration. The lap search on the 1 LSB reference is the controller's,
 with the threshold of 40 on the raw pair.
@@ -362,11 +367,12 @@ The first calibration at tt (seed 1, first 58 ps rings, 64 laps) read
 -0.010 LSB with a zero count of -7: the arbiter then held its outputs until
 its mutex had resolved, which compressed every skew under about 280 ps
 (design notes, 3.27). With the retuned rings a near-tie read as an overflow.
-The table gives the six calibrations on the design of the last CI run
-(keep_flop, the direct fast-ring enable, the lagging-edge delay and the catch
-on the previous equality), from one `signoff sim` run of the bench msb at each
-corner (2 samples; build/signoff/msb_t2, msb_s2 and msb_f2), schematic with
-estimated wire loads.
+The table gives the six calibrations on the design of this commit (keep_flop,
+the direct fast-ring enable, the lagging-edge delay, the catch on the previous
+equality and the wider ring stages of design note 3.31), from one `signoff
+sim` run of the bench msb at each corner (2 samples, run msb_w17), schematic
+with estimated wire loads. The bench is part of signoff/madtdc.toml, so the
+sign-off runs the same six calibrations.
 
 .. list-table:: Calibration on transistors, seeds 1 and 2
    :header-rows: 1
@@ -376,25 +382,25 @@ estimated wire loads.
      - slow
      - fast
    * - raw 1 LSB pair at 16, 32 and 64 laps (counts)
-     - 24, 48 and 25, 54: 32 laps
-     - 42 and 48: 16 laps
-     - 16, 29, 52 and 14, 29, 56: 64 laps
+     - 28, 55 and 21, 45: 32 laps
+     - 44 and 48: 16 laps
+     - 17, 30, 57 and 14, 28, 58: 64 laps
    * - counts a LSB (1/k), zero count c0
-     - 19.5, 4.5 and 27, 2
-     - 18, 3 and 18.5, 5.5
-     - 24.5, 1.5 and 28, 0.5
+     - 23.5, 4 and 22.5, 1.5
+     - 20, 2 and 19, 5
+     - 24.5, 4 and 29, -0.5
    * - capacitance of each side, p and n (pF)
      - 1.2071, 1.2071 and 1.2064, 1.2066
      - 1.1973, 1.1970 and 1.1942, 1.1993
      - 1.0979, 1.0982 and 1.0976, 1.0977
    * - measured W10, capacitance ratio of C10 (units of 512)
-     - 241.048, 241.044 and 241.049, 240.995
-     - 241.026, 241.122 and 240.997, 241.063
-     - 241.049, 241.043 and 241.001, 240.995
+     - 241.109, 241.044 and 241.008, 240.995
+     - 241.010, 241.122 and 240.985, 241.063
+     - 241.037, 241.043 and 241.001, 240.995
    * - weight_error_lsb
-     - +0.004 and +0.054
-     - -0.095 and -0.067
-     - +0.006 and +0.006
+     - +0.065 and +0.012
+     - -0.111 and -0.078
+     - -0.006 and +0.006
    * - repeat_count_difference (ref1_first run twice)
      - 0 and 0
      - 0 and 0
@@ -402,9 +408,12 @@ estimated wire loads.
 
 All six are well inside ±0.25 LSB, the design weights being wrong by about
 1.06 LSB through the two extra units on C10. The offset b reads 0 in all six.
-The earlier runs at tt, before the catch on the previous equality (design
-notes, 3.28), read +0.027 and +0.052; the seed-1 runs at slow and fast read
--0.100 and +0.006. The capacitance at slow lies below the sum of the netlist
-at cap wcs (1.315 pF); the cause has not been looked into. The row stays open
-and the bench stays outside CI: a calibration is some 26 runs, and six of
-them would add several hundred CPU minutes to a CI run of 454.
+The same calibrations on the rings before design note 3.31 read +0.004 and
++0.054 LSB at tt, -0.095 and -0.067 at slow, and +0.006 and +0.006 at fast.
+The capacitance at slow lies below the sum of the netlist at cap wcs
+(1.315 pF), though a lone cap_cmim of 1.2 um by 1.2 um reads 2.544 fF at cap
+wcs and 2.330 fF at cap typ in ngspice at 27 and -40 C alike, so the model
+applies the corner. The capacitance run reads the current of vcmt through the
+top switch, which at slow (1.08 V, -40 C, ss) has the least gate drive at
+0.6 V; a current that divides there would scale every bit alike and leave the
+ratio of C10 unchanged, but this cause has not been checked by a run.

@@ -18,10 +18,11 @@ of the phase to T2, so the range is set by the 8-bit counter.
 
 Both rings are five-stage inverter rings with a start gate. Every device of
 the fast ring is 5 nm shorter than the slow ring's 0.62 um, and the PMOS of
-one stage 10 nm shorter, which sets T2 - T1 to about 40 ps (1.48 % of T2 at
-tt). The difference therefore comes from every stage, and the gate area (0.6
-and 1.2 um2 a device) keeps the mismatch of T2 - T1 near a seventh of its
-value. Both rings carry the same estimated wire loads. T2 - T1 was first 58 ps,
+one stage 10 nm shorter, which sets T2 - T1 to about 40 ps (1.5 % of T2 at
+tt). The difference therefore comes from every stage, and the gate area of
+the devices that carry the ring's edges (1.6 um / 3.2 um, 1.0 and 2.0 um2 a
+device) keeps the mismatch of T2 - T1 under a fifth of its value at every
+corner (design notes, 3.31). Both rings carry the same estimated wire loads. T2 - T1 was first 58 ps,
 and was lowered so that a calibration at tt runs at 32 comparator laps on the
 real CDAC (design notes, 3.22).
 
@@ -109,10 +110,9 @@ each ring drives the counter and catch inputs that load it in the TDC. T2 and
 T1 are taken over ten laps from the second edge. The table gives T2 - T1 of
 every seed from one run of `make ring-mismatch` (signoff sim of the bench
 rings in benches/long/madtdc_long.toml, 10 mismatch samples at each corner,
-schematic with estimated wire loads) on the rings of this document, with the
-fast ring's enable as its pin (design notes, 3.25). With no mismatch, the rings
-alone of the tdc bench read T2 - T1 of 40.3 ps at tt, 41.4 ps at slow and
-42.4 ps at fast, with T2 of 2.725, 2.939 and 2.760 ns (CI run).
+schematic with estimated wire loads, run rm_w17) on the rings of this
+document, with the wider ring stages of design note 3.31. The mean T2 over
+the seeds is 2.664 ns at tt, 2.851 ns at slow and 2.713 ns at fast.
 
 .. list-table:: T2 - T1 of the bare ring pair over 10 seeds (ps)
    :header-rows: 1
@@ -122,67 +122,64 @@ alone of the tdc bench read T2 - T1 of 40.3 ps at tt, 41.4 ps at slow and
      - slow
      - fast
    * - 1
-     - 42.5
-     - 39.2
-     - 48.4
-   * - 2
+     - 41.5
      - 38.9
-     - 42.0
-     - 38.7
+     - 46.8
+   * - 2
+     - 39.3
+     - 41.9
+     - 39.7
    * - 3
-     - 39.1
-     - 38.4
-     - 42.6
+     - 38.1
+     - 37.7
+     - 41.4
    * - 4
-     - 38.8
-     - 39.6
-     - 40.9
+     - 40.8
+     - 42.0
+     - 42.9
    * - 5
-     - 45.9
-     - 53.0
-     - 43.2
+     - 42.0
+     - 47.0
+     - 40.6
    * - 6
-     - 46.9
-     - 46.2
-     - 50.9
-   * - 7
-     - 35.2
-     - 35.3
-     - 37.4
-   * - 8
-     - 56.9
-     - 62.0
-     - 57.1
-   * - 9
-     - 50.4
-     - 56.6
-     - 48.5
-   * - 10
-     - 49.1
-     - 48.1
-     - 53.0
-   * - mean
-     - 44.4
+     - 46.4
      - 46.0
-     - 46.1
+     - 50.1
+   * - 7
+     - 35.6
+     - 35.7
+     - 38.0
+   * - 8
+     - 54.0
+     - 57.8
+     - 54.9
+   * - 9
+     - 48.7
+     - 53.3
+     - 48.0
+   * - 10
+     - 48.5
+     - 48.0
+     - 52.1
+   * - mean
+     - 43.5
+     - 44.8
+     - 45.5
    * - sigma
-     - 6.68
-     - 8.80
-     - 6.48
+     - 5.71
+     - 7.00
+     - 5.77
    * - smallest
-     - 35.2
-     - 35.3
-     - 37.4
+     - 35.6
+     - 35.7
+     - 38.0
 
-T2 - T1 is positive in every seed (35.2 ps at least). Its sample sigma is
-6.68 ps at tt and 6.48 ps at fast, under a fifth of the 40 ps design value
-(8.0 ps, row ring_delta_sigma), but 8.80 ps at slow, over it: the row is
-missed at slow and stands in signoff/pending with this figure. The mean over
-the seeds (44.4 to 46.1 ps) lies above the value with no mismatch. The run
-before the fast ring lost its reset inverter gave sigmas of 5.34, 6.18 and
-6.06 ps; whether a seed draws the same mismatch after that change was not
-checked, and ten seeds give a sigma only to about +-25 %. A smaller spread needs more gate area in the ring stages, which
-slows the rings and moves every TDC row; it has not been tried.
+T2 - T1 is positive in every seed (35.6 ps at least). Its sample sigma is
+5.71 ps at tt, 7.00 ps at slow and 5.77 ps at fast, under a fifth of the
+40 ps design value (8.0 ps, row ring_delta_sigma) at every corner. Ten seeds
+give a sigma only to about +-25 %, so the slow figure lies within that
+uncertainty of the limit. The rings before the stages were widened read
+6.68, 8.80 and 6.48 ps, missing the row at slow (design notes, 3.31).
 
 3. TDC at the alias-risk phases
 -------------------------------
@@ -228,17 +225,17 @@ TDC's loads, in its second phase: averaged over 40 laps in T2 + (T2 - T1),
 150 in 3.4 T2 and 3.2 T2, and 20 in 0.5 T2 + (T2 - T1). Each count is judged
 less c0 against the phase over that T2 - T1 of the same run. A part prints
 only the figures of phases that it holds at every corner. The 3.4 T2 phase of
-part 2 is in range at tt and fast and past it at slow, so it is judged through
-the count error either way: as a count in range, or, past the range, as an
-error of 999 unless ovf rose. ovf beyond the range comes from parts 1 and 4. The phases start from
+part 2 is judged through the count error whether it lies in the range or past
+it: as a count in range, or, past the range, as an error of 999 unless ovf
+rose. With the rings of this document it lies in range at every corner. ovf beyond the range comes from parts 1 and 4. The phases start from
 zero on every node with the TDC in reset for 3 ns, instead of from an
 operating point.
 
-The tables give the counts and rows of the sign-off run of a clean-clone
-.ci/run of the commit that splits the bench into parts (design notes, 3.29),
-on the design of this document (keep_flop, the direct fast-ring enable, the
-lagging-edge delay and the catch on eqs or eqd), schematic with estimated wire
-loads. Each in-range count is judged less the zero count, against the T2 - T1
+The tables give the counts and rows of one `signoff sim` run of the bench
+tdc at the three corners (run tdc_w17), on the design of this document
+(keep_flop, the direct fast-ring enable, the lagging-edge delay, the catch on
+eqs or eqd, and the wider ring stages of design note 3.31), schematic with
+estimated wire loads. Each in-range count is judged less the zero count, against the T2 - T1
 of its own part; the ideal in brackets is phase/(T2 - T1) + c0 of that part.
 
 .. list-table:: Counts at the alias-risk phases (count, with phase/(T2 - T1) + c0)
@@ -253,29 +250,29 @@ of its own part; the ideal in brackets is phase/(T2 - T1) + c0 of that part.
      - 4
      - 2
    * - 3.4 T2
-     - 240 (239.9)
-     - ovf
-     - 228 (227.5)
+     - 237 (237.4)
+     - 253 (253.2)
+     - 226 (225.5)
    * - T2 - T1
      - 4 (4.0)
-     - 6 (5.0)
+     - 5 (5.1)
      - 3 (3.0)
    * - 0.5 T2 - (T2 - T1)
-     - 37 (36.9)
-     - 41 (40.1)
-     - 35 (34.1)
+     - 36 (36.4)
+     - 40 (39.7)
+     - 34 (33.8)
    * - 0.5 T2 + (T2 - T1), parts 1 and 5
-     - 39 (38.9)
-     - 43 (42.2, 42.3)
-     - 37 (36.1, 36.3)
+     - 39 (38.5)
+     - 42 (41.8, 41.7)
+     - 36 (35.9, 35.7)
    * - T2 - (T2 - T1)
-     - 72 (71.8)
-     - 78 (77.3)
-     - 68 (67.2)
+     - 71 (70.9)
+     - 77 (76.4)
+     - 67 (66.6)
    * - T2 + (T2 - T1)
-     - 74 (73.8)
-     - 80 (79.4)
-     - 70 (69.2)
+     - 73 (73.0)
+     - 79 (78.5)
+     - 69 (68.7)
    * - 259 (T2 - T1)
      - ovf
      - ovf
@@ -289,9 +286,10 @@ of its own part; the ideal in brackets is phase/(T2 - T1) + c0 of that part.
      - 4 (3.7)
      - 2 (1.7)
    * - 3.2 T2
-     - 226 (225.9)
-     - 242 (242.0)
-     - 215 (214.2)
+     - 224 (223.6)
+     - 239 (238.5)
+     - 213 (212.3)
+
 
 .. list-table:: Rows of the tdc bench
    :header-rows: 1
@@ -301,41 +299,40 @@ of its own part; the ideal in brackets is phase/(T2 - T1) + c0 of that part.
      - slow
      - fast
    * - tdc_step (% of T2)
-     - 1.48
-     - 1.41
-     - 1.54
+     - 1.51
+     - 1.44
+     - 1.59
    * - tdc_count_error (counts)
-     - 0.26
-     - 0.95
-     - 0.90
+     - 0.51
+     - 0.61
+     - 0.66
    * - tdc_ovf_in_range / tdc_ovf_beyond
      - 0 / 1
      - 0 / 1
      - 0 / 1
    * - laps selected, tdc_resolution (counts a LSB)
-     - 32, 25.4
-     - 16, 18.9
-     - 64, 33.1
+     - 32, 25.6
+     - 16, 19.1
+     - 64, 33.0
    * - tdc_range (counts)
-     - 177.2
-     - 133.5
-     - 229.5
+     - 178.6
+     - 135.2
+     - 228.8
    * - tdc_settle_margin / tdc_stop_margin (ns)
-     - 0.94 / 0.24
-     - 0.11 / 0.04
-     - 1.44 / 0.36
+     - 0.89 / 0.24
+     - 0.029 / 0.032
+     - 1.40 / 0.36
 
-T2 - T1 of the TDC's own rings reads 39.0 to 39.1 ps at tt, 39.4 to 39.5 ps at
-slow and 41.5 to 41.7 ps at fast over the parts, against 40.3, 41.4 and 42.4 ps
-of the rings alone. The 3.4 T2 phase lies beyond the 8-bit range at the slow
-corner once the zero count is added (phase/(T2 - T1) + c0 of about 257), so
-the bench judges it there as a phase beyond the range, and 3.2 T2 is the long
-phase in range at every corner. The largest count errors, 0.95 at slow and
-0.90 at fast, are in part 1, at T2 + (T2 - T1) and 0.5 T2 - (T2 - T1), whose
-T2 - T1 is averaged over 40 laps. Before the split, with T2 - T1 taken over
-ten early laps, the same design read 1.61 and 1.84. The parts took 8 to 16
-minutes of wall time each in that run, the comparator part at slow the
-longest; the CPU time document has the times.
+The rings alone of the bench read T2 of 2.669, 2.854 and 2.719 ns and T2 - T1
+of 40.4, 41.0 and 43.1 ps at tt, slow and fast. T2 - T1 of the TDC's own
+rings reads 38.7 ps at tt, 38.9 ps at slow and 41.4 to 41.7 ps at fast over
+the parts. With the shorter T2 of the wider ring stages, 3.4 T2 now lies in
+the 8-bit range at every corner (253 counts at slow with the zero count), so
+part 2 judges it as a count everywhere. The largest count error is 0.66 at
+fast, in the 3.2 T2 phase of part 3. The slow counter's settle margin at slow
+is 0.029 ns, against 0.11 ns before the stages were widened: T1 at slow is
+about 85 ps shorter, and the slow count has T1 - (T2 - T1) to settle. It is
+the thinnest margin of the bench, and no mismatch run covers it.
 
 4. Phase sweep
 --------------
@@ -351,8 +348,10 @@ the own rings averaged over 150 laps in the largest phase (39.12 ps at tt,
 39.52 ps at slow).
 
 The table gives the counts of one run of `make vernier-sweep`
-(build/signoff/sweep_h, schematic with estimated wire loads), with
-phase/(T2 - T1) + c0 in brackets.
+(build/signoff/sweep_h, schematic with estimated wire loads) on the rings
+before the stages were widened (design notes, 3.31), with phase/(T2 - T1) + c0
+in brackets. A run on the wider stages stopped at the bench's 60-minute limit
+at tt with up to 21 simulations on the machine, and has not yet been repeated.
 
 .. list-table:: Counts over the phase sweep
    :header-rows: 1

@@ -10,14 +10,15 @@
 * met stops the fast ring, which freezes the count.
 * Stop gate: en = NOR(rst, met) drives the fast ring's enable directly, one
 * gate after met, because met must stop the ring within half a lap at the
-* slow corner (design notes, 3.25). 1 um NMOS, because en carries 3 um of
-* 0.615 um start-gate devices; 2 um series PMOS, as en rises once a
-* measurement, at the end of reset.
+* slow corner (design notes, 3.25 and 3.31). 1.4 um NMOS on met, because en
+* carries 3.6 um of 0.615 um start-gate devices; 1 um on rst, which only
+* resets; 2 um series PMOS, as en rises once a measurement, at the end of
+* reset.
 xslow out_fast rst  slow vdd vss vernier_ring_slow
 xfast lag      fen  fast vdd vss vernier_ring_fast
 
 xmn_h1 fen rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_h2 fen met vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_h2 fen met vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 xmp_h1 hm  rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_h2 fen met hm  vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

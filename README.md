@@ -59,10 +59,13 @@ Every figure below comes from the schematic (transistors with junction areas
 and estimated wire loads). Nothing is drawn yet, so no figure comes from an
 extracted layout and none from the model. The corners are tt (1.2 V, 27 C),
 slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff, 1.32 V, 105 C, cap and
-res bcs). Unless a row says otherwise, the figures come from the sign-off run
-of a clean-clone .ci/run of the commit that splits the tdc bench into five
-parts and ramps the conversion deck's references with the supply (design
-notes, 3.29 and 4.6); that run took 63 minutes of wall time. Rows marked open stand in
+res bcs). The rows of the tdc bench come from one `signoff sim` run of the
+bench tdc at the three corners on this design (run tdc_w17). Unless a row
+says otherwise, the other figures come from the sign-off run of a clean-clone
+.ci/run of the commit that splits the tdc bench into five parts and ramps the
+conversion deck's references with the supply (design notes, 3.29 and 4.6),
+before the ring stages were widened (design notes, 3.31); that run took 63
+minutes of wall time. Rows marked open stand in
 signoff/pending with their reason. The TDC, the range crossings and the design
 review have documents of their own in doc/.
 
@@ -72,7 +75,7 @@ review have documents of their own in doc/.
 | function, same inputs (LSB) | ±2 | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
 | decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 11 | 11 | 11 | met |
 | supply_current at 1.2 V, 27 C (uA, core + controller 26.1) | < 80 | 41.4 | 40.5 | 43.0 | met |
-| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.004, +0.054 | -0.095, -0.067 | +0.006, +0.006 | open, bench outside CI (make msb); figures from `signoff sim` runs of the bench msb, named below |
+| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.065, +0.012 | -0.111, -0.078 | -0.006, +0.006 | met; figures from the `signoff sim` run of the bench msb named below |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met |
 | comparator_delay (ns) | ≤ 80 | 31.6 | 39.3 | 26.5 | met |
 | comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | 0.100 | 0.074 | 0.144 | met |
@@ -90,12 +93,12 @@ The project's own rows are listed below.
 | act_hold, act held across clock edges | 1 | 1 | 1 | 1 |
 | act_pulse (ns) | 0 | 0 | 0 | 0 |
 | sample_error, worst of three inputs (LSB) | ±0.5 | 0.059 | 0.096 | 0.004 |
-| tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.48 | 1.41 | 1.54 |
-| tdc_count_error, worst in-range count less c0 less phase/(T2 - T1) | ≤ 2 | 0.26 | 0.95 | 0.90 |
+| tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.51 | 1.44 | 1.59 |
+| tdc_count_error, worst in-range count less c0 less phase/(T2 - T1) | ≤ 2 | 0.51 | 0.61 | 0.66 |
 | tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
-| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.4 at 32 laps | 18.9 at 16 laps | 33.1 at 64 laps |
-| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 177.2 | 133.5 | 229.5 |
-| tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | 0.94 / 0.24 | 0.11 / 0.04 | 1.44 / 0.36 |
+| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.6 at 32 laps | 19.1 at 16 laps | 33.0 at 64 laps |
+| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 178.6 | 135.2 | 228.8 |
+| tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | 0.89 / 0.24 | 0.029 / 0.032 | 1.40 / 0.36 |
 | cosim_code / cosim_decide_clocks | 1434 / 11 | 1434 / 11 | 1434 / 11 | 1434 / 11 |
 
 The largest kickback of the delay lines on the top plates, printed by the
@@ -113,28 +116,27 @@ conversions, and is added at every corner.
 The msb bench runs every measurement of one calibration as its own ngspice
 run of the same netlist and seed, four at once, with the controller's lap
 search on the 1 LSB reference, and combines the counts with
-madtdc.calibration. It prints each side's capacitance, k, b, c0, the lap count
-and every count, and its row msb_repeat shows that the same measurement in two
-processes gives the same count. The figures come from one `signoff sim` run
-of the bench msb at each corner, both seeds, on the design of the CI run
-(build/signoff/msb_t2, msb_s2 and msb_f2): 32 laps at tt (19.5 and 27 counts
-a LSB, c0 4.5 and 2), 16 at slow (18 and 18.5, c0 3 and 5.5) and 64 at fast
-(24.5 and 28, c0 1.5 and 0.5), with a repeat difference of 0 in all six.
-The capacitance run reads 1.207 pF a side at tt, 1.194 to 1.199 pF at slow
-and 1.098 pF at fast, against 1.204, 1.315 and 1.094 pF summed from the
-netlist at cap typ, wcs and bcs; the cause of the low slow figure has not
-been looked into. Each calibration runs four measurements at once: the two
-at tt ran side by side in 19 minutes of wall time, the two at slow one after
-the other in 25 and 24, and the two at fast side by side in 52, on a machine
-shared with other runs. The bench runs outside CI, because
-six calibrations would add several hundred CPU minutes to a CI run of 454
-(design review, section 4).
+madtdc.calibration. It is part of signoff/madtdc.toml (rows msb_weight and
+msb_repeat, two samples at each corner), and `make msb` runs it alone. It
+prints each side's capacitance, k, b, c0, the lap count and every count, and
+its row msb_repeat shows that the same measurement in two processes gives the
+same count. The figures come from one `signoff sim` run of the bench msb at
+the three corners, both seeds, on the design of this commit (run msb_w17):
+32 laps at tt (23.5 and 22.5 counts a LSB, c0 4 and 1.5), 16 at slow (20 and
+19, c0 2 and 5) and 64 at fast (24.5 and 29, c0 4 and -0.5), with a repeat
+difference of 0 in all six. The capacitance run reads 1.207 pF a side at tt,
+1.194 to 1.199 pF at slow and 1.098 pF at fast, against 1.204, 1.315 and
+1.094 pF summed from the netlist at cap typ, wcs and bcs; the design review
+(section 4) gives what is known of the low slow figure. The six calibrations
+ran three at a time, 24 to 59 minutes of wall time each, with up to 21
+simulations on the machine.
 
-The bare ring pair over 10 mismatch seeds (`make ring-mismatch`, outside CI)
-reads T2 - T1 of 35.2 ps at least, positive in every seed, with a sample sigma
-of 6.68 ps at tt, 8.80 ps at slow and 6.48 ps at fast. The row
-ring_delta_sigma (under 8.0 ps, a fifth of the design value) is missed at slow
-and stands in signoff/pending; the TDC document has every seed.
+The bare ring pair over 10 mismatch seeds (`make ring-mismatch`, outside CI,
+signoff sim run rm_w17) reads T2 - T1 of 35.6 ps at least, positive in every
+seed, with a sample sigma of 5.71 ps at tt, 7.00 ps at slow and 5.77 ps at
+fast, under the 8.0 ps of row ring_delta_sigma (a fifth of the design value)
+at every corner, after every ring stage that carries the ring's edges was made
+1.6 times wider (design notes, 3.31). The TDC document has every seed.
 
 ## 4 Set-up
 
@@ -150,7 +152,8 @@ make test     # controller self-checking bench and the pytest cases
 ```
 
 .ci/run builds everything from source, runs `make test`, and then
-`signoff run` on each configuration in signoff/. The longer sweeps (`make
+`signoff run` on each configuration in signoff/. `make msb` runs the
+calibration bench of signoff/madtdc.toml alone. The longer sweeps (`make
 vernier-sweep`, `make ring-mismatch`) use benches/long/madtdc_long.toml, and
 `make crossings` runs the block benches at the range crossings of
 benches/long/crossings.toml. None of them is part of CI.
