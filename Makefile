@@ -90,9 +90,8 @@ vernier-sweep: all
 ring-mismatch: all
 	signoff sim -j 2 $(LONG) rings --corner tt,slow,fast --samples 10
 
-# one calibration on transistors; the rows msb_weight and msb_repeat also run in CI
 msb: all
-	signoff sim -j 2 signoff/madtdc.toml msb --corner tt,slow,fast
+	signoff sim -j 2 $(LONG) msb --corner tt,slow,fast
 
 CROSSINGS := benches/long/crossings.toml
 

@@ -93,10 +93,9 @@ parts about 150, the ten offset samples about 35 and the rest about 15. With
 eight cores busy a run takes about twice its time alone, so the CPU minutes
 of a full run are not those of a run alone.
 
-The msb bench is part of the sign-off since the commit of design note 3.31:
-six calibrations of 26 to 30 runs each. From the run of section 5, one
-calibration takes about 40 CPU minutes at tt alone, and the longer runs at
-64 laps make fast the costliest; section 4 gives the whole CI with it.
+The msb bench stays outside CI. One calibration takes about 40 CPU minutes
+at tt alone (section 5), and the longer runs at 64 laps make fast the
+costliest; section 4 gives the clean-clone CI that carried it and was stopped.
 
 3. Conversion run before and after the bridge and start-up changes
 -------------------------------------------------------------------
@@ -143,6 +142,21 @@ when it was stopped.
 
 4. Whole CI
 -----------
+
+A clean-clone run of .ci/run of the commit that widens the ring stages and
+puts the msb bench into signoff/madtdc.toml (design notes, 3.31) was stopped
+after 64 minutes of wall time, with one niced simulation of the vernier sweep
+beside it. By then the 15 conversion runs and the comparator had ended, two of
+the three noise runs had started, and the six calibrations had finished 26 of
+28, 20 of 28, 17 of 26, 13 of 26, 14 of 30 and 4 of 30 runs (tt, slow and
+fast, seeds 1 and 2). The offset samples and the 15 tdc parts had not
+started. The machine carried 23 to 26 ngspice runs at once, because each
+calibration runs four measurements while the sign-off counts it as one run.
+The second calibration at fast, whose runs of 64 laps take some 7 minutes
+each at that load, had about eight rounds of four runs still to go, and the
+CPU time left (about half the msb bench, the tdc parts, noise and offset)
+was more than the 56 minutes left on eight cores, so the run could not have
+ended within 120 minutes. The bench went back outside CI (make msb).
 
 A clean-clone run of .ci/run of the commit that splits the tdc bench into
 five parts and ramps the conversion deck's references with the supply (design

@@ -75,7 +75,7 @@ review have documents of their own in doc/.
 | function, same inputs (LSB) | ±2 | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
 | decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 11 | 11 | 11 | met |
 | supply_current at 1.2 V, 27 C (uA, core + controller 26.1) | < 80 | 41.4 | 40.5 | 43.0 | met |
-| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.065, +0.012 | -0.111, -0.078 | -0.006, +0.006 | met; figures from the `signoff sim` run of the bench msb named below |
+| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.065, +0.012 | -0.111, -0.078 | -0.006, +0.006 | met on the schematic, but open: the bench runs outside CI (make msb), because CI with it cannot end within 120 minutes; figures from the `signoff sim` run named below |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met |
 | comparator_delay (ns) | ≤ 80 | 31.6 | 39.3 | 26.5 | met |
 | comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | 0.100 | 0.074 | 0.144 | met |
@@ -116,9 +116,13 @@ conversions, and is added at every corner.
 The msb bench runs every measurement of one calibration as its own ngspice
 run of the same netlist and seed, four at once, with the controller's lap
 search on the 1 LSB reference, and combines the counts with
-madtdc.calibration. It is part of signoff/madtdc.toml (rows msb_weight and
-msb_repeat, two samples at each corner), and `make msb` runs it alone. It
-prints each side's capacitance, k, b, c0, the lap count and every count, and
+madtdc.calibration. It runs outside CI (`make msb`, rows msb_weight and
+msb_repeat of benches/long/madtdc_long.toml, two samples at each corner): a
+clean-clone CI with the bench in signoff/madtdc.toml had run 64 minutes when
+the fast corner's second calibration had finished 4 of its 30 runs, with the
+noise, offset and tdc runs still to come, so it could not end within 120
+minutes (CPU time document, section 4). The row stands in signoff/pending
+with these figures. The bench prints each side's capacitance, k, b, c0, the lap count and every count, and
 its row msb_repeat shows that the same measurement in two processes gives the
 same count. The figures come from one `signoff sim` run of the bench msb at
 the three corners, both seeds, on the design of this commit (run msb_w17):
@@ -152,9 +156,9 @@ make test     # controller self-checking bench and the pytest cases
 ```
 
 .ci/run builds everything from source, runs `make test`, and then
-`signoff run` on each configuration in signoff/. `make msb` runs the
-calibration bench of signoff/madtdc.toml alone. The longer sweeps (`make
-vernier-sweep`, `make ring-mismatch`) use benches/long/madtdc_long.toml, and
+`signoff run` on each configuration in signoff/. The calibration on
+transistors and the longer sweeps (`make msb`, `make vernier-sweep`, `make
+ring-mismatch`) use benches/long/madtdc_long.toml, and
 `make crossings` runs the block benches at the range crossings of
 benches/long/crossings.toml. None of them is part of CI.
 
