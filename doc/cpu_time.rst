@@ -152,11 +152,13 @@ the three noise runs had started, and the six calibrations had finished 26 of
 fast, seeds 1 and 2). The offset samples and the 15 tdc parts had not
 started. The machine carried 23 to 26 ngspice runs at once, because each
 calibration runs four measurements while the sign-off counts it as one run.
-The second calibration at fast, whose runs of 64 laps take some 7 minutes
-each at that load, had about eight rounds of four runs still to go, and the
-CPU time left (about half the msb bench, the tdc parts, noise and offset)
-was more than the 56 minutes left on eight cores, so the run could not have
-ended within 120 minutes. The bench went back outside CI (make msb).
+The second calibration at fast had about eight rounds of four runs of 64
+laps still to go. By the costs of section 2 and section 5, some 460 CPU
+minutes were left (74 msb runs, about 200; the tdc parts 150; noise 60;
+offset 35; the rest 15), about 58 minutes on eight cores, so with the faults
+the run would have ended near 125 minutes, past the 120 that CI allows. This
+is an estimate, not a measured end. The bench went back outside CI
+(make msb).
 
 A clean-clone run of .ci/run of the commit that splits the tdc bench into
 five parts and ramps the conversion deck's references with the supply (design

@@ -372,8 +372,9 @@ the direct fast-ring enable, the lagging-edge delay, the catch on the previous
 equality and the wider ring stages of design note 3.31), from one `signoff
 sim` run of the bench msb at each corner (2 samples, run msb_w17), schematic
 with estimated wire loads. The bench runs outside CI: a clean-clone CI with
-it in signoff/madtdc.toml could not end within 120 minutes (CPU time
-document, section 4), so the row stands in signoff/pending with these
+it in signoff/madtdc.toml was stopped after 64 minutes, and by the CPU time
+left would have ended near 125 minutes, past the 120 that CI allows (CPU
+time document, section 4), so the row stands in signoff/pending with these
 figures.
 
 .. list-table:: Calibration on transistors, seeds 1 and 2

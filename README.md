@@ -75,7 +75,7 @@ review have documents of their own in doc/.
 | function, same inputs (LSB) | ±2 | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
 | decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 11 | 11 | 11 | met |
 | supply_current at 1.2 V, 27 C (uA, core + controller 26.1) | < 80 | 41.4 | 40.5 | 43.0 | met |
-| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.065, +0.012 | -0.111, -0.078 | -0.006, +0.006 | met on the schematic, but open: the bench runs outside CI (make msb), because CI with it cannot end within 120 minutes; figures from the `signoff sim` run named below |
+| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.065, +0.012 | -0.111, -0.078 | -0.006, +0.006 | met on the schematic, but open: the bench runs outside CI (make msb), because CI with it would end near 125 minutes; figures from the `signoff sim` run named below |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met |
 | comparator_delay (ns) | ≤ 80 | 31.6 | 39.3 | 26.5 | met |
 | comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | 0.100 | 0.074 | 0.144 | met |
@@ -120,8 +120,9 @@ madtdc.calibration. It runs outside CI (`make msb`, rows msb_weight and
 msb_repeat of benches/long/madtdc_long.toml, two samples at each corner): a
 clean-clone CI with the bench in signoff/madtdc.toml had run 64 minutes when
 the fast corner's second calibration had finished 4 of its 30 runs, with the
-noise, offset and tdc runs still to come, so it could not end within 120
-minutes (CPU time document, section 4). The row stands in signoff/pending
+noise, offset and tdc runs still to come, and by the CPU time left it would
+have ended near 125 minutes, past the 120 that CI allows (CPU time document,
+section 4). The row stands in signoff/pending
 with these figures. The bench prints each side's capacitance, k, b, c0, the lap count and every count, and
 its row msb_repeat shows that the same measurement in two processes gives the
 same count. The figures come from one `signoff sim` run of the bench msb at
