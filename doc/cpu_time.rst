@@ -143,6 +143,12 @@ when it was stopped.
 4. Whole CI
 -----------
 
+A clean-clone run of .ci/run of the commit that moves the msb bench back
+outside CI, with the wider ring stages, took 4886 s (81 minutes) of wall
+time, with the two runs of the vernier sweep (make vernier-sweep) beside it
+for its first hour. The specification rows took 4719 s and the faults 126 s.
+It ended in SIGNOFF FAIL on decision_clocks alone (design notes, 4.7).
+
 A clean-clone run of .ci/run of the commit that widens the ring stages and
 puts the msb bench into signoff/madtdc.toml (design notes, 3.31) was stopped
 after 64 minutes of wall time, with one niced simulation of the vernier sweep
@@ -236,3 +242,13 @@ the run is no shorter, and ref1_first of the same calibration read 13 counts
 against 12 at 0.1 ns. The CPU times of the last three rows were taken with up
 to seven other simulations on the machine and are high by up to a quarter.
 The bench keeps reltol 1e-3 and the 0.1 ns step (design notes, 5.5).
+
+The same measurement at slow (res10_first of slow sample 1 at 16 laps, the
+deck of signoff sim run msb_w17, wider ring stages) ran 218 ns of transistor
+time in 2336 time points and 11178 iterations, and took 187 CPU s, while a CI
+run kept the other seven cores busy, which slows every run that shares a
+core's pipeline. From these two runs and the run counts of section 2, one
+calibration (26 to 30 runs) costs roughly 40 CPU minutes at tt alone and 70
+to 80 at slow under load; at fast each run holds 64 laps, some 1.5 times the
+transistor time of a run at tt. These are estimates from single runs, not
+sums over whole calibrations.

@@ -578,6 +578,21 @@ and its fix, in the order it was met.
    against 15 to 17 and 41 in the CI run before; part of that difference is
    the load of other runs on the machine then (CPU time document, section 4).
 
+4.7 A settled decision read as unsettled through the printed resolution
+   The clean-clone CI run of the commit that widens the ring stages (design
+   notes, 3.31) failed decision_clocks with 16 clocks at fast, 1.08 V and
+   -40 C. Decision 2's three samples ahead of act read -0.109586,
+   -0.109654 and -0.109654 V: the top plate moved 68 uV and then less than
+   the 1 uV that the deck prints, so the second step was exactly zero.
+   madtdc.conversion took a zero second step as a decay ratio of 0, outside
+   the open interval it accepted, and called the decision unsettled, though
+   top_act read -0.109655 V, 1 uV from the last sample. A zero second step
+   after a move is now a decay below the printed resolution, settled at the
+   last sample, with its own test case (tests/test_conversion.py). The post
+   step of the fixed code, run on the saved outputs of all 15 conversion
+   runs of that CI run, reads 11 clocks in every one and leaves every other
+   figure as it was.
+
 5. Calibration on transistors
 -----------------------------
 

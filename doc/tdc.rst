@@ -339,19 +339,17 @@ the thinnest margin of the bench, and no mismatch run covers it.
 
 `make vernier-sweep` runs benches/vernier_sweep.sp at tt and slow. A first
 phase of T2 + (T2 - T1) measures T2 - T1 of the TDC's own rings over 40 laps
-(39.12 ps at tt, 39.58 ps at slow), and 14 phases follow, 18.98 of those
+(38.67 ps at tt, 38.92 ps at slow), and 14 phases follow, 18.98 of those
 T2 - T1 apart from 246.75 down to zero: 1.1 times the largest phase
 difference (7 LSB at 32 counts a LSB), at many fractions of a count. Then
 259 (T2 - T1) of the rings alone and 16 T2 lie beyond the range (design
 notes, 3.30). The counts are judged less the zero count against T2 - T1 of
-the own rings averaged over 150 laps in the largest phase (39.12 ps at tt,
-39.52 ps at slow).
+the own rings averaged over 150 laps in the largest phase (38.68 ps at tt,
+38.94 ps at slow).
 
-The table gives the counts of one run of `make vernier-sweep`
-(build/signoff/sweep_h, schematic with estimated wire loads) on the rings
-before the stages were widened (design notes, 3.31), with phase/(T2 - T1) + c0
-in brackets. A run on the wider stages stopped at the bench's 60-minute limit
-at tt with up to 21 simulations on the machine, and has not yet been repeated.
+The table gives the counts of one run of `make vernier-sweep` (signoff sim
+run sweep_w18, schematic with estimated wire loads) on the wider ring stages
+of design note 3.31, with phase/(T2 - T1) + c0 in brackets.
 
 .. list-table:: Counts over the phase sweep
    :header-rows: 1
@@ -364,43 +362,43 @@ at tt with up to 21 simulations on the machine, and has not yet been repeated.
      - 4 (c0)
    * - 1 x 18.98
      - 22 (22.0)
-     - 24 (23.0)
+     - 23 (23.0)
    * - 2 x 18.98
-     - 41 (41.0)
-     - 42 (42.0)
+     - 41 (40.9)
+     - 42 (41.9)
    * - 3 x 18.98
      - 60 (59.9)
-     - 62 (61.0)
+     - 61 (60.9)
    * - 4 x 18.98
      - 79 (78.9)
-     - 80 (80.0)
+     - 80 (79.9)
    * - 5 x 18.98
      - 98 (97.9)
-     - 99 (99.1)
+     - 99 (98.8)
    * - 6 x 18.98
-     - 117 (116.9)
-     - 119 (118.1)
+     - 117 (116.8)
+     - 118 (117.8)
    * - 7 x 18.98
-     - 136 (135.9)
-     - 137 (137.1)
+     - 136 (135.8)
+     - 137 (136.8)
    * - 8 x 18.98
      - 155 (154.8)
-     - 157 (156.1)
+     - 156 (155.7)
    * - 9 x 18.98
      - 174 (173.8)
-     - 176 (175.1)
+     - 175 (174.7)
    * - 10 x 18.98
-     - 193 (192.8)
-     - 194 (194.1)
+     - 193 (192.7)
+     - 194 (193.7)
    * - 11 x 18.98
-     - 212 (211.8)
-     - 214 (213.1)
+     - 212 (211.7)
+     - 213 (212.6)
    * - 12 x 18.98
-     - 231 (230.8)
-     - 232 (232.1)
+     - 230 (230.7)
+     - 232 (231.6)
    * - 13 x 18.98
-     - 250 (249.7)
-     - 252 (251.1)
+     - 249 (249.7)
+     - 251 (250.6)
    * - 259 (T2 - T1) of the rings alone
      - ovf
      - ovf
@@ -410,10 +408,13 @@ at tt with up to 21 simulations on the machine, and has not yet been repeated.
 
 The counts rise with the phase at both corners (row vernier_monotonic), ovf
 is low at every phase in range and high at both phases beyond it (row
-vernier_ovf_beyond), and the largest count error is 0.26 at tt and 0.99 at
-slow (row vernier_count_error, at most 2), the slow one at the smallest
-phase. The runs took about 38 minutes of wall time at tt and 46 at slow,
-sharing the machine with up to nine other simulations.
+vernier_ovf_beyond), and the largest count error is 0.70 at tt and 0.42 at
+slow (row vernier_count_error, at most 2). On the rings before the stages
+were widened the same sweep read 0.26 at tt and 0.99 at slow (run sweep_h).
+The two runs took about two hours of wall time, at the lowest priority
+behind one CI run for the first hour and beside another for the second; a
+first run stopped at the bench's 60-minute limit with up to 21 simulations on
+the machine, and the limit is now 180 minutes.
 
 5. Planted fault
 ----------------

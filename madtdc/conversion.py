@@ -88,7 +88,8 @@ def settled_value(samples, step, quiet):
     """Final value and time constant of a settling exponential.
 
     samples are three values taken step apart. A sequence that moves by no
-    more than quiet is taken as settled at its last sample, and one that does
+    more than quiet is taken as settled at its last sample, and so is one whose
+    second step is zero, a decay below the printed resolution. One that does
     not decay gives None.
     """
     if len(samples) != 3 or not step > 0:
@@ -100,6 +101,8 @@ def settled_value(samples, step, quiet):
         return last, 0.0
     if early == 0:
         return None, None
+    if late == 0:
+        return last, 0.0
     ratio = late / early
     if not 0 < ratio < 1:
         return None, None

@@ -95,6 +95,12 @@ def test_quiet_samples_are_settled_at_the_last():
     assert (value, tau) == (0.01 - 1e-6, 0.0)
 
 
+def test_decay_below_the_printed_resolution_is_settled_at_the_last():
+    # decision 2 of the conversion at ff, 1.08 V, -40 C: 68 uV, then nothing
+    value, tau = settled_value([-0.109586, -0.109654, -0.109654], STEP, QUARTER_LSB / 16)
+    assert (value, tau) == (-0.109654, 0.0)
+
+
 @pytest.mark.parametrize("samples", [[0.010, 0.011, 0.013], [0.010, 0.011, 0.009],
                                      [0.010, 0.010, 0.012]])
 def test_growing_or_ringing_samples_have_no_final_value(samples):

@@ -59,13 +59,17 @@ Every figure below comes from the schematic (transistors with junction areas
 and estimated wire loads). Nothing is drawn yet, so no figure comes from an
 extracted layout and none from the model. The corners are tt (1.2 V, 27 C),
 slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff, 1.32 V, 105 C, cap and
-res bcs). The rows of the tdc bench come from one `signoff sim` run of the
-bench tdc at the three corners on this design (run tdc_w17). Unless a row
-says otherwise, the other figures come from the sign-off run of a clean-clone
-.ci/run of the commit that splits the tdc bench into five parts and ramps the
-conversion deck's references with the supply (design notes, 3.29 and 4.6),
-before the ring stages were widened (design notes, 3.31); that run took 63
-minutes of wall time. Rows marked open stand in
+res bcs). Unless a row says otherwise, the figures come from the sign-off run
+of a clean-clone .ci/run of the commit with the wider ring stages (design
+notes, 3.31) and the msb bench outside CI. That run took 81 minutes of wall
+time and ended in SIGNOFF FAIL on decision_clocks alone, which read 16 at
+fast, 1.08 V, -40 C through a fault of the measurement code, not of the
+circuit (design notes, 4.7); the fixed post step reads 11 from the same run's
+outputs, and a `signoff sim` run of that point with the fix is named in the
+design note. No whole CI run has been made since the fix. The tdc rows match
+the `signoff sim` run tdc_w17 of the same design to every printed digit, and
+every other figure matches the CI run before the rings were widened to the
+digits shown. Rows marked open stand in
 signoff/pending with their reason. The TDC, the range crossings and the design
 review have documents of their own in doc/.
 
