@@ -591,7 +591,10 @@ and its fix, in the order it was met.
    last sample, with its own test case (tests/test_conversion.py). The post
    step of the fixed code, run on the saved outputs of all 15 conversion
    runs of that CI run, reads 11 clocks in every one and leaves every other
-   figure as it was.
+   figure as it was. A `signoff sim` run of the conversion bench at fast,
+   1.08 V, -40 C with the fix (run conv_fix, four runs) then read
+   decision_clocks 11, code errors of 0 at the three inputs and 40.1 uA.
+   No whole CI run has been made since the fix.
 
 5. Calibration on transistors
 -----------------------------

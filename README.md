@@ -65,8 +65,8 @@ notes, 3.31) and the msb bench outside CI. That run took 81 minutes of wall
 time and ended in SIGNOFF FAIL on decision_clocks alone, which read 16 at
 fast, 1.08 V, -40 C through a fault of the measurement code, not of the
 circuit (design notes, 4.7); the fixed post step reads 11 from the same run's
-outputs, and a `signoff sim` run of that point with the fix is named in the
-design note. No whole CI run has been made since the fix. The tdc rows match
+outputs, and a `signoff sim` run of that point with the fix (run conv_fix)
+reads 11. No whole CI run has been made since the fix. The tdc rows match
 the `signoff sim` run tdc_w17 of the same design to every printed digit, and
 every other figure matches the CI run before the rings were widened to the
 digits shown. Rows marked open stand in
