@@ -28,73 +28,73 @@ C {devices/lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {start gate, pull-up as a ring stage, fast-ring stage size} 30 265 0 0 0.18 0.18 {}
+T {start gate, pull-up as a ring stage, the slow ring's 1.6 um / 3.2 um for matching, 5 nm shorter} 30 265 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 420 220 0 0 {name=MNF w=1.6u l=0.615u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 190 0 0 {name=l21 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 400 220 0 0 {name=l22 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 440 250 0 0 {name=l23 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 440 220 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {start gate, feedback nearest the output, fast-ring stage size} 450 265 0 0 0.18 0.18 {}
+T {start gate, feedback nearest the output, the slow ring's 1.6 um / 3.2 um for matching, 5 nm shorter} 450 265 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 840 220 0 0 {name=MNS w=1.6u l=0.615u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 190 0 0 {name=l25 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l26 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 860 250 0 0 {name=l27 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 860 220 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {start gate, start input, fast-ring stage size} 870 265 0 0 0.18 0.18 {}
+T {start gate, start input, the slow ring's 1.6 um / 3.2 um for matching, 5 nm shorter} 870 265 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 1260 220 0 0 {name=MNE w=1.6u l=0.615u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 190 0 0 {name=l29 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 1240 220 0 0 {name=l30 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 220 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {start gate, reset at the foot, fast-ring stage size} 1290 265 0 0 0.18 0.18 {}
+T {start gate, reset at the foot, the slow ring's 1.6 um / 3.2 um for matching, 5 nm shorter} 1290 265 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 0 440 0 0 {name=MN1 w=1.6u l=0.615u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %} 30 485 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %; 1.6 um / 3.2 um as the slow ring, 1.0 and 2.0 um2 for matching} 30 485 0 0 0.18 0.18 {}
 C {lv_pmos.sym} 420 440 0 0 {name=MP1 w=3.2u l=0.615u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 410 0 0 {name=l37 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 400 440 0 0 {name=l38 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 440 470 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 440 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.8 %} 450 485 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.8 %; 1.6 um / 3.2 um as the slow ring, 1.0 and 2.0 um2 for matching} 450 485 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 840 440 0 0 {name=MN2 w=1.6u l=0.615u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 410 0 0 {name=l41 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 820 440 0 0 {name=l42 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 860 470 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 440 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %} 870 485 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %; 1.6 um / 3.2 um as the slow ring, 1.0 and 2.0 um2 for matching} 870 485 0 0 0.18 0.18 {}
 C {lv_pmos.sym} 1260 440 0 0 {name=MP2 w=3.2u l=0.61u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 410 0 0 {name=l45 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1280 470 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 440 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {L 0.61 um, 10 nm under the slow ring in this one stage, trims T2 - T1 to about 40 ps} 1290 485 0 0 0.18 0.18 {}
+T {L 0.61 um, 10 nm under the slow ring in this one stage, trims T2 - T1 to about 40 ps; 1.6 um / 3.2 um as the slow ring, 1.0 and 2.0 um2 for matching} 1290 485 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 0 660 0 0 {name=MN3 w=1.6u l=0.615u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l50 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %} 30 705 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %; 1.6 um / 3.2 um as the slow ring, 1.0 and 2.0 um2 for matching} 30 705 0 0 0.18 0.18 {}
 C {lv_pmos.sym} 420 660 0 0 {name=MP3 w=3.2u l=0.615u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 630 0 0 {name=l53 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 400 660 0 0 {name=l54 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 440 690 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 660 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.8 %} 450 705 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.8 %; 1.6 um / 3.2 um as the slow ring, 1.0 and 2.0 um2 for matching} 450 705 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 840 660 0 0 {name=MN4 w=1.6u l=0.615u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 630 0 0 {name=l57 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 820 660 0 0 {name=l58 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 860 690 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 660 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %} 870 705 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.5 %; 1.6 um / 3.2 um as the slow ring, 1.0 and 2.0 um2 for matching} 870 705 0 0 0.18 0.18 {}
 C {lv_pmos.sym} 1260 660 0 0 {name=MP4 w=3.2u l=0.615u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 630 0 0 {name=l61 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 1240 660 0 0 {name=l62 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1280 690 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 660 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.8 %} 1290 705 0 0 0.18 0.18 {}
+T {L 0.615 um, 5 nm under the slow ring, shortens T1 by about 0.8 %; 1.6 um / 3.2 um as the slow ring, 1.0 and 2.0 um2 for matching} 1290 705 0 0 0.18 0.18 {}
 C {lv_nmos.sym} 0 880 0 0 {name=MNT w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=tapb}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=n1}
