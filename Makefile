@@ -16,7 +16,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; \
 
 .PHONY: all netlist sim test clean
 
-all: netlist cosim power
+all: netlist layout cosim power
 
 # ------------------------------------------------------------------ netlists
 netlist: $(NETLISTS)
@@ -27,6 +27,35 @@ $(NETLIST)/%.spice: cells/%.sch $(wildcard cells/devices/*.sym)
 	    --tcl '$(XSCHEM_TCL)' -o $(CURDIR)/$(NETLIST) --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $<"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------ layouts
+LAYOUT       := $(BUILD)/layout
+LAYOUT_CELLS := delay_lines vernier_rings
+LAYOUT_GDS   := $(addprefix $(LAYOUT)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+MAGICRC      := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: $(LAYOUT_GDS)
+
+# The script writes both cells into the folder that Magic runs in. Magic
+# exits 0 after a script error, so the rule checks for each GDS itself.
+$(LAYOUT_GDS) &: scripts/layout/madtdc_layout.tcl
+	@mkdir -p $(LAYOUT) && rm -f $(LAYOUT_GDS)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	    > madtdc_layout.log 2>&1 < /dev/null
+	@for gds in $(LAYOUT_GDS); do \
+	    test -s $$gds || { cat $(LAYOUT)/madtdc_layout.log; echo "magic wrote no $$gds"; exit 1; }; \
+	done
+
+# ------------------------------------------------------------------ layout pictures
+PYTHON_EXE ?= python3
+
+.PHONY: layout-png
+layout-png: $(addprefix doc/img/,$(addsuffix _layout.png,$(LAYOUT_CELLS)))
+
+doc/img/%_layout.png: $(LAYOUT)/%.gds scripts/layout/layout_png.py
+	@mkdir -p doc/img
+	$(PYTHON_EXE) scripts/layout/layout_png.py $< $@
 
 # ------------------------------------------------------------------ controller co-simulation
 COSIM    := $(BUILD)/cosim

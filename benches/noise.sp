@@ -9,8 +9,9 @@ noise: comparator input-referred noise, limiters and delay-line jitter
 * Method. ngspice has no periodic noise analysis, so the figure is an estimate
 * from .noise, in two parts that add as rms.
 *
-* Limiters. A transient of one starved_line gives the comparison window T (act
-* to the eighth lap) and the mean level of its common source node. A held line
+* Limiters. A transient of line 1 of a delay_lines pair gives the comparison
+* window T (act to the eighth lap) and the mean level of its common source
+* node. A held line
 * has that node forced through a sensing source, so the sensed current noise is
 * the limiter's own. Referred to the top plate through the limiter gm, it is
 * weighted by sinc(pi f T)^2 and integrated from 10 kHz, below which drift is
@@ -65,35 +66,47 @@ vidle idle 0 0
 vacts acts 0 pwl(0 0 1n 0 1.1n {vdd*(1 - run)})
 rat   acts timed_act 200
 
-xtimed top timed_act timed vdd 0 starved_line
+xtimed top timed_act timed top timed_act timed_twin vdd 0 delay_lines
 ctimed timed 0 5f
+ctimed_twin timed_twin 0 5f
+
+* The idle clamps of line 1 are held off by forcing their gates low, as
+* during a comparison, because a clamp on would sink the forced tail.
+vnoclamp_held xheld.idle_1 0 0
+vnoclamp_free xfree.idle_1 0 0
+vnoclamp_down xdown.idle_1 0 0
+vnoclamp_up   xup.idle_1   0 0
 
 * limiter: common source node forced and sensed
-xheld top idle held vdd 0 starved_line
+xheld top idle held top idle held_twin vdd 0 delay_lines
 cheld held 0 5f
+cheld_twin held_twin 0 5f
 vforce force 0 0.5
-vsense xheld.tail force 0
+vsense xheld.tail_1 force 0
 hsense sense 0 vsense 1e5
 
 * pull-down: n1 at mid swing, common source node free, for its level
-xfree top idle free vdd 0 starved_line
+xfree top idle free top idle free_twin vdd 0 delay_lines
 cfree free 0 5f
-vcrossfree xfree.n1 0 0.9
+cfree_twin free_twin 0 5f
+vcrossfree xfree.n1_1 0 0.9
 
 * pull-down: n1 at mid swing, common source node forced at the free level
-xdown top idle down vdd 0 starved_line
+xdown top idle down top idle down_twin vdd 0 delay_lines
 cdown down 0 5f
-vdowntail  xdown.tail 0 0.5
+cdown_twin down_twin 0 5f
+vdowntail  xdown.tail_1 0 0.5
 vcrossdown crossdown 0 dc 0.9 ac 1
-vsensedown xdown.n1 crossdown 0
+vsensedown xdown.n1_1 crossdown 0
 hsensedown sensedown 0 vsensedown 1e5
 
 * pull-up: n2 at mid swing while n1 sits low
-xup top idle up vdd 0 starved_line
+xup top idle up top idle up_twin vdd 0 delay_lines
 cup up 0 5f
-vuptail  xup.tail 0 0.5
+cup_twin up_twin 0 5f
+vuptail  xup.tail_1 0 0.5
 vcrossup crossup 0 dc 0.9 ac 1
-vsenseup xup.n2 crossup 0
+vsenseup xup.n2_1 crossup 0
 hsenseup senseup 0 vsenseup 1e5
 
 * ==============================================================================
@@ -185,16 +198,16 @@ ird14 0 rd14 dc 0 trrandom(2 {tick} 0 1 0)
 rrd14 rd14 0 1
 iru14 0 ru14 dc 0 trrandom(2 {tick} 0 1 0)
 rru14 ru14 0 1
-bdown10 xdut.xline1.n0 xdut.xline1.tail i = {idown}*v(rd10)*midswing(v(xdut.xline1.n0), v(xdut.xline1.tail), v(vdd))*gatehigh(v(xdut.xline1.n4), v(xdut.xline1.tail), v(vdd))
-bdown11 xdut.xline1.n1 xdut.xline1.tail i = {idown}*v(rd11)*midswing(v(xdut.xline1.n1), v(xdut.xline1.tail), v(vdd))*gatehigh(v(xdut.xline1.n0), v(xdut.xline1.tail), v(vdd))
-bdown12 xdut.xline1.n2 xdut.xline1.tail i = {idown}*v(rd12)*midswing(v(xdut.xline1.n2), v(xdut.xline1.tail), v(vdd))*gatehigh(v(xdut.xline1.n1), v(xdut.xline1.tail), v(vdd))
-bdown13 xdut.xline1.n3 xdut.xline1.tail i = {idown}*v(rd13)*midswing(v(xdut.xline1.n3), v(xdut.xline1.tail), v(vdd))*gatehigh(v(xdut.xline1.n2), v(xdut.xline1.tail), v(vdd))
-bdown14 xdut.xline1.n4 xdut.xline1.tail i = {idown}*v(rd14)*midswing(v(xdut.xline1.n4), v(xdut.xline1.tail), v(vdd))*gatehigh(v(xdut.xline1.n3), v(xdut.xline1.tail), v(vdd))
-bup10   vdd xdut.xline1.n0 i = {iup}*v(ru10)*midswing(v(xdut.xline1.n0), v(xdut.xline1.tail), v(vdd))*(1 - gatehigh(v(xdut.xline1.n4), v(xdut.xline1.tail), v(vdd)))
-bup11   vdd xdut.xline1.n1 i = {iup}*v(ru11)*midswing(v(xdut.xline1.n1), v(xdut.xline1.tail), v(vdd))*(1 - gatehigh(v(xdut.xline1.n0), v(xdut.xline1.tail), v(vdd)))
-bup12   vdd xdut.xline1.n2 i = {iup}*v(ru12)*midswing(v(xdut.xline1.n2), v(xdut.xline1.tail), v(vdd))*(1 - gatehigh(v(xdut.xline1.n1), v(xdut.xline1.tail), v(vdd)))
-bup13   vdd xdut.xline1.n3 i = {iup}*v(ru13)*midswing(v(xdut.xline1.n3), v(xdut.xline1.tail), v(vdd))*(1 - gatehigh(v(xdut.xline1.n2), v(xdut.xline1.tail), v(vdd)))
-bup14   vdd xdut.xline1.n4 i = {iup}*v(ru14)*midswing(v(xdut.xline1.n4), v(xdut.xline1.tail), v(vdd))*(1 - gatehigh(v(xdut.xline1.n3), v(xdut.xline1.tail), v(vdd)))
+bdown10 xdut.xlines.n0_1 xdut.xlines.tail_1 i = {idown}*v(rd10)*midswing(v(xdut.xlines.n0_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n4_1), v(xdut.xlines.tail_1), v(vdd))
+bdown11 xdut.xlines.n1_1 xdut.xlines.tail_1 i = {idown}*v(rd11)*midswing(v(xdut.xlines.n1_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n0_1), v(xdut.xlines.tail_1), v(vdd))
+bdown12 xdut.xlines.n2_1 xdut.xlines.tail_1 i = {idown}*v(rd12)*midswing(v(xdut.xlines.n2_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n1_1), v(xdut.xlines.tail_1), v(vdd))
+bdown13 xdut.xlines.n3_1 xdut.xlines.tail_1 i = {idown}*v(rd13)*midswing(v(xdut.xlines.n3_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n2_1), v(xdut.xlines.tail_1), v(vdd))
+bdown14 xdut.xlines.n4_1 xdut.xlines.tail_1 i = {idown}*v(rd14)*midswing(v(xdut.xlines.n4_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n3_1), v(xdut.xlines.tail_1), v(vdd))
+bup10   vdd xdut.xlines.n0_1 i = {iup}*v(ru10)*midswing(v(xdut.xlines.n0_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n4_1), v(xdut.xlines.tail_1), v(vdd)))
+bup11   vdd xdut.xlines.n1_1 i = {iup}*v(ru11)*midswing(v(xdut.xlines.n1_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n0_1), v(xdut.xlines.tail_1), v(vdd)))
+bup12   vdd xdut.xlines.n2_1 i = {iup}*v(ru12)*midswing(v(xdut.xlines.n2_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n1_1), v(xdut.xlines.tail_1), v(vdd)))
+bup13   vdd xdut.xlines.n3_1 i = {iup}*v(ru13)*midswing(v(xdut.xlines.n3_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n2_1), v(xdut.xlines.tail_1), v(vdd)))
+bup14   vdd xdut.xlines.n4_1 i = {iup}*v(ru14)*midswing(v(xdut.xlines.n4_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n3_1), v(xdut.xlines.tail_1), v(vdd)))
 
 * ------------------------------------------------------------------ ring noise, line 2
 ird20 0 rd20 dc 0 trrandom(2 {tick} 0 1 0)
@@ -217,16 +230,16 @@ ird24 0 rd24 dc 0 trrandom(2 {tick} 0 1 0)
 rrd24 rd24 0 1
 iru24 0 ru24 dc 0 trrandom(2 {tick} 0 1 0)
 rru24 ru24 0 1
-bdown20 xdut.xline2.n0 xdut.xline2.tail i = {idown}*v(rd20)*midswing(v(xdut.xline2.n0), v(xdut.xline2.tail), v(vdd))*gatehigh(v(xdut.xline2.n4), v(xdut.xline2.tail), v(vdd))
-bdown21 xdut.xline2.n1 xdut.xline2.tail i = {idown}*v(rd21)*midswing(v(xdut.xline2.n1), v(xdut.xline2.tail), v(vdd))*gatehigh(v(xdut.xline2.n0), v(xdut.xline2.tail), v(vdd))
-bdown22 xdut.xline2.n2 xdut.xline2.tail i = {idown}*v(rd22)*midswing(v(xdut.xline2.n2), v(xdut.xline2.tail), v(vdd))*gatehigh(v(xdut.xline2.n1), v(xdut.xline2.tail), v(vdd))
-bdown23 xdut.xline2.n3 xdut.xline2.tail i = {idown}*v(rd23)*midswing(v(xdut.xline2.n3), v(xdut.xline2.tail), v(vdd))*gatehigh(v(xdut.xline2.n2), v(xdut.xline2.tail), v(vdd))
-bdown24 xdut.xline2.n4 xdut.xline2.tail i = {idown}*v(rd24)*midswing(v(xdut.xline2.n4), v(xdut.xline2.tail), v(vdd))*gatehigh(v(xdut.xline2.n3), v(xdut.xline2.tail), v(vdd))
-bup20   vdd xdut.xline2.n0 i = {iup}*v(ru20)*midswing(v(xdut.xline2.n0), v(xdut.xline2.tail), v(vdd))*(1 - gatehigh(v(xdut.xline2.n4), v(xdut.xline2.tail), v(vdd)))
-bup21   vdd xdut.xline2.n1 i = {iup}*v(ru21)*midswing(v(xdut.xline2.n1), v(xdut.xline2.tail), v(vdd))*(1 - gatehigh(v(xdut.xline2.n0), v(xdut.xline2.tail), v(vdd)))
-bup22   vdd xdut.xline2.n2 i = {iup}*v(ru22)*midswing(v(xdut.xline2.n2), v(xdut.xline2.tail), v(vdd))*(1 - gatehigh(v(xdut.xline2.n1), v(xdut.xline2.tail), v(vdd)))
-bup23   vdd xdut.xline2.n3 i = {iup}*v(ru23)*midswing(v(xdut.xline2.n3), v(xdut.xline2.tail), v(vdd))*(1 - gatehigh(v(xdut.xline2.n2), v(xdut.xline2.tail), v(vdd)))
-bup24   vdd xdut.xline2.n4 i = {iup}*v(ru24)*midswing(v(xdut.xline2.n4), v(xdut.xline2.tail), v(vdd))*(1 - gatehigh(v(xdut.xline2.n3), v(xdut.xline2.tail), v(vdd)))
+bdown20 xdut.xlines.n0_2 xdut.xlines.tail_2 i = {idown}*v(rd20)*midswing(v(xdut.xlines.n0_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n4_2), v(xdut.xlines.tail_2), v(vdd))
+bdown21 xdut.xlines.n1_2 xdut.xlines.tail_2 i = {idown}*v(rd21)*midswing(v(xdut.xlines.n1_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n0_2), v(xdut.xlines.tail_2), v(vdd))
+bdown22 xdut.xlines.n2_2 xdut.xlines.tail_2 i = {idown}*v(rd22)*midswing(v(xdut.xlines.n2_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n1_2), v(xdut.xlines.tail_2), v(vdd))
+bdown23 xdut.xlines.n3_2 xdut.xlines.tail_2 i = {idown}*v(rd23)*midswing(v(xdut.xlines.n3_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n2_2), v(xdut.xlines.tail_2), v(vdd))
+bdown24 xdut.xlines.n4_2 xdut.xlines.tail_2 i = {idown}*v(rd24)*midswing(v(xdut.xlines.n4_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n3_2), v(xdut.xlines.tail_2), v(vdd))
+bup20   vdd xdut.xlines.n0_2 i = {iup}*v(ru20)*midswing(v(xdut.xlines.n0_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n4_2), v(xdut.xlines.tail_2), v(vdd)))
+bup21   vdd xdut.xlines.n1_2 i = {iup}*v(ru21)*midswing(v(xdut.xlines.n1_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n0_2), v(xdut.xlines.tail_2), v(vdd)))
+bup22   vdd xdut.xlines.n2_2 i = {iup}*v(ru22)*midswing(v(xdut.xlines.n2_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n1_2), v(xdut.xlines.tail_2), v(vdd)))
+bup23   vdd xdut.xlines.n3_2 i = {iup}*v(ru23)*midswing(v(xdut.xlines.n3_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n2_2), v(xdut.xlines.tail_2), v(vdd)))
+bup24   vdd xdut.xlines.n4_2 i = {iup}*v(ru24)*midswing(v(xdut.xlines.n4_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n3_2), v(xdut.xlines.tail_2), v(vdd)))
 
 .control
 set num_threads=1
@@ -241,7 +254,7 @@ set count  = 16
 set tick   = 100e-12
 
 * ------------------------------------------------------------------ window
-save timed timed_act vdd xtimed.tail
+save timed timed_act vdd xtimed.tail_1
 tran 10p 60n
 let half = 0.5*v(vdd)[0]
 let tact = -1
@@ -253,7 +266,7 @@ if tact le 0 or window le 0
   echo "noise: no window"
   quit 1
 end
-meas tran vtail avg v(xtimed.tail) from=$&tact to=$&tend
+meas tran vtail avg v(xtimed.tail_1) from=$&tact to=$&tend
 let supply = v(vdd)[0]
 set window = $&window
 * act stays up 6 ns longer than one line's eight laps, and the plates are held
@@ -271,7 +284,7 @@ alter vuptail dc = $&vtail
 * ------------------------------------------------------------------ pull-down bias
 delete all
 op
-let freetail = v(xfree.tail)
+let freetail = v(xfree.tail_1)
 alter vdowntail dc = $&freetail
 set freetail = $&freetail
 

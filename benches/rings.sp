@@ -17,10 +17,14 @@ cws1 startb 0 1f
 cws2 start  0 2f
 
 * ------------------------------------------------------------------ rings
-xslow start 0 slow vdd 0 vernier_ring_slow
-xfast start vdd fast vdd 0 vernier_ring_fast
+xrings start 0 slow start vdd fast vdd 0 vernier_rings
 
-* counter and catch inputs as loads
+* ------------------------------------------------------------------ loads
+* Counter and catch inputs. The ring pair's own configuration lists no flops,
+* so their netlists come in here; where the flops are cells, signoff drops
+* these copies and simulates its own.
+.include ../build/netlist/count_flop.spice
+.include ../build/netlist/catch_flop.spice
 xls slow 0 0 lsq lsb vdd 0 count_flop
 xlf fast 0 0 lfq lfb vdd 0 count_flop
 xlc slow fast 0 lcq vdd 0 catch_flop

@@ -75,8 +75,7 @@ xrs3 rstart rsb 0   0   sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=
 xrs4 rstart rsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 cwr1 rsb    0 1f
 cwr2 rstart 0 2f
-xrslow rstart 0 rslow vdd 0 vernier_ring_slow
-xrfast rstart vdd rfast vdd 0 vernier_ring_fast
+xralone rstart 0 rslow rstart vdd rfast vdd 0 vernier_rings
 xlrs rslow 0 0 lrsq lrsb vdd 0 count_flop
 xlrf rfast 0 0 lrfq lrfb vdd 0 count_flop
 
@@ -257,7 +256,7 @@ foreach index $phases
   alterparam phase = $delay
   reset
   delete all
-  save vdd met ovf c0 c1 c2 c3 c4 c5 c6 c7 xdut.fastb xdut.slow xdut.eq xdut.xfast.n4 xdut.fen
+  save vdd met ovf c0 c1 c2 c3 c4 c5 c6 c7 xdut.fastb xdut.slow xdut.eq xdut.xrings.fast_n4 xdut.fen
   * From zero every inverter output starts high for a moment, so the stops
   * wait for the end of reset.
   stop when v(met) > 0.5 when time > 4n
@@ -347,7 +346,7 @@ foreach index $phases
       meas tran tmet when v(met)=half rise=1 td=4n
       let from = tmet - 0.6*$t1
       meas tran tcmp when v(xdut.fastb)=half rise=1 td=$&from
-      meas tran tn4  when v(xdut.xfast.n4)=half rise=1 td=$&tcmp
+      meas tran tn4  when v(xdut.xrings.fast_n4)=half rise=1 td=$&tcmp
       meas tran ten  when v(xdut.fen)=half fall=1 td=$&tcmp
     end
     let stop_margin = tn4 - ten
@@ -423,7 +422,8 @@ foreach size 1 2
   reset
   delete all
   save vdd xcmp.xlaps1.q3 xcmp.xlaps1.q4 xcmp.xlaps1.q5 xcmp.xlaps1.q6 xcmp.xlaps2.q3 xcmp.xlaps2.q4 xcmp.xlaps2.q5 xcmp.xlaps2.q6
-  tran $step 400n
+  * 64 laps of the extracted lines take about 480 ns at slow
+  tran $step 560n
   let half = 0.5*v(vdd)[0]
   foreach bit 3 4 5 6
     let a$bit = -1

@@ -67,8 +67,7 @@ xrs3 rstart rsb 0   0   sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=
 xrs4 rstart rsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 cwr1 rsb    0 1f
 cwr2 rstart 0 2f
-xrslow rstart 0 rslow vdd 0 vernier_ring_slow
-xrfast rstart vdd rfast vdd 0 vernier_ring_fast
+xralone rstart 0 rslow rstart vdd rfast vdd 0 vernier_rings
 xlrs rslow 0 0 lrsq lrsb vdd 0 count_flop
 xlrf rfast 0 0 lrfq lrfb vdd 0 count_flop
 

@@ -140,8 +140,21 @@ first three decisions. KLU gave no gain: the previous deck at a 0.1 ns step
 had used 680 s of CPU time, more than the whole run with the default solver,
 when it was stopped.
 
+A later try took the 0.5 Ohm series resistor out of the supply, so that vdd
+is the ideal source's own node, and used the gear method at tt, vid =
+0.55 V (three runs each, at 1.2 V and 27 C and at 1.08 V and -40 C). With a
+0.5 ns maximum step the run at 1.08 V and -40 C stopped with 'timestep too
+small' at 1.177 us, naming xcore.laps1, after 270 CPU s. The other runs, at
+0.5 ns and at 0.25 ns, had used about 560 CPU s each without ending, more
+than the 488 s of the bench's settings, and were stopped.
+
 4. Whole CI
 -----------
+
+A clean-clone run of .ci/run of the commit with the settling fix of the
+design notes (4.7) and the fast-ring size comments ended green in 3593 s
+(60 minutes) of wall time. Its report was
+not kept, so its figures are not quoted anywhere.
 
 A clean-clone run of .ci/run of the commit that moves the msb bench back
 outside CI, with the wider ring stages, took 4886 s (81 minutes) of wall

@@ -664,3 +664,98 @@ and its fix, in the order it was met.
    of the calibration takes it up. The cause was the arbiter's output logic,
    now changed together with such a delay (note 3.27).
 
+
+6. Drawn cells
+--------------
+
+6.1 GDS cell named after its folder
+   Saving the ring pair as build/layout/vernier_rings named the GDS cell
+   after the whole path. The layout script now runs in the output folder and
+   saves and writes each cell by its bare name.
+
+6.2 Stale view under a new drawing
+   LVS of the ring pair reported vdd and vss shorted. Magic's load reopened
+   the .mag of the previous run, and the script drew over it, so an old
+   full-height dummy gate stayed in the cell. The script deletes the old view
+   before it loads the cell.
+
+6.3 Ring dummy PMOS not dropped
+   LVS found one PMOS too many in the ring pair. The dummy PMOS shared its
+   gate with the NMOS dummy on vss, so it was not a shorted dummy. The dummy
+   gates are now split, each tied to its own rail, and LVS drops both.
+
+6.4 Metal 1 end cap on single contacts
+   The kit's KLayout deck reported 14 errors of M1.c1 on the 0.3 and 0.6 um
+   devices of the ring pair, whose single contacts had no metal 1 end cap.
+   Metal 1 now runs 0.05 um past each contact's end.
+
+6.5 Well enclosure, gate notch and via spacing in the delay-line pair
+   NW.e: the n-well enclosed the n-tap strip by 0.2 um at the cell ends,
+   under the 0.24 um rule, so the strip was pulled in to 0.3 um from the
+   well edge. Gat.b: a 0.045 um poly notch stood between the 2 um gate end of
+   the tap inverter's NMOS and its gate contact pad, which now starts on the
+   gate poly. V1.c1: via 1 sat 0.03 um from the shield ends (rule 0.05 um),
+   so the routing channel moved up by 0.05 um.
+
+6.6 Coupling between the two rings
+   With the two rings' metal 2 tracks side by side, matching nodes coupled by
+   up to 3.1 fF. The rings pulled each other's laps together, and T2 - T1 of
+   the extracted pair read 4.9 ps (0.18 %). A grounded metal 2 shield between
+   every two tracks brought it back to 40.5 ps at T2 = 2.96 ns, and narrowing
+   the gate poly across the channel to 0.2 um cut the remaining gate-to-gate
+   coupling (T2 = 2.90 ns at tt).
+
+6.7 Coupling and length mismatch between the two delay lines
+   With the two lines' tracks side by side, matching tracks coupled by up to
+   2 fF (tail_1 to tail_2 by 2.8 fF). The skew at 0.9 mV fell from 109 to
+   30 ps, an offset of about 3 mV, and lines_polarity failed. Every metal 2
+   track and column gap now has a vss shield towards the other line. The
+   start gate's PMOS drain strip of line 1 was then 0.84 um longer than line
+   2's, which made n0_1 0.2 to 0.35 fF heavier and gave 80 to 150 ps of skew
+   (28 ps of margin at fast). Both strips now reach line 1's track, and gate
+   strips and twin tracks are matched in length the same way. The first
+   column had no neighbour, worth 13 ps of skew, so a dummy strip set tied to
+   the supplies now sits beside it.
+
+6.8 Limiter drains floating while the lines are idle
+   On the extracted delay-line pair, the conversion at slow with vid = -0.7 V
+   (signoff sim run conv_dr_slow) read decide_clocks 16: decision 1 was taken
+   0.46 mV from its settled value, over the quarter LSB of 0.44 mV. While act
+   is low each limiter's drain (tail) floats. The limiter whose gate sits low
+   is in subthreshold, so a step of the top plates pushes its tail below
+   ground through the gate-drain capacitance (to -152 mV at slow), and with
+   the extracted 10 fF on tail it recovers over tens of ns and couples back
+   into the floating plate. A bench of the pair alone at slow with 0.56 V
+   between the gates showed 367 uV of drift between 30 and 59.5 ns. Each line
+   now has an idle clamp, a minimum NMOS from tail to vss driven by an
+   inverter of its act, so tail sits at vss until the comparison starts. The
+   same bench then drifts by 2.9 uV.
+
+6.9 Coupling between the rings across the columns
+   After the track shields of note 6.6, the drain strips of stage k of both
+   rings still faced each other across the 1.6 um column pitch. The two rings
+   coupled by 7.9 fF in all (0.3 to 0.8 fF between matching nodes), and the
+   tdc bench at slow on the extracted rings (run dr1) read count errors of
+   11.3 counts and no ovf just beyond the range: near a coincidence the rings
+   pulled each other's laps together, which both bent the count against the
+   phase and moved T2 - T1 of the bare pair from 47.8 to 40.3 ps. The same run
+   with every coupling capacitor between the rings moved to ground read 0.85
+   counts where the extracted rings read 2.36. A vss metal 1 shield now runs
+   between every two columns (pitch 1.8 um), which cut the coupling to
+   2.2 fF and the worst count error at slow to 2.48 counts (run dr2). Most
+   of what was left came from the gate poly straps of neighbouring columns,
+   which face each other under the metal 1 shields, and the rest from one
+   ring's metal 1 lines crossing the other ring's metal 2 tracks (about
+   0.011 fF a crossing). A grounded poly strip now runs under each column
+   shield, and a line that passes under a track of the other ring drops to
+   poly there. The rings then couple by 0.315 fF in all and by 0.020 fF at
+   most between matching nodes, and the count error at slow reads 1.06
+   counts (run vr_fix). Without the pull, T2 - T1 of the bare pair reads
+   53.9, 56.7 and 55.8 ps at tt, slow and fast.
+
+6.10 Comparator part of the tdc bench ended before 64 laps
+   The extracted lines run a lap in 7.45 ns at slow (bench lines), and the
+   comparator takes 62.8 ns for eight laps against 39.3 ns on the schematic
+   (comparator bench), so the bench's 400 ns comparison
+   ended before the lap counters reached 64 laps and the part stopped with
+   "comparator not measured". The comparison now runs 560 ns.

@@ -420,3 +420,79 @@ applies the corner. The capacitance run reads the current of vcmt through the
 top switch, which at slow (1.08 V, -40 C, ss) has the least gate drive at
 0.6 V; a current that divides there would scale every bit alike and leave the
 ratio of C10 unchanged, but this cause has not been checked by a run.
+
+5. Drawn cells
+--------------
+
+The comparator's delay lines and the TDC's rings are drawn as the two cells
+delay_lines and vernier_rings by scripts/layout/madtdc_layout.tcl, and every
+bench of signoff/madtdc.toml that holds them simulates their extraction
+(capacitance only). The cases met while drawing are listed below with the
+run that covers each, and the design notes (section 6) give the steps.
+
+.. list-table:: Cases met while drawing
+   :header-rows: 1
+   :widths: 30 30 25 15
+
+   * - Case
+     - Fix
+     - Test or run
+     - Status
+   * - Side by side, the two lines' tracks coupled by up to 2.8 fF
+       (tail_1 to tail_2) and the pair read an offset of about 3 mV.
+     - vss shields between the lines' tracks and column gaps, matched strip
+       lengths and a dummy column at the edge (design notes, 6.7).
+     - lines_polarity of signoff/delay_lines.toml at every corner.
+     - fixed
+   * - The two rings coupled by 7.9 fF, which pulled their laps together
+       near a coincidence: 11.3 counts of error at slow, no ovf just past
+       the range.
+     - vss metal 1 and poly shields between the columns and poly jumpers
+       where a line passes under the other ring's track: 0.315 fF in all,
+       0.020 fF at most between matching nodes (design notes, 6.9).
+     - tdc bench at every corner; ring_step of signoff/vernier_rings.toml.
+     - fixed
+   * - With the extracted 10 to 14 fF on the limiter drains, a drain that
+       floats while the line is idle recovered over tens of ns and moved
+       the top plates by 0.46 mV: decision 1 read unsettled at slow.
+     - Idle clamp of each limiter drain to vss while act is low (design
+       notes, 6.8).
+     - conversion bench at slow; a bench of the pair alone reads 2.9 uV of
+       drift instead of 367 uV.
+     - fixed
+   * - The extracted lines are slower than on the schematic, so a 64-lap
+       comparison outlasted the tdc bench's 400 ns.
+     - The comparator part of the tdc bench runs 560 ns (design notes,
+       6.10).
+     - tdc bench part 5 at slow.
+     - fixed
+
+The extracted wiring of the two cells is much larger than the schematic's
+estimates of 1 fF on a ring node and 0.5 fF on a limiter drain. The table
+gives the capacitance of each net to everything else, summed over the
+extracted netlist (signoff extract of both configurations, capacitance only).
+
+.. list-table:: Extracted capacitance of the drawn cells (fF)
+   :header-rows: 1
+
+   * - Cell
+     - Ring nodes n0 to n4
+     - Other nets
+     - Wiring in all
+   * - delay_lines
+     - 8.9, 6.6, 6.2, 11.7, 11.3 in each line
+     - tail 14.3, act 9.3, tapb 6.5, idle 4.4, top 4.3 and 3.8
+     - 164.0
+   * - vernier_rings
+     - slow 15.5, 15.1, 7.7, 7.8, 13.1; fast 14.9, 15.1, 7.8, 7.7, 12.9
+     - start 6.0 and 6.8, en 6.9 and 5.2, tapb 6.5
+     - 190.0
+
+The heavier nodes make the comparator slower and the rings' laps longer.
+The comparator's decision time at ±0.9 mV reads 62.8 ns at slow and 39.8 ns
+at fast on the extracted pair, against 39.3 and 26.5 ns on the schematic, all
+under the 80 ns limit, and T2 of the bare ring pair reads 3.11, 3.39 and
+3.12 ns at tt, slow and fast (signoff/vernier_rings.toml), against 2.66,
+2.85 and 2.71 ns on the schematic. T2 at tt is therefore a little above the
+plan's 2 to 3 ns. The rows that T2 bounds (tdc_step, tdc_range and the
+calibration time) are met, so the ring lengths were not changed.

@@ -21,8 +21,7 @@ xmp_r2a r2m  actb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p p
 xmp_r2b run2 end2 r2m vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------------ delay lines
-xline1 topp run1 ring1 vdd vss starved_line
-xline2 topn run2 ring2 vdd vss starved_line
+xlines topp run1 ring1 topn run2 ring2 vdd vss delay_lines
 
 * ------------------------------------------------------------------ lap counters
 xlaps1 ring1 actb laps1 laps0 end1 vdd vss lap_counter

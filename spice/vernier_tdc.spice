@@ -14,8 +14,7 @@
 * carries 3.6 um of 0.615 um start-gate devices; 1 um on rst, which only
 * resets; 2 um series PMOS, as en rises once a measurement, at the end of
 * reset.
-xslow out_fast rst  slow vdd vss vernier_ring_slow
-xfast lag      fen  fast vdd vss vernier_ring_fast
+xrings out_fast rst slow lag fen fast vdd vss vernier_rings
 
 xmn_h1 fen rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_h2 fen met vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u

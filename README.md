@@ -20,7 +20,7 @@ controller corrects each conversion with the measured weights.
  vinn ── bootstrap ─ vg ─┘                       │ topp  │ topn
                                            ┌─────▼───────▼─────┐ out_fast  ┌─────────────┐
                                            │ tdc_comparator    ├─out_slow─►│ vernier_tdc │
-                                           │ 2 starved_line,   │           │ 2 rings,    │
+                                           │ delay_lines,      │           │ ring pair,  │
                                            │ 2 lap_counter,    │           │ lap count,  │
                                            │ arbiter           │           │ catch, ovf  │
                                            └──▲───────┬────────┘           └──────┬──────┘
@@ -66,7 +66,9 @@ time and ended in SIGNOFF FAIL on decision_clocks alone, which read 16 at
 fast, 1.08 V, -40 C through a fault of the measurement code, not of the
 circuit (design notes, 4.7); the fixed post step reads 11 from the same run's
 outputs, and a `signoff sim` run of that point with the fix (run conv_fix)
-reads 11. No whole CI run has been made since the fix. The tdc rows match
+reads 11. A clean-clone .ci/run of the commit after the fix then ended
+green in 3593 s (60 minutes) of wall time, so with SIGNOFF OPEN; its report
+was not kept, so the table still shows the earlier run. The tdc rows match
 the `signoff sim` run tdc_w17 of the same design to every printed digit, and
 every other figure matches the CI run before the rings were widened to the
 digits shown. Rows marked open stand in
@@ -149,19 +151,23 @@ at every corner, after every ring stage that carries the ring's edges was made
 
 ## 4 Set-up
 
-The project needs the machine's ngspice 45, xschem, Verilator, Icarus, Yosys,
-OpenSTA, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest, and the
+The project needs the machine's ngspice 45, xschem, Magic, Netgen, KLayout,
+Verilator, Icarus, Yosys, OpenSTA, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest, and the
 sign-off command `signoff`, which judges every row. Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending.
 
 ```
-make sim      # netlists, controller library, power estimate, one conversion at tt
-make test     # controller self-checking bench and the pytest cases
+make sim         # netlists, layouts, controller library, power estimate, one conversion at tt
+make test        # controller self-checking bench and the pytest cases
+make layout      # GDS of delay_lines and vernier_rings in build/layout
+make layout-png  # the layout pictures in doc/img
 ```
 
 .ci/run builds everything from source, runs `make test`, and then
-`signoff run` on each configuration in signoff/. The calibration on
+`signoff run` on each configuration in signoff/: delay_lines.toml and
+vernier_rings.toml sign off the two drawn cells alone (DRC, LVS, extraction
+and one row each), and madtdc.toml the converter. The calibration on
 transistors and the longer sweeps (`make msb`, `make vernier-sweep`, `make
 ring-mismatch`) use benches/long/madtdc_long.toml, and
 `make crossings` runs the block benches at the range crossings of
@@ -176,8 +182,8 @@ benches/long/crossings.toml. None of them is part of CI.
 | rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks of the sign-off rows and the long sweeps |
 | madtdc/ | calibration arithmetic, conversion figures, CDAC capacitance, msb bench |
-| scripts/ | controller synthesis and power estimate |
+| scripts/ | controller synthesis and power estimate, the layout script of the two drawn cells and its picture generator |
 | tests/ | pytest cases, the controller's bench and reset test, planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and CPU times |
+| doc/ | design review, design notes, CPU times, the TDC, and the layout pictures (doc/img) |
 
