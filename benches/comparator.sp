@@ -103,13 +103,14 @@ foreach polarity 1 -1
   reset
   delete all
   save act done lead topp topn vdd
-  tran 20p 77n
+  * act rises at 12 ns, so 100 ns holds a decision well past the 80 ns limit
+  tran 20p 100n
   let half  = 0.5*v(vdd)[0]
   let tact  = -1
   let tdone = -1
   meas tran tact  when v(act)=$&half rise=1
   meas tran tdone when v(done)=$&half rise=1
-  meas tran level find v(lead) at=76n
+  meas tran level find v(lead) at=99n
   meas tran vp    find v(topp) at=11.9n
   meas tran vn    find v(topn) at=11.9n
   let delay = -1

@@ -255,7 +255,8 @@ set tick   = 100e-12
 
 * ------------------------------------------------------------------ window
 save timed timed_act vdd xtimed.tail_1
-tran 10p 60n
+* eight laps of the extracted line take about 60 ns at slow
+tran 10p 120n
 let half = 0.5*v(vdd)[0]
 let tact = -1
 let tend = -1

@@ -457,8 +457,9 @@ let counts_8 = ($k23 - $k13)/$own_delta
 let counts_16 = ($k24 - $k14)/$own_delta
 let counts_32 = ($k25 - $k15)/$own_delta
 let counts_64 = ($k26 - $k16)/$own_delta
-* 2 LSB reference plus three sigma of offset (2.85 mV at tt)
-let max_phase_counts = (2 + 3*2.85/1.758)*counts_per_lsb + $zero_count
+* 2 LSB reference plus three sigma of offset (9.54 mV, ten seeds at tt on
+* the extracted pair)
+let max_phase_counts = (2 + 3*3.18/1.758)*counts_per_lsb + $zero_count
 echo "counts_8 = $&counts_8"
 echo "counts_16 = $&counts_16"
 echo "counts_32 = $&counts_32"
