@@ -66,7 +66,11 @@ xarrayn topn botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 
 xtop topp topn vcmt smpt vdd 0 top_switch
 
 * ------------------------------------------------------------------ comparator
-xdut topp topn act laps1 laps0 lead done out_fast out_slow vdd 0 tdc_comparator
+* The comparator takes its supply from a ramp, because the operating point
+* of the whole deck at full supply fails at the slow corner (design notes,
+* 6.11).
+vtd vdd_td 0 pwl(0 0 2n {vdd})
+xdut topp topn act laps1 laps0 lead done out_fast out_slow vdd_td 0 tdc_comparator
 
 * flop inputs as loads
 xl1 lead     0 0 ql1 qbl1 vdd 0 count_flop
@@ -109,7 +113,7 @@ foreach polarity 1 -1
   let tact  = -1
   let tdone = -1
   meas tran tact  when v(act)=$&half rise=1
-  meas tran tdone when v(done)=$&half rise=1
+  meas tran tdone when v(done)=$&half rise=1 td=$&tact
   meas tran level find v(lead) at=99n
   meas tran vp    find v(topp) at=11.9n
   meas tran vn    find v(topn) at=11.9n

@@ -759,3 +759,12 @@ and its fix, in the order it was met.
    (comparator bench), so the bench's 400 ns comparison
    ended before the lap counters reached 64 laps and the part stopped with
    "comparator not measured". The comparison now runs 560 ns.
+
+6.11 Operating point of the comparator bench at slow
+   With the idle clamps, the operating point of the comparator bench (CDAC
+   arrays, top switch and comparator at full supply) failed at slow in gmin
+   and source stepping ("trouble with node vcmt"), as the calibration path had
+   (note 5.7). The comparator now takes its supply from a 2 ns ramp while the
+   rest starts at its operating point. done can rise for a moment during that
+   ramp, so the decision time is taken from the first rise of done after act.
+   The bench then reads 62.8 ns at slow.
