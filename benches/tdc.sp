@@ -172,9 +172,10 @@ echo "delta_ps = $&delta_ps"
 echo "delta_pct = $&delta_pct"
 echo "fast_high_ns = $&high_ns"
 
-* Without a resolution of at least 0.2 % of T2 the phases would only run into
-* the wrap, so they are left out and their figures are not measured.
-if delta_pct lt 0.2
+* Below 1 % of T2, the floor of tdc_step, the long phases lie past the
+* counter's range and would only run into the wrap for up to an hour, so they
+* are left out and their figures are not measured.
+if delta_pct lt 1
   echo "tdc: no resolution, phases not measured"
   quit 0
 end

@@ -12,7 +12,9 @@ Every simulation of the sign-off is a single-threaded ngspice run. The times
 below are CPU time of the ngspice process (from /usr/bin/time or the process
 table) unless a row gives wall time, and each names the run it comes from.
 Most runs shared the machine's 8 cores with other simulations of the
-project, so they are approximate. Every run is of the schematic.
+project, so they are approximate. The runs of sections 2 to 5 are of the
+schematic, and those of section 6 simulate the extraction of the two drawn
+cells.
 
 2. Runs of the sign-off
 -----------------------
@@ -82,8 +84,8 @@ the number of runs that one `signoff run` makes.
      - signoff sim of the bench rings, 30 samples
 
 The planted fault vernier_sizing reruns the row tdc_step, that is each part
-of the tdc bench at every corner (15 runs), but with no T2 - T1 each run stops
-after the rings alone. The lead_sign fault reruns the controller's Icarus
+of the tdc bench at every corner (15 runs), but with T2 - T1 below 1 % of T2
+each run stops after the rings alone (design notes, 6.12). The lead_sign fault reruns the controller's Icarus
 bench. In the CI run of section 4 both took 186 s of wall time together.
 
 Adding up the earlier CI run of section 4, without the msb bench (CPU time of
@@ -265,3 +267,59 @@ calibration (26 to 30 runs) costs roughly 40 CPU minutes at tt alone and 70
 to 80 at slow under load; at fast each run holds 64 laps, some 1.5 times the
 transistor time of a run at tt. These are estimates from single runs, not
 sums over whole calibrations.
+
+6. Whole CI with the drawn cells
+--------------------------------
+
+A clean-clone run of .ci/run of the commit whose comparator bench ramps its
+supply (design notes, 6.11), the first with the extracted pair in every bench
+that holds it, ran its specification rows in 5786 s (96 minutes) of wall
+time. A place-and-route run of the controller shared the machine, for about
+half an hour at a fair share of two cores and then at the lowest priority. The run was
+stopped in its faults, because the planted ring fault ran its phases into
+the wrap (design notes, 6.12): its four tt parts had run 13 to over 16
+minutes each. The table gives the wall time of each run, from its files,
+with eight simulations on the machine.
+
+.. list-table:: Wall time of the runs on the extracted pair
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time of one run
+     - Start, minutes into the rows
+   * - conversion
+     - 15
+     - 18 to 20 minutes at tt and fast, 32 to 33 at slow (18 at slow,
+       1.2 V and 27 C)
+     - 1 to 34
+   * - comparator
+     - 3
+     - 1 to 2 minutes
+     - 34 to 38
+   * - noise
+     - 3
+     - 44, 56 and 39 minutes at tt, slow and fast
+     - 39 to 40
+   * - offset
+     - 10
+     - 3 to 5 minutes
+     - 40 to 55
+   * - tdc
+     - 15
+     - 10 to 14 minutes, 22 for part 5 at slow
+     - 55 to 83
+   * - settling, sampling, controller_cosim
+     - 9
+     - under 2 minutes
+     - 84 to 91
+
+The runs add up to about 700 minutes, against about 454 CPU minutes of the
+schematic's CI run (section 4). The conversion runs take about 1.8 times as
+long as on the schematic and the noise runs about 1.7 times, because the
+extracted lines run each comparison for longer (comparator delay 48.8 ns at
+tt against 31.6 ns). The sign-off starts the runs in the order of the
+specification's rows, so the noise runs start after the last conversion and
+end the rows. With the fault's early stop, a whole CI of this design is
+expected near 105 minutes on this machine, within the 120 that CI allows but
+with less room than before; section 7 gives the measured run.

@@ -768,3 +768,16 @@ and its fix, in the order it was met.
    rest starts at its operating point. done can rise for a moment during that
    ramp, so the decision time is taken from the first rise of done after act.
    The bench then reads 62.8 ns at slow.
+
+6.12 Planted ring fault ran into the wrap on the extracted rings
+   With every fast-ring device at the slow ring's 0.62 um, the extracted
+   rings still read T2 - T1 of 11.0 to 14.2 ps (0.35 to 0.42 % of T2) at the
+   three corners, because the drawn rings' nodes differ by about 1 fF. That
+   is above the 0.2 % below which the tdc bench left its phases out, so under
+   the fault the parts ran their phases into the wrap at over 270 counts, and
+   in the clean-clone CI run of the drawn cells the four tt parts had run 13
+   to over 16 minutes each while the fault's run went on. The bench now leaves
+   the phases out below 1 % of T2, the floor of tdc_step, where the long
+   phases lie past the counter's range anyway. Under the fault all 15 parts
+   then stop after the rings alone, within about two minutes (signoff run of
+   the faults alone, stopped after the fault's runs).

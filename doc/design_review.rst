@@ -466,6 +466,13 @@ run that covers each, and the design notes (section 6) give the steps.
        6.10).
      - tdc bench part 5 at slow.
      - fixed
+   * - Under the planted ring fault the extracted rings still differ by
+       11 to 14 ps, so the tdc bench ran its phases into the wrap for over
+       16 minutes a part.
+     - The bench leaves the phases out below 1 % of T2, the floor of
+       tdc_step (design notes, 6.12).
+     - fault vernier_sizing of signoff/madtdc.toml.
+     - fixed
 
 The extracted wiring of the two cells is much larger than the schematic's
 estimates of 1 fF on a ring node and 0.5 fF on a limiter drain. The table

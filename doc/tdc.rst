@@ -22,9 +22,20 @@ one stage 10 nm shorter, which sets T2 - T1 to about 40 ps (1.5 % of T2 at
 tt). The difference therefore comes from every stage, and the gate area of
 the devices that carry the ring's edges (1.6 um / 3.2 um, 1.0 and 2.0 um2 a
 device) keeps the mismatch of T2 - T1 under a fifth of its value at every
-corner (design notes, 3.31). Both rings carry the same estimated wire loads. T2 - T1 was first 58 ps,
-and was lowered so that a calibration at tt runs at 32 comparator laps on the
-real CDAC (design notes, 3.22).
+corner (design notes, 3.31). T2 - T1 was first 58 ps, and was lowered so
+that a calibration at tt runs at 32 comparator laps on the real CDAC (design
+notes, 3.22).
+
+Both rings are one drawn cell, vernier_rings, with the stages of the two rings
+interdigitated and vss shields between their columns (design notes, 6.9), and
+every bench of signoff/madtdc.toml that holds the TDC simulates its
+extraction (capacitance only). The extracted ring nodes carry 7.7 to 15.5 fF
+against the schematic's estimate of 1 fF (design review, section 5), so the
+laps are longer: the bare pair of signoff/vernier_rings.toml reads T2 of
+3.109, 3.390 and 3.115 ns and T2 - T1 of 53.9, 56.7 and 55.8 ps (1.73, 1.67
+and 1.79 % of T2) at tt, slow and fast, against 2.66, 2.85 and 2.71 ns and
+about 40 ps on the schematic. Sections 2 and 3 give the schematic's figures
+of the runs named there, and section 6 those of the extracted pair.
 
 The following blocks make up the TDC.
 
@@ -35,8 +46,8 @@ The following blocks make up the TDC.
      - Cell
      - Function
    * - slow and fast ring
-     - vernier_ring_slow, vernier_ring_fast
-     - T2 of 2.72 ns and T1 of 2.68 ns at tt
+     - vernier_rings (drawn)
+     - T2 of 3.109 ns and T1 of 3.055 ns at tt on the extracted pair
    * - lap gates
      - lap_gate, count_flop
      - pass ring edges to a lap counter from the second edge on
@@ -416,6 +427,11 @@ behind one CI run for the first hour and beside another for the second; a
 first run stopped at the bench's 60-minute limit with up to 21 simulations on
 the machine, and the limit is now 180 minutes.
 
+The sweep ran on the schematic with estimated wire loads (run sweep_w18) and
+has not been rerun on the extracted rings, whose longer T2 - T1 (section 1)
+gives fewer counts over the same phases; section 6 gives the extracted pair's
+counts at the phases of the tdc bench.
+
 5. Planted fault
 ----------------
 
@@ -424,4 +440,67 @@ slow ring's 0.62 um. The tdc bench run on a patched copy at tt (with the first
 58 ps rings) measured T2 - T1 of 0 ps, so the row tdc_step read 0 percent
 against its floor, and the bench left the phases out as not measured. The
 [[fault]] entry in signoff/madtdc.toml names that row, and the sign-off runs it
-at every corner.
+at every corner. The patch also draws the fast ring at 0.62 um, and the
+extracted rings under it read T2 - T1 of 11.2, 14.2 and 11.0 ps (0.36, 0.42
+and 0.35 % of T2) at tt, slow and fast, from the drawn rings' small
+difference in node capacitance. Below 1 % of T2 the bench leaves the phases
+out (design notes, 6.12), so each part stops after the rings alone.
+
+6. Extracted pair
+-----------------
+
+The tables give the counts and rows of the tdc bench on the extracted rings
+and delay lines, from the sign-off run of a clean-clone .ci/run of the commit
+whose comparator bench ramps its supply (design notes, 6.11). T2 and T2 - T1
+of the rings alone read 3.114 ns and 53.6 ps at tt, 3.394 ns and 56.5 ps at
+slow, and 3.122 ns and 56.1 ps at fast. Each count is judged less the zero
+count against T2 - T1 of the TDC's own rings in the same part, as in section
+3.
+
+.. list-table:: Rows of the tdc bench on the extracted pair
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - tdc_step (% of T2)
+     - 1.72
+     - 1.67
+     - 1.80
+   * - zero count c0
+     - 2
+     - 3
+     - 2
+   * - tdc_count_error (counts)
+     - 0.66
+     - 1.06
+     - 0.74
+   * - tdc_ovf_in_range / tdc_ovf_beyond
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+   * - tdc_resolution (counts a LSB)
+     - 29.5 at 32 laps
+     - 29.8 at 16 laps
+     - 21.5 at 32 laps
+   * - tdc_range (counts)
+     - 221.3
+     - 224.7
+     - 161.8
+   * - tdc_settle_margin (ns)
+     - 1.31
+     - 0.52
+     - 1.77
+   * - tdc_stop_margin (ns)
+     - 0.255
+     - 0.018
+     - 0.388
+
+The count error at slow rose from 0.61 on the schematic to 1.06 counts, and
+the stop margin at slow fell from 0.032 to 0.018 ns, the thinnest margin of
+the TDC. The coupling between the drawn rings had first set the count error
+at slow to 11.3 counts, until the rings were shielded from each other
+(design notes, 6.9). At fast the controller's lap search stops at 32 laps,
+where the schematic needed 64, because the longer laps of the extracted
+lines give more skew a LSB at each lap count.

@@ -55,63 +55,84 @@ registered at the edge of clock 15.
 
 ## 3 Results
 
-Every figure below comes from the schematic (transistors with junction areas
-and estimated wire loads). Nothing is drawn yet, so no figure comes from an
-extracted layout and none from the model. The corners are tt (1.2 V, 27 C),
-slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff, 1.32 V, 105 C, cap and
-res bcs). Unless a row says otherwise, the figures come from the sign-off run
-of a clean-clone .ci/run of the commit with the wider ring stages (design
-notes, 3.31) and the msb bench outside CI. That run took 81 minutes of wall
-time and ended in SIGNOFF FAIL on decision_clocks alone, which read 16 at
-fast, 1.08 V, -40 C through a fault of the measurement code, not of the
-circuit (design notes, 4.7); the fixed post step reads 11 from the same run's
-outputs, and a `signoff sim` run of that point with the fix (run conv_fix)
-reads 11. A clean-clone .ci/run of the commit after the fix then ended
-green in 3593 s (60 minutes) of wall time, so with SIGNOFF OPEN; its report
-was not kept, so the table still shows the earlier run. The tdc rows match
-the `signoff sim` run tdc_w17 of the same design to every printed digit, and
-every other figure matches the CI run before the rings were widened to the
-digits shown. Rows marked open stand in
-signoff/pending with their reason. The TDC, the range crossings and the design
-review have documents of their own in doc/.
+The comparator's two delay lines and the TDC's two rings are drawn as the
+cells delay_lines and vernier_rings. Every bench that holds them
+(comparator, noise, offset, tdc and conversion) simulates their extraction
+(capacitance only), and every other block is a schematic with junction areas
+and estimated wire loads. No figure comes from the model yet. The corners are
+tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff,
+1.32 V, 105 C, cap and res bcs). Unless a row says otherwise, the figures come
+from the sign-off run of a clean-clone .ci/run of the commit whose comparator
+bench ramps its supply (design notes, 6.11). The column view says whether a figure comes from the schematic
+or from the extracted pair, and a figure in brackets is the same row on the
+schematic, from the clean-clone CI run of the commit with the wider ring
+stages (design notes, 3.31). Rows marked open stand in signoff/pending with
+their reason. The TDC, the range crossings and the design review have
+documents of their own in doc/, and the design review (section 5) gives the
+extracted capacitance of the two cells.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| function_tt, code error at vid -0.7 / 0.0012 / 0.55 V (LSB) | ±2 | 0 / 0 / 0 | | | met |
-| function, same inputs (LSB) | ±2 | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
-| decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | 11 | 11 | 11 | met |
-| supply_current at 1.2 V, 27 C (uA, core + controller 26.1) | < 80 | 41.4 | 40.5 | 43.0 | met |
-| msb_weight, two fixed seeds (LSB) | ±0.25 | +0.065, +0.012 | -0.111, -0.078 | -0.006, +0.006 | met on the schematic, but open: the bench runs outside CI (make msb), because CI with it would end near 125 minutes; figures from the `signoff sim` run named below |
-| comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | 1 | 1 | 1 | met |
-| comparator_delay (ns) | ≤ 80 | 31.6 | 39.3 | 26.5 | met |
-| comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | 0.100 | 0.074 | 0.144 | met |
-| comparator_offset, sigma of 10 seeds (mV) | reported | 1.47 (sample sigma of the ten printed offsets) | | | reported |
-| enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | open, Python model not built |
-| controller_failures / checks (Icarus) | 0 / ≥ 1 | 0 / 33000 | | | met |
-| reset_unknowns (Icarus) | 0 | 0 | | | met |
-| flow_violations, setup and hold slack | | | | | open, flow script not built |
+| row | limit | view | tt | slow | fast | status |
+|---|---|---|---|---|---|---|
+| function_tt and function, code error at vid -0.7 / 0.0012 / 0.55 V (LSB) | ±2 | extracted | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
+| decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | extracted | 11 | 11 | 11 | met |
+| supply_current at 1.2 V, 27 C (uA, core + controller 26.1) | < 80 | extracted | 44.2 (41.4) | 43.3 (40.5) | 45.7 (43.0) | met |
+| msb_weight, two fixed seeds (LSB) | ±0.25 | schematic | +0.065, +0.012 | -0.111, -0.078 | -0.006, +0.006 | met on the schematic, but open: the bench runs outside CI (make msb), because CI with it would end near 125 minutes; figures from the `signoff sim` run named below |
+| comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | extracted | 1 | 1 | 1 | met |
+| comparator_delay (ns) | ≤ 80 | extracted | 48.8 (31.6) | 62.8 (39.3) | 39.7 (26.5) | met |
+| comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | extracted | 0.082 (0.100) | 0.061 (0.074) | 0.115 (0.144) | met |
+| comparator_offset, sigma of 10 seeds (mV) | reported | extracted | 3.18 (1.47) | | | reported |
+| enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | | open, Python model not built |
+| controller_failures / checks (Icarus) | 0 / ≥ 1 | logic | 0 / 33000 | | | met |
+| reset_unknowns (Icarus) | 0 | logic | 0 | | | met |
+| flow_violations, setup and hold slack | | | | | | open, flow script not built |
 
 The project's own rows are listed below.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| settling_margin, act delay less C10 settling (ns) | ≥ 0 | 16.8 | 16.2 | 12.9 |
-| act_hold, act held across clock edges | 1 | 1 | 1 | 1 |
-| act_pulse (ns) | 0 | 0 | 0 | 0 |
-| sample_error, worst of three inputs (LSB) | ±0.5 | 0.059 | 0.096 | 0.004 |
-| tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | 1.51 | 1.44 | 1.59 |
-| tdc_count_error, worst in-range count less c0 less phase/(T2 - T1) | ≤ 2 | 0.51 | 0.61 | 0.66 |
-| tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
-| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | 25.6 at 32 laps | 19.1 at 16 laps | 33.0 at 64 laps |
-| tdc_range, 7 LSB and the zero count at that lap count | ≤ 255 | 178.6 | 135.2 | 228.8 |
-| tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | 0.89 / 0.24 | 0.029 / 0.032 | 1.40 / 0.36 |
-| cosim_code / cosim_decide_clocks | 1434 / 11 | 1434 / 11 | 1434 / 11 | 1434 / 11 |
+| row | limit | view | tt | slow | fast |
+|---|---|---|---|---|---|
+| settling_margin, act delay less C10 settling (ns) | ≥ 0 | schematic | 16.8 | 16.2 | 12.9 |
+| act_hold, act held across clock edges | 1 | schematic | 1 | 1 | 1 |
+| act_pulse (ns) | 0 | schematic | 0 | 0 | 0 |
+| sample_error, worst of three inputs (LSB) | ±0.5 | schematic | 0.059 | 0.096 | 0.004 |
+| tdc_step, T2 - T1 of the rings alone (% of T2) | 1 to 3 | extracted | 1.72 (1.51) | 1.67 (1.44) | 1.80 (1.59) |
+| tdc_count_error, worst in-range count less c0 less phase/(T2 - T1) | ≤ 2 | extracted | 0.66 (0.51) | 1.06 (0.61) | 0.74 (0.66) |
+| tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | extracted | 0 / 1 | 0 / 1 | 0 / 1 |
+| tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | extracted | 29.5 at 32 laps (25.6 at 32) | 29.8 at 16 laps (19.1 at 16) | 21.5 at 32 laps (33.0 at 64) |
+| tdc_range, 2 LSB, three sigma of offset (9.54 mV) and the zero count, at that lap count | ≤ 255 | extracted | 221.3 | 224.7 | 161.8 |
+| tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | extracted | 1.31 / 0.255 (0.89 / 0.24) | 0.52 / 0.018 (0.029 / 0.032) | 1.77 / 0.388 (1.40 / 0.36) |
+| cosim_code / cosim_decide_clocks | 1434 / 11 | schematic | 1434 / 11 | 1434 / 11 | 1434 / 11 |
 
-The largest kickback of the delay lines on the top plates, printed by the
-conversion bench as its own figure, is 16.1 mV at tt, 11.2 mV at slow and
-19.6 mV at fast over the five conversions of each process. Each decision's
-settled value is extrapolated from three samples ahead of act, so the
-kickback does not count as settling (design notes, 4.4).
+The drawn pair changes the figures in the following ways, and every row that
+it touches is still met:
+- The extracted ring nodes of the delay lines carry 6 to 12 fF against the
+  schematic's estimate of 0.5 to 1 fF (design review, section 5), so eight
+  laps take longer and comparator_delay rises by about half, to 62.8 ns at
+  slow against the 80 ns limit. The longer window narrows the band over which
+  the limiters' noise is integrated, so comparator_noise falls by about a
+  fifth.
+- The heavier nodes take more charge a lap, so supply_current rises by 2.7 to
+  2.8 uA at every corner.
+- The sample sigma of the offset over the same ten seeds rises from 1.47 to
+  3.18 mV. Its cause has not been analysed by a run. The TDC's range row now
+  takes three sigma of the extracted figure (9.54 mV), and the largest phase
+  difference still fits with 30 counts to spare at slow.
+- The rings' extracted nodes carry 7.7 to 15.5 fF, so T2 rises to 3.11 ns at
+  tt, a little above the plan's 2 to 3 ns, and T2 - T1 to 54 to 57 ps. The
+  counts a LSB rise at tt and slow, and at fast the controller's lap search
+  now stops at 32 laps instead of 64. The count error at slow rises from
+  0.61 to 1.06 against the limit of 2, and the stop margin at slow falls from
+  0.032 to 0.018 ns, the thinnest margin of the TDC.
+- The largest kickback of the delay lines on the top plates, printed by the
+  conversion bench as its own figure over the five conversions of each
+  process, falls from 16.1, 11.2 and 19.6 mV to 12.6, 6.4 and 10.1 mV at tt,
+  slow and fast, because each limiter drain is now clamped while the line is
+  idle (design notes, 6.8). Each decision's settled value is extrapolated
+  from three samples ahead of act, so the kickback does not count as
+  settling (design notes, 4.4).
+
+The msb bench, the ring mismatch run and the vernier sweep have not been
+rerun on the extracted pair, so their figures below and in the TDC document
+are the schematic's.
 
 Each side of the CDAC holds 1.204 pF at tt, 1.315 pF at cap wcs and 1.094 pF
 at cap bcs, summed from the netlist by tests/test_cdac_netlist.py. The
@@ -132,7 +153,8 @@ section 4). The row stands in signoff/pending
 with these figures. The bench prints each side's capacitance, k, b, c0, the lap count and every count, and
 its row msb_repeat shows that the same measurement in two processes gives the
 same count. The figures come from one `signoff sim` run of the bench msb at
-the three corners, both seeds, on the design of this commit (run msb_w17):
+the three corners, both seeds, on the schematic with the wider ring stages
+before the pairs were drawn (run msb_w17):
 32 laps at tt (23.5 and 22.5 counts a LSB, c0 4 and 1.5), 16 at slow (20 and
 19, c0 2 and 5) and 64 at fast (24.5 and 29, c0 4 and -0.5), with a repeat
 difference of 0 in all six. The capacitance run reads 1.207 pF a side at tt,
@@ -142,8 +164,8 @@ difference of 0 in all six. The capacitance run reads 1.207 pF a side at tt,
 ran three at a time, 24 to 59 minutes of wall time each, with up to 21
 simulations on the machine.
 
-The bare ring pair over 10 mismatch seeds (`make ring-mismatch`, outside CI,
-signoff sim run rm_w17) reads T2 - T1 of 35.6 ps at least, positive in every
+The bare ring pair over 10 mismatch seeds on the schematic (`make
+ring-mismatch`, outside CI, signoff sim run rm_w17) reads T2 - T1 of 35.6 ps at least, positive in every
 seed, with a sample sigma of 5.71 ps at tt, 7.00 ps at slow and 5.77 ps at
 fast, under the 8.0 ps of row ring_delta_sigma (a fifth of the design value)
 at every corner, after every ring stage that carries the ring's edges was made
