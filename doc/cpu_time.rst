@@ -320,6 +320,21 @@ long as on the schematic and the noise runs about 1.7 times, because the
 extracted lines run each comparison for longer (comparator delay 48.8 ns at
 tt against 31.6 ns). The sign-off starts the runs in the order of the
 specification's rows, so the noise runs start after the last conversion and
-end the rows. With the fault's early stop, a whole CI of this design is
-expected near 105 minutes on this machine, within the 120 that CI allows but
-with less room than before; section 7 gives the measured run.
+end the rows.
+
+7. Whole CI of the drawn cells with the fault's early stop
+----------------------------------------------------------
+
+A clean-clone run of .ci/run of the commit that leaves the tdc bench's
+phases out below 1 % of T2 (design notes, 6.12), with nothing else running
+on the machine but a place-and-route run of the controller at the lowest
+priority, ended green in 5686 s (95 minutes) of wall time. delay_lines.toml
+and vernier_rings.toml ended in SIGNOFF PASS, and madtdc.toml in SIGNOFF OPEN
+with only pending rows failing. The specification rows of madtdc.toml took
+5360 s and its two faults 231 s, both caught. Every figure matched the run of
+section 6 to the printed digit. The noise runs started 33 minutes into the
+rows and took 43, 55 and 40 minutes at tt, slow and fast, and the slow noise
+run ended the rows. The conversion runs took 15 to 16 minutes at tt and fast
+and 27 to 28 at slow, the tdc parts 9 to 13 minutes (22 for part 5 at slow)
+and the offset samples 4 to 6 minutes. CI therefore has 25 minutes of room
+on this machine.

@@ -63,7 +63,9 @@ and estimated wire loads. No figure comes from the model yet. The corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff,
 1.32 V, 105 C, cap and res bcs). Unless a row says otherwise, the figures come
 from the sign-off run of a clean-clone .ci/run of the commit whose comparator
-bench ramps its supply (design notes, 6.11). The column view says whether a figure comes from the schematic
+bench ramps its supply (design notes, 6.11), and the clean-clone CI run of the
+commit after it, which ended green in 95 minutes, matched every figure to the
+printed digit (CPU time document, section 7). The column view says whether a figure comes from the schematic
 or from the extracted pair, and a figure in brackets is the same row on the
 schematic, from the clean-clone CI run of the commit with the wider ring
 stages (design notes, 3.31). Rows marked open stand in signoff/pending with
