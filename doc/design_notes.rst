@@ -772,7 +772,9 @@ and its fix, in the order it was met.
 6.12 Planted ring fault ran into the wrap on the extracted rings
    With every fast-ring device at the slow ring's 0.62 um, the extracted
    rings still read T2 - T1 of 11.0 to 14.2 ps (0.35 to 0.42 % of T2) at the
-   three corners, because the drawn rings' nodes differ by about 1 fF. That
+   three corners. The cause is taken to be the drawn rings' node capacitance,
+   which the unpatched extraction shows 0.8 fF lighter over the fast ring's
+   five nodes, but the patched extraction was not read. That
    is above the 0.2 % below which the tdc bench left its phases out, so under
    the fault the parts ran their phases into the wrap at over 270 counts, and
    in the clean-clone CI run of the drawn cells the four tt parts had run 13

@@ -442,8 +442,8 @@ against its floor, and the bench left the phases out as not measured. The
 [[fault]] entry in signoff/madtdc.toml names that row, and the sign-off runs it
 at every corner. The patch also draws the fast ring at 0.62 um, and the
 extracted rings under it read T2 - T1 of 11.2, 14.2 and 11.0 ps (0.36, 0.42
-and 0.35 % of T2) at tt, slow and fast, from the drawn rings' small
-difference in node capacitance. Below 1 % of T2 the bench leaves the phases
+and 0.35 % of T2) at tt, slow and fast, most likely from the drawn rings'
+small difference in node capacitance (design notes, 6.12). Below 1 % of T2 the bench leaves the phases
 out (design notes, 6.12), so each part stops after the rings alone.
 
 6. Extracted pair
