@@ -101,7 +101,8 @@ set release  = $&release
 * ------------------------------------------------------------------ first guess
 * Inputs of 0 and 1 mV on the top plates give the skew of the two lap edges,
 * and the zero of the skew is the first guess. The bracket starts 0.05 mV
-* either side of it and one bisection step halves it.
+* either side of it and widens until the decision changes inside it. Its
+* middle is the offset, within half its width (0.05 mV unless it widened).
 foreach input 0 1
   let volts = $input*1e-3/$transfer
   alterparam step = $&volts
@@ -167,23 +168,6 @@ while $bracketed eq 0
     set low  = $&low
     set high = $&high
   end
-end
-
-* ------------------------------------------------------------------ bisection
-let middle = ($low + $high)/2
-set middle = $&middle
-let volts = middle*1e-3/$transfer
-alterparam step = $&volts
-reset
-delete all
-save lead out_slow vdd
-stop when v(out_slow) > 0.5
-tran 20p 82n
-let level = v(lead)[length(time)-1] gt 0.5*v(vdd)[0]
-if level eq 1
-  set high = $middle
-else
-  set low = $middle
 end
 
 * ------------------------------------------------------------------ figures

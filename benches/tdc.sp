@@ -411,22 +411,46 @@ end
 * ==============================================================================
 * counts a LSB at each lap setting
 * ==============================================================================
-* One 64-lap comparison for each input. The lap counters' outputs give the
-* skew at 8, 16, 32 and 64 laps, the same edges that each lap setting passes
-* to the arbiter.
+* One comparison for each input. The lap counters' outputs give the skew at
+* 8, 16, 32 and 64 laps, the same edges that each lap setting passes to the
+* arbiter. A run stops 2 ns after both lines reach 32 laps, and goes on to 64
+* only while the 1 LSB pair at 32 laps reads under 40, because the 64-lap
+* edges are used only when the controller would select 64 laps.
 alterparam phase = 1
 alterparam lead_at = 1
 alterparam cmp_on = 1
+set need64 = 0
 foreach size 1 2
   let volts = $size*1.758e-3
   alterparam vin = $&volts
   reset
   delete all
   save vdd xcmp.xlaps1.q3 xcmp.xlaps1.q4 xcmp.xlaps1.q5 xcmp.xlaps1.q6 xcmp.xlaps2.q3 xcmp.xlaps2.q4 xcmp.xlaps2.q5 xcmp.xlaps2.q6
+  stop when v(xcmp.xlaps1.q5) > 0.9 when v(xcmp.xlaps2.q5) > 0.9
   * 64 laps of the extracted lines take about 480 ns at slow
   tran $step 560n
+  let past32 = time[length(time)-1] + 2n
+  delete all
+  stop when time > $&past32
+  resume
   let half = 0.5*v(vdd)[0]
-  foreach bit 3 4 5 6
+  set bits = ( 3 4 5 )
+  if $size eq 1
+    let a5 = -1
+    let b5 = -1
+    meas tran a5 when v(xcmp.xlaps1.q5)=half rise=1
+    meas tran b5 when v(xcmp.xlaps2.q5)=half rise=1
+    let pair32 = 2*(abs(b5 - a5)/$own_delta + $zero_count)
+    if a5 gt 0 and b5 gt 0 and pair32 lt 40
+      set need64 = 1
+    end
+  end
+  if $need64 eq 1
+    delete all
+    resume
+    set bits = ( 3 4 5 6 )
+  end
+  foreach bit $bits
     let a$bit = -1
     let b$bit = -1
     meas tran a$bit when v(xcmp.xlaps1.q$bit)=half rise=1
@@ -444,27 +468,29 @@ end
 * polarities, zero count included) reads under 40.
 let pair16 = 2*($k14/$own_delta + $zero_count)
 let pair32 = 2*($k15/$own_delta + $zero_count)
-let laps_selected = 64
-let counts_per_lsb = ($k26 - $k16)/$own_delta
-if pair32 ge 40
-  let laps_selected = 32
-  let counts_per_lsb = ($k25 - $k15)/$own_delta
-end
-if pair16 ge 40
-  let laps_selected = 16
-  let counts_per_lsb = ($k24 - $k14)/$own_delta
-end
 let counts_8 = ($k23 - $k13)/$own_delta
 let counts_16 = ($k24 - $k14)/$own_delta
 let counts_32 = ($k25 - $k15)/$own_delta
-let counts_64 = ($k26 - $k16)/$own_delta
-* 2 LSB reference plus three sigma of offset (9.54 mV, ten seeds at tt on
-* the extracted pair)
-let max_phase_counts = (2 + 3*3.18/1.758)*counts_per_lsb + $zero_count
+let laps_selected = 32
+let counts_per_lsb = counts_32
+if $need64 eq 1
+  let laps_selected = 64
+  let counts_per_lsb = ($k26 - $k16)/$own_delta
+end
+if pair16 ge 40
+  let laps_selected = 16
+  let counts_per_lsb = counts_16
+end
 echo "counts_8 = $&counts_8"
 echo "counts_16 = $&counts_16"
 echo "counts_32 = $&counts_32"
-echo "counts_64 = $&counts_64"
+if $need64 eq 1
+  let counts_64 = ($k26 - $k16)/$own_delta
+  echo "counts_64 = $&counts_64"
+end
+* 2 LSB reference plus three sigma of offset (9.54 mV, ten seeds at tt on
+* the extracted pair)
+let max_phase_counts = (2 + 3*3.18/1.758)*counts_per_lsb + $zero_count
 echo "laps_selected = $&laps_selected"
 echo "counts_per_lsb = $&counts_per_lsb"
 echo "max_phase_counts = $&max_phase_counts"
