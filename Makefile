@@ -111,7 +111,7 @@ $(BUILD)/power/controller.txt: rtl/madtdc_ctrl.sv scripts/controller_power.py \
 # ------------------------------------------------------------------ long sweeps
 LONG := benches/long/madtdc_long.toml
 
-.PHONY: vernier-sweep ring-mismatch msb crossings
+.PHONY: vernier-sweep ring-mismatch msb crossings noise-transient
 
 vernier-sweep: all
 	signoff sim -j 2 $(LONG) vernier_sweep --corner tt,slow
@@ -121,6 +121,9 @@ ring-mismatch: all
 
 msb: all
 	signoff sim -j 2 $(LONG) msb --corner tt,slow,fast
+
+noise-transient: all
+	signoff sim $(LONG) noise_transient --corner tt
 
 CROSSINGS := benches/long/crossings.toml
 

@@ -3,72 +3,75 @@ noise: comparator input-referred noise, limiters and delay-line jitter
 * noise.sp                       comparator input-referred noise estimate
 * ==============================================================================
 
-.include ../spice/lap_counter.spice
-.include ../spice/tdc_comparator.spice
-
-* Method. ngspice has no periodic noise analysis, so the figure is an estimate
-* from .noise, in two parts that add as rms.
+* Method. ngspice has no periodic noise analysis and its devices are silent in
+* transient, so the figure is an estimate from .noise, in two parts that add
+* as rms. Transients of the lines give only the comparison window, the edge
+* slews and durations and the time gain.
 *
-* Limiters. A transient of line 1 of a delay_lines pair gives the comparison
-* window T (act to the eighth lap) and the mean level of its common source
-* node. A held line
-* has that node forced through a sensing source, so the sensed current noise is
-* the limiter's own. Referred to the top plate through the limiter gm, it is
-* weighted by sinc(pi f T)^2 and integrated from 10 kHz, below which drift is
-* taken out by calibration. Two lines add.
+* Window and gain. Two delay_lines pairs run on ideal top plates at +vid and
+* -vid (vid split equally between the lines), with act rising at 1 ns, as in
+* a conversion comparison (8 laps, laps1 = laps0 = 0). The window T runs from
+* act to the eighth output edge. The time gain is the change of the skew at
+* the eighth edge over the change of the input, in ps a mV.
 *
-* Jitter. .noise gives the drain current noise of a ring pull-down (input high,
-* output forced at mid swing, common source node forced where the stage carries
-* the limiter current) and of a pull-up (input low, output at mid swing). Their
-* mean densities over the band from 1/T to 1/(2 tick) size seeded trrandom
-* sources, one for every pull-down and pull-up of both lines. Each is switched
-* on only while its node is between its rails and its stage input selects that
-* device, because a device that carries no current makes next to no noise and
-* a stationary source on a held node overstates the top-plate noise many times.
-* The devices are silent in transient, so these sources are the only noise
-* there, and their draws follow the seed of the run.
-* Each source holds a level for one tick (100 ps), a fraction of a starved
-* falling edge, which reads the integrated noise a few percent low.
-* One transient runs the comparator on the CDAC arrays through a sequence of
-* comparisons at alternating inputs of about 0.9 mV. A fit of the lap-edge skew
-* at 8 laps on the measured top-plate input gives the gain, and the spread
-* about the fit, divided by the gain, is the jitter's input-referred share.
-* Flicker noise of the ring devices and the limiters' noise inside the ring are
-* left out of this part. The limiters' noise is in the first part.
+* Limiters. A held line has its common source node forced through a sensing
+* source at the mean level of that node over the window, so the sensed
+* current noise is the limiter's own. Referred to the top plate through the
+* limiter gm, it is weighted by sinc(pi f T)^2 and integrated from 10 kHz,
+* below which drift is taken out by calibration. Two lines add.
+*
+* Ring jitter. .noise gives the output noise density of a ring node at its
+* switching point: n1 held at mid swing through a bias inductor with its
+* input high (pull-down on, common source node forced where the stage carries
+* the limiter current), and n2 at mid swing with its input low (pull-up on).
+* The inductor only sets the operating point, so above a few kHz the node is
+* free and its noise is that of the stage and its load. The noise an edge
+* collects is the change of the node voltage over the edge duration te (from
+* the input's mid-swing crossing to the output's), whose variance is the
+* density weighted by 4 sin(pi f te)^2 and integrated from 1/T. Every edge
+* then moves by sigma_t = v_rms/slew, with the slew taken at mid swing in the
+* transient. The edges of all five nodes of both lines up to the eighth lap
+* add in power (falling edges with the pull-down density, rising ones with
+* the pull-up density), which gives the skew sigma. n0, the start gate, takes
+* the same densities, although its falling edge passes two stacked devices
+* at about half the slew of n1, which likely overstates its share. Divided by
+* the time gain it is the jitter's input-referred share. Noise below 1/T,
+* which moves every edge of a comparison alike, is left out, and so are the
+* limiters' noise inside the ring (it is in the first part) and the lap
+* counters. The calibration's comparisons at 16 to 64 laps gain time with the
+* lap count and jitter only with its root, so their share is smaller.
 
-.param vcmt   = 0.6
-.param vcm    = 0.45
-.param cu     = 2.35f
-.param tau    = 0.5n
-.param edge   = 0.1n
-.param run    = 0
-.param period = 60n
-.param step   = 1m
-.param tick   = 1n
-.param idown  = 0
-.param iup    = 0
-
-* smooth windows: a node between its rails, and a stage input above mid swing
-.func midswing(x, low, high) {0.5*(tanh((x - low - 0.05)/0.02) - tanh((x - high + 0.05)/0.02))}
-.func gatehigh(x, low, high) {0.5*(1 + tanh((x - 0.5*(low + high))/0.02))}
+.param vcmt = 0.6
+.param vid  = 2m
 
 * ------------------------------------------------------------------ supplies
-vdd     vdd      0 {vdd}
-vcmtsrc vcmt_src 0 {vcmt}
-rcmt    vcmt_src vcmt 50
-ccmt    vcmt     0    10p
+vdd vdd 0 {vdd}
 
 * ==============================================================================
-* .noise part: lone lines on an ideal top plate
+* transient: two pairs at +vid and -vid
+* ==============================================================================
+vact act_src 0 pwl(0 0 1n 0 1.1n {vdd})
+ract act_src lines_act 200
+
+vplus1  plus_top1  0 {vcmt + vid/2}
+vplus2  plus_top2  0 {vcmt - vid/2}
+vminus1 minus_top1 0 {vcmt - vid/2}
+vminus2 minus_top2 0 {vcmt + vid/2}
+
+xplus  plus_top1  lines_act plus1  plus_top2  lines_act plus2  vdd 0 delay_lines
+xminus minus_top1 lines_act minus1 minus_top2 lines_act minus2 vdd 0 delay_lines
+
+* lap counter clock inputs as loads
+cplus1  plus1  0 5f
+cplus2  plus2  0 5f
+cminus1 minus1 0 5f
+cminus2 minus2 0 5f
+
+* ==============================================================================
+* .noise: lone lines on an ideal top plate
 * ==============================================================================
 vtop  top  0 dc {vcmt} ac 1
 vidle idle 0 0
-vacts acts 0 pwl(0 0 1n 0 1.1n {vdd*(1 - run)})
-rat   acts timed_act 200
-
-xtimed top timed_act timed top timed_act timed_twin vdd 0 delay_lines
-ctimed timed 0 5f
-ctimed_twin timed_twin 0 5f
 
 * The idle clamps of line 1 are held off by forcing their gates low, as
 * during a comparison, because a clamp on would sink the forced tail.
@@ -77,169 +80,41 @@ vnoclamp_free xfree.idle_1 0 0
 vnoclamp_down xdown.idle_1 0 0
 vnoclamp_up   xup.idle_1   0 0
 
-* limiter: common source node forced and sensed
+* ------------------------------------------------------------------ limiter
 xheld top idle held top idle held_twin vdd 0 delay_lines
-cheld held 0 5f
+cheld      held      0 5f
 cheld_twin held_twin 0 5f
 vforce force 0 0.5
 vsense xheld.tail_1 force 0
 hsense sense 0 vsense 1e5
 
-* pull-down: n1 at mid swing, common source node free, for its level
+* ------------------------------------------------------------------ pull-down level
+* n1 at mid swing, common source node free, for its level
 xfree top idle free top idle free_twin vdd 0 delay_lines
-cfree free 0 5f
+cfree      free      0 5f
 cfree_twin free_twin 0 5f
 vcrossfree xfree.n1_1 0 0.9
 
-* pull-down: n1 at mid swing, common source node forced at the free level
+* ------------------------------------------------------------------ pull-down
+* n1 at mid swing through the bias inductor, common source node forced at
+* the free level. Both bias inductors are 1 uH in the transient, because at
+* 1 H it stopped with 'timestep too small' at its first step, and are set to
+* 1 H before .noise.
 xdown top idle down top idle down_twin vdd 0 delay_lines
-cdown down 0 5f
+cdown      down      0 5f
 cdown_twin down_twin 0 5f
 vdowntail  xdown.tail_1 0 0.5
 vcrossdown crossdown 0 dc 0.9 ac 1
-vsensedown xdown.n1_1 crossdown 0
-hsensedown sensedown 0 vsensedown 1e5
+ldown      xdown.n1_1 crossdown 1u
 
-* pull-up: n2 at mid swing while n1 sits low
+* ------------------------------------------------------------------ pull-up
+* n2 at mid swing through the bias inductor while n1 sits low
 xup top idle up top idle up_twin vdd 0 delay_lines
-cup up 0 5f
+cup      up      0 5f
 cup_twin up_twin 0 5f
 vuptail  xup.tail_1 0 0.5
 vcrossup crossup 0 dc 0.9 ac 1
-vsenseup xup.n2_1 crossup 0
-hsenseup senseup 0 vsenseup 1e5
-
-* ==============================================================================
-* transient part: comparator on the CDAC arrays
-* ==============================================================================
-
-* ------------------------------------------------------------------ controls
-* Each period: top plates released, input step on the bottom plates, act for
-* the comparison, then the plates held at vcmt again for about 10 ns.
-vsmpt smpt_src 0 pulse({vdd} {vdd*(1-run)} 2n {edge} {edge} {period-11n} {period})
-vact  act_src  0 pulse(0 {vdd*run} 6n {edge} {edge} {period-16n} {period})
-rsmpt smpt_src smpt 200
-ract  act_src  act  200
-rlaps1 laps1 0 1k
-rlaps0 laps0 0 1k
-
-* ------------------------------------------------------------------ CDAC sides
-* The input alternates in sign from one period to the next.
-vbpa botp_src botp_mid pulse(0 {run*step/2} 3n {2*edge} {2*edge} {period-12n} {2*period})
-vbpb botp_mid 0        pulse({vcm} {vcm - run*step/2} {period+3n} {2*edge} {2*edge} {period-12n} {2*period})
-vbna botn_src botn_mid pulse(0 {-run*step/2} 3n {2*edge} {2*edge} {period-12n} {2*period})
-vbnb botn_mid 0        pulse({vcm} {vcm + run*step/2} {period+3n} {2*edge} {2*edge} {period-12n} {2*period})
-
-rp10 botp_src botp10 {tau/(240*cu)}
-rp9  botp_src botp9  {tau/(128*cu)}
-rp8  botp_src botp8  {tau/(64*cu)}
-rp7  botp_src botp7  {tau/(36*cu)}
-rp6  botp_src botp6  {tau/(20*cu)}
-rp5  botp_src botp5  {tau/(11*cu)}
-rp4  botp_src botp4  {tau/(6*cu)}
-rp3  botp_src botp3  {tau/(3*cu)}
-rp2  botp_src botp2  {tau/(2*cu)}
-rp1  botp_src botp1  {tau/cu}
-rp0  botp_src botp0  {tau/cu}
-
-rn10 botn_src botn10 {tau/(240*cu)}
-rn9  botn_src botn9  {tau/(128*cu)}
-rn8  botn_src botn8  {tau/(64*cu)}
-rn7  botn_src botn7  {tau/(36*cu)}
-rn6  botn_src botn6  {tau/(20*cu)}
-rn5  botn_src botn5  {tau/(11*cu)}
-rn4  botn_src botn4  {tau/(6*cu)}
-rn3  botn_src botn3  {tau/(3*cu)}
-rn2  botn_src botn2  {tau/(2*cu)}
-rn1  botn_src botn1  {tau/cu}
-rn0  botn_src botn0  {tau/cu}
-
-xarrayp topp botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 cdac_array
-xarrayn topn botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 cdac_array
-
-* ------------------------------------------------------------------ top plates
-xtop topp topn vcmt smpt vdd 0 top_switch
-
-* ------------------------------------------------------------------ comparator
-xdut topp topn act laps1 laps0 lead done out_fast out_slow vdd 0 tdc_comparator
-
-* flop inputs as loads
-xl1 lead     0 0 ql1 qbl1 vdd 0 count_flop
-xl2 done     0 0 ql2 qbl2 vdd 0 count_flop
-xl3 out_fast 0 0 ql3 qbl3 vdd 0 count_flop
-xl4 out_slow 0 0 ql4 qbl4 vdd 0 count_flop
-
-* ------------------------------------------------------------------ random clock
-* trrandom draws a new level only at a time-step breakpoint, so this pulse
-* places one at the start of every tick.
-vtick tick 0 pulse(0 1 0 {tick/10} {tick/10} {tick*0.4} {tick})
-rtick tick 0 1k
-
-* ------------------------------------------------------------------ ring noise, line 1
-* Unit random levels are currents into 1 Ohm, because trrandom voltage sources
-* stopped the transient next to the sensing sources of the .noise part.
-ird10 0 rd10 dc 0 trrandom(2 {tick} 0 1 0)
-rrd10 rd10 0 1
-iru10 0 ru10 dc 0 trrandom(2 {tick} 0 1 0)
-rru10 ru10 0 1
-ird11 0 rd11 dc 0 trrandom(2 {tick} 0 1 0)
-rrd11 rd11 0 1
-iru11 0 ru11 dc 0 trrandom(2 {tick} 0 1 0)
-rru11 ru11 0 1
-ird12 0 rd12 dc 0 trrandom(2 {tick} 0 1 0)
-rrd12 rd12 0 1
-iru12 0 ru12 dc 0 trrandom(2 {tick} 0 1 0)
-rru12 ru12 0 1
-ird13 0 rd13 dc 0 trrandom(2 {tick} 0 1 0)
-rrd13 rd13 0 1
-iru13 0 ru13 dc 0 trrandom(2 {tick} 0 1 0)
-rru13 ru13 0 1
-ird14 0 rd14 dc 0 trrandom(2 {tick} 0 1 0)
-rrd14 rd14 0 1
-iru14 0 ru14 dc 0 trrandom(2 {tick} 0 1 0)
-rru14 ru14 0 1
-bdown10 xdut.xlines.n0_1 xdut.xlines.tail_1 i = {idown}*v(rd10)*midswing(v(xdut.xlines.n0_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n4_1), v(xdut.xlines.tail_1), v(vdd))
-bdown11 xdut.xlines.n1_1 xdut.xlines.tail_1 i = {idown}*v(rd11)*midswing(v(xdut.xlines.n1_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n0_1), v(xdut.xlines.tail_1), v(vdd))
-bdown12 xdut.xlines.n2_1 xdut.xlines.tail_1 i = {idown}*v(rd12)*midswing(v(xdut.xlines.n2_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n1_1), v(xdut.xlines.tail_1), v(vdd))
-bdown13 xdut.xlines.n3_1 xdut.xlines.tail_1 i = {idown}*v(rd13)*midswing(v(xdut.xlines.n3_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n2_1), v(xdut.xlines.tail_1), v(vdd))
-bdown14 xdut.xlines.n4_1 xdut.xlines.tail_1 i = {idown}*v(rd14)*midswing(v(xdut.xlines.n4_1), v(xdut.xlines.tail_1), v(vdd))*gatehigh(v(xdut.xlines.n3_1), v(xdut.xlines.tail_1), v(vdd))
-bup10   vdd xdut.xlines.n0_1 i = {iup}*v(ru10)*midswing(v(xdut.xlines.n0_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n4_1), v(xdut.xlines.tail_1), v(vdd)))
-bup11   vdd xdut.xlines.n1_1 i = {iup}*v(ru11)*midswing(v(xdut.xlines.n1_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n0_1), v(xdut.xlines.tail_1), v(vdd)))
-bup12   vdd xdut.xlines.n2_1 i = {iup}*v(ru12)*midswing(v(xdut.xlines.n2_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n1_1), v(xdut.xlines.tail_1), v(vdd)))
-bup13   vdd xdut.xlines.n3_1 i = {iup}*v(ru13)*midswing(v(xdut.xlines.n3_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n2_1), v(xdut.xlines.tail_1), v(vdd)))
-bup14   vdd xdut.xlines.n4_1 i = {iup}*v(ru14)*midswing(v(xdut.xlines.n4_1), v(xdut.xlines.tail_1), v(vdd))*(1 - gatehigh(v(xdut.xlines.n3_1), v(xdut.xlines.tail_1), v(vdd)))
-
-* ------------------------------------------------------------------ ring noise, line 2
-ird20 0 rd20 dc 0 trrandom(2 {tick} 0 1 0)
-rrd20 rd20 0 1
-iru20 0 ru20 dc 0 trrandom(2 {tick} 0 1 0)
-rru20 ru20 0 1
-ird21 0 rd21 dc 0 trrandom(2 {tick} 0 1 0)
-rrd21 rd21 0 1
-iru21 0 ru21 dc 0 trrandom(2 {tick} 0 1 0)
-rru21 ru21 0 1
-ird22 0 rd22 dc 0 trrandom(2 {tick} 0 1 0)
-rrd22 rd22 0 1
-iru22 0 ru22 dc 0 trrandom(2 {tick} 0 1 0)
-rru22 ru22 0 1
-ird23 0 rd23 dc 0 trrandom(2 {tick} 0 1 0)
-rrd23 rd23 0 1
-iru23 0 ru23 dc 0 trrandom(2 {tick} 0 1 0)
-rru23 ru23 0 1
-ird24 0 rd24 dc 0 trrandom(2 {tick} 0 1 0)
-rrd24 rd24 0 1
-iru24 0 ru24 dc 0 trrandom(2 {tick} 0 1 0)
-rru24 ru24 0 1
-bdown20 xdut.xlines.n0_2 xdut.xlines.tail_2 i = {idown}*v(rd20)*midswing(v(xdut.xlines.n0_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n4_2), v(xdut.xlines.tail_2), v(vdd))
-bdown21 xdut.xlines.n1_2 xdut.xlines.tail_2 i = {idown}*v(rd21)*midswing(v(xdut.xlines.n1_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n0_2), v(xdut.xlines.tail_2), v(vdd))
-bdown22 xdut.xlines.n2_2 xdut.xlines.tail_2 i = {idown}*v(rd22)*midswing(v(xdut.xlines.n2_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n1_2), v(xdut.xlines.tail_2), v(vdd))
-bdown23 xdut.xlines.n3_2 xdut.xlines.tail_2 i = {idown}*v(rd23)*midswing(v(xdut.xlines.n3_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n2_2), v(xdut.xlines.tail_2), v(vdd))
-bdown24 xdut.xlines.n4_2 xdut.xlines.tail_2 i = {idown}*v(rd24)*midswing(v(xdut.xlines.n4_2), v(xdut.xlines.tail_2), v(vdd))*gatehigh(v(xdut.xlines.n3_2), v(xdut.xlines.tail_2), v(vdd))
-bup20   vdd xdut.xlines.n0_2 i = {iup}*v(ru20)*midswing(v(xdut.xlines.n0_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n4_2), v(xdut.xlines.tail_2), v(vdd)))
-bup21   vdd xdut.xlines.n1_2 i = {iup}*v(ru21)*midswing(v(xdut.xlines.n1_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n0_2), v(xdut.xlines.tail_2), v(vdd)))
-bup22   vdd xdut.xlines.n2_2 i = {iup}*v(ru22)*midswing(v(xdut.xlines.n2_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n1_2), v(xdut.xlines.tail_2), v(vdd)))
-bup23   vdd xdut.xlines.n3_2 i = {iup}*v(ru23)*midswing(v(xdut.xlines.n3_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n2_2), v(xdut.xlines.tail_2), v(vdd)))
-bup24   vdd xdut.xlines.n4_2 i = {iup}*v(ru24)*midswing(v(xdut.xlines.n4_2), v(xdut.xlines.tail_2), v(vdd))*(1 - gatehigh(v(xdut.xlines.n3_2), v(xdut.xlines.tail_2), v(vdd)))
+lup      xup.n2_1 crossup 1u
 
 .control
 set num_threads=1
@@ -250,44 +125,136 @@ option sparse
 * again under these options.
 reset
 
-set count  = 16
-set tick   = 100e-12
-
-* ------------------------------------------------------------------ window
-save timed timed_act vdd xtimed.tail_1
-* eight laps of the extracted line take about 60 ns at slow
-tran 10p 120n
-let half = 0.5*v(vdd)[0]
-let tact = -1
-let tend = -1
-meas tran tact when v(timed_act)=$&half rise=1
-meas tran tend when v(timed)=$&half rise=8
-let window = tend - tact
-if tact le 0 or window le 0
-  echo "noise: no window"
+* ------------------------------------------------------------------ lines
+save vdd lines_act plus1 plus2 minus1 minus2 plus_top1 plus_top2 minus_top1 minus_top2
+save xplus.tail_1 xplus.tail_2
+save xplus.n0_1 xplus.n1_1 xplus.n2_1 xplus.n3_1 xplus.n4_1
+save xplus.n0_2 xplus.n1_2 xplus.n2_2 xplus.n3_2 xplus.n4_2
+* eight laps of the extracted line take about 63 ns at slow
+tran 10p 85n
+let supply = v(vdd)[0]
+let half   = 0.5*supply
+let tact   = -1
+let tp1    = -1
+let tp2    = -1
+let tm1    = -1
+let tm2    = -1
+meas tran tact when v(lines_act)=$&half rise=1
+meas tran tp1 when v(plus1)=$&half rise=8
+meas tran tp2 when v(plus2)=$&half rise=8
+meas tran tm1 when v(minus1)=$&half rise=8
+meas tran tm2 when v(minus2)=$&half rise=8
+if tact le 0 or tp1 le tact or tp2 le tact or tm1 le tact or tm2 le tact
+  echo "noise: lines did not finish eight laps"
   quit 1
 end
-meas tran vtail avg v(xtimed.tail_1) from=$&tact to=$&tend
-let supply = v(vdd)[0]
+let window = (tp1 + tp2 + tm1 + tm2)/4 - tact
+let input  = (v(plus_top1)[0] - v(plus_top2)[0]) - (v(minus_top1)[0] - v(minus_top2)[0])
+let gain_ps_per_mv = ((tp2 - tp1) - (tm2 - tm1))/input*1e9
+meas tran tail1 avg v(xplus.tail_1) from=$&tact to=$&tp1
+meas tran tail2 avg v(xplus.tail_2) from=$&tact to=$&tp2
+let vtail = (tail1 + tail2)/2
+
+* ------------------------------------------------------------------ edges
+* Duration and mid-swing slew of every ring edge of both lines of xplus up
+* to the eighth lap. Node k follows node k - 1, and n0 follows n4 a lap
+* later on its falling edge, or act on its first.
+let edges = 0
+let duration = vector(200)*0
+let slew     = vector(200)*0
+let falling  = vector(200)*0
+let owner    = vector(200)*0
+foreach line 1 2
+  let level = (supply + tail$line)/2
+  set level = $&level
+  let tend  = -1
+  meas tran tend when v(xplus.n3_$line)=$level rise=8
+  if tend le tact
+    echo "noise: line $line did not finish eight laps"
+    quit 1
+  end
+  set prev = 4
+  foreach node 0 1 2 3 4
+    let rate = deriv(v(xplus.n{$node}_$line))
+    let lap = 1
+    while lap le 8
+      foreach down 1 0
+        if $down eq 1
+          set sense = fall
+        else
+          set sense = rise
+        end
+        let tout = -1
+        meas tran tout when v(xplus.n{$node}_$line)=$level $sense=$&lap
+        if tout gt 0 and tout le tend
+          let tin  = -1
+          let dvdt = 0
+          let before = lap
+          if $down eq 1 and $node eq 0
+            let before = lap - 1
+          end
+          if before lt 1
+            meas tran tin when v(lines_act)=$&half rise=1
+          else
+            if $down eq 1
+              meas tran tin when v(xplus.n{$prev}_$line)=$level rise=$&before
+            else
+              meas tran tin when v(xplus.n{$prev}_$line)=$level fall=$&before
+            end
+          end
+          if tin le 0 or tout le tin
+            echo "noise: no input edge ahead of $sense $&lap of n{$node}_$line"
+            quit 1
+          end
+          meas tran dvdt find rate at=$&tout
+          if abs(dvdt) le 0
+            echo "noise: no slew at $sense $&lap of n{$node}_$line"
+            quit 1
+          end
+          let duration[edges] = tout - tin
+          let slew[edges]     = abs(dvdt)
+          let falling[edges]  = $down
+          let owner[edges]    = $line
+          let edges = edges + 1
+        end
+      end
+      let lap = lap + 1
+    end
+    set prev = $node
+  end
+end
+
+* Up to the eighth rising edge of n3 a line makes 8 laps of four edges and 7
+* of six.
+if edges ne 148
+  echo "noise: $&edges ring edges found, 148 expected"
+  quit 1
+end
 set window = $&window
-* act stays up 6 ns longer than one line's eight laps, and the plates are held
-* for 10 ns between comparisons
-let period = window + 22e-9
-set period = $&period
-set tail = $&vtail
+set gain = $&gain_ps_per_mv
+set edges = $&edges
 let cross = (supply + vtail)/2
 alter vforce dc = $&vtail
 alter vcrossfree dc = $&cross
 alter vcrossdown dc = $&cross
 alter vcrossup dc = $&cross
 alter vuptail dc = $&vtail
+set tail = $&vtail
+set cross = $&cross
 
 * ------------------------------------------------------------------ pull-down bias
 delete all
+alter ldown = 1
+alter lup = 1
 op
 let freetail = v(xfree.tail_1)
 alter vdowntail dc = $&freetail
-set freetail = $&freetail
+let node_down = v(xdown.n1_1)
+let node_up   = v(xup.n2_1)
+if abs(node_down - $cross) gt 1e-3 or abs(node_up - $cross) gt 1e-3
+  echo "noise: ring nodes not at mid swing"
+  quit 1
+end
 
 * ------------------------------------------------------------------ limiter density
 noise v(sense) vtop dec 40 10k 100g
@@ -303,111 +270,94 @@ let area = mean(0.5*(g[1,n-1] + g[0,n-2])*df)*(n-1)
 let limiter_mv = sqrt(2*area)*1e3
 set limiter_mv = $&limiter_mv
 
-* ------------------------------------------------------------------ ring densities
-* Mean current density over the band from 1/T to 1/(2 tick), in A^2/Hz.
-let low  = 1/$window
-let high = 0.5/$tick
-set low  = $&low
-set high = $&high
-noise v(sensedown) vcrossdown dec 20 10meg 100g
-setplot noise3
-let f    = frequency
-let n    = length(f)
-let si   = (onoise_spectrum/1e5)^2
-let band = (f ge $low) * (f le $high)
-let df   = f[1,n-1] - f[0,n-2]
-let inside = band[1,n-1]*band[0,n-2]
-let sdown = mean(0.5*(si[1,n-1] + si[0,n-2])*df*inside)/mean(df*inside)
-set sdown = $&sdown
+* ------------------------------------------------------------------ ring node densities
+noise v(xdown.n1_1) vcrossdown dec 40 1meg 1t
+noise v(xup.n2_1) vcrossup dec 40 1meg 1t
 
-noise v(senseup) vcrossup dec 20 10meg 100g
+* ------------------------------------------------------------------ edge jitter
 setplot noise5
-let f    = frequency
-let n    = length(f)
-let si   = (onoise_spectrum/1e5)^2
-let band = (f ge $low) * (f le $high)
-let df   = f[1,n-1] - f[0,n-2]
-let inside = band[1,n-1]*band[0,n-2]
-let sup  = mean(0.5*(si[1,n-1] + si[0,n-2])*df*inside)/mean(df*inside)
-set sup = $&sup
+let f      = frequency
+let n      = length(f)
+let band   = f ge 1/$window
+let svdown = noise3.onoise_spectrum^2
+let svup   = onoise_spectrum^2
+let df     = f[1,n-1] - f[0,n-2]
+let sum1   = 0
+let sum2   = 0
+let fall_var  = 0
+let rise_var  = 0
+let fall_v2   = 0
+let rise_v2   = 0
+let fall_slew = 0
+let rise_slew = 0
+let fall_count = 0
+let rise_count = 0
+let e = 0
+while e lt $edges
+  let te = tran1.duration[e]
+  let s  = tran1.slew[e]
+  let w  = 4*sin(pi*f*te)^2*band
+  if tran1.falling[e] gt 0.5
+    let g = svdown*w
+  else
+    let g = svup*w
+  end
+  let v2 = mean(0.5*(g[1,n-1] + g[0,n-2])*df)*(n-1)
+  let t2 = v2/(s*s)
+  if tran1.owner[e] lt 1.5
+    let sum1 = sum1 + t2
+  else
+    let sum2 = sum2 + t2
+  end
+  if tran1.falling[e] gt 0.5
+    let fall_var   = fall_var + t2
+    let fall_v2    = fall_v2 + v2
+    let fall_slew  = fall_slew + s
+    let fall_count = fall_count + 1
+  else
+    let rise_var   = rise_var + t2
+    let rise_v2    = rise_v2 + v2
+    let rise_slew  = rise_slew + s
+    let rise_count = rise_count + 1
+  end
+  let e = e + 1
+end
 
-if $sdown le 0 or $sup le 0
-  echo "noise: no ring density"
+if fall_count lt 1 or rise_count lt 1 or sum1 le 0 or sum2 le 0
+  echo "noise: no edge jitter"
   quit 1
 end
 
-* ------------------------------------------------------------------ comparisons
-* A held sample of variance s2 and length tick has the low-frequency density
-* 2 s2 tick, so each source gets s = sqrt(S/(2 tick)).
-let sigmadown = sqrt($sdown/(2*$tick))
-let sigmaup   = sqrt($sup/(2*$tick))
-alterparam idown  = $&sigmadown
-alterparam iup    = $&sigmaup
-alterparam tick   = $tick
-alterparam period = $period
-alterparam run    = 1
-reset
-delete all
-save act topp topn vdd xdut.end1 xdut.end2
-let stop = $count*$period
-tran 20p $&stop
-
-let half  = 0.5*v(vdd)[0]
-let count = $count
-let skew  = vector(count)
-let vid   = vector(count)
-let k = 0
-while k lt count
-  let rank = k + 1
-  let t0   = -1
-  let t1   = -1
-  let t2   = -1
-  meas tran t0 when v(act)=$&half rise=$&rank
-  meas tran t1 when v(xdut.end1)=$&half rise=$&rank
-  meas tran t2 when v(xdut.end2)=$&half rise=$&rank
-  let late = t0 + $period - 16e-9
-  if t0 le 0 or t1 le t0 or t2 le t0 or t1 gt late or t2 gt late
-    echo "noise: comparison $&rank did not finish"
-    quit 1
-  end
-  let before = t0 - 0.1e-9
-  meas tran vp find v(topp) at=$&before
-  meas tran vn find v(topn) at=$&before
-  let skew[k] = (t2 - t1)*1e12
-  let vid[k]  = (vp - vn)*1e3
-  let k = k + 1
-end
-
-* ------------------------------------------------------------------ fit
-let mv    = mean(vid)
-let ms    = mean(skew)
-let dv    = vid - mv
-let ds    = skew - ms
-let slope = mean(dv*ds)/mean(dv*dv)
-let rest  = ds - slope*dv
-let spread_ps  = sqrt(mean(rest*rest)*count/(count - 2))
-let jitter_mv  = spread_ps/abs(slope)
-* one line's share of the skew spread
-let jitter_ps  = spread_ps/sqrt(2)
-let input_mv   = sqrt($limiter_mv^2 + jitter_mv^2)
-let window_ns  = $window*1e9
-let gain_ps_per_mv = abs(slope)
-let vid_mv     = mean(abs(vid))
-
 * ------------------------------------------------------------------ figures
-if slope gt 0 and $limiter_mv gt 0 and spread_ps gt 0
+let skew_sigma_ps  = sqrt(sum1 + sum2)*1e12
+let jitter_ps      = sqrt((sum1 + sum2)/2)*1e12
+let jitter_mv      = skew_sigma_ps/$gain
+let input_mv       = sqrt($limiter_mv^2 + jitter_mv^2)
+let fall_edge_ps   = sqrt(fall_var/fall_count)*1e12
+let rise_edge_ps   = sqrt(rise_var/rise_count)*1e12
+let fall_noise_mv  = sqrt(fall_v2/fall_count)*1e3
+let rise_noise_mv  = sqrt(rise_v2/rise_count)*1e3
+let fall_slew_v_per_ns = fall_slew/fall_count*1e-9
+let rise_slew_v_per_ns = rise_slew/rise_count*1e-9
+let edges_per_line = $edges/2
+let window_ns      = $window*1e9
+
+if $gain gt 0 and $limiter_mv gt 0
   echo "input_mv = $&input_mv"
   echo "limiter_mv = $limiter_mv"
   echo "jitter_mv = $&jitter_mv"
   echo "jitter_ps = $&jitter_ps"
-  echo "skew_sigma_ps = $&spread_ps"
-  echo "gain_ps_per_mv = $&gain_ps_per_mv"
-  echo "vid_mv = $&vid_mv"
-  echo "comparisons = $count"
+  echo "skew_sigma_ps = $&skew_sigma_ps"
+  echo "gain_ps_per_mv = $gain"
+  echo "edges_per_line = $&edges_per_line"
+  echo "fall_edge_ps = $&fall_edge_ps"
+  echo "rise_edge_ps = $&rise_edge_ps"
+  echo "fall_noise_mv = $&fall_noise_mv"
+  echo "rise_noise_mv = $&rise_noise_mv"
+  echo "fall_slew_v_per_ns = $&fall_slew_v_per_ns"
+  echo "rise_slew_v_per_ns = $&rise_slew_v_per_ns"
   echo "window_ns = $&window_ns"
   echo "tail_v = $tail"
-  echo "down_density = $sdown"
-  echo "up_density = $sup"
 else
   echo "noise: no result"
   quit 1
