@@ -58,10 +58,18 @@ the number of runs that one `signoff run` makes.
        minutes of wall time at slow in a CI run.
      - signoff sim of the bench tdc (build/signoff/madtdc.sim.tdc at slow,
        build/signoff/tdc_h_tt and tdc_h_fast), from the runs' files
-   * - noise, .noise part and 16 comparisons with ring noise sources
+   * - noise, .noise estimate of limiters and ring jitter
      - 3
-     - 20.5 minutes at tt, 27.0 at slow
-     - signoff sim of the bench noise
+     - 32, 32 and 30 s at tt, slow and fast (extracted pair)
+     - /usr/bin/time of signoff sim of the bench noise (run noise_n1,
+       section 8)
+   * - noise_transient, .noise part and 16 comparisons with ring noise
+       sources (make noise-transient)
+     - outside CI
+     - 20.5 minutes at tt, 27.0 at slow on the schematic; 35.7 minutes at
+       tt on the extracted pair
+     - signoff sim of the bench noise before section 8; run
+       noise_transient_t1
    * - offset on the cdac_array cells, one mismatch sample
      - 10
      - about 84 s
@@ -338,3 +346,76 @@ run ended the rows. The conversion runs took 15 to 16 minutes at tt and fast
 and 27 to 28 at slow, the tdc parts 9 to 13 minutes (22 for part 5 at slow)
 and the offset samples 4 to 6 minutes. CI therefore has 25 minutes of room
 on this machine.
+
+8. Noise bench
+--------------
+
+The noise bench took its ring jitter from 16 transient comparisons with
+seeded noise sources until it was changed to a .noise estimate (design notes,
+3.32). The transient method is kept outside CI as the bench noise_transient
+(make noise-transient). The table gives the cost of a run on the extracted
+pair before and after. The times after are CPU seconds from /usr/bin/time of
+signoff sim of the bench at one corner (run noise_n1, extraction included),
+with two to four other simulations on the machine. The transient rerun at tt
+(run noise_transient_t1) ran niced beside them.
+
+.. list-table:: Cost of one noise run, extracted pair
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - transient comparisons, wall time in the CI run of section 7
+     - 43 minutes
+     - 55 minutes
+     - 40 minutes
+   * - transient comparisons, run noise_transient_t1
+     - 2142 CPU s (35.9 minutes of wall time)
+     -
+     -
+   * - .noise estimate, run noise_n1
+     - 32.0 CPU s
+     - 31.7 CPU s
+     - 30.3 CPU s
+
+Each run of the .noise estimate spends about 28 s in the 85 ns transient of
+the two delay-line pairs and a few seconds in the operating point and the
+three noise analyses. The figures of the same runs are given in the table
+below (mV rms unless a unit is given).
+
+.. list-table:: Figures of the noise bench, extracted pair
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - input_mv, transient comparisons (CI run of section 7; tt also
+       noise_transient_t1)
+     - 0.082
+     - 0.061
+     - 0.115
+   * - jitter share, transient comparisons
+     - 0.015
+     - 0.015
+     - 0.032
+   * - input_mv, .noise estimate (noise_n1)
+     - 0.243
+     - 0.155
+     - 0.395
+   * - limiter share, .noise estimate
+     - 0.080
+     - 0.059
+     - 0.110
+   * - jitter share, .noise estimate
+     - 0.229
+     - 0.144
+     - 0.380
+   * - time gain, .noise estimate (ps a mV)
+     - 166
+     - 281
+     - 108
+
+The two methods differ in the jitter share by a factor of 10 to 15, and the
+design notes (3.32) give the comparison.

@@ -254,7 +254,8 @@ and its fix, in the order it was met.
    the five lone lines of the .noise part and the 40 sources are evaluated at
    every time point. This is open. The levers are a random source that needs
    no breakpoints and fewer lone lines, because 16 comparisons is already the
-   fewest that give a stable spread.
+   fewest that give a stable spread. The comparisons were later replaced by
+   a .noise estimate of the jitter (note 3.32).
 
 3.22 Calibration ran at 64 laps at tt
    With T2 - T1 at 58 ps, the first transistor calibration at tt (msb bench,
@@ -462,6 +463,74 @@ and its fix, in the order it was met.
    T1 - (T2 - T1) to settle before the equality sample, so tdc_settle_margin
    at slow fell from 0.11 to 0.029 ns. It is the thinnest margin of the TDC,
    and no mismatch run covers it.
+
+3.32 Noise bench over its CPU time on the extracted pair
+   With the extracted delay lines the noise bench took 43, 55 and 40 minutes
+   at tt, slow and fast in the clean-clone CI run (CPU time document,
+   section 7), because its ring jitter came from 16 transient comparisons on
+   the CDAC arrays with seeded trrandom sources (note 3.21). The jitter share
+   is now an estimate from .noise as well. .noise gives the output noise
+   density of a ring node held at mid swing through a bias inductor, with its
+   pull-down on (n1) and with its pull-up on (n2). The voltage change that
+   this noise makes over an edge's duration (input crossing to output
+   crossing), divided by the edge's mid-swing slew, is its time error. Short
+   transients of two delay-line pairs at +2 and -2 mV give the duration and
+   slew of every edge of both lines up to the eighth lap (74 a line), the
+   window and the time gain. The edge errors add in power and are referred to
+   the input through the gain. The limiters' share is computed as before. A
+   bias inductor of 1 H stopped the transient at its first step with
+   'timestep too small', so it is 1 uH there and is set to 1 H before .noise.
+   The bench now takes about 30 CPU s a corner, and the transient method runs
+   outside CI (make noise-transient, a stretch row of
+   benches/long/madtdc_long.toml).
+
+   The table compares the two methods on the extracted pair. The transient
+   figures at tt are from the run of make noise-transient (signoff sim run
+   noise_transient_t1, 2142 CPU s) and those at slow and fast from the
+   clean-clone CI run named in the README. The .noise figures are from
+   signoff sim run noise_n1 of the bench noise.
+
+   .. list-table:: comparator_noise by method, extracted pair (mV rms)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - input_mv, transient comparisons
+        - 0.082
+        - 0.061
+        - 0.115
+      * - jitter share, transient comparisons
+        - 0.015
+        - 0.015
+        - 0.032
+      * - input_mv, .noise estimate
+        - 0.243
+        - 0.155
+        - 0.395
+      * - jitter share, .noise estimate
+        - 0.229
+        - 0.144
+        - 0.380
+      * - limiter share, .noise estimate
+        - 0.080
+        - 0.059
+        - 0.110
+
+   The limiter shares agree, and the transient rerun at tt read 0.082 mV in
+   all again, with a skew sigma of 2.3 ps at a gain of 154 ps a mV. The
+   .noise estimate reads a skew sigma of 38, 40 and 41 ps (gain 166, 281 and
+   108 ps a mV), so its jitter share is 10 to 15 times the transient's. A
+   hand check from the transient bench's own densities at tt (1.85e-24 and
+   1.06e-23 A2/Hz for pull-down and pull-up) and the extracted node's
+   11.2 fF gives about 1.8 and 2.1 ps an edge, or about 24 ps of skew over
+   74 edges a line, which sides with the .noise estimate. Why the seeded
+   sources move the edges less has not been traced by a run. The estimate
+   also gives the start gate's stacked pull-down the density of n1, which
+   likely overstates its share, so the figures are taken as an upper bound.
+   comparator_noise stays met at every corner, with the least margin at fast
+   (0.395 mV against 0.5 mV).
 
 4. Whole converter
 ------------------
