@@ -21,25 +21,25 @@ noise: comparator input-referred noise, limiters and delay-line jitter
 * below which drift is taken out by calibration. Two lines add.
 *
 * Ring jitter. .noise gives the output noise density of a ring node at its
-* switching point: n1 held at mid swing through a bias inductor with its
+* switching point, held at mid swing through a bias inductor: n1 with its
 * input high (pull-down on, common source node forced where the stage carries
-* the limiter current), and n2 at mid swing with its input low (pull-up on).
-* The inductor only sets the operating point, so above a few kHz the node is
-* free and its noise is that of the stage and its load. The noise an edge
-* collects is the change of the node voltage over the edge duration te (from
-* the input's mid-swing crossing to the output's), whose variance is the
-* density weighted by 4 sin(pi f te)^2 and integrated from 1/T. Every edge
-* then moves by sigma_t = v_rms/slew, with the slew taken at mid swing in the
-* transient. The edges of all five nodes of both lines up to the eighth lap
-* add in power (falling edges with the pull-down density, rising ones with
-* the pull-up density), which gives the skew sigma. n0, the start gate, takes
-* the same densities, although its falling edge passes two stacked devices
-* at about half the slew of n1, which likely overstates its share. Divided by
-* the time gain it is the jitter's input-referred share. Noise below 1/T,
-* which moves every edge of a comparison alike, is left out, and so are the
-* limiters' noise inside the ring (it is in the first part) and the lap
-* counters. The calibration's comparisons at 16 to 64 laps gain time with the
-* lap count and jitter only with its root, so their share is smaller.
+* the limiter current), n2 with its input low (pull-up on), and the start
+* gate's n0 with act high and n4 forced high (stacked pull-down on) or low
+* (feedback pull-up on). The inductor only sets the operating point, so above
+* a few kHz the node is free and its noise is that of the stage and its load.
+* The noise an edge collects is the change of the node voltage over the edge
+* duration te (from the input's mid-swing crossing to the output's), whose
+* variance is the density weighted by 4 sin(pi f te)^2 and integrated from
+* 1/T. Every edge then moves by sigma_t = v_rms/slew, with the slew taken at
+* mid swing in the transient. The edges of all five nodes of both lines up to
+* the eighth lap add in power, which gives the skew sigma. n0 takes its own
+* densities, and n1 to n4 take those of n1 on falling edges and of n2 on
+* rising ones. Divided by the time gain, the skew sigma is the jitter's
+* input-referred share. Noise below 1/T, which moves every edge of a
+* comparison alike, is left out, and so are the limiters' noise inside the
+* ring (it is in the first part) and the lap counters. The calibration's
+* comparisons at 16 to 64 laps gain time with the lap count and jitter only
+* with its root, so their share is smaller.
 
 .param vcmt = 0.6
 .param vid  = 2m
@@ -116,6 +116,23 @@ vuptail  xup.tail_1 0 0.5
 vcrossup crossup 0 dc 0.9 ac 1
 lup      xup.n2_1 crossup 1u
 
+* ------------------------------------------------------------------ start gate
+* n0 at mid swing through bias inductors with act high, line 1 with n4
+* forced high (stacked pull-down on), line 2 with n4 forced at the low level
+* (feedback pull-up on)
+vstartact start_act 0 {vdd}
+xstart top start_act start top start_act start_twin vdd 0 delay_lines
+cstart      start      0 5f
+cstart_twin start_twin 0 5f
+vstarthigh   xstart.n4_1 0 {vdd}
+vstartlow    xstart.n4_2 0 0.5
+vstarttail1  xstart.tail_1 0 0.5
+vstarttail2  xstart.tail_2 0 0.5
+vcrossstart1 crossstart1 0 dc 0.9 ac 1
+vcrossstart2 crossstart2 0 dc 0.9 ac 1
+lstart1      xstart.n0_1 crossstart1 1u
+lstart2      xstart.n0_2 crossstart2 1u
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -164,6 +181,7 @@ let duration = vector(200)*0
 let slew     = vector(200)*0
 let falling  = vector(200)*0
 let owner    = vector(200)*0
+let stage    = vector(200)*0
 foreach line 1 2
   let level = (supply + tail$line)/2
   set level = $&level
@@ -215,6 +233,7 @@ foreach line 1 2
           let slew[edges]     = abs(dvdt)
           let falling[edges]  = $down
           let owner[edges]    = $line
+          let stage[edges]    = $node
           let edges = edges + 1
         end
       end
@@ -239,6 +258,10 @@ alter vcrossfree dc = $&cross
 alter vcrossdown dc = $&cross
 alter vcrossup dc = $&cross
 alter vuptail dc = $&vtail
+alter vstartlow dc = $&vtail
+alter vstarttail2 dc = $&vtail
+alter vcrossstart1 dc = $&cross
+alter vcrossstart2 dc = $&cross
 set tail = $&vtail
 set cross = $&cross
 
@@ -246,12 +269,17 @@ set cross = $&cross
 delete all
 alter ldown = 1
 alter lup = 1
+alter lstart1 = 1
+alter lstart2 = 1
 op
 let freetail = v(xfree.tail_1)
 alter vdowntail dc = $&freetail
+alter vstarttail1 dc = $&freetail
 let node_down = v(xdown.n1_1)
 let node_up   = v(xup.n2_1)
-if abs(node_down - $cross) gt 1e-3 or abs(node_up - $cross) gt 1e-3
+let node_start1 = v(xstart.n0_1)
+let node_start2 = v(xstart.n0_2)
+if abs(node_down - $cross) gt 1e-3 or abs(node_up - $cross) gt 1e-3 or abs(node_start1 - $cross) gt 1e-3 or abs(node_start2 - $cross) gt 1e-3
   echo "noise: ring nodes not at mid swing"
   quit 1
 end
@@ -273,14 +301,18 @@ set limiter_mv = $&limiter_mv
 * ------------------------------------------------------------------ ring node densities
 noise v(xdown.n1_1) vcrossdown dec 40 1meg 1t
 noise v(xup.n2_1) vcrossup dec 40 1meg 1t
+noise v(xstart.n0_1) vcrossstart1 dec 40 1meg 1t
+noise v(xstart.n0_2) vcrossstart2 dec 40 1meg 1t
 
 * ------------------------------------------------------------------ edge jitter
-setplot noise5
+setplot noise9
 let f      = frequency
 let n      = length(f)
 let band   = f ge 1/$window
 let svdown = noise3.onoise_spectrum^2
-let svup   = onoise_spectrum^2
+let svup   = noise5.onoise_spectrum^2
+let svstartdown = noise7.onoise_spectrum^2
+let svstartup   = onoise_spectrum^2
 let df     = f[1,n-1] - f[0,n-2]
 let sum1   = 0
 let sum2   = 0
@@ -299,8 +331,14 @@ while e lt $edges
   let w  = 4*sin(pi*f*te)^2*band
   if tran1.falling[e] gt 0.5
     let g = svdown*w
+    if tran1.stage[e] lt 0.5
+      let g = svstartdown*w
+    end
   else
     let g = svup*w
+    if tran1.stage[e] lt 0.5
+      let g = svstartup*w
+    end
   end
   let v2 = mean(0.5*(g[1,n-1] + g[0,n-2])*df)*(n-1)
   let t2 = v2/(s*s)

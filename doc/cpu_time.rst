@@ -60,8 +60,8 @@ the number of runs that one `signoff run` makes.
        build/signoff/tdc_h_tt and tdc_h_fast), from the runs' files
    * - noise, .noise estimate of limiters and ring jitter
      - 3
-     - 32, 32 and 30 s at tt, slow and fast (extracted pair)
-     - /usr/bin/time of signoff sim of the bench noise (run noise_n1,
+     - 40, 50 and 38 s at tt, slow and fast (extracted pair)
+     - /usr/bin/time of signoff sim of the bench noise (run noise_n2,
        section 8)
    * - noise_transient, .noise part and 16 comparisons with ring noise
        sources (make noise-transient)
@@ -355,7 +355,7 @@ seeded noise sources until it was changed to a .noise estimate (design notes,
 3.32). The transient method is kept outside CI as the bench noise_transient
 (make noise-transient). The table gives the cost of a run on the extracted
 pair before and after. The times after are CPU seconds from /usr/bin/time of
-signoff sim of the bench at one corner (run noise_n1, extraction included),
+signoff sim of the bench at one corner (run noise_n2, extraction included),
 with two to four other simulations on the machine. The transient rerun at tt
 (run noise_transient_t1) ran niced beside them.
 
@@ -374,14 +374,15 @@ with two to four other simulations on the machine. The transient rerun at tt
      - 2142 CPU s (35.9 minutes of wall time)
      -
      -
-   * - .noise estimate, run noise_n1
-     - 32.0 CPU s
-     - 31.7 CPU s
-     - 30.3 CPU s
+   * - .noise estimate, run noise_n2
+     - 39.5 CPU s
+     - 49.8 CPU s
+     - 37.9 CPU s
 
-Each run of the .noise estimate spends about 28 s in the 85 ns transient of
-the two delay-line pairs and a few seconds in the operating point and the
-three noise analyses. The figures of the same runs are given in the table
+Each run of the .noise estimate spends most of its time in the 85 ns
+transient of the two delay-line pairs (about 28 s at tt in a first version
+with one lone line fewer) and a few seconds in the operating point and the
+five noise analyses. The figures of the same runs are given in the table
 below (mV rms unless a unit is given).
 
 .. list-table:: Figures of the noise bench, extracted pair
@@ -400,22 +401,22 @@ below (mV rms unless a unit is given).
      - 0.015
      - 0.015
      - 0.032
-   * - input_mv, .noise estimate (noise_n1)
-     - 0.243
-     - 0.155
-     - 0.395
+   * - input_mv, .noise estimate (noise_n2)
+     - 0.222
+     - 0.143
+     - 0.356
    * - limiter share, .noise estimate
      - 0.080
      - 0.059
      - 0.110
    * - jitter share, .noise estimate
-     - 0.229
-     - 0.144
-     - 0.380
+     - 0.207
+     - 0.131
+     - 0.339
    * - time gain, .noise estimate (ps a mV)
      - 166
      - 281
      - 108
 
-The two methods differ in the jitter share by a factor of 10 to 15, and the
+The two methods differ in the jitter share by a factor of 9 to 14, and the
 design notes (3.32) give the comparison.

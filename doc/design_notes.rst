@@ -471,8 +471,9 @@ and its fix, in the order it was met.
    the CDAC arrays with seeded trrandom sources (note 3.21). The jitter share
    is now an estimate from .noise as well. .noise gives the output noise
    density of a ring node held at mid swing through a bias inductor, with its
-   pull-down on (n1) and with its pull-up on (n2). The voltage change that
-   this noise makes over an edge's duration (input crossing to output
+   pull-down on and with its pull-up on, for n1 and n2 and for the start
+   gate's n0, whose pull-down is a stack of two devices. The voltage change
+   that this noise makes over an edge's duration (input crossing to output
    crossing), divided by the edge's mid-swing slew, is its time error. Short
    transients of two delay-line pairs at +2 and -2 mV give the duration and
    slew of every edge of both lines up to the eighth lap (74 a line), the
@@ -480,7 +481,7 @@ and its fix, in the order it was met.
    the input through the gain. The limiters' share is computed as before. A
    bias inductor of 1 H stopped the transient at its first step with
    'timestep too small', so it is 1 uH there and is set to 1 H before .noise.
-   The bench now takes about 30 CPU s a corner, and the transient method runs
+   The bench now takes 38 to 50 CPU s a corner, and the transient method runs
    outside CI (make noise-transient, a stretch row of
    benches/long/madtdc_long.toml).
 
@@ -488,7 +489,7 @@ and its fix, in the order it was met.
    figures at tt are from the run of make noise-transient (signoff sim run
    noise_transient_t1, 2142 CPU s) and those at slow and fast from the
    clean-clone CI run named in the README. The .noise figures are from
-   signoff sim run noise_n1 of the bench noise.
+   signoff sim run noise_n2 of the bench noise.
 
    .. list-table:: comparator_noise by method, extracted pair (mV rms)
       :header-rows: 1
@@ -506,13 +507,13 @@ and its fix, in the order it was met.
         - 0.015
         - 0.032
       * - input_mv, .noise estimate
-        - 0.243
-        - 0.155
-        - 0.395
+        - 0.222
+        - 0.143
+        - 0.356
       * - jitter share, .noise estimate
-        - 0.229
-        - 0.144
-        - 0.380
+        - 0.207
+        - 0.131
+        - 0.339
       * - limiter share, .noise estimate
         - 0.080
         - 0.059
@@ -520,17 +521,18 @@ and its fix, in the order it was met.
 
    The limiter shares agree, and the transient rerun at tt read 0.082 mV in
    all again, with a skew sigma of 2.3 ps at a gain of 154 ps a mV. The
-   .noise estimate reads a skew sigma of 38, 40 and 41 ps (gain 166, 281 and
-   108 ps a mV), so its jitter share is 10 to 15 times the transient's. A
+   .noise estimate reads a skew sigma of 34, 37 and 36 ps (gain 166, 281 and
+   108 ps a mV), so its jitter share is 9 to 14 times the transient's. A
    hand check from the transient bench's own densities at tt (1.85e-24 and
-   1.06e-23 A2/Hz for pull-down and pull-up) and the extracted node's
-   11.2 fF gives about 1.8 and 2.1 ps an edge, or about 24 ps of skew over
+   1.06e-23 A2/Hz for pull-down and pull-up) and the 11.2 fF of the
+   extracted n1 (from a single .ac run of the held line at tt, outside the
+   bench) gives about 1.8 and 2.1 ps an edge, or about 24 ps of skew over
    74 edges a line, which sides with the .noise estimate. Why the seeded
-   sources move the edges less has not been traced by a run. The estimate
-   also gives the start gate's stacked pull-down the density of n1, which
-   likely overstates its share, so the figures are taken as an upper bound.
-   comparator_noise stays met at every corner, with the least margin at fast
-   (0.395 mV against 0.5 mV).
+   sources move the edges less has not been traced by a run. With the
+   densities of n1 and n2 on n0 as well, the first version of the estimate
+   read 0.243, 0.155 and 0.395 mV (run noise_n1). n3 and n4 still take the
+   densities of n1 and n2. comparator_noise stays met at every corner, with
+   the least margin at fast (0.356 mV against 0.5 mV).
 
 4. Whole converter
 ------------------

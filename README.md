@@ -81,7 +81,7 @@ extracted capacitance of the two cells.
 | msb_weight, two fixed seeds (LSB) | ±0.25 | schematic | +0.065, +0.012 | -0.111, -0.078 | -0.006, +0.006 | met on the schematic, but open: the bench runs outside CI (make msb), because CI with it would end near 125 minutes; figures from the `signoff sim` run named below |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | extracted | 1 | 1 | 1 | met |
 | comparator_delay (ns) | ≤ 80 | extracted | 48.8 (31.6) | 62.8 (39.3) | 39.7 (26.5) | met |
-| comparator_noise, .noise estimate of limiters and delay-line jitter (mV rms) | < 0.5 | extracted | 0.243 | 0.155 | 0.395 | met; figures from signoff sim run noise_n1, not from the CI run (design notes, 3.32) |
+| comparator_noise, .noise estimate of limiters and delay-line jitter (mV rms) | < 0.5 | extracted | 0.222 | 0.143 | 0.356 | met; figures from signoff sim run noise_n2, not from the CI run (design notes, 3.32) |
 | comparator_offset, sigma of 10 seeds (mV) | reported | extracted | 3.18 (1.47) | | | reported |
 | enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | | open, Python model not built |
 | controller_failures / checks (Icarus) | 0 / ≥ 1 | logic | 0 / 33000 | | | met |
@@ -113,9 +113,9 @@ it touches is still met:
   the limiters' noise is integrated, so the limiters' share of
   comparator_noise fell by about a fifth against the schematic.
 - comparator_noise now takes the ring jitter from .noise as well, and reads
-  0.243, 0.155 and 0.395 mV, against 0.082, 0.061 and 0.115 mV when the
-  jitter came from 16 seeded transient comparisons. The jitter share is 10 to
-  15 times that of the transient method, and the fast corner has the least
+  0.222, 0.143 and 0.356 mV, against 0.082, 0.061 and 0.115 mV when the
+  jitter came from 16 seeded transient comparisons. The jitter share is 9 to
+  14 times that of the transient method, and the fast corner has the least
   margin (design notes, 3.32).
 - The heavier nodes take more charge a lap, so supply_current rises by 2.7 to
   2.8 uA at every corner.
