@@ -101,8 +101,7 @@ set release  = $&release
 * ------------------------------------------------------------------ first guess
 * Inputs of 0 and 1 mV on the top plates give the skew of the two lap edges,
 * and the zero of the skew is the first guess. The bracket starts 0.05 mV
-* either side of it and widens until the decision changes inside it. Its
-* middle is the offset, within half its width (0.05 mV unless it widened).
+* either side of it.
 foreach input 0 1
   let volts = $input*1e-3/$transfer
   alterparam step = $&volts
@@ -134,39 +133,86 @@ set low  = $&low
 set high = $&high
 
 * ------------------------------------------------------------------ bracket
-set bracketed = 0
-set widen = 0
-while $bracketed eq 0
-  foreach edge 0 1
-    if $edge eq 0
-      let volts = $low*1e-3/$transfer
-    else
-      let volts = $high*1e-3/$transfer
-    end
-    alterparam step = $&volts
-    reset
-    delete all
-    save lead out_slow vdd
-    stop when v(out_slow) > 0.5
-    tran 20p 82n
-    let level = v(lead)[length(time)-1] gt 0.5*v(vdd)[0]
-    set level$edge = $&level
+* Each run reads the decision at one input, low end first. An end that reads
+* the wrong side becomes the other end, and moves out by a distance that
+* doubles each time, because the first guess can miss by more than 1 mV.
+* The bracket is then halved until it is 0.1 mV wide.
+set low_ok = 0
+set high_ok = 0
+set target = 0
+set distance = 0.2
+set runs = 0
+while 1
+  if $target eq 0
+    let probe = $low
   end
-  let below = 1 - $level0
-  let above = $level1
-  if below eq 1 and above eq 1
-    set bracketed = 1
-  else
-    let widen = $widen + 1
-    set widen = $&widen
-    if widen gt 4
-      echo "offset: no bracket"
-      quit 1
+  if $target eq 1
+    let probe = $high
+  end
+  if $target eq 2
+    let probe = ($low + $high)/2
+  end
+  set probe = $&probe
+  let volts = $probe*1e-3/$transfer
+  alterparam step = $&volts
+  reset
+  delete all
+  save lead out_slow vdd
+  stop when v(out_slow) > 0.5
+  tran 20p 82n
+  let level = v(lead)[length(time)-1] gt 0.5*v(vdd)[0]
+  let runs = $runs + 1
+  set runs = $&runs
+  if runs gt 12
+    echo "offset: no bracket"
+    quit 1
+  end
+
+  if $target eq 0
+    if level eq 0
+      set low_ok = 1
+    else
+      set high = $low
+      set high_ok = 1
+      let low = $low - $distance
+      set low = $&low
+      let distance = 2*$distance
+      set distance = $&distance
     end
-    let low  = $low - 0.2*widen
-    let high = $high + 0.2*widen
-    set low  = $&low
-    set high = $&high
+  end
+  if $target eq 1
+    if level eq 1
+      set high_ok = 1
+    else
+      set low = $high
+      set low_ok = 1
+      let high = $high + $distance
+      set high = $&high
+      let distance = 2*$distance
+      set distance = $&distance
+    end
+  end
+  if $target eq 2
+    if level eq 1
+      set high = $probe
+    else
+      set low = $probe
+    end
+  end
+
+  let width = $high - $low
+  if $low_ok eq 0
+    set target = 0
+  else
+    if $high_ok eq 0
+      set target = 1
+    else
+      if width gt 0.1001
+        set target = 2
+      else
+        break
+      end
+    end
   end
 end
 
@@ -177,5 +223,6 @@ let offset_mv = ($low + $high)/2 + $release
 echo "offset_mv = $&offset_mv"
 echo "release_mv = $release"
 echo "cdac_transfer = $transfer"
+echo "decision_runs = $runs"
 .endc
 .end

@@ -523,7 +523,7 @@ and its fix, in the order it was met.
    all again, with a skew sigma of 2.3 ps at a gain of 154 ps a mV. The
    .noise estimate reads a skew sigma of 34, 37 and 36 ps (gain 166, 281 and
    108 ps a mV), so its jitter share is 9 to 14 times the transient's. A
-   hand check from the transient bench's own densities at tt (1.85e-24 and
+   first-order estimate from the transient bench's own densities at tt (1.85e-24 and
    1.06e-23 A2/Hz for pull-down and pull-up) and the 11.2 fF of the
    extracted n1 (from a single .ac run of the held line at tt, outside the
    bench) gives about 1.8 and 2.1 ps an edge, or about 24 ps of skew over
