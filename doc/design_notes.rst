@@ -854,3 +854,16 @@ and its fix, in the order it was met.
    phases lie past the counter's range anyway. Under the fault all 15 parts
    then stop after the rings alone, within about two minutes (signoff run of
    the faults alone, stopped after the fault's runs).
+
+6.13 Offset bracket wider than its step
+   On the extracted pair the zero of the lap skew misses the decision
+   threshold by about 0.8 to 1.2 mV, so the offset bench's bracket, which
+   started 0.05 mV either side of it and widened symmetrically, widened three
+   times in both samples at tt (six runs) and its middle was then read after
+   one bisection, within about 0.6 mV of the threshold (signoff sim of the
+   bench offset, 2 samples at tt, at the commit before this note: -7.38 and
+   +1.26 mV). An end that reads the wrong side now becomes the other end and
+   moves out by a doubling distance, and the bracket is halved to 0.1 mV. The
+   same two samples read -7.21 and +1.83 mV in eight decision runs instead of
+   nine, at the same CPU time (509 s against 513 s for both). The sample
+   sigma of the ten seeds in the README changes with it.
