@@ -420,3 +420,56 @@ below (mV rms unless a unit is given).
 
 The two methods differ in the jitter share by a factor of 9 to 14, and the
 design notes (3.32) give the comparison.
+
+9. Comparator part of the tdc bench and the offset samples
+----------------------------------------------------------
+
+Part 5 of the tdc bench runs the comparator on the CDAC arrays at 1 and 2
+LSB and reads the lap skew at 8, 16, 32 and 64 laps. The controller selects
+64 laps only when the 1 LSB pair reads under 40 counts at 32 laps, so each
+run now stops 2 ns after both lines pass 32 laps and goes on to 64 only in
+that case. The change removes the second half of both comparisons (about
+280 ns of the 560 ns each) and the counts_64 figure wherever 64 laps are not
+selected. Every row of the part keeps its figure: tdc_resolution, tdc_range
+and the lap selection read the same to the printed digit at the three
+corners. The times are CPU seconds from /usr/bin/time of signoff sim of the
+bench with tdc_part = 5 (extraction included), run alone at each corner with
+three to six other simulations of the project on the machine, before on the
+commit ahead of the change and after on the change.
+
+.. list-table:: tdc part 5, extracted pair
+   :header-rows: 1
+
+   * - Corner
+     - CPU s before
+     - CPU s after
+     - Laps selected
+     - counts_per_lsb
+     - max_phase_counts
+   * - tt
+     - 682
+     - 404
+     - 32
+     - 29.53
+     - 221.3
+   * - slow
+     - 1097
+     - 692
+     - 16
+     - 29.85
+     - 224.7
+   * - fast
+     -
+     - 353
+     - 32
+     - 21.51
+     - 161.8
+
+The other four parts hold the phases that the rows judge, one long phase a
+run, and were not shortened. The offset samples were not shortened either.
+Their cost is set by about eleven short runs a sample (the CDAC transfer,
+two first-guess runs and the decision runs), each stopped when the slow
+line ends. Design note 6.13 gives the change to the offset search, which
+left the CPU time of two samples at tt unchanged (509 s against 513 s,
+signoff sim of the bench offset, 2 samples) and narrowed the offset's
+resolution from about 0.6 mV to 0.05 mV.
