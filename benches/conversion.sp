@@ -73,8 +73,9 @@ cload0  dout0  0 50f
 set num_threads=1
 
 * ------------------------------------------------------------------ transient
-* The maximum step of 0.1 ns carries every comparison through. Larger steps
-* stop with 'timestep too small' (design notes, 4.3).
+* The maximum step of 0.1 ns carries every comparison through. Steps of
+* 0.25 to 1 ns stop with 'timestep too small' while no bridge is switching,
+* and the cause is not yet found (design notes, 4.3 and 4.8).
 tran 0.1n 2.31u
 
 * ------------------------------------------------------------------ timing

@@ -338,3 +338,62 @@ run ended the rows. The conversion runs took 15 to 16 minutes at tt and fast
 and 27 to 28 at slow, the tdc parts 9 to 13 minutes (22 for part 5 at slow)
 and the offset samples 4 to 6 minutes. CI therefore has 25 minutes of room
 on this machine.
+
+8. Conversion run on the extracted pair, by hand
+------------------------------------------------
+
+One conversion at tt (1.2 V, 27 C, vid = 0.55 V) was run from the deck that
+`signoff sim` writes, with the extracted delay_lines and vernier_rings, in
+ngspice by hand with `rusage all` (design notes, 4.8). Five to nine other
+ngspice runs of the project shared the machine's 8 cores. The table gives the
+CPU time of the bench's setting and of each run at a larger maximum step, up
+to where it stopped with 'timestep too small'.
+
+.. list-table:: CPU time of one conversion run on the extracted pair (tt)
+   :header-rows: 1
+
+   * - Run
+     - Setting
+     - End
+     - CPU time
+   * - prof_p01
+     - 0.1 ns maximum step (the bench)
+     - 2.31 us, complete
+     - 785 s (13.1 minutes)
+   * - prof_p05
+     - 0.5 ns
+     - stopped at 0.821 us
+     - 68 s
+   * - prof_p10
+     - 1 ns
+     - stopped at 0.945 us
+     - 96 s
+   * - prof_b05
+     - 0.5 ns, bridge edges of 1 ns and d_inverter of 50 ps
+     - stopped at 0.853 us
+     - 103 s
+   * - prof_b025
+     - 0.25 ns, bridge edges of 1 ns and d_inverter of 50 ps
+     - stopped at 1.099 us
+     - 239 s
+   * - prof_x05
+     - 0.5 ns, xmu = 0.3
+     - stopped at 1.466 us
+     - 334 s
+   * - prof_x025
+     - 0.25 ns, xmu = 0.3
+     - stopped at 0.917 us
+     - 148 s
+   * - prof_sg05
+     - 0.5 ns, gear, xtrtol = 7
+     - stopped at 0.973 us
+     - 131 s
+
+No setting ran through, so the bench keeps its 0.1 ns step and its cost.
+A conversion run still takes about 13 CPU minutes at tt by hand, against a
+goal of 4, and the slow corner was not run again. prof_x05 reached 1.466 us
+in 334 s, which prof_p01 reaches in about 490 s. Its steps averaged 430 to
+450 ps in power-up and sampling but only 150 to 190 ps while act was high,
+where the truncation error rather than the limit sets them, so a larger limit
+that ran through would still leave the comparisons at about half of their
+present points.

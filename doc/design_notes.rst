@@ -596,6 +596,110 @@ and its fix, in the order it was met.
    decision_clocks 11, code errors of 0 at the three inputs and 40.1 uA.
    No whole CI run has been made since the fix.
 
+4.8 Maximum step of the conversion deck on the extracted pair
+   The deck that `signoff sim` writes for the conversion bench at tt
+   (1.2 V, 27 C, vid = 0.55 V), with the extracted delay_lines and
+   vernier_rings, was run by hand in ngspice with `rusage all` (run
+   prof_p01, 0.1 ns maximum step). It used 785 CPU s and gave the sign-off
+   figures (code error 0, decide_clocks 11, idd_ua 44.2 uA). The transient
+   accepted 25,121 points and rejected 1,573, with 76,272 Newton iterations
+   (3.0 a point). Loading the devices took 659 s of the 779 s of analysis,
+   factoring 74 s and solving 16 s. The accepted points of each phase are
+   given below.
+
+   .. list-table:: Accepted points of run prof_p01
+      :header-rows: 1
+
+      * - Phase
+        - Span
+        - Points
+        - Mean step
+      * - power-up (0 to 300 ns)
+        - 300 ns
+        - 3,061
+        - 98 ps
+      * - sampling (300 to 800 ns)
+        - 500 ns
+        - 5,075
+        - 99 ps
+      * - CDAC switching, first 20 ns of each decision clock, each
+        - 20 ns
+        - 195 to 245
+        - 82 to 90 ps
+      * - act high (comparison and wait for the next edge), each
+        - 106 ns
+        - 1,155 to 1,228
+        - 87 to 91 ps
+      * - idle after the eleventh decision
+        - 135 ns
+        - 1,435
+        - 94 ps
+
+   The maximum step sets nearly every step. In each phase fewer than one
+   step in three is shorter than 99 ps, and power-up and sampling, where only
+   the clock switches, take a third of the points.
+
+   With a maximum step of 0.5 ns the run stopped with 'timestep too small,
+   cause unrecorded' at 820.822 ns (run prof_p05), and with 1 ns at 944.892
+   ns (run prof_p10). Both stops fall just ahead of act rising, in the first
+   and the second decision. A repeat of prof_p05 that saved every node (run
+   prof_a05) stopped at the same time and shows phase_gen's act delay
+   switching at the last accepted point. The RC node cd2 stood at 0.613 V,
+   falling at 22 mV/ns, so the inverter it drives was in its high-gain
+   region, with cd3 at 0.590 V rising at 0.33 V/ns and cdb starting to fall.
+   Every adc_bridge input (clk, rst_n, cal_skip, done, lead, tdc_met, tdc_ovf
+   and tdc_count) was within 10 uV of a rail, and the controller's outputs
+   had last changed at the clock edge at 800 ns, whose 200 ps ramps ended at
+   800.55 ns. Neither bridge nor d_cosim acted between that edge and the
+   stop. Logic nodes held at a rail moved in alternate directions from one
+   accepted point to the next, the undamped mode of the trapezoidal rule: smp
+   by 46 uV and act_req by 11 uV at 0.5 ns, against 15 uV on smp at 0.1 ns.
+   The plates of the bootstrap capacitors alternated most.
+
+   Three attempts followed, each on the same deck and condition. None ran
+   through, so the goal of 4 CPU minutes at tt and 6 at slow is not met.
+   The table gives where each run stopped.
+
+   .. list-table:: Attempts at a larger maximum step (tt, vid = 0.55 V)
+      :header-rows: 1
+
+      * - Attempt
+        - Run
+        - Step
+        - Stop
+      * - 1. controller bridges with realistic edges: d_inverter delay of
+          50 ps instead of 1 ps, dac_bridge edges of 1 ns instead of 200 ps
+        - prof_b05, prof_b025
+        - 0.5, 0.25 ns
+        - 852.929 ns, 1.09942 us
+      * - 2. damped trapezoidal rule (xmu = 0.3)
+        - prof_x05, prof_x025
+        - 0.5, 0.25 ns
+        - 1.46599 us, 916.648 ns
+      * - 3. the analog default trtol of 7 instead of the 1 that XSPICE
+          imposes (set xtrtol=7), trapezoidal and gear
+        - prof_s05, prof_sg05
+        - 0.5 ns
+        - 826.29 ns, 972.75 ns
+
+   In attempt 1 the stop came 6.8 ns after done rose in the first decision,
+   while done alternated by 2 mV around 1.2 V from point to point, against
+   60 uV in prof_p01. In attempt 2 the 0.5 ns run stopped with the rings
+   running in the sixth comparison. No bridge input was between the rails at
+   any of the stops, so the adc_bridge's missing hysteresis does not cause
+   them. With trtol of 1000 (run prof_t05) the run stopped at 851.743 ns,
+   and done had not yet risen in the first comparison, which it does at
+   845.4 ns at 0.1 ns. A change anywhere in the step history moves the stop,
+   as the bridge ramps at 800 ns did in attempt 1, so one run through at a
+   larger step would not show that the step is safe. The nodes to examine
+   next are those that alternate at a rail (the bootstrap plates, done) and
+   phase_gen's act delay, whose RC node drives a plain inverter slowly
+   through its threshold.
+
+   The cause inside the simulator is still not found. The deck keeps the
+   trapezoidal rule, the controller bridges and the 0.1 ns maximum step, so
+   a conversion run costs what it did (CPU time document, section 8).
+
 5. Calibration on transistors
 -----------------------------
 
