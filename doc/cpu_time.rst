@@ -344,8 +344,8 @@ on this machine.
 
 One conversion at tt (1.2 V, 27 C, vid = 0.55 V) was run from the deck that
 `signoff sim` writes, with the extracted delay_lines and vernier_rings, in
-ngspice by hand with `rusage all` (design notes, 4.8). Five to nine other
-ngspice runs of the project shared the machine's 8 cores. The table gives the
+ngspice by hand with `rusage all` (design notes, 4.8). Up to six other
+ngspice runs shared the machine's 8 cores. The table gives the
 CPU time of the bench's setting and of each run at a larger maximum step, up
 to where it stopped with 'timestep too small'.
 
@@ -391,7 +391,7 @@ to where it stopped with 'timestep too small'.
 
 No setting ran through, so the bench keeps its 0.1 ns step and its cost.
 A conversion run still takes about 13 CPU minutes at tt by hand, against a
-goal of 4, and the slow corner was not run again. prof_x05 reached 1.466 us
+target of 4, and the slow corner was not run again. prof_x05 reached 1.466 us
 in 334 s, which prof_p01 reaches in about 490 s. Its steps averaged 430 to
 450 ps in power-up and sampling but only 150 to 190 ps while act was high,
 where the truncation error rather than the limit sets them, so a larger limit

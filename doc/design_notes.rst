@@ -649,15 +649,17 @@ and its fix, in the order it was met.
    region, with cd3 at 0.590 V rising at 0.33 V/ns and cdb starting to fall.
    Every adc_bridge input (clk, rst_n, cal_skip, done, lead, tdc_met, tdc_ovf
    and tdc_count) was within 10 uV of a rail, and the controller's outputs
-   had last changed at the clock edge at 800 ns, whose 200 ps ramps ended at
-   800.55 ns. Neither bridge nor d_cosim acted between that edge and the
-   stop. Logic nodes held at a rail moved in alternate directions from one
-   accepted point to the next, the undamped mode of the trapezoidal rule: smp
-   by 46 uV and act_req by 11 uV at 0.5 ns, against 15 uV on smp at 0.1 ns.
-   The plates of the bootstrap capacitors alternated most.
+   had last changed after the clock edge at 800 ns, with every ramp ended by
+   801.32 ns. Neither bridge nor d_cosim acted from then to the stop. Logic nodes held at a rail moved in alternate directions from one
+   accepted point to the next, which is the undamped mode of the trapezoidal
+   rule. smp moved by 46 uV and act_req by 11 uV at 0.5 ns, against 15 uV on
+   smp at 0.1 ns. The plates of the bootstrap capacitors alternated most. The
+   gear method alone stopped at 820.855 ns (run prof_g05), as in note 4.3,
+   and the option newtrunc left both stop times unchanged to the printed
+   digit (runs prof_n05 and prof_ng05).
 
    Three attempts followed, each on the same deck and condition. None ran
-   through, so the goal of 4 CPU minutes at tt and 6 at slow is not met.
+   through, so the target of 4 CPU minutes at tt and 6 at slow is not met.
    The table gives where each run stopped.
 
    .. list-table:: Attempts at a larger maximum step (tt, vid = 0.55 V)
@@ -683,18 +685,18 @@ and its fix, in the order it was met.
         - 826.29 ns, 972.75 ns
 
    In attempt 1 the stop came 6.8 ns after done rose in the first decision,
-   while done alternated by 2 mV around 1.2 V from point to point, against
-   60 uV in prof_p01. In attempt 2 the 0.5 ns run stopped with the rings
-   running in the sixth comparison. No bridge input was between the rails at
-   any of the stops, so the adc_bridge's missing hysteresis does not cause
-   them. With trtol of 1000 (run prof_t05) the run stopped at 851.743 ns,
-   and done had not yet risen in the first comparison, which it does at
-   845.4 ns at 0.1 ns. A change anywhere in the step history moves the stop,
-   as the bridge ramps at 800 ns did in attempt 1, so one run through at a
-   larger step would not show that the step is safe. The nodes to examine
-   next are those that alternate at a rail (the bootstrap plates, done) and
-   phase_gen's act delay, whose RC node drives a plain inverter slowly
-   through its threshold.
+   while done alternated by 2 mV around 1.2 V from point to point, against 60
+   uV in prof_p01. In attempt 2 the 0.5 ns run stopped with the rings running
+   in the sixth comparison. None of the saved bridge inputs (clk, done, lead,
+   tdc_met) was between the rails at any of the stops, so the adc_bridge's
+   missing hysteresis does not cause them. With trtol of 1000 (run prof_t05)
+   the run stopped at 851.743 ns, and done had not yet risen in the first
+   comparison, which it does at 845.4 ns at 0.1 ns. A change anywhere in the
+   step history moves the stop, as the bridge ramps at 800 ns did in attempt
+   1, so one run through at a larger step would not show that the step is
+   safe. The nodes to examine next are those that alternate at a rail (the
+   bootstrap plates, done) and phase_gen's act delay, whose RC node drives a
+   plain inverter slowly through its threshold.
 
    The cause inside the simulator is still not found. The deck keeps the
    trapezoidal rule, the controller bridges and the 0.1 ns maximum step, so
