@@ -35,7 +35,7 @@ the number of runs that one `signoff run` makes.
        references rose with the supply; 19.4 minutes at slow (vid = 0.55 V)
        after, with eleven other simulations on the machine
      - /usr/bin/time of single signoff sim runs (section 3); the slow run's
-       deck of the CI run with ramped references, run in ngspice by hand
+       deck of the CI run with ramped references, run directly in ngspice
        (design notes, 4.6)
    * - msb, one measurement of about 250 ns at 32 laps and a 0.1 ns step
      - about 30 a calibration, 6 calibrations
@@ -473,3 +473,62 @@ line ends. Design note 6.13 gives the change to the offset search, which
 left the CPU time of two samples at tt unchanged (509 s against 513 s,
 signoff sim of the bench offset, 2 samples) and narrowed the offset's
 resolution from about 0.6 mV to 0.05 mV.
+
+10. Conversion run on the extracted pair in ngspice
+---------------------------------------------------
+
+One conversion at tt (1.2 V, 27 C, vid = 0.55 V) was run from the deck that
+`signoff sim` writes, with the extracted delay_lines and vernier_rings, in
+ngspice directly with `rusage all` (design notes, 4.8). Up to six other
+ngspice runs shared the machine's 8 cores. The table gives the
+CPU time of the bench's setting and of each run at a larger maximum step, up
+to where it stopped with 'timestep too small'.
+
+.. list-table:: CPU time of one conversion run on the extracted pair (tt)
+   :header-rows: 1
+
+   * - Run
+     - Setting
+     - End
+     - CPU time
+   * - prof_p01
+     - 0.1 ns maximum step (the bench)
+     - 2.31 us, complete
+     - 785 s (13.1 minutes)
+   * - prof_p05
+     - 0.5 ns
+     - stopped at 0.821 us
+     - 68 s
+   * - prof_p10
+     - 1 ns
+     - stopped at 0.945 us
+     - 96 s
+   * - prof_b05
+     - 0.5 ns, bridge edges of 1 ns and d_inverter of 50 ps
+     - stopped at 0.853 us
+     - 103 s
+   * - prof_b025
+     - 0.25 ns, bridge edges of 1 ns and d_inverter of 50 ps
+     - stopped at 1.099 us
+     - 239 s
+   * - prof_x05
+     - 0.5 ns, xmu = 0.3
+     - stopped at 1.466 us
+     - 334 s
+   * - prof_x025
+     - 0.25 ns, xmu = 0.3
+     - stopped at 0.917 us
+     - 148 s
+   * - prof_sg05
+     - 0.5 ns, gear, xtrtol = 7
+     - stopped at 0.973 us
+     - 131 s
+
+No setting ran through, so the bench keeps its 0.1 ns step and its cost.
+A conversion run still takes about 13 CPU minutes at tt in ngspice, against a
+target of 4, and the slow corner was not run again. prof_x05 reached 1.466 us
+in 334 s, which prof_p01 reaches in about 490 s. Its steps averaged 430 to
+450 ps in power-up and sampling but only 150 to 190 ps while act was high,
+where the truncation error rather than the limit sets them, so a larger limit
+that ran through would still leave the comparisons at about half of their
+present points.
