@@ -16,13 +16,16 @@ and the figure is
 
 with C averaged over both sides. Two extra units sit on C10 of both sides, so
 the design weights are wrong by about 1.06 LSB and a calibration that
-measures nothing cannot pass.
+measures nothing cannot pass. With SIGNOFF_REPEAT set to 1 the bench runs
+only the lap search and ref1_first once more, and prints the count
+difference of the two runs.
 """
 
 from __future__ import annotations
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -40,7 +43,11 @@ LAPS_FIRST = 1
 LAPS_LAST = 3
 SEARCH_COUNTS = 16
 ZERO_ALLOWANCE = 4  # largest zero count of the tdc bench
-WORKERS = 4
+WORKERS = 3
+
+# Lap setting that each corner's tdc_resolution selects on the extracted pair.
+# The search starts there and goes down only where the fewer laps could pass.
+LAPS_START = {"tt": 2, "slow": 1, "fast": 2}
 ROOT = Path(__file__).resolve().parent.parent
 HAND_LEVELS = ("cdac_side", "lap_counter", "tdc_comparator", "vernier_tdc")
 SAVED = ("lead", "met", "ovf") + tuple(f"count{bit}" for bit in range(COUNT_BITS))
@@ -332,13 +339,45 @@ def weight_error(values, measurements, vdd):
     return measured - actual, result, sides
 
 
+def raw_difference(first, second):
+    return first.sign * first.count - second.sign * second.count
+
+
 def lap_choice(first, second, laps):
     """The controller's search: raise the laps while s1 c1 - s2 c2 < 40.
 
     The raw pair is 2 (x + c0) for x counts a LSB and a zero count c0.
     """
-    difference = first.sign * first.count - second.sign * second.count
-    return difference >= 2 * (SEARCH_COUNTS + ZERO_ALLOWANCE) or laps == LAPS_LAST
+    return raw_difference(first, second) >= 2 * (SEARCH_COUNTS + ZERO_ALLOWANCE) or laps == LAPS_LAST
+
+
+def fewer_laps_fail(first, second):
+    """Whether half the laps must read a pair under 40.
+
+    x halves with the laps while c0 stays, so the pair at one setting fewer
+    is at most half this pair plus ZERO_ALLOWANCE.
+    """
+    return raw_difference(first, second) / 2 + ZERO_ALLOWANCE < 2 * (SEARCH_COUNTS + ZERO_ALLOWANCE)
+
+
+def lap_search(measure, start):
+    """The laps that the controller's search from LAPS_FIRST would select.
+
+    measure(laps) gives the 1 LSB pair. The search starts at start, goes up
+    while the pair reads under 40, and goes down while the setting below
+    could still pass. Returns the laps and every pair taken.
+    """
+    pairs, laps = {}, start
+    while True:
+        pairs[laps] = measure(laps)
+        if not lap_choice(*pairs[laps], laps):
+            if laps + 1 in pairs:
+                return laps + 1, pairs
+            laps += 1
+        elif laps > LAPS_FIRST and laps - 1 not in pairs and not fewer_laps_fail(*pairs[laps]):
+            laps -= 1
+        else:
+            return laps, pairs
 
 
 # ------------------------------------------------------------------ runs
@@ -373,31 +412,40 @@ def simulate_all(folder, jobs):
     return values
 
 
-def calibrate_on_transistors(folder, header, netlist, vdd, vref, timing):
+def calibrate_on_transistors(folder, header, netlist, vdd, vref, timing, start=LAPS_FIRST,
+                              repeat_only=False):
     measurements = schedule()
     first, second = reference_pair(1)
+    values = {}
 
-    # lap search, on the 1 LSB reference as the controller does it
-    values, laps = {}, LAPS_FIRST
-    while True:
-        jobs = [(f"laps{laps}_{m.name}", f"{m.name}_",
-                 measurement_deck(header, netlist, m, timing, vdd, vref, laps))
+    def deck(measurement, laps):
+        return measurement_deck(header, netlist, measurement, timing, vdd, vref, laps)
+
+    # lap search on the 1 LSB reference, the capacitances beside its first pair
+    def measure(laps):
+        jobs = [(f"laps{laps}_{m.name}", f"laps{laps}_{m.name}_", deck(m, laps))
                 for m in (first, second)]
-        values = simulate_all(folder, jobs)
-        pair = (reading(values, first, vdd), reading(values, second, vdd))
-        print(f"laps{laps}_ref1_raw_difference = "
-              f"{pair[0].sign * pair[0].count - pair[1].sign * pair[1].count}")
-        if lap_choice(*pair, laps):
-            break
-        laps += 1
+        if not repeat_only and not values:
+            jobs.append(("capacitance", "", capacitance_deck(header, netlist, vdd, vref)))
+        values.update(simulate_all(folder, jobs))
+        pair = tuple(reading(values, Measurement(f"laps{laps}_{m.name}", m.start_p, m.end_p), vdd)
+                     for m in (first, second))
+        print(f"laps{laps}_ref1_raw_difference = {raw_difference(*pair)}")
+        return pair
 
-    # every other measurement, the capacitances, and ref1_first again
-    jobs = [(m.name, f"{m.name}_", measurement_deck(header, netlist, m, timing, vdd, vref, laps))
-            for m in measurements if m.name not in (first.name, second.name)]
-    jobs.append(("capacitance", "", capacitance_deck(header, netlist, vdd, vref)))
-    jobs.append(("repeat_ref1_first", "repeat_",
-                 measurement_deck(header, netlist, first, timing, vdd, vref, laps)))
-    values.update(simulate_all(folder, jobs))
+    laps, _ = lap_search(measure, start)
+    chosen = f"laps{laps}_"
+    values.update({name[len(chosen):]: value for name, value in list(values.items())
+                   if name.startswith(chosen)})
+
+    if repeat_only:
+        values.update(simulate_all(folder, [("repeat_ref1_first", "repeat_", deck(first, laps))]))
+        return values, laps, measurements
+
+    # every other measurement, the 2 LSB reference and C10 first
+    rest = [m for m in measurements if m.name not in (first.name, second.name)]
+    rest.sort(key=lambda m: not (m.name.startswith("ref2") or m.name.startswith("res10")))
+    values.update(simulate_all(folder, [(m.name, f"{m.name}_", deck(m, laps)) for m in rest]))
     return values, laps, measurements
 
 
@@ -408,6 +456,17 @@ def repeat_difference(values, vdd):
     return reading(values, again, vdd).count - reading(values, first, vdd).count
 
 
+def runs_done(folder):
+    """Measurement runs of the bench, the capacitance run left out."""
+    return sum(1 for run in Path(folder).iterdir()
+               if run.is_dir() and run.name != "capacitance" and any(run.glob("*.log")))
+
+
+def children_cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def report(values, measurements, laps, vdd):
     error, result, sides = weight_error(values, measurements, vdd)
     lines = [f"laps_setting = {laps}", f"laps = {8 << laps}"]
@@ -416,7 +475,6 @@ def report(values, measurements, laps, vdd):
         lines.append(f"count_{measurement.name} = {taken.count}")
         lines.append(f"lead_{measurement.name} = {int(taken.line1_leads)}")
     lines += [
-        f"repeat_count_difference = {repeat_difference(values, vdd)}",
         f"zero_count = {result.zero_count:g}",
         f"gain_k = {result.gain:g}",
         f"counts_per_lsb = {1 / result.gain:g}",
@@ -432,6 +490,11 @@ def report(values, measurements, laps, vdd):
     return lines
 
 
+def repeat_report(values, laps, vdd):
+    return [f"laps_setting = {laps}", f"laps = {8 << laps}",
+            f"repeat_count_difference = {repeat_difference(values, vdd)}"]
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -441,14 +504,21 @@ def main():
         return 1
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
+    start = LAPS_START.get(os.environ.get("SIGNOFF_CORNER", ""), LAPS_FIRST)
+    repeat_only = os.environ.get("SIGNOFF_REPEAT", "0") not in ("", "0")
 
     try:
         values, laps, measurements = calibrate_on_transistors(
-            folder, header, netlist, vdd, vref, Timing())
-        lines = report(values, measurements, laps, vdd)
+            folder, header, netlist, vdd, vref, Timing(), start, repeat_only)
+        if repeat_only:
+            lines = repeat_report(values, laps, vdd)
+        else:
+            lines = report(values, measurements, laps, vdd)
     except (BenchError, calibration.GarbledCounts) as problem:
         print(f"msb bench failed: {problem}", file=sys.stderr)
         return 1
+    lines.append(f"runs = {runs_done(folder)}")
+    lines.append(f"cpu_minutes = {children_cpu_minutes():.1f}")
     print("\n".join(lines))
     return 0
 

@@ -161,3 +161,52 @@ def test_capacitance_deck_holds_the_cdac_alone():
     assert "xside_p topp" in text and "xtop topp topn" in text
     assert "xcomp " not in text and "xtdc " not in text and "vdd_td" not in text
     assert text.count("ac lin 1 1meg 1meg") == 2 * msb.BITS
+
+
+def search_model(counts_at_16_laps, c0):
+    """1 LSB pairs of a TDC whose counts a LSB double with each lap setting."""
+    taken = []
+
+    def measure(laps):
+        taken.append(laps)
+        x = counts_at_16_laps * 2 ** (laps - msb.LAPS_FIRST)
+        return calibration.measure(1.0, 0.3, x, c0)
+
+    return measure, taken
+
+
+@pytest.mark.parametrize("counts", [2, 5, 9, 12, 14, 17, 25, 40])
+@pytest.mark.parametrize("c0", [-2, 0, 4])
+@pytest.mark.parametrize("start", [1, 2, 3])
+def test_lap_search_from_any_start_matches_the_controller(counts, c0, start):
+    measure, _ = search_model(counts, c0)
+    expected, _ = msb.lap_search(measure, msb.LAPS_FIRST)
+    measure, _ = search_model(counts, c0)
+    assert msb.lap_search(measure, start)[0] == expected
+
+
+def test_lap_search_takes_one_pair_at_the_expected_setting():
+    measure, taken = search_model(12, 2)
+    assert msb.lap_search(measure, 2)[0] == 2
+    assert taken == [2]
+    measure, taken = search_model(12, 2)
+    assert msb.lap_search(measure, 1)[0] == 2
+    assert taken == [1, 2]
+
+
+def test_lap_search_goes_down_from_a_large_pair():
+    measure, taken = search_model(25, 2)
+    assert msb.lap_search(measure, 2)[0] == 1
+    assert taken == [2, 1]
+    measure, taken = search_model(5, 2)
+    assert msb.lap_search(measure, 2)[0] == 3
+    assert taken == [2, 3]
+
+
+def test_fewer_laps_bound():
+    def pair(first, second):
+        return calibration.Reading(True, first), calibration.Reading(False, second)
+
+    assert msb.fewer_laps_fail(*pair(35, 36))
+    assert not msb.fewer_laps_fail(*pair(36, 36))
+    assert not msb.fewer_laps_fail(*pair(60, 20))
