@@ -5,7 +5,7 @@
 
 The bench stands in for the controller. Every measurement of the calibration
 is its own ngspice run of the same netlist and seed, in its own folder, so
-the whole record shares one mismatch draw while four runs go at once. Each
+the whole record shares one mismatch draw while WORKERS runs go at once. Each
 run holds both CDAC sides, the top switch, the comparator and the TDC, drives
 every control through its transistor buffer, and ends a few ns after met or
 ovf. A small-signal run of the same circuit measures the capacitance of every

@@ -2,6 +2,8 @@
 # test_msb.py                    msb figure from synthetic bench records
 # ==============================================================================
 
+import re
+
 import pytest
 
 from madtdc import calibration, msb
@@ -210,3 +212,41 @@ def test_fewer_laps_bound():
     assert msb.fewer_laps_fail(*pair(35, 36))
     assert not msb.fewer_laps_fail(*pair(36, 36))
     assert not msb.fewer_laps_fail(*pair(60, 20))
+
+
+def fake_simulator(runs):
+    """Stands in for ngspice: prints what record() gives at the deck's laps."""
+
+    def simulate(folder, name, text):
+        runs.append(name)
+        if name == "capacitance":
+            return {key: value for key, value in record().items() if key.startswith("cap_")}
+        laps = int(re.search(r"laps setting (\d)", text).group(1))
+        values = record(counts_per_lsb=12 * 2 ** (laps - msb.LAPS_FIRST), c0=2)
+        measurement = re.search(r"^\* msb (\S+),", text, re.M).group(1)
+        prefix = f"{measurement}_"
+        return {key[len(prefix):]: value for key, value in values.items() if key.startswith(prefix)}
+
+    return simulate
+
+
+def test_calibration_takes_24_measurements_at_the_expected_laps(monkeypatch):
+    runs = []
+    monkeypatch.setattr(msb, "simulate", fake_simulator(runs))
+    values, laps, measurements = msb.calibrate_on_transistors(
+        "unused", "h.spice", "n.spice", VDD, 0.9, msb.Timing(), start=2)
+    assert laps == 2
+    assert len(runs) == 25 and "capacitance" in runs and "laps1_ref1_first" not in runs
+    error, _, _ = msb.weight_error(values, measurements, VDD)
+    assert abs(error) < 0.1
+
+
+def test_repeat_mode_runs_the_search_and_ref1_first_again(monkeypatch):
+    runs = []
+    monkeypatch.setattr(msb, "simulate", fake_simulator(runs))
+    values, laps, _ = msb.calibrate_on_transistors(
+        "unused", "h.spice", "n.spice", VDD, 0.9, msb.Timing(), start=1, repeat_only=True)
+    assert laps == 2
+    assert runs == ["laps1_ref1_first", "laps1_ref1_second", "laps2_ref1_first",
+                    "laps2_ref1_second", "repeat_ref1_first"]
+    assert msb.repeat_difference(values, VDD) == 0
