@@ -13,8 +13,8 @@ below are CPU time of the ngspice process (from /usr/bin/time or the process
 table) unless a row gives wall time, and each names the run it comes from.
 Most runs shared the machine's 8 cores with other simulations of the
 project, so they are approximate. The runs of sections 2 to 5 are of the
-schematic, and those of section 6 simulate the extraction of the two drawn
-cells.
+schematic, and those of sections 6 to 8 simulate the extraction of the two
+drawn cells.
 
 2. Runs of the sign-off
 -----------------------
@@ -37,18 +37,16 @@ the number of runs that one `signoff run` makes.
      - /usr/bin/time of single signoff sim runs (section 3); the slow run's
        deck of the CI run with ramped references, run in ngspice by hand
        (design notes, 4.6)
-   * - msb, one measurement of about 250 ns at 32 laps and a 0.1 ns step
-     - about 30 a calibration, 6 calibrations
-     - 95 to 100 s at tt
-     - /usr/bin/time of single runs with no mismatch (design notes, 5.5)
-   * - msb, one calibration (4 runs at once)
+   * - msb, one measurement at a 0.1 ns step, extracted pair
+     - 24 and the capacitance run a calibration, 6 calibrations
+     - 279.5 to 482 ns of transistor time at tt (32 laps), about 130 s
+       on average
+     - section 8
+   * - msb, one calibration (3 runs at once)
      - 6
-     - 24 and 26 minutes of wall time at tt (32 laps), 40 and 36 at slow
-       (16 laps), 50 and 59 at fast (64 laps), three calibrations at a time
-       with 19 to 21 simulations on the machine; the sum of the wall times of
-       the runs of one calibration was 77 to 191 minutes under that load
-     - signoff sim of the bench msb, 2 samples at each corner (run msb_w17),
-       from the runs' files
+     - 53.0 CPU minutes and 20 minutes of wall time at tt, 78.2 and 28 minutes at slow (16 laps)
+     - signoff sim of the bench msb, seed 1 (runs msb_tt and msb_slow,
+       section 8)
    * - tdc, five parts a corner (eleven phases and the comparator at 1 and
        2 LSB)
      - 15
@@ -95,9 +93,10 @@ parts about 150, the ten offset samples about 35 and the rest about 15. With
 eight cores busy a run takes about twice its time alone, so the CPU minutes
 of a full run are not those of a run alone.
 
-The msb bench stays outside CI. One calibration takes about 40 CPU minutes
-at tt alone (section 5), and the longer runs at 64 laps make fast the
-costliest; section 4 gives the clean-clone CI that carried it and was stopped.
+The msb bench is in CI again, with each calibration on three cores while the
+sign-off counts it as one run. Its six calibrations cost more than the 200 to
+250 CPU minutes that CI has room for (section 8); no CI run with it on the
+extracted pair has been made.
 
 3. Conversion run before and after the bridge and start-up changes
 -------------------------------------------------------------------
@@ -338,3 +337,107 @@ run ended the rows. The conversion runs took 15 to 16 minutes at tt and fast
 and 27 to 28 at slow, the tdc parts 9 to 13 minutes (22 for part 5 at slow)
 and the offset samples 4 to 6 minutes. CI therefore has 25 minutes of room
 on this machine.
+
+8. Cost of one calibration on the extracted pair
+------------------------------------------------
+
+One calibration of the msb bench at tt and one at slow, seed 1 each, were
+run with `signoff sim signoff/madtdc.toml msb --corner tt` (and slow),
+samples 2, one at a time, and stopped once the first seed had ended. The
+bench ran three measurements at once, with two to five other ngspice runs of
+the project on the machine. The CPU minutes are those that the bench prints,
+the user and system time of all its ngspice runs (capacitance run included),
+from the process's own resource usage.
+
+.. list-table:: One calibration on the extracted pair, seed 1
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Laps (raw 1 LSB pair)
+     - Measurement runs
+     - CPU minutes
+     - Wall time
+     - weight_error_lsb
+   * - msb_tt
+     - tt
+     - 32 (53)
+     - 24
+     - 53.0
+     - 20 minutes
+     - +0.013
+   * - msb_slow
+     - slow
+     - 16 (40)
+     - 24
+     - 78.2
+     - 28 minutes
+     - -0.081
+
+At tt 18 of the 24 measurements read 5 to 8 counts and halted at 279.5 ns,
+most of it the 32 laps of the race after act, and the 2 LSB reference and
+C10's residue (51 to 71 counts) halted at 419 to 482 ns. At slow, 18
+measurements halted at 220 to 227 ns and the longest at 386 ns, at about
+3.3 CPU minutes a measurement against 2.2 at tt. With the lap
+search and the repeat of the bench before design note 5.9 the same
+calibration would have taken two runs at 16 laps and one run of ref1_first
+more, about 5 CPU minutes. Two seeds at tt and slow alone come to about
+2 x (53 + 78) = 262 CPU minutes, so with fast the bench alone is past the
+200 to 250 CPU minutes that CI has room for.
+
+The cuts of design note 5.9 were tried on res10_first of tt seed 2 at 16
+laps, with the deck of a stopped sign-off run of the bench, in ngspice by
+hand with `rusage all`, three of these runs at once. Time points and
+iterations are those of the transient analysis, and the CPU seconds those of
+the whole ngspice process.
+
+.. list-table:: One msb measurement on the extracted pair under other settings
+   :header-rows: 1
+
+   * - Setting
+     - Halt (ns)
+     - Time points
+     - Iterations
+     - CPU s
+     - Count
+   * - the bench: act at 50 ns, 0.1 ns step, reltol 1e-3
+     - 256.6
+     - 2660
+     - 13734
+     - 137
+     - 33
+   * - act at 20 ns (release 6 ns, switch 8 ns, ramp 3 ns)
+     - 229.8
+     - 2394
+     - 13280
+     - 137
+     - 34
+   * - 0.2 ns step
+     - 248.1
+     - 1805
+     - 12982
+     - 121
+     - 30
+   * - abstol 1e-10, vntol 1e-5
+     - 256.6
+     - 2660
+     - 13518
+     - 121
+     - 33
+   * - abstol 1e-9, vntol 1e-4
+     - 256.6
+     - 2660
+     - 13231
+     - 115
+     - 33
+   * - the first 50 ns alone
+     - 50
+     - 534
+     - 1315
+     - 21
+     -
+
+The CPU seconds move by up to a sixth with the load on the machine, so the
+iterations are the measure of a setting. The first 50 ns take 21 s with the
+operating point and about 8 s of netlist reading and expansion, which every
+run pays.

@@ -664,6 +664,44 @@ and its fix, in the order it was met.
    of the calibration takes it up. The cause was the arbiter's output logic,
    now changed together with such a delay (note 3.27).
 
+5.9 Calibration over its CPU time in the sign-off
+   The msb bench runs in the sign-off on the extracted pair, and one
+   calibration must stay near 35 to 40 CPU minutes. On the extracted pair
+   the time goes to the lines' laps. In the calibration of tt seed 1 (32
+   laps, run msb_tt) 18 of the 24 measurements read 5 to 8 counts and
+   halted at 279.5 ns, of which about 225 ns are the race after act, while
+   the 2 LSB reference and C10's residue read 51 to 71 counts and halted at
+   419 to 482 ns. The CPU time follows the Newton iterations. In res10_first
+   of tt seed 2 at 16 laps, run by hand with rusage, the 50 ns before act
+   took 1315 of 13734 iterations, because the circuit is quiet until act,
+   and each run spends about 8 s reading and expanding the netlist.
+
+   Up to three runs a calibration were cut. The lap search starts at the
+   setting that the corner's tdc_resolution selects on the extracted pair
+   (32, 16 and 32 laps at tt, slow and fast) and takes the setting below
+   only when its pair could pass. x halves with the laps and c0 stays, so
+   the pair below is at most half the pair plus ZERO_ALLOWANCE, and a pair
+   under 72 needs no run at fewer laps. The choice is the one that the
+   controller's search from 16 laps makes, and at tt and fast the 1 LSB pair
+   at 16 laps (2 runs) is no longer taken where the pair at 32 laps reads
+   under 72 (53 at tt, seed 1). The repeat of ref1_first (1 run) left the
+   calibration: the long sweeps' row msb_repeat runs the bench with repeat =
+   1, which takes the lap search and the repeat alone. The capacitance run
+   now shares the first round with the lap search, which saves wall time
+   only. Where the first pair decides the laps, a calibration is 24
+   measurements and the capacitance run, against 26 to 30 before.
+
+   The cuts below were tried on that res10_first (33 counts) and rejected:
+   act at 20 ns with the release at 6 ns and the switch at 8 ns read 34
+   counts and took 3.3 % fewer iterations, a 0.2 ns step read 30 counts with
+   5.5 % fewer, and abstol 1e-9 with vntol 1e-4 read 33 counts with 3.7 %
+   fewer, too little to set apart from the configuration's settings. The
+   tail of 5 ns is about 2 % of the time points of a run. The calibration of tt seed 1 then
+   took 53.0 CPU minutes (weight_error_lsb +0.013) and slow seed 1 took
+   78.2 (16 laps, -0.081), so the target is not met. The rest is the race and the count that the
+   design sets, 32 laps of about 7 ns at tt, and the 24 measurements that
+   the calibration needs.
+
 
 6. Drawn cells
 --------------

@@ -55,8 +55,8 @@ says where the cover stands today.
        compares 512 W10/sum(W) with 512 C10/sum(C).
      - tests/test_calibration.py: one extra count in C1's residue moves raw W10
        by about 9.6 LSB and scaled W10 by under 0.05 LSB. Row msb_weight.
-     - covered by pytest; row msb_weight met at every corner by make msb,
-       outside CI, so open (section 4)
+     - covered by pytest; row msb_weight runs in CI at every corner on the
+       extracted pair (section 4)
    * - 5
      - Comparator noise of 0.30 mV is 0.17 LSB a comparison. Single
        measurements gave a worst calibrated ENOB of 3.4 to 8.8 bits.
@@ -302,7 +302,7 @@ each.
        without the mutex, and the TDC's lagging input is delayed by one to
        two T2 - T1 (design notes, 3.27).
      - tdc bench phase at -0.25 (T2 - T1); msb bench.
-     - fixed in the design; the msb bench runs at every corner outside CI
+     - fixed in the design; the msb bench runs at every corner in CI
        (section 4)
    * - 29
      - When the fast edge met the slow edge within catch_flop's aperture at
@@ -357,9 +357,9 @@ tt, slow and fast (design notes, 3.31).
 4. msb_weight
 -------------
 
-The msb bench (madtdc/msb.py, make msb, outside CI) runs a whole calibration with single measurements on the CDAC,
+The msb bench (madtdc/msb.py, row msb_weight) runs a whole calibration with single measurements on the CDAC,
 switches, comparator and TDC, one ngspice run a
-measurement in its own folder, four at once, and combines the counts with
+measurement in its own folder, three at once, and combines the counts with
 madtdc.calibration. The lap search on the 1 LSB reference is the controller's,
 with the threshold of 40 on the raw pair.
 
@@ -371,11 +371,9 @@ The table gives the six calibrations on the design of this commit (keep_flop,
 the direct fast-ring enable, the lagging-edge delay, the catch on the previous
 equality and the wider ring stages of design note 3.31), from one `signoff
 sim` run of the bench msb at each corner (2 samples, run msb_w17), schematic
-with estimated wire loads. The bench runs outside CI: a clean-clone CI with
-it in signoff/madtdc.toml was stopped after 64 minutes, and by the CPU time
-left would have ended near 125 minutes, past the 120 that CI allows (CPU
-time document, section 4), so the row stands in signoff/pending with these
-figures.
+with estimated wire loads, when the bench ran outside CI. It now runs in
+the sign-off on the extracted pair, and the README gives its figures there
+at tt and slow, seed 1.
 
 .. list-table:: Calibration on transistors, seeds 1 and 2
    :header-rows: 1

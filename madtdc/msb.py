@@ -48,6 +48,7 @@ WORKERS = 3
 # Lap setting that each corner's tdc_resolution selects on the extracted pair.
 # The search starts there and goes down only where the fewer laps could pass.
 LAPS_START = {"tt": 2, "slow": 1, "fast": 2}
+
 ROOT = Path(__file__).resolve().parent.parent
 HAND_LEVELS = ("cdac_side", "lap_counter", "tdc_comparator", "vernier_tdc")
 SAVED = ("lead", "met", "ovf") + tuple(f"count{bit}" for bit in range(COUNT_BITS))

@@ -78,7 +78,7 @@ extracted capacitance of the two cells.
 | function_tt and function, code error at vid -0.7 / 0.0012 / 0.55 V (LSB) | ±2 | extracted | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
 | decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | extracted | 11 | 11 | 11 | met |
 | supply_current at 1.2 V, 27 C (uA, core + controller 26.1) | < 80 | extracted | 44.2 (41.4) | 43.3 (40.5) | 45.7 (43.0) | met |
-| msb_weight, two fixed seeds (LSB) | ±0.25 | schematic | +0.065, +0.012 | -0.111, -0.078 | -0.006, +0.006 | met on the schematic, but open: the bench runs outside CI (make msb), because CI with it would end near 125 minutes; figures from the `signoff sim` run named below |
+| msb_weight, two fixed seeds (LSB) | ±0.25 | extracted, seed 1 | +0.013 (+0.065, +0.012) | -0.081 (-0.111, -0.078) | not run (-0.006, +0.006) | met at tt and slow, seed 1; brackets from run msb_w17 of the schematic; the bench overruns CI's time (CPU time document, section 8) |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | extracted | 1 | 1 | 1 | met |
 | comparator_delay (ns) | ≤ 80 | extracted | 48.8 (31.6) | 62.8 (39.3) | 39.7 (26.5) | met |
 | comparator_noise, limiters' .noise and delay-line jitter (mV rms) | < 0.5 | extracted | 0.082 (0.100) | 0.061 (0.074) | 0.115 (0.144) | met |
@@ -132,9 +132,8 @@ it touches is still met:
   from three samples ahead of act, so the kickback does not count as
   settling (design notes, 4.4).
 
-The msb bench, the ring mismatch run and the vernier sweep have not been
-rerun on the extracted pair, so their figures below and in the TDC document
-are the schematic's.
+The ring mismatch run and the vernier sweep have not been rerun on the
+extracted pair, so their figures in the TDC document are the schematic's.
 
 Each side of the CDAC holds 1.204 pF at tt, 1.315 pF at cap wcs and 1.094 pF
 at cap bcs, summed from the netlist by tests/test_cdac_netlist.py. The
@@ -143,28 +142,28 @@ controller at typical Liberty (1.2 V, 25 C), with the activity of 32
 conversions, and is added at every corner.
 
 The msb bench runs every measurement of one calibration as its own ngspice
-run of the same netlist and seed, four at once, with the controller's lap
+run of the same netlist and seed, three at once, with the controller's lap
 search on the 1 LSB reference, and combines the counts with
-madtdc.calibration. It runs outside CI (`make msb`, rows msb_weight and
-msb_repeat of benches/long/madtdc_long.toml, two samples at each corner): a
-clean-clone CI with the bench in signoff/madtdc.toml had run 64 minutes when
-the fast corner's second calibration had finished 4 of its 30 runs, with the
-noise, offset and tdc runs still to come, and by the CPU time left it would
-have ended near 125 minutes, past the 120 that CI allows (CPU time document,
-section 4). The row stands in signoff/pending
-with these figures. The bench prints each side's capacitance, k, b, c0, the lap count and every count, and
-its row msb_repeat shows that the same measurement in two processes gives the
-same count. The figures come from one `signoff sim` run of the bench msb at
-the three corners, both seeds, on the schematic with the wider ring stages
-before the pairs were drawn (run msb_w17):
-32 laps at tt (23.5 and 22.5 counts a LSB, c0 4 and 1.5), 16 at slow (20 and
-19, c0 2 and 5) and 64 at fast (24.5 and 29, c0 4 and -0.5), with a repeat
-difference of 0 in all six. The capacitance run reads 1.207 pF a side at tt,
-1.194 to 1.199 pF at slow and 1.098 pF at fast, against 1.204, 1.315 and
-1.094 pF summed from the netlist at cap typ, wcs and bcs; the design review
-(section 4) gives what is known of the low slow figure. The six calibrations
-ran three at a time, 24 to 59 minutes of wall time each, with up to 21
-simulations on the machine.
+madtdc.calibration. Row msb_weight runs it in signoff/madtdc.toml on the
+extracted pair at every corner, with two seeds. The lap search starts at the
+setting that the corner's tdc_resolution selects and takes fewer laps only
+where the smaller pair could still pass, so a calibration is 24 measurements
+and one capacitance run (design notes, 5.9). The bench prints each side's
+capacitance, k, b, c0, the lap count, every count, the number of runs and the
+CPU minutes of its ngspice runs. On the extracted pair, seed 1 (`signoff sim`
+runs msb_tt and msb_slow, one seed each, the second stopped) read
++0.013 LSB at tt (32 laps, 34.5 counts a LSB, c0 -8, 53.0 CPU minutes) and
+-0.081 LSB at slow (16 laps, 24.5 counts a LSB, c0 -4.5, 78.2 CPU minutes),
+with 24 measurement runs each. Fast and seed 2 have not been run on the extracted pair.
+On the schematic with the wider ring stages, before the pairs were drawn
+(run msb_w17, both seeds), the bench read +0.065 and +0.012 LSB at tt (32
+laps), -0.111 and -0.078 at slow (16 laps) and -0.006 and +0.006 at fast (64
+laps). One calibration costs more CPU time than CI has room for (CPU time
+document, section 8), and no CI run with the bench on the extracted pair has
+been made. The repeat of ref1_first in a second process is row msb_repeat of
+benches/long/madtdc_long.toml (`make msb`), which read a count difference of
+0 in all six calibrations of run msb_w17 on the schematic and has not been
+run since.
 
 The bare ring pair over 10 mismatch seeds on the schematic (`make
 ring-mismatch`, outside CI, signoff sim run rm_w17) reads T2 - T1 of 35.6 ps at least, positive in every
@@ -192,7 +191,8 @@ make layout-png  # the layout pictures in doc/img
 `signoff run` on each configuration in signoff/: delay_lines.toml and
 vernier_rings.toml sign off the two drawn cells alone (DRC, LVS, extraction
 and one row each), and madtdc.toml the converter. The calibration on
-transistors and the longer sweeps (`make msb`, `make vernier-sweep`, `make
+transistors is row msb_weight of madtdc.toml. Its repeat check and the
+longer sweeps (`make msb`, `make vernier-sweep`, `make
 ring-mismatch`) use benches/long/madtdc_long.toml, and
 `make crossings` runs the block benches at the range crossings of
 benches/long/crossings.toml. None of them is part of CI.
