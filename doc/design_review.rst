@@ -55,8 +55,8 @@ says where the cover stands today.
        compares 512 W10/sum(W) with 512 C10/sum(C).
      - tests/test_calibration.py: one extra count in C1's residue moves raw W10
        by about 9.6 LSB and scaled W10 by under 0.05 LSB. Row msb_weight.
-     - covered by pytest; row msb_weight met at every corner by make msb,
-       outside CI, so open (section 4)
+     - covered by pytest; row msb_weight runs outside CI (make msb), met
+       at tt and slow, seed 1, on the extracted pair, so open (section 4)
    * - 5
      - Comparator noise of 0.30 mV is 0.17 LSB a comparison. Single
        measurements gave a worst calibrated ENOB of 3.4 to 8.8 bits.
@@ -175,7 +175,8 @@ says where the cover stands today.
        weights stay, so design weights are wrong by 1.06 LSB.
      - madtdc/msb.py and tests/test_msb.py (a blind calibration misses by more
        than 0.9 LSB).
-     - fixed, row msb_weight in the sign-off (section 4)
+     - fixed in the bench; row msb_weight runs outside CI (make msb), so
+       open (section 4)
 
 A review of the first converter, after it had landed, read its netlists,
 benches, comparator waveforms, design notes and CPU times, and read the
@@ -204,7 +205,7 @@ each.
        5 nm shorter gate in every stage of the fast ring.
      - make ring-mismatch (10 seeds at tt, slow and fast, rows ring_delta and
        ring_delta_sigma), the tdc bench at its alias-risk phases at every
-       corner, and row msb_weight in the sign-off.
+       corner, and row msb_weight (make msb, outside CI).
      - fixed: T2 - T1 positive in every seed, with a sigma under a fifth of
        the design value at every corner after the ring stages were widened
        (7.00 ps at slow against 8.0 ps, design notes, 3.31); figures in the
@@ -357,9 +358,9 @@ tt, slow and fast (design notes, 3.31).
 4. msb_weight
 -------------
 
-The msb bench (madtdc/msb.py, make msb, outside CI) runs a whole calibration with single measurements on the CDAC,
+The msb bench (madtdc/msb.py, row msb_weight) runs a whole calibration with single measurements on the CDAC,
 switches, comparator and TDC, one ngspice run a
-measurement in its own folder, four at once, and combines the counts with
+measurement in its own folder, three at once, and combines the counts with
 madtdc.calibration. The lap search on the 1 LSB reference is the controller's,
 with the threshold of 40 on the raw pair.
 
@@ -371,11 +372,10 @@ The table gives the six calibrations on the design of this commit (keep_flop,
 the direct fast-ring enable, the lagging-edge delay, the catch on the previous
 equality and the wider ring stages of design note 3.31), from one `signoff
 sim` run of the bench msb at each corner (2 samples, run msb_w17), schematic
-with estimated wire loads. The bench runs outside CI: a clean-clone CI with
-it in signoff/madtdc.toml was stopped after 64 minutes, and by the CPU time
-left would have ended near 125 minutes, past the 120 that CI allows (CPU
-time document, section 4), so the row stands in signoff/pending with these
-figures.
+with estimated wire loads. The bench still runs outside CI (make msb),
+because its six calibrations on the extracted pair overrun CI's time (CPU
+time document, section 11), so the row stands in signoff/pending. The README
+gives its figures on the extracted pair at tt and slow, seed 1.
 
 .. list-table:: Calibration on transistors, seeds 1 and 2
    :header-rows: 1
