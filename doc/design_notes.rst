@@ -769,6 +769,30 @@ and its fix, in the order it was met.
    bootstrap plates, done) and phase_gen's act delay, whose RC node drives a
    plain inverter slowly through its threshold.
 
+   A fourth trial followed the last lead: phase_gen's plain inverters on the
+   RC nodes cd2, sr2 and ck2 were replaced by six-transistor Schmitt triggers
+   (stacks of 0.6 um pmos and 0.3 um nmos, feedback devices 0.3 um), on the
+   sign-off deck at tt with vid = 1.2 mV, with a maximum step of 0.5 ns. With cd2 alone
+   (run st_a, gear) the run stopped at 952.7 ns; with all three it stopped at
+   1.078 us with gear (run st_b) and at 1.052 us with the trapezoidal rule
+   (run st_c), each with 'timestep too small, cause unrecorded'. Run st_b
+   accepted 4,143 points and rejected 1,048 to its stop, with 40,576 Newton
+   iterations and 416 CPU s of analysis. Run prof_p01 (vid = 0.55 V, 0.1
+   ns) needed 76,272 iterations for 2.31 us, about 35,600 for the same
+   1.078 us if its iterations are spread evenly. That is an estimate across
+   two inputs: no 0.1 ns run at vid = 1.2 mV was stopped at 1.078 us to
+   count them. The larger step thus bought no iterations before
+   the stop: run st_b took 4,143 accepted points against about 11,700 for
+   prof_p01 over the same span, but rejected one try in five and needed 7.8
+   Newton iterations a point against 3.0. Where the step is free to grow,
+   the Newton and truncation checks cut it back, so even a run through at
+   0.5 ns would not have reached 4 CPU minutes. The Schmitt triggers are
+   not kept: they add twelve devices for no gain in CPU time. The
+   adc_bridge's missing hysteresis was not changed: with in_low below
+   in_high the bridge reads an unknown level between them rather than
+   holding its last state, and no bridge input lay between the rails at any
+   stop above.
+
    The cause inside the simulator is still not found. The deck keeps the
    trapezoidal rule, the controller bridges and the 0.1 ns maximum step, so
    a conversion run costs what it did (CPU time document, section 10).
