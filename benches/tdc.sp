@@ -488,9 +488,9 @@ if $need64 eq 1
   let counts_64 = ($k26 - $k16)/$own_delta
   echo "counts_64 = $&counts_64"
 end
-* 2 LSB reference plus three sigma of offset (9.54 mV, ten seeds at tt on
+* 2 LSB reference plus three sigma of offset (9.90 mV, ten seeds at tt on
 * the extracted pair)
-let max_phase_counts = (2 + 3*3.18/1.758)*counts_per_lsb + $zero_count
+let max_phase_counts = (2 + 3*3.30/1.758)*counts_per_lsb + $zero_count
 echo "laps_selected = $&laps_selected"
 echo "counts_per_lsb = $&counts_per_lsb"
 echo "max_phase_counts = $&max_phase_counts"

@@ -13,7 +13,7 @@ below are CPU time of the ngspice process (from /usr/bin/time or the process
 table) unless a row gives wall time, and each names the run it comes from.
 Most runs shared the machine's 8 cores with other simulations of the
 project, so they are approximate. The runs of sections 2 to 5 are of the
-schematic, and those of sections 6 to 11 simulate the extraction of the two
+schematic, and those of sections 6 to 12 simulate the extraction of the two
 drawn cells.
 
 2. Runs of the sign-off
@@ -31,12 +31,11 @@ the number of runs that one `signoff run` makes.
      - Source
    * - conversion, 2.31 us from power-up
      - 15
-     - 7.4 to 8.1 minutes at tt, 13.1 to 14.6 at slow, before the
-       references rose with the supply; 19.4 minutes at slow (vid = 0.55 V)
-       after, with eleven other simulations on the machine
-     - /usr/bin/time of single signoff sim runs (section 3); the slow run's
-       deck of the CI run with ramped references, run directly in ngspice
-       (design notes, 4.6)
+     - 14.3 to 16.9 minutes at tt and fast, 26.6 to 28.5 at slow (1.2 V
+       and 27 C at slow, 14.6), with eight runs on the machine; 13 minutes
+       alone at tt (vid = 0.55 V)
+     - process table of the clean-clone CI run of section 12; run prof_p01
+       (section 10)
    * - msb, one measurement at a 0.1 ns step, extracted pair
      - 24 and the capacitance run a calibration, 6 calibrations
      - 279.5 to 482 ns of transistor time at tt (32 laps), about 130 s
@@ -50,17 +49,12 @@ the number of runs that one `signoff run` makes.
    * - tdc, five parts a corner (eleven phases and the comparator at 1 and
        2 LSB)
      - 15
-     - 9 to 16 minutes of wall time a part at slow, the comparator part the
-       longest; 9 to 11 at tt and 8 at fast; each with 8 to 12 simulations
-       on the machine. As one run of eleven phases it had taken about 85
-       minutes of wall time at slow in a CI run.
-     - signoff sim of the bench tdc (build/signoff/madtdc.sim.tdc at slow,
-       build/signoff/tdc_h_tt and tdc_h_fast), from the runs' files
+     - 7.5 to 13.6 minutes a part, part 5 8.0 at tt and 13.6 at slow
+     - process table of the clean-clone CI run of section 12
    * - noise, .noise estimate of limiters and ring jitter
      - 3
-     - 40, 50 and 38 s at tt, slow and fast (extracted pair)
-     - /usr/bin/time of signoff sim of the bench noise (run noise_n2,
-       section 8)
+     - 0.6 minutes at each corner (extracted pair)
+     - process table of the clean-clone CI run of section 12
    * - noise_transient, .noise part and 16 comparisons with ring noise
        sources (make noise-transient)
      - outside CI
@@ -70,20 +64,24 @@ the number of runs that one `signoff run` makes.
        noise_transient_t1
    * - offset on the cdac_array cells, one mismatch sample
      - 10
-     - about 84 s
-     - signoff sim of the bench offset, 2 samples at tt
+     - 3.2 to 4.5 minutes
+     - process table of the clean-clone CI run of section 12
    * - comparator on the cdac_array cells, both polarities
      - 3
-     - 62, 78 and 67 s at tt, slow and fast
-     - signoff sim of the bench comparator
+     - 1.2 to 1.4 minutes
+     - process table of the clean-clone CI run of section 12
    * - settling
      - 3
-     - 61 to 117 s
-     - earlier sign-off runs
+     - 0.7 to 0.9 minutes
+     - process table of the clean-clone CI run of section 12
    * - sampling
      - 3
-     - 107 to 152 s
-     - earlier sign-off runs
+     - 1.1 minutes
+     - process table of the clean-clone CI run of section 12
+   * - controller_cosim
+     - 3
+     - 0.2 minutes
+     - process table of the clean-clone CI run of section 12
    * - rings, one mismatch sample of the bare ring pair (make ring-mismatch)
      - outside CI
      - about 15 s
@@ -94,12 +92,14 @@ of the tdc bench at every corner (15 runs), but with T2 - T1 below 1 % of T2
 each run stops after the rings alone (design notes, 6.12). The lead_sign fault reruns the controller's Icarus
 bench. In the CI run of section 4 both took 186 s of wall time together.
 
-Adding up the earlier CI run of section 4, without the msb bench (CPU time of
-its processes, with all eight cores busy for most of it): 454 CPU minutes in all, of which the 15
-conversion runs take about 190, the three noise runs about 60, the 15 tdc
-parts about 150, the ten offset samples about 35 and the rest about 15. With
-eight cores busy a run takes about twice its time alone, so the CPU minutes
-of a full run are not those of a run alone.
+The clean-clone CI run of section 12 spent 511 CPU minutes in ngspice: 288
+in the 15 conversion runs, 158 in the 15 tdc parts, 40 in the ten offset
+samples, 10 in the tdc parts of the fault vernier_sizing, 4 in the
+comparator runs, 3 in sampling, 2 in settling, 2 in noise and under 2 in
+the drawn cells' own benches and controller_cosim. With eight cores busy a
+run takes about twice its CPU time alone (the conversion at tt, 13 minutes
+alone in run prof_p01 against 15 to 17 in CI), so the CPU minutes of a full
+run are not those of a run alone.
 
 The msb bench stays outside CI (make msb, benches/long/madtdc_long.toml),
 and row msb_weight stands in signoff/pending. Each calibration runs on three
@@ -637,3 +637,65 @@ The CPU seconds move by up to a sixth with the load on the machine, so the
 iterations are the measure of a setting. The first 50 ns take 21 s with the
 operating point and about 8 s of netlist reading and expansion, which every
 run pays.
+
+12. Whole CI after the noise and tdc trims
+------------------------------------------
+
+A clean-clone run of .ci/run of the commit that adds the fourth trial to
+design note 4.8, with an empty HOME, ended green in 82 minutes of wall time
+(4916 s) with 512 CPU minutes of user time. delay_lines.toml and
+vernier_rings.toml ended in SIGNOFF PASS, and madtdc.toml in SIGNOFF OPEN
+with only its pending rows failing. Two place-and-route and logic runs of
+the controller shared the machine at the lowest priority. The CPU minutes of
+each run were read from the process table every 3 s.
+
+.. list-table:: Cost of the benches in the clean-clone CI run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes in all
+     - Minutes into the rows at the last run's end
+   * - conversion
+     - 15
+     - 288
+     - 51
+   * - comparator
+     - 3
+     - 4
+     - 39
+   * - noise
+     - 3
+     - 2
+     - 40
+   * - offset
+     - 10
+     - 40
+     - 49
+   * - tdc
+     - 15
+     - 158
+     - 79
+   * - settling, sampling, controller_cosim
+     - 9
+     - 6
+     - 73
+   * - fault vernier_sizing (tdc parts)
+     - 15
+     - 10
+     - 82
+   * - delay_lines and vernier_rings, own benches and the fault
+     - 9
+     - 2
+     - 1 and 82
+
+The noise bench's three runs fell from 44, 56 and 39 minutes of wall time in
+the run of section 6 to 0.6 CPU minutes each, and the rows no longer end on
+them. The sign-off starts the runs in the order of the specification's rows,
+and the own rows of the tdc bench come after every locked row, so the tdc
+parts start 45 to 68 minutes into the rows and the last four, at fast, end
+them, with three to seven of the eight cores idle over the last 6 minutes. The
+conversion runs, 56 % of the CPU time, did not get cheaper (design notes,
+4.8), and the 75 minutes of wall time that CI aims at were missed by 7
+minutes without the msb bench, whose six calibrations would add about 260
+CPU minutes at tt and slow alone (section 11).

@@ -62,10 +62,9 @@ cells delay_lines and vernier_rings. Every bench that holds them
 and estimated wire loads. No figure comes from the model yet. The corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff,
 1.32 V, 105 C, cap and res bcs). Unless a row says otherwise, the figures come
-from the sign-off run of a clean-clone .ci/run of the commit whose comparator
-bench ramps its supply (design notes, 6.11), and the clean-clone CI run of the
-commit after it, which ended green in 95 minutes, matched every figure to the
-printed digit (CPU time document, section 7). The column view says whether a figure comes from the schematic
+from the sign-off run of the clean-clone .ci/run of the commit that adds the
+fourth trial to design note 4.8, which ended green in 82 minutes (CPU time
+document, section 12). The column view says whether a figure comes from the schematic
 or from the extracted pair, and a figure in brackets is the same row on the
 schematic, from the clean-clone CI run of the commit with the wider ring
 stages (design notes, 3.31). Rows marked open stand in signoff/pending with
@@ -81,8 +80,8 @@ extracted capacitance of the two cells.
 | msb_weight, two fixed seeds (LSB) | ±0.25 | extracted, seed 1 | +0.013 (+0.065, +0.012) | -0.081 (-0.111, -0.078) | not run (-0.006, +0.006) | open: met at tt and slow, seed 1, fast and seed 2 not run on the extracted pair; brackets from run msb_w17 of the schematic; the bench runs outside CI (make msb), whose time it overruns (CPU time document, section 11) |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | extracted | 1 | 1 | 1 | met |
 | comparator_delay (ns) | ≤ 80 | extracted | 48.8 (31.6) | 62.8 (39.3) | 39.7 (26.5) | met |
-| comparator_noise, .noise estimate of limiters and delay-line jitter (mV rms) | < 0.5 | extracted | 0.222 | 0.143 | 0.356 | met; figures from signoff sim run noise_n2, not from the CI run (design notes, 3.32) |
-| comparator_offset, sigma of 10 seeds (mV) | reported | extracted | 3.18 (1.47) | | | reported |
+| comparator_noise, .noise estimate of limiters and delay-line jitter (mV rms) | < 0.5 | extracted | 0.222 | 0.143 | 0.356 | met (design notes, 3.32) |
+| comparator_offset, sigma of 10 seeds (mV) | reported | extracted | 3.30 (1.47) | | | reported |
 | enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | | open, Python model not built |
 | controller_failures / checks (Icarus) | 0 / ≥ 1 | logic | 0 / 33000 | | | met |
 | reset_unknowns (Icarus) | 0 | logic | 0 | | | met |
@@ -120,9 +119,9 @@ it touches is still met:
 - The heavier nodes take more charge a lap, so supply_current rises by 2.7 to
   2.8 uA at every corner.
 - The sample sigma of the offset over the same ten seeds rises from 1.47 to
-  3.18 mV. Its cause has not been analysed by a run. The TDC's range row now
-  takes three sigma of the extracted figure (9.54 mV), and the largest phase
-  difference still fits with 30 counts to spare at slow.
+  3.30 mV (3.18 mV before the offset bench's bracket was narrowed, design
+  notes, 6.13). Its cause has not been analysed by a run. The TDC's range
+  row takes three sigma of the extracted figure (9.90 mV).
 - The rings' extracted nodes carry 7.7 to 15.5 fF, so T2 rises to 3.11 ns at
   tt, a little above the plan's 2 to 3 ns, and T2 - T1 to 54 to 57 ps. The
   counts a LSB rise at tt and slow, and at fast the controller's lap search
