@@ -5,23 +5,19 @@
 `timescale 1ns / 1ps
 
 // -----------------------------------------------------------------------------
-// Latch-based clock gate
+// Clock gate
 // -----------------------------------------------------------------------------
 
+// The gated clock rests high and passes the rising edges of clk while enable
+// is high. enable must come from flops on the rising edge, so that it moves
+// only while clk is high and the OR hides the move.
 module madtdc_clock_gate (
     input  logic clk,
     input  logic enable,
     output logic gated_clk
 );
 
-    logic enable_latched;
-
-    always_latch begin
-        if (!clk)
-            enable_latched = enable;
-    end
-
-    assign gated_clk = clk & enable_latched;
+    assign gated_clk = clk | !enable;
 
 endmodule
 
@@ -69,6 +65,7 @@ module madtdc_ctrl #(
     localparam int WEIGHT_BITS = 18;
     localparam int FRACTION    = 8;
     localparam int ACC_BITS    = 21;
+    localparam int ALU_BITS    = 34;
 
     function automatic logic [WEIGHT_BITS-1:0] design_weight(input logic [3:0] j);
         case (j)
@@ -85,19 +82,60 @@ module madtdc_ctrl #(
         endcase
     endfunction
 
+    // code_base = 4 (512 - sum of W1 to W10 / 2) in Q.6, with the rounding
+    // half and the -1/2 of an unset b0 folded in
+    localparam logic [ACC_BITS-1:0] CODE_BASE_START = ACC_BITS'((512 << FRACTION) + 32 - 128);
+
+    function automatic logic [ACC_BITS-1:0] design_base();
+        logic [ACC_BITS-1:0] base;
+        base = CODE_BASE_START;
+        for (int k = 1; k < 11; k++)
+            base = base - ACC_BITS'(design_weight(4'(k)));
+        return base;
+    endfunction
+
     localparam int LAPS_CONVERT = 0;
 
-    // The sums of the calibration datapath are sized for 64 repeats.
+    // The calibration registers are sized for 64 repeats.
     if (REPEAT_REF < 1 || REPEAT_REF > 64 || REPEAT_RES < 1 || REPEAT_RES > 64) begin : g_repeat_range
         $error("REPEAT_REF and REPEAT_RES must lie in 1 to 64");
     end
 
-    // ---------------------------------------------------------------- reset release
+    // The updates after a pair fit before the next pair only while every
+    // measurement takes at least three clocks.
+    if (TOP_CLOCKS < 1 || FLOAT_CLOCKS < 1) begin : g_phase_range
+        $error("TOP_CLOCKS and FLOAT_CLOCKS must be at least 1");
+    end
 
+    // ---------------------------------------------------------------- mode
+
+    logic calibrating;
+    logic converting;
+    logic load_weights;
+    logic calibration_over;
+    logic calibration_failed;
+
+    logic [10:0] calibration_up_p, calibration_dn_p, calibration_mid_p;
+    logic        calibration_top, calibration_act, calibration_hold, calibration_tdc_rst;
+    logic [1:0]  calibration_laps;
+
+    // Registers that hold still while converting run on their own gated clock.
+    // Every gated clock also runs in reset, so each register takes its reset
+    // value from the level of reset_n even where no falling edge is seen (a
+    // two-state simulator starts reset_n at 0).
+    logic       control_clk;
     logic [1:0] reset_sync;
     logic       reset_n;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    madtdc_clock_gate control_gate (
+        .clk       (clk),
+        .enable    (!converting),
+        .gated_clk (control_clk)
+    );
+
+    // The synchroniser sits on the control clock, which is open from the
+    // assertion of rst_n until the first conversion.
+    always_ff @(posedge control_clk or negedge rst_n) begin
         if (!rst_n)
             reset_sync <= 2'b00;
         else
@@ -106,72 +144,89 @@ module madtdc_ctrl #(
 
     assign reset_n = reset_sync[1];
 
-    // ---------------------------------------------------------------- mode
-
-    typedef enum logic [1:0] {
-        MODE_HOLD,
-        MODE_CALIBRATE,
-        MODE_CONVERT
-    } mode_t;
-
-    mode_t mode;
-    logic  load_weights;
-    logic  calibration_over;
-    logic  calibration_failed;
-    logic  calibrating;
-    logic  converting;
-
-    logic [10:0] calibration_up_p, calibration_dn_p, calibration_mid_p;
-    logic [10:0] calibration_up_n, calibration_dn_n, calibration_mid_n;
-    logic        calibration_top, calibration_act, calibration_hold, calibration_tdc_rst;
-    logic [1:0]  calibration_laps;
-
-    assign load_weights = (mode == MODE_HOLD && cal_skip) || calibration_over;
-    assign calibrating  = (mode == MODE_CALIBRATE);
-    assign converting   = (mode == MODE_CONVERT);
-
-    // Registers that hold still while converting run on their own gated clock.
-    // Every gated clock also runs in reset, so each register takes its reset
-    // value from the level of reset_n even where no falling edge is seen (a
-    // two-state simulator starts reset_n at 0).
-    logic control_clk;
-
-    madtdc_clock_gate control_gate (
-        .clk       (clk),
-        .enable    (!converting),
-        .gated_clk (control_clk)
-    );
+    // After the release the controller holds for one clock, then calibrates
+    // or, with cal_skip, converts.
+    assign load_weights = (reset_n && !calibrating && !converting && cal_skip) || calibration_over;
 
     always_ff @(posedge control_clk or negedge reset_n) begin
         if (!reset_n) begin
-            mode      <= MODE_HOLD;
-            cal_done  <= 1'b0;
-            cal_error <= 1'b0;
+            calibrating <= 1'b0;
+            cal_error   <= 1'b0;
         end else if (load_weights) begin
-            mode      <= MODE_CONVERT;
-            cal_done  <= 1'b1;
-            cal_error <= calibration_failed;
-        end else if (mode == MODE_HOLD) begin
-            mode <= MODE_CALIBRATE;
+            calibrating <= 1'b0;
+            cal_error   <= calibration_failed;
+        end else if (!converting) begin
+            calibrating <= 1'b1;
         end
     end
 
+    // converting closes the control clock, so it sits on clk itself. It is
+    // cleared by rst_n directly and set no earlier than two clocks after
+    // the release.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            converting <= 1'b0;
+        else if (load_weights)
+            converting <= 1'b1;
+    end
+
+    assign cal_done = converting;
+
     // ---------------------------------------------------------------- conversion clock
 
-    // step is the index of the clock now running, 0 to 15; next_step is
-    // the index that starts at the coming edge.
-    logic [3:0] step;
-    logic [3:0] next_step;
-    logic       starting;
+    // step counts the clocks of a conversion in Gray code, so that one flop
+    // is clocked at each edge. this_clock is one-hot on the clock now
+    // running, 0 to 15, and next_clock on the clock that starts at the
+    // coming edge, or zero where no conversion clock starts.
+    logic [3:0]  step;
+    logic [3:0]  step_flip;
+    logic        step_odd;
+    logic [15:0] this_clock;
+    logic [15:0] next_clock;
+    logic        starting;
+
+    function automatic logic [3:0] gray(input int n);
+        return 4'(n ^ (n >> 1));
+    endfunction
+
+    localparam logic [3:0] STEP_LAST = 4'b1000;
+
+    always_comb begin
+        for (int n = 0; n < 16; n++)
+            this_clock[n] = step == gray(n);
+    end
 
     assign starting   = load_weights;
-    assign next_step  = starting ? 4'd0 : step + 4'd1;
+    assign next_clock = starting   ? 16'd1
+                      : converting ? {this_clock[14:0], this_clock[15]}
+                      :              16'd0;
 
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)
-            step <= 4'd15;
-        else if (converting || starting)
-            step <= next_step;
+    // The step after clock n flips the lowest set bit of n + 1, and the
+    // step after clock 15 flips the top bit.
+    assign step_odd  = ^step;
+    assign step_flip = {step_odd && step[1:0] == 2'b00,
+                        step_odd && step[1:0] == 2'b10,
+                        step_odd && step[0],
+                        !step_odd};
+
+    for (genvar i = 0; i < 4; i++) begin : g_step
+        logic step_clk;
+        logic step_bit;
+
+        madtdc_clock_gate step_gate (
+            .clk       (clk),
+            .enable    (starting || !reset_n || (converting && step_flip[i])),
+            .gated_clk (step_clk)
+        );
+
+        always_ff @(posedge step_clk or negedge reset_n) begin
+            if (!reset_n)
+                step_bit <= STEP_LAST[i];
+            else
+                step_bit <= !starting && !step_bit;
+        end
+
+        assign step[i] = step_bit;
     end
 
     // ---------------------------------------------------------------- decision
@@ -195,23 +250,23 @@ module madtdc_ctrl #(
     // the scaled measured weights after a calibration, and sits on the
     // calibration clock, so it is frozen while converting.
     logic [WEIGHT_BITS-1:0] weight [11];
+    logic [ACC_BITS-1:0]    code_base;
+
+    logic                   weight_write;
+    logic [3:0]             weight_index;
+    logic [WEIGHT_BITS-1:0] weight_data;
+    logic                   base_write;
 
     // ---------------------------------------------------------------- calibration sequence
 
     // A measurement runs one polarity: top plates held at vcmt with the
     // bottom plates in their start state, top plates released, then the
     // bottom plates move to their end state while act and the TDC run.
-    typedef enum logic [3:0] {
+    typedef enum logic [2:0] {
         CAL_TOP,
         CAL_FLOAT,
         CAL_RUN,
-        CAL_OFFSET,
-        CAL_GAIN,
-        CAL_GAIN_WAIT,
-        CAL_WEIGHT,
-        CAL_SUM,
-        CAL_SUM_WAIT,
-        CAL_SCALE,
+        CAL_WORK,
         CAL_FINISH
     } cal_phase_t;
 
@@ -248,60 +303,31 @@ module madtdc_ctrl #(
         endcase
     endfunction
 
-    cal_phase_t            phase, phase_next;
-    stage_t                stage, stage_next;
-    logic                  second_reference, second_reference_next;
-    logic [3:0]            bit_index, bit_index_next;
+    cal_phase_t             phase, phase_next;
+    stage_t                 stage, stage_next;
+    logic                   second_reference, second_reference_next;
+    logic [3:0]             bit_index, bit_index_next;
     logic [REPEAT_BITS-1:0] repeat_count, repeat_count_next;
-    logic                  polarity, polarity_next;
-    logic                  retried, retried_next;
-    logic [TIMER_BITS-1:0] timer, timer_next;
-    logic [1:0]            cal_laps, cal_laps_next;
-    logic                  failed, failed_next;
-
-    // events for the datapath
-    logic take_first;
-    logic take_pair;
-    logic start_gain;
-    logic start_sum;
-    logic take_weight;
-    logic take_scaled;
-
-    logic                      divider_start;
-    logic                      divider_busy;
-    logic                      divider_done;
-    logic [41:0]               divider_numerator;
-    logic [31:0]               divider_denominator;
-    logic [41:0]               divider_quotient;
-
-    logic signed [9:0]         pair_difference;
-    logic signed [2:0]         pair_balance;
-    logic signed [26:0]        gain_span;
-    logic                      offset_known;
-    logic                      weight_bad;
-    logic [3:0]                scale_index, scale_index_next;
-
-    // ------------------------------------------------ signed pair of polarities
-
-    // D = s1 c1 - s2 c2 and (s1 - s2), with s = +1 when line 1 leads
-    logic        first_lead;
-    logic [7:0]  first_count;
-
-    always_comb begin : pair
-        logic signed [9:0] first_term, second_term;
-        first_term      = first_lead ? 10'(first_count) : -10'(first_count);
-        second_term     = cal_lead   ? 10'(cal_count)   : -10'(cal_count);
-        pair_difference = first_term - second_term;
-        pair_balance    = (first_lead ? 3'sd1 : -3'sd1) - (cal_lead ? 3'sd1 : -3'sd1);
-    end
-
-    // ------------------------------------------------ sequence control
+    logic                   polarity, polarity_next;
+    logic                   retried, retried_next;
+    logic [TIMER_BITS-1:0]  timer, timer_next;
+    logic [1:0]             cal_laps, cal_laps_next;
+    logic                   failed, failed_next;
 
     logic measured;
     logic overflowed;
+    logic capture_first;
+    logic capture_pair;
+    logic pair_short;
+    logic work_done;
+    logic work_failed;
 
-    assign measured   = phase == CAL_RUN && tdc_met && !tdc_ovf;
-    assign overflowed = phase == CAL_RUN && (tdc_ovf || timer == TIMER_BITS'(TIMEOUT_CLOCKS));
+    assign measured      = phase == CAL_RUN && tdc_met && !tdc_ovf;
+    assign overflowed    = phase == CAL_RUN && (tdc_ovf || timer == TIMER_BITS'(TIMEOUT_CLOCKS));
+    assign capture_first = measured && !polarity;
+    assign capture_pair  = measured && polarity;
+
+    // ------------------------------------------------ sequence control
 
     always_comb begin
         phase_next            = phase;
@@ -314,13 +340,6 @@ module madtdc_ctrl #(
         timer_next            = timer + 1'b1;
         cal_laps_next         = cal_laps;
         failed_next           = failed;
-        scale_index_next      = scale_index;
-        take_first            = 1'b0;
-        take_pair             = 1'b0;
-        start_gain            = 1'b0;
-        start_sum             = 1'b0;
-        take_weight           = 1'b0;
-        take_scaled           = 1'b0;
 
         case (phase)
             CAL_TOP:
@@ -345,21 +364,18 @@ module madtdc_ctrl #(
                     retried_next = 1'b1;
                     timer_next   = '0;
                 end else if (measured) begin
-                    phase_next   = CAL_TOP;
-                    retried_next = 1'b0;
-                    timer_next   = '0;
-                    if (!polarity) begin
-                        take_first    = 1'b1;
-                        polarity_next = 1'b1;
-                    end else begin
-                        polarity_next = 1'b0;
+                    phase_next    = CAL_TOP;
+                    retried_next  = 1'b0;
+                    timer_next    = '0;
+                    polarity_next = !polarity;
+                    if (polarity) begin
                         case (stage)
                             // The lap search reads the raw 1 LSB pair, c0 included,
                             // because c0 is not known yet. The pair is 2 (x + c0)
                             // for x counts a LSB, so SEARCH_PAIR = 2 (16 + 4) gives
                             // at least 16 counts a LSB up to a zero count of 4.
                             STAGE_SEARCH:
-                                if (pair_difference < SEARCH_PAIR && cal_laps != 2'(LAPS_LAST)) begin
+                                if (pair_short && cal_laps != 2'(LAPS_LAST)) begin
                                     cal_laps_next = cal_laps + 1'b1;
                                 end else begin
                                     stage_next            = STAGE_REFERENCE;
@@ -368,91 +384,42 @@ module madtdc_ctrl #(
                                 end
 
                             STAGE_REFERENCE: begin
-                                take_pair             = 1'b1;
                                 second_reference_next = !second_reference;
                                 if (second_reference) begin
                                     repeat_count_next = repeat_count + 1'b1;
                                     if (repeat_count == REPEAT_BITS'(REPEAT_REF - 1))
-                                        phase_next = CAL_OFFSET;
+                                        phase_next = CAL_WORK;
                                 end
                             end
 
                             default: begin
-                                take_pair         = 1'b1;
                                 repeat_count_next = repeat_count + 1'b1;
                                 if (repeat_count == REPEAT_BITS'(REPEAT_RES - 1))
-                                    phase_next = CAL_WEIGHT;
+                                    phase_next = CAL_WORK;
                             end
                         endcase
                     end
                 end
 
-            CAL_OFFSET:
-                if (!offset_known || divider_done) begin
-                    phase_next = CAL_GAIN;
-                end
-
-            CAL_GAIN:
-                if (gain_span <= 0 || gain_span[26:22] != 0) begin
-                    phase_next  = CAL_FINISH;
-                    failed_next = 1'b1;
-                end else begin
-                    phase_next = CAL_GAIN_WAIT;
-                    start_gain = 1'b1;
-                end
-
-            CAL_GAIN_WAIT:
-                if (divider_done) begin
-                    if (divider_quotient[41:32] != 0) begin
-                        phase_next  = CAL_FINISH;
-                        failed_next = 1'b1;
-                    end else begin
-                        phase_next        = CAL_TOP;
-                        stage_next        = STAGE_RESIDUE;
-                        bit_index_next    = 4'd1;
-                        repeat_count_next = '0;
-                        timer_next        = '0;
-                    end
-                end
-
-            CAL_WEIGHT:
-                if (weight_bad) begin
-                    phase_next  = CAL_FINISH;
-                    failed_next = 1'b1;
-                end else begin
-                    take_weight       = 1'b1;
+            // The arithmetic of a stage runs here, with the plates idle.
+            CAL_WORK:
+                if (work_done) begin
                     repeat_count_next = '0;
                     timer_next        = '0;
-                    if (bit_index == 4'd10) begin
-                        phase_next = CAL_SUM;
+                    if (work_failed) begin
+                        phase_next  = CAL_FINISH;
+                        failed_next = 1'b1;
+                    end else if (stage == STAGE_REFERENCE) begin
+                        phase_next     = CAL_TOP;
+                        stage_next     = STAGE_RESIDUE;
+                        bit_index_next = 4'd1;
+                    end else if (bit_index == 4'd10) begin
+                        phase_next = CAL_FINISH;
                     end else begin
                         phase_next     = CAL_TOP;
                         bit_index_next = bit_index + 1'b1;
                     end
                 end
-
-            CAL_SUM: begin
-                phase_next = CAL_SUM_WAIT;
-                start_sum  = 1'b1;
-            end
-
-            CAL_SUM_WAIT:
-                if (divider_done) begin
-                    if (divider_quotient[41:32] != 0) begin
-                        phase_next  = CAL_FINISH;
-                        failed_next = 1'b1;
-                    end else begin
-                        phase_next       = CAL_SCALE;
-                        scale_index_next = '0;
-                    end
-                end
-
-            CAL_SCALE: begin
-                take_scaled      = 1'b1;
-                scale_index_next = scale_index + 1'b1;
-                if (scale_index == 4'd10)
-                    phase_next = CAL_FINISH;
-            end
 
             default: ;
         endcase
@@ -483,7 +450,6 @@ module madtdc_ctrl #(
             timer            <= '0;
             cal_laps         <= 2'(LAPS_FIRST);
             failed           <= 1'b0;
-            scale_index      <= '0;
         end else if (calibrating) begin
             phase            <= phase_next;
             stage            <= stage_next;
@@ -495,7 +461,6 @@ module madtdc_ctrl #(
             timer            <= timer_next;
             cal_laps         <= cal_laps_next;
             failed           <= failed_next;
-            scale_index      <= scale_index_next;
         end
     end
 
@@ -528,10 +493,7 @@ module madtdc_ctrl #(
 
         calibration_up_p    = polarity_next ? falling : rising;
         calibration_dn_p    = polarity_next ? rising  : falling;
-        calibration_up_n    = polarity_next ? rising  : falling;
-        calibration_dn_n    = polarity_next ? falling : rising;
         calibration_mid_p   = ~(rising | falling);
-        calibration_mid_n   = ~(rising | falling);
         calibration_top     = !running && !(phase_next == CAL_FLOAT);
         calibration_act     = running;
         calibration_hold    = running || phase_next == CAL_FLOAT || phase == CAL_RUN;
@@ -539,281 +501,714 @@ module madtdc_ctrl #(
         calibration_laps    = cal_laps_next;
     end
 
-    // ------------------------------------------------ measurement datapath
+    // ---------------------------------------------------------------- calibration arithmetic
 
+    // One adder serves every step. A measured edge takes it for the signed
+    // count, and the updates of a pair follow in the clocks before the next
+    // pair, stalled by the capture of a first polarity. The stage results
+    // are then formed by shift-and-add products and restoring divisions.
+    //
     // Fixed point: c0 in Q.4 counts; pair sums as 2N in counts; residue sums
     // as 32 N (2N in Q.4); gain reciprocal scaled by 2^34; weights Q.8.
-    logic signed [9:0]  first_difference;
-    logic signed [2:0]  first_balance;
-    logic signed [17:0] sum_first, sum_second;
-    logic signed [8:0]  balance_first, balance_second;
-    logic signed [19:0] offset_numerator;
-    logic [6:0]         offset_votes;
-    logic signed [15:0] offset;
-    logic signed [23:0] residue_sum;
-    logic [31:0]        reciprocal;
+    typedef enum logic [5:0] {
+        WORK_IDLE,
+        WORK_FIRST_SUM,
+        WORK_FIRST_BALANCE,
+        WORK_SECOND_SUM,
+        WORK_SECOND_BALANCE,
+        WORK_VOTE_FIRST,
+        WORK_VOTE_SECOND,
+        WORK_RESIDUE,
+        WORK_RESIDUE_OFFSET,
+        WORK_OFFSET_LOAD,
+        WORK_OFFSET_DIVIDE,
+        WORK_OFFSET_SIGN,
+        WORK_GAIN_OFFSET,
+        WORK_GAIN_BALANCE,
+        WORK_GAIN_SPAN,
+        WORK_GAIN_PRODUCT,
+        WORK_GAIN_CHECK,
+        WORK_GAIN_REPEAT,
+        WORK_GAIN_LOAD,
+        WORK_GAIN_DIVIDE,
+        WORK_GAIN_RECIPROCAL,
+        WORK_WEIGHT_ABS,
+        WORK_WEIGHT_PRODUCT,
+        WORK_WEIGHT_ROUND,
+        WORK_WEIGHT_CODE,
+        WORK_WEIGHT_STORE,
+        WORK_TOTAL,
+        WORK_TOTAL_LOAD,
+        WORK_TOTAL_DIVIDE,
+        WORK_TOTAL_RECIPROCAL,
+        WORK_SCALE_LOAD,
+        WORK_SCALE_PRODUCT,
+        WORK_SCALE_ROUND,
+        WORK_BASE
+    } work_t;
+
+    // s1 - s2 of a pair from its two leads, with s = +1 when line 1 leads
+    function automatic logic signed [2:0] lead_balance(input logic [1:0] leads);
+        case (leads)
+            2'b10:   return 3'sd2;
+            2'b01:   return -3'sd2;
+            default: return 3'sd0;
+        endcase
+    endfunction
+
+    work_t                 work, work_next;
+    logic [5:0]            count, count_next;
+    logic [3:0]            index, index_next;
+
+    // accumulator, shifter and factor are the product and division registers
+    // {A, Q, M}. The accumulator also holds the residue sum of a bit.
+    logic signed [32:0]    accumulator, accumulator_next;
+    logic [41:0]           shifter, shifter_next;
+    logic [31:0]           factor, factor_next;
+    logic                  negative, negative_next;
+
+    logic                  first_lead, first_lead_next;
+    logic signed [9:0]     first_term, first_term_next;
+    logic [1:0]            first_leads, first_leads_next;
+    logic [1:0]            pair_leads, pair_leads_next;
+    logic signed [9:0]     first_difference, first_difference_next;
+    logic signed [9:0]     difference, difference_next;
+
+    // span = sum of 2 (N2 - N1) and balance = sum of (a2 - a1) over the
+    // reference repeats; numerator and votes give c0.
+    logic signed [17:0]    span, span_next;
+    logic signed [9:0]     balance, balance_next;
+    logic signed [19:0]    numerator, numerator_next;
+    logic [6:0]            votes, votes_next;
+    logic signed [15:0]    offset, offset_next;
+    logic [ACC_BITS-1:0]   code_base_next;
+
+    logic signed [ALU_BITS-1:0] operand_a, operand_b, alu_sum;
+    logic                       subtract;
 
     // c0 estimate of one repeat: 2 c0 = d (2 D1 - D2) with d = 2 a1 - a2,
-    // where the balance registers hold s1 - s2 = 2 a
+    // where the balances are s1 - s2 = 2 a
     logic signed [1:0]  repeat_vote;
-    logic signed [12:0] repeat_offset;
+    logic               voted;
+    logic               vote_up;
 
-    always_comb begin
-        repeat_vote   = 2'(first_balance - (pair_balance >>> 1));
-        repeat_offset = 13'(2 * 13'(first_difference)) - 13'(pair_difference);
-    end
+    assign repeat_vote = 2'(lead_balance(first_leads) - (lead_balance(pair_leads) >>> 1));
+    assign voted       = repeat_vote != 0;
+    assign vote_up     = repeat_vote > 0;
 
-    assign offset_known = offset_votes != 0;
+    // ------------------------------------------------ adder
 
-    // 2N for each reference in Q.4, with c0 removed
-    logic signed [26:0] corrected_first, corrected_second;
+    logic [10:0]        code_mask;
+    logic [32:0]        remainder;
+    logic               remainder_fits;
+    logic [WEIGHT_BITS-1:0] weight_read;
 
-    logic signed [24:0] offset_first, offset_second;
+    assign code_mask      = residue_code(bit_index);
+    assign weight_read    = weight[index];
+    assign remainder      = {accumulator[31:0], shifter[41]};
+    assign alu_sum        = operand_a + (operand_b ^ {ALU_BITS{subtract}}) + ALU_BITS'(subtract);
+    assign remainder_fits = !alu_sum[ALU_BITS-1];
 
-    assign offset_first     = offset * balance_first;
-    assign offset_second    = offset * balance_second;
-    assign corrected_first  = (27'(sum_first) <<< 4) - 27'(offset_first);
-    assign corrected_second = (27'(sum_second) <<< 4) - 27'(offset_second);
-    assign gain_span        = corrected_second - corrected_first;
+    always_comb begin : operands
+        operand_a = '0;
+        operand_b = '0;
+        subtract  = 1'b0;
 
-    // ------------------------------------------------ residue to weight
+        // In the search the first term is taken less SEARCH_PAIR, so that
+        // the sign of the pair is the comparison.
+        if (capture_first) begin
+            operand_a = stage == STAGE_SEARCH ? -ALU_BITS'(SEARCH_PAIR) : '0;
+            operand_b = ALU_BITS'(cal_count);
+            subtract  = !cal_lead;
+        end else if (capture_pair) begin
+            operand_a = ALU_BITS'(first_term);
+            operand_b = ALU_BITS'(cal_count);
+            subtract  = cal_lead;
+        end else begin
+            case (work)
+                WORK_FIRST_SUM, WORK_SECOND_SUM: begin
+                    operand_a = ALU_BITS'(span);
+                    operand_b = ALU_BITS'(work == WORK_FIRST_SUM ? first_difference : difference);
+                    subtract  = work == WORK_FIRST_SUM;
+                end
 
-    logic [10:0]               code_mask;
-    logic [WEIGHT_BITS+3:0]    code_sum;
-    logic [55:0]               product;
-    logic [29:0]               residue_magnitude;
-    logic signed [WEIGHT_BITS+4:0] new_weight;
-    logic [WEIGHT_BITS+3:0]    weight_total;
+                WORK_FIRST_BALANCE: begin
+                    operand_a = ALU_BITS'(balance);
+                    operand_b = ALU_BITS'(lead_balance(first_leads));
+                    subtract  = 1'b1;
+                end
 
-    assign code_mask = residue_code(bit_index);
+                WORK_SECOND_BALANCE: begin
+                    operand_a = ALU_BITS'(balance);
+                    operand_b = ALU_BITS'(lead_balance(pair_leads));
+                end
 
-    always_comb begin
-        code_sum = '0;
-        for (int j = 0; j < 11; j++)
-            if (code_mask[j])
-                code_sum = code_sum + (WEIGHT_BITS+4)'(weight[j]);
-    end
+                // numerator += vote (2 D1 - D2), one term at a time
+                WORK_VOTE_FIRST: begin
+                    operand_a = ALU_BITS'(numerator);
+                    operand_b = ALU_BITS'(first_difference) <<< 1;
+                    subtract  = !vote_up;
+                end
 
-    // residue in Q.8 = 256 R_ref E / (R_res F) = E rF / 2^26, with E in units of 32 N
-    logic [23:0] residue_abs;
+                WORK_VOTE_SECOND: begin
+                    operand_a = ALU_BITS'(numerator);
+                    operand_b = ALU_BITS'(difference);
+                    subtract  = vote_up;
+                end
 
-    assign residue_abs       = residue_sum < 0 ? 24'(-residue_sum) : 24'(residue_sum);
-    assign residue_magnitude = 30'((product + (56'(1) << 25)) >> 26);
+                // 32 N = 16 D - 16 (s1 - s2) c0, with c0 in Q.4
+                WORK_RESIDUE: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = ALU_BITS'(difference) <<< 4;
+                end
 
-    always_comb begin : weight_update
-        logic signed [WEIGHT_BITS+4:0] residue;
-        residue    = (WEIGHT_BITS+5)'(residue_magnitude[20:0]);
-        if (residue_sum < 0)
-            residue = -residue;
-        new_weight = $signed({1'b0, code_sum}) + residue;
-        weight_bad = residue_magnitude[29:16] != 0 || new_weight <= 0
-                  || new_weight >= (WEIGHT_BITS+5)'(1 << WEIGHT_BITS);
-    end
+                WORK_RESIDUE_OFFSET: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = pair_leads[0] == pair_leads[1] ? '0 : ALU_BITS'(offset) <<< 1;
+                    subtract  = pair_leads[1];
+                end
 
-    always_comb begin
-        weight_total = '0;
-        for (int j = 0; j < 11; j++)
-            weight_total = weight_total + (WEIGHT_BITS+4)'(weight[j]);
-    end
+                // 8 |numerator| + votes / 2
+                WORK_OFFSET_LOAD: begin
+                    operand_a = ALU_BITS'(votes >> 1);
+                    operand_b = ALU_BITS'(numerator) <<< 3;
+                    subtract  = numerator < 0;
+                end
 
-    // scaled weight in Q.8 = 2^17 W / sum(W) = W rS / 2^23
-    logic [WEIGHT_BITS-1:0] scale_operand;
-    logic [WEIGHT_BITS-1:0] scaled_weight;
+                WORK_OFFSET_SIGN: begin
+                    operand_b = ALU_BITS'(shifter[15:0]);
+                    subtract  = numerator < 0;
+                end
 
-    assign scale_operand = weight[scale_index];
-    assign scaled_weight = WEIGHT_BITS'((product + (56'(1) << 22)) >> 23);
+                WORK_GAIN_OFFSET: begin
+                    operand_b = ALU_BITS'(offset);
+                    subtract  = offset < 0;
+                end
 
-    // One multiplier serves both: the reciprocal register holds 2^34 R_ref /
-    // (R_res F) while the residues are taken, then 2^40 / sum(W).
-    logic [23:0] multiplicand;
+                WORK_GAIN_BALANCE: begin
+                    operand_b = ALU_BITS'(balance);
+                    subtract  = balance < 0;
+                end
 
-    assign multiplicand = phase == CAL_SCALE ? 24'(scale_operand) : residue_abs;
-    assign product      = multiplicand * reciprocal;
+                WORK_GAIN_SPAN:
+                    operand_b = ALU_BITS'(span) <<< 4;
 
-    // ------------------------------------------------ divider operands
+                // 16 span - c0 balance, from |c0| and |balance|
+                WORK_GAIN_PRODUCT: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = shifter[0] ? ALU_BITS'(factor) : '0;
+                    subtract  = (offset < 0) == (balance < 0);
+                end
 
-    always_comb begin
-        divider_numerator   = '0;
-        divider_denominator = '0;
-        divider_start       = 1'b0;
-        if (phase == CAL_OFFSET && offset_known && !divider_busy && !divider_done) begin
-            divider_numerator   = (offset_numerator < 0 ? -42'(offset_numerator) : 42'(offset_numerator)) * 42'd8
-                                + 42'(offset_votes >> 1);
-            divider_denominator = 32'(offset_votes);
-            divider_start       = 1'b1;
-        end else if (start_gain) begin
-            divider_denominator = 32'(gain_span) * 32'(REPEAT_RES);
-            divider_numerator   = (42'(REPEAT_REF) << 34) + 42'(divider_denominator >> 1);
-            divider_start       = 1'b1;
-        end else if (start_sum) begin
-            divider_denominator = 32'(weight_total);
-            divider_numerator   = (42'(1) << 40) + 42'(weight_total >> 1);
-            divider_start       = 1'b1;
+                WORK_GAIN_REPEAT, WORK_WEIGHT_PRODUCT, WORK_SCALE_PRODUCT: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = shifter[0] ? ALU_BITS'(factor) : '0;
+                end
+
+                WORK_OFFSET_DIVIDE, WORK_GAIN_DIVIDE, WORK_TOTAL_DIVIDE: begin
+                    operand_a = ALU_BITS'(remainder);
+                    operand_b = ALU_BITS'(factor);
+                    subtract  = 1'b1;
+                end
+
+                WORK_WEIGHT_ABS: begin
+                    operand_b = ALU_BITS'(accumulator);
+                    subtract  = accumulator < 0;
+                end
+
+                // (product + 2^25) / 2^26 from the product over 2^24
+                WORK_WEIGHT_ROUND: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = ALU_BITS'(2);
+                end
+
+                WORK_WEIGHT_CODE: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = code_mask[index] ? ALU_BITS'(weight_read) : '0;
+                end
+
+                WORK_WEIGHT_STORE: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = ALU_BITS'(shifter[15:0]);
+                    subtract  = negative;
+                end
+
+                WORK_TOTAL, WORK_BASE: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = ALU_BITS'(weight_read);
+                    subtract  = work == WORK_BASE;
+                end
+
+                // (product + 2^22) / 2^23 from the product over 2^18
+                WORK_SCALE_ROUND: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = ALU_BITS'(16);
+                end
+
+                default: ;
+            endcase
         end
     end
 
-    madtdc_divider divider (
-        .clk         (cal_clk),
-        .rst_n       (reset_n),
-        .start       (divider_start),
-        .numerator   (divider_numerator),
-        .denominator (divider_denominator),
-        .busy        (divider_busy),
-        .done        (divider_done),
-        .quotient    (divider_quotient)
-    );
+    // ------------------------------------------------ steps
+
+    always_comb begin : steps
+        work_next             = work;
+        count_next            = count;
+        index_next            = index;
+        accumulator_next      = accumulator;
+        shifter_next          = shifter;
+        factor_next           = factor;
+        negative_next         = negative;
+        first_lead_next       = first_lead;
+        first_term_next       = first_term;
+        first_leads_next      = first_leads;
+        pair_leads_next       = pair_leads;
+        first_difference_next = first_difference;
+        difference_next       = difference;
+        span_next             = span;
+        balance_next          = balance;
+        numerator_next        = numerator;
+        votes_next            = votes;
+        offset_next           = offset;
+        code_base_next        = code_base;
+        pair_short            = alu_sum < 0;
+        work_done             = 1'b0;
+        work_failed           = 1'b0;
+        weight_write          = 1'b0;
+        weight_index          = index;
+        weight_data           = alu_sum[WEIGHT_BITS-1:0];
+        base_write            = 1'b0;
+
+        if (capture_first) begin
+            first_lead_next = cal_lead;
+            first_term_next = 10'(alu_sum);
+        end else if (capture_pair) begin
+            if (stage == STAGE_REFERENCE && !second_reference) begin
+                first_difference_next = 10'(alu_sum);
+                first_leads_next      = {first_lead, cal_lead};
+                work_next             = WORK_FIRST_SUM;
+            end else if (stage != STAGE_SEARCH) begin
+                difference_next = 10'(alu_sum);
+                pair_leads_next = {first_lead, cal_lead};
+                if (stage == STAGE_REFERENCE)
+                    work_next = WORK_SECOND_SUM;
+                else
+                    work_next = WORK_RESIDUE;
+            end
+        end else begin
+            case (work)
+                // pair updates
+                WORK_FIRST_SUM: begin
+                    span_next = 18'(alu_sum);
+                    work_next = WORK_FIRST_BALANCE;
+                end
+
+                WORK_FIRST_BALANCE: begin
+                    balance_next = 10'(alu_sum);
+                    work_next    = WORK_IDLE;
+                end
+
+                WORK_SECOND_SUM: begin
+                    span_next = 18'(alu_sum);
+                    work_next = WORK_SECOND_BALANCE;
+                end
+
+                WORK_SECOND_BALANCE: begin
+                    balance_next = 10'(alu_sum);
+                    work_next    = WORK_VOTE_FIRST;
+                end
+
+                WORK_VOTE_FIRST: begin
+                    if (voted) begin
+                        numerator_next = 20'(alu_sum);
+                        votes_next     = votes + 1'b1;
+                    end
+                    work_next = WORK_VOTE_SECOND;
+                end
+
+                WORK_VOTE_SECOND: begin
+                    if (voted)
+                        numerator_next = 20'(alu_sum);
+                    if (phase != CAL_WORK)
+                        work_next = WORK_IDLE;
+                    else if (votes != 0)
+                        work_next = WORK_OFFSET_LOAD;
+                    else
+                        work_next = WORK_GAIN_OFFSET;
+                end
+
+                WORK_RESIDUE: begin
+                    accumulator_next = 33'(alu_sum);
+                    work_next        = WORK_RESIDUE_OFFSET;
+                end
+
+                WORK_RESIDUE_OFFSET: begin
+                    accumulator_next = 33'(alu_sum);
+                    if (phase == CAL_WORK)
+                        work_next = WORK_WEIGHT_ABS;
+                    else
+                        work_next = WORK_IDLE;
+                end
+
+                // zero count c0 = (8 |numerator| + votes / 2) / votes in Q.4
+                WORK_OFFSET_LOAD: begin
+                    accumulator_next = '0;
+                    shifter_next     = 42'(alu_sum);
+                    factor_next      = 32'(votes);
+                    count_next       = 6'd42;
+                    work_next        = WORK_OFFSET_DIVIDE;
+                end
+
+                WORK_OFFSET_SIGN: begin
+                    offset_next = 16'(alu_sum);
+                    work_next   = WORK_GAIN_OFFSET;
+                end
+
+                // gain reciprocal 2^34 R_ref / (R_res F) with F = 16 span - c0 balance
+                WORK_GAIN_OFFSET: begin
+                    factor_next = 32'(alu_sum);
+                    work_next   = WORK_GAIN_BALANCE;
+                end
+
+                WORK_GAIN_BALANCE: begin
+                    shifter_next = 42'(alu_sum);
+                    work_next    = WORK_GAIN_SPAN;
+                end
+
+                WORK_GAIN_SPAN: begin
+                    accumulator_next = 33'(alu_sum);
+                    count_next       = 6'd9;
+                    work_next        = WORK_GAIN_PRODUCT;
+                end
+
+                WORK_GAIN_PRODUCT, WORK_GAIN_REPEAT: begin
+                    accumulator_next = 33'(alu_sum);
+                    factor_next      = factor << 1;
+                    shifter_next     = shifter >> 1;
+                    count_next       = count - 1'b1;
+                    if (count == 6'd1 && work == WORK_GAIN_PRODUCT)
+                        work_next = WORK_GAIN_CHECK;
+                    else if (count == 6'd1)
+                        work_next = WORK_GAIN_LOAD;
+                end
+
+                WORK_GAIN_CHECK:
+                    if (accumulator <= 0 || accumulator[32:22] != 0) begin
+                        work_done   = 1'b1;
+                        work_failed = 1'b1;
+                        work_next   = WORK_IDLE;
+                    end else begin
+                        accumulator_next = '0;
+                        shifter_next     = 42'(REPEAT_RES);
+                        factor_next      = 32'(accumulator);
+                        count_next       = 6'd7;
+                        work_next        = WORK_GAIN_REPEAT;
+                    end
+
+                WORK_GAIN_LOAD: begin
+                    accumulator_next = '0;
+                    shifter_next     = (42'(REPEAT_REF) << 34) | 42'(accumulator[31:1]);
+                    factor_next      = 32'(accumulator);
+                    count_next       = 6'd42;
+                    work_next        = WORK_GAIN_DIVIDE;
+                end
+
+                WORK_OFFSET_DIVIDE, WORK_GAIN_DIVIDE, WORK_TOTAL_DIVIDE: begin
+                    accumulator_next = remainder_fits ? 33'(alu_sum) : remainder;
+                    shifter_next     = {shifter[40:0], remainder_fits};
+                    count_next       = count - 1'b1;
+                    if (count == 6'd1)
+                        case (work)
+                            WORK_OFFSET_DIVIDE: work_next = WORK_OFFSET_SIGN;
+                            WORK_GAIN_DIVIDE:   work_next = WORK_GAIN_RECIPROCAL;
+                            default:            work_next = WORK_TOTAL_RECIPROCAL;
+                        endcase
+                end
+
+                WORK_GAIN_RECIPROCAL, WORK_TOTAL_RECIPROCAL:
+                    if (shifter[41:32] != 0) begin
+                        work_done   = 1'b1;
+                        work_failed = 1'b1;
+                        work_next   = WORK_IDLE;
+                    end else begin
+                        accumulator_next = '0;
+                        factor_next      = shifter[31:0];
+                        index_next       = '0;
+                        work_done        = work == WORK_GAIN_RECIPROCAL;
+                        if (work == WORK_GAIN_RECIPROCAL)
+                            work_next = WORK_IDLE;
+                        else
+                            work_next = WORK_SCALE_LOAD;
+                    end
+
+                // weight = code weights + residue, residue in Q.8 = E rF / 2^26
+                WORK_WEIGHT_ABS: begin
+                    accumulator_next = '0;
+                    shifter_next     = 42'(alu_sum);
+                    negative_next    = accumulator < 0;
+                    count_next       = 6'd24;
+                    work_next        = WORK_WEIGHT_PRODUCT;
+                end
+
+                WORK_WEIGHT_PRODUCT, WORK_SCALE_PRODUCT: begin
+                    accumulator_next = 33'(alu_sum >>> 1);
+                    shifter_next     = shifter >> 1;
+                    count_next       = count - 1'b1;
+                    if (count == 6'd1 && work == WORK_WEIGHT_PRODUCT)
+                        work_next = WORK_WEIGHT_ROUND;
+                    else if (count == 6'd1)
+                        work_next = WORK_SCALE_ROUND;
+                end
+
+                WORK_WEIGHT_ROUND:
+                    if (alu_sum[ALU_BITS-1:18] != 0) begin
+                        work_done   = 1'b1;
+                        work_failed = 1'b1;
+                        work_next   = WORK_IDLE;
+                    end else begin
+                        accumulator_next = '0;
+                        shifter_next     = 42'(alu_sum[17:2]);
+                        index_next       = '0;
+                        work_next        = WORK_WEIGHT_CODE;
+                    end
+
+                WORK_WEIGHT_CODE, WORK_TOTAL: begin
+                    accumulator_next = 33'(alu_sum);
+                    index_next       = index + 1'b1;
+                    if (index == 4'd10 && work == WORK_WEIGHT_CODE)
+                        work_next = WORK_WEIGHT_STORE;
+                    else if (index == 4'd10)
+                        work_next = WORK_TOTAL_LOAD;
+                end
+
+                WORK_WEIGHT_STORE:
+                    if (alu_sum <= 0 || alu_sum[ALU_BITS-1:WEIGHT_BITS] != 0) begin
+                        work_done   = 1'b1;
+                        work_failed = 1'b1;
+                        work_next   = WORK_IDLE;
+                    end else begin
+                        weight_write     = 1'b1;
+                        weight_index     = bit_index;
+                        accumulator_next = '0;
+                        index_next       = '0;
+                        work_done        = bit_index != 4'd10;
+                        if (bit_index == 4'd10)
+                            work_next = WORK_TOTAL;
+                        else
+                            work_next = WORK_IDLE;
+                    end
+
+                // scaled weight in Q.8 = 2^17 W / sum(W) = W rS / 2^23
+                WORK_TOTAL_LOAD: begin
+                    accumulator_next = '0;
+                    shifter_next     = (42'(1) << 40) | 42'(accumulator[31:1]);
+                    factor_next      = 32'(accumulator);
+                    count_next       = 6'd42;
+                    work_next        = WORK_TOTAL_DIVIDE;
+                end
+
+                WORK_SCALE_LOAD: begin
+                    accumulator_next = '0;
+                    shifter_next     = 42'(weight_read);
+                    count_next       = 6'(WEIGHT_BITS);
+                    work_next        = WORK_SCALE_PRODUCT;
+                end
+
+                WORK_SCALE_ROUND: begin
+                    weight_write = 1'b1;
+                    weight_data  = alu_sum[WEIGHT_BITS+4:5];
+                    index_next   = index + 1'b1;
+                    work_next    = WORK_SCALE_LOAD;
+                    if (index == 4'd10) begin
+                        accumulator_next = 33'(CODE_BASE_START);
+                        index_next       = 4'd1;
+                        work_next        = WORK_BASE;
+                    end
+                end
+
+                WORK_BASE: begin
+                    accumulator_next = 33'(alu_sum);
+                    index_next       = index + 1'b1;
+                    if (index == 4'd10) begin
+                        code_base_next = alu_sum[ACC_BITS-1:0];
+                        base_write     = 1'b1;
+                        work_done      = 1'b1;
+                        work_next      = WORK_IDLE;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
 
     // ------------------------------------------------ datapath registers
 
     always_ff @(posedge cal_clk or negedge reset_n) begin
         if (!reset_n) begin
+            work             <= WORK_IDLE;
+            count            <= '0;
+            index            <= '0;
+            accumulator      <= '0;
+            shifter          <= '0;
+            factor           <= '0;
+            negative         <= 1'b0;
             first_lead       <= 1'b0;
-            first_count      <= '0;
+            first_term       <= '0;
+            first_leads      <= '0;
+            pair_leads       <= '0;
             first_difference <= '0;
-            first_balance    <= '0;
-            sum_first        <= '0;
-            sum_second       <= '0;
-            balance_first    <= '0;
-            balance_second   <= '0;
-            offset_numerator <= '0;
-            offset_votes     <= '0;
+            difference       <= '0;
+            span             <= '0;
+            balance          <= '0;
+            numerator        <= '0;
+            votes            <= '0;
             offset           <= '0;
-            residue_sum      <= '0;
-            reciprocal       <= '0;
+        end else if (calibrating) begin
+            work             <= work_next;
+            count            <= count_next;
+            index            <= index_next;
+            accumulator      <= accumulator_next;
+            shifter          <= shifter_next;
+            factor           <= factor_next;
+            negative         <= negative_next;
+            first_lead       <= first_lead_next;
+            first_term       <= first_term_next;
+            first_leads      <= first_leads_next;
+            pair_leads       <= pair_leads_next;
+            first_difference <= first_difference_next;
+            difference       <= difference_next;
+            span             <= span_next;
+            balance          <= balance_next;
+            numerator        <= numerator_next;
+            votes            <= votes_next;
+            offset           <= offset_next;
+        end
+    end
+
+    // A failed calibration leaves the design weights.
+    always_ff @(posedge cal_clk or negedge reset_n) begin
+        if (!reset_n) begin
             for (int j = 0; j < 11; j++)
                 weight[j] <= design_weight(4'(j));
+            code_base <= design_base();
+        end else if (calibration_over && failed) begin
+            for (int j = 0; j < 11; j++)
+                weight[j] <= design_weight(4'(j));
+            code_base <= design_base();
         end else if (calibrating) begin
-            if (calibration_over && failed)
-                for (int j = 0; j < 11; j++)
-                    weight[j] <= design_weight(4'(j));
-
-            if (take_first) begin
-                first_lead  <= cal_lead;
-                first_count <= cal_count;
-            end
-
-            if (take_pair && stage == STAGE_REFERENCE && !second_reference) begin
-                first_difference <= pair_difference;
-                first_balance    <= pair_balance;
-            end
-
-            if (take_pair && stage == STAGE_REFERENCE && second_reference) begin
-                sum_first        <= sum_first + 18'(first_difference);
-                sum_second       <= sum_second + 18'(pair_difference);
-                balance_first    <= balance_first + 9'(first_balance);
-                balance_second   <= balance_second + 9'(pair_balance);
-                if (repeat_vote != 0) begin
-                    offset_numerator <= offset_numerator
-                                      + (repeat_vote > 0 ? 20'(repeat_offset) : -20'(repeat_offset));
-                    offset_votes     <= offset_votes + 1'b1;
-                end
-            end
-
-            // 32 N = 16 D - 16 (s1 - s2) c0, with c0 in Q.4
-            if (take_pair && stage == STAGE_RESIDUE)
-                residue_sum <= residue_sum + 24'(pair_difference) * 24'sd16
-                             - 24'(pair_balance) * 24'(offset);
-
-            if (phase == CAL_OFFSET && divider_done) begin
-                offset <= offset_numerator < 0 ? -16'(divider_quotient[15:0])
-                                                :  16'(divider_quotient[15:0]);
-            end
-
-            if (phase == CAL_GAIN_WAIT && divider_done)
-                reciprocal <= divider_quotient[31:0];
-
-            if (take_weight) begin
-                weight[bit_index] <= WEIGHT_BITS'(new_weight);
-                residue_sum                <= '0;
-            end
-
-            if (phase == CAL_SUM_WAIT && divider_done)
-                reciprocal <= divider_quotient[31:0];
-
-            if (take_scaled)
-                weight[scale_index] <= scaled_weight;
+            if (weight_write)
+                weight[weight_index] <= weight_data;
+            if (base_write)
+                code_base <= code_base_next;
         end
     end
 
     // ---------------------------------------------------------------- bottom-plate switches
 
-    // Each bit has its own gated clock, which runs at the start and end of
-    // sampling and at the edge that switches the bit. C0 never switches in
-    // conversion. In calibration every switch clock runs.
-    logic [10:0] switch_clk;
+    // The n side mirrors the p side, so three flops a bit drive the six
+    // switches. In conversion the mid flop is clocked at the end of sampling
+    // and at the edge that switches the bit, and the side flops only at that
+    // edge. C0 only goes to mid and back. In calibration every switch clock
+    // runs.
+    //
+    // The side flops are cleared through their reset while smp_req is high,
+    // which saves two clock edges a bit. smp_req falls at clock 4, a whole
+    // clock before the first switching edge, so the recovery time is met.
+    logic side_reset_n;
+
+    assign side_reset_n = reset_n && !smp_req;
 
     for (genvar j = 0; j < 11; j++) begin : g_switch
-        logic switch_enable;
+        logic side_enable, mid_enable;
+        logic side_clk, mid_clk;
+        logic up_q, dn_q, mid_q;
 
-        assign switch_enable = calibrating || starting || !reset_n
-                            || (converting && (next_step == 4'd0 || next_step == 4'd4
-                                               || (j != 0 && next_step == 4'(15 - j))));
+        assign side_enable = calibrating || starting || !reset_n
+                          || (converting && j != 0 && next_clock[15 - j]);
+        assign mid_enable  = calibrating || starting || !reset_n
+                          || (converting && (next_clock[4] || next_clock[j == 0 ? 0 : 15 - j]));
 
-        madtdc_clock_gate switch_gate (
+        madtdc_clock_gate side_gate (
             .clk       (clk),
-            .enable    (switch_enable),
-            .gated_clk (switch_clk[j])
+            .enable    (side_enable),
+            .gated_clk (side_clk)
         );
 
-        logic up_p_q, dn_p_q, mid_p_q, up_n_q, dn_n_q, mid_n_q;
+        madtdc_clock_gate mid_gate (
+            .clk       (clk),
+            .enable    (mid_enable),
+            .gated_clk (mid_clk)
+        );
 
-        always_ff @(posedge switch_clk[j] or negedge reset_n) begin
-            if (!reset_n) begin
-                up_p_q  <= 1'b0;
-                dn_p_q  <= 1'b0;
-                mid_p_q <= 1'b0;
-                up_n_q  <= 1'b0;
-                dn_n_q  <= 1'b0;
-                mid_n_q <= 1'b0;
+        always_ff @(posedge side_clk or negedge side_reset_n) begin
+            if (!side_reset_n) begin
+                up_q <= 1'b0;
+                dn_q <= 1'b0;
             end else if (calibrating && !calibration_over) begin
-                up_p_q  <= calibration_up_p[j];
-                dn_p_q  <= calibration_dn_p[j];
-                mid_p_q <= calibration_mid_p[j];
-                up_n_q  <= calibration_up_n[j];
-                dn_n_q  <= calibration_dn_n[j];
-                mid_n_q <= calibration_mid_n[j];
-            end else if (next_step == 4'd0) begin
-                up_p_q  <= 1'b0;
-                dn_p_q  <= 1'b0;
-                mid_p_q <= 1'b0;
-                up_n_q  <= 1'b0;
-                dn_n_q  <= 1'b0;
-                mid_n_q <= 1'b0;
-            end else if (next_step == 4'd4) begin
-                mid_p_q <= 1'b1;
-                mid_n_q <= 1'b1;
+                up_q <= calibration_up_p[j];
+                dn_q <= calibration_dn_p[j];
             end else begin
-                up_p_q  <= decision;
-                dn_p_q  <= ~decision;
-                mid_p_q <= 1'b0;
-                up_n_q  <= ~decision;
-                dn_n_q  <= decision;
-                mid_n_q <= 1'b0;
+                up_q <= decision && next_clock[15 - j];
+                dn_q <= !decision && next_clock[15 - j];
             end
         end
 
-        assign up_p[j]  = up_p_q;
-        assign dn_p[j]  = dn_p_q;
-        assign mid_p[j] = mid_p_q;
-        assign up_n[j]  = up_n_q;
-        assign dn_n[j]  = dn_n_q;
-        assign mid_n[j] = mid_n_q;
+        always_ff @(posedge mid_clk or negedge reset_n) begin
+            if (!reset_n)
+                mid_q <= 1'b0;
+            else if (calibrating && !calibration_over)
+                mid_q <= calibration_mid_p[j];
+            else
+                mid_q <= next_clock[4];
+        end
+
+        assign up_p[j]  = up_q;
+        assign dn_n[j]  = up_q;
+        assign dn_p[j]  = dn_q;
+        assign up_n[j]  = dn_q;
+        assign mid_p[j] = mid_q;
+        assign mid_n[j] = mid_q;
     end
 
     // ---------------------------------------------------------------- sampling and comparator requests
 
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            smp_req <= 1'b0;
-            act_req <= 1'b0;
-        end else if (calibrating && !calibration_over) begin
-            smp_req <= 1'b0;
-            act_req <= calibration_act;
-        end else if (converting || starting) begin
-            smp_req <= (next_step <= 4'd3);
-            act_req <= (next_step >= 4'd4 && next_step <= 4'd14);
+    // In conversion each request is clocked only at the two edges where it
+    // moves: smp_req at 0 and 4, act_req at 4 and 15, dout_valid at 15 and 0.
+    logic [2:0] request, request_next, request_edges;
+
+    assign request_edges = {next_clock[15] || next_clock[0],
+                            next_clock[4] || next_clock[15],
+                            next_clock[0] || next_clock[4]};
+
+    always_comb begin
+        request_next = request;
+        if (calibrating && !calibration_over)
+            request_next[1:0] = {calibration_act, 1'b0};
+        else if (converting || starting)
+            request_next[1:0] = {next_clock[4], next_clock[0]};
+        request_next[2] = converting && next_clock[15];
+    end
+
+    for (genvar r = 0; r < 3; r++) begin : g_request
+        logic request_clk;
+
+        madtdc_clock_gate request_gate (
+            .clk       (clk),
+            .enable    (!converting || !reset_n || request_edges[r]),
+            .gated_clk (request_clk)
+        );
+
+        always_ff @(posedge request_clk or negedge reset_n) begin
+            if (!reset_n)
+                request[r] <= 1'b0;
+            else
+                request[r] <= request_next[r];
         end
     end
+
+    assign {dout_valid, act_req, smp_req} = request;
 
     // act_hold keeps act up through a whole calibration measurement. It
     // rises as the top plates are released and falls one clock after
@@ -837,38 +1232,31 @@ module madtdc_ctrl #(
         end
     end
 
-    // ---------------------------------------------------------------- sum of signed weights
-
-    // After decision k, up_p of C(11 - k) holds b_k, so the sum is formed once
-    // at clock 15 from the switch registers: S = 2 sum(b W) - sum(W) +- 1/2,
-    // over C1 to C10. The weights hold still while converting.
-    logic [ACC_BITS-1:0]        chosen_weights;
-    logic [ACC_BITS-1:0]        switched_weights;
-    logic signed [ACC_BITS-1:0] final_sum;
-
-    always_comb begin
-        chosen_weights   = '0;
-        switched_weights = '0;
-        for (int j = 1; j < 11; j++) begin
-            switched_weights = switched_weights + ACC_BITS'(weight[j]);
-            if (up_p[j])
-                chosen_weights = chosen_weights + ACC_BITS'(weight[j]);
-        end
-        final_sum = $signed((chosen_weights << 1) - switched_weights)
-                  + (decision ? ACC_BITS'(128) : -ACC_BITS'(128));
-    end
-
     // ---------------------------------------------------------------- output code
 
-    // dout = 4 (512 + S), rounded and clipped, from S in Q.8.
-    localparam logic signed [ACC_BITS-1:0] MID_SCALE = ACC_BITS'(512 << FRACTION);
-
+    // The code is formed in clock 14, when up_p of C1 to C10 holds b1 to b10
+    // and b0 is the decision now being taken:
+    // dout = (2 sum(b W) + 256 b0 + code_base) / 64 in Q.8, clipped.
+    // Outside clock 14 the adders see zeros, so that they do not follow
+    // every decision.
+    logic                       summing;
+    logic [10:0]                chosen_bits;
+    logic [ACC_BITS-1:0]        chosen_weights;
     logic signed [ACC_BITS-1:0] shifted_sum;
     logic signed [ACC_BITS-1:0] code_wide;
     logic [11:0]                code;
     logic                       output_clk;
 
-    assign shifted_sum = final_sum + MID_SCALE + ACC_BITS'(32);
+    assign summing = converting && next_clock[15];
+
+    always_comb begin
+        chosen_bits    = summing ? {up_p[10:1], decision} : raw;
+        chosen_weights = ACC_BITS'(chosen_bits[0]) << 7;
+        for (int j = 1; j < 11; j++)
+            chosen_weights = chosen_weights + (ACC_BITS'(weight[j]) & {ACC_BITS{chosen_bits[j]}});
+    end
+
+    assign shifted_sum = $signed((chosen_weights << 1) + code_base);
     assign code_wide   = shifted_sum >>> 6;
     assign code        = (code_wide < 0)    ? 12'd0
                        : (code_wide > 4095) ? 12'd4095
@@ -876,7 +1264,7 @@ module madtdc_ctrl #(
 
     madtdc_clock_gate output_gate (
         .clk       (clk),
-        .enable    ((converting && next_step == 4'd15) || !reset_n),
+        .enable    (summing || !reset_n),
         .gated_clk (output_clk)
     );
 
@@ -886,82 +1274,7 @@ module madtdc_ctrl #(
             raw  <= '0;
         end else begin
             dout <= code;
-            raw  <= {up_p[10:1], decision};
-        end
-    end
-
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)
-            dout_valid <= 1'b0;
-        else
-            dout_valid <= converting && next_step == 4'd15;
-    end
-
-endmodule
-
-// -----------------------------------------------------------------------------
-// Restoring divider, STEP quotient bits a clock
-// -----------------------------------------------------------------------------
-
-module madtdc_divider #(
-    parameter int NUM_BITS = 42,
-    parameter int DEN_BITS = 32,
-    parameter int STEP     = 6
-) (
-    input  logic                clk,
-    input  logic                rst_n,
-    input  logic                start,
-    input  logic [NUM_BITS-1:0] numerator,
-    input  logic [DEN_BITS-1:0] denominator,
-    output logic                busy,
-    output logic                done,
-    output logic [NUM_BITS-1:0] quotient
-);
-
-    localparam int ROUNDS = NUM_BITS / STEP;
-
-    logic [DEN_BITS:0]   remainder;
-    logic [DEN_BITS-1:0] divisor;
-    logic [3:0]          rounds_left;
-    logic [DEN_BITS:0]   remainder_next;
-    logic [NUM_BITS-1:0] quotient_next;
-
-    always_comb begin
-        remainder_next = remainder;
-        quotient_next  = quotient;
-        for (int i = 0; i < STEP; i++) begin
-            remainder_next = {remainder_next[DEN_BITS-1:0], quotient_next[NUM_BITS-1]};
-            quotient_next  = quotient_next << 1;
-            if (remainder_next >= {1'b0, divisor}) begin
-                remainder_next   = remainder_next - {1'b0, divisor};
-                quotient_next[0] = 1'b1;
-            end
-        end
-    end
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            remainder   <= '0;
-            divisor     <= '0;
-            quotient    <= '0;
-            rounds_left <= '0;
-            busy        <= 1'b0;
-            done        <= 1'b0;
-        end else if (start) begin
-            remainder   <= '0;
-            divisor     <= denominator;
-            quotient    <= numerator;
-            rounds_left <= 4'(ROUNDS);
-            busy        <= 1'b1;
-            done        <= 1'b0;
-        end else if (busy) begin
-            remainder   <= remainder_next;
-            quotient    <= quotient_next;
-            rounds_left <= rounds_left - 1'b1;
-            busy        <= rounds_left != 4'd1;
-            done        <= rounds_left == 4'd1;
-        end else begin
-            done        <= 1'b0;
+            raw  <= chosen_bits;
         end
     end
 
