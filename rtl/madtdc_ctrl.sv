@@ -254,7 +254,6 @@ module madtdc_ctrl #(
 
     logic                   weight_write;
     logic [3:0]             weight_index;
-    logic [WEIGHT_BITS-1:0] weight_data;
     logic                   base_write;
 
     // ---------------------------------------------------------------- calibration sequence
@@ -357,7 +356,7 @@ module madtdc_ctrl #(
             CAL_RUN:
                 if (overflowed) begin
                     if (retried)
-                        phase_next = CAL_FINISH;
+                        phase_next = CAL_WORK;
                     else
                         phase_next = CAL_TOP;
                     failed_next  = retried;
@@ -519,7 +518,8 @@ module madtdc_ctrl #(
         WORK_VOTE_FIRST,
         WORK_VOTE_SECOND,
         WORK_RESIDUE,
-        WORK_RESIDUE_OFFSET,
+        WORK_RESIDUE_FIRST,
+        WORK_RESIDUE_SECOND,
         WORK_OFFSET_LOAD,
         WORK_OFFSET_DIVIDE,
         WORK_OFFSET_SIGN,
@@ -530,21 +530,24 @@ module madtdc_ctrl #(
         WORK_GAIN_CHECK,
         WORK_GAIN_REPEAT,
         WORK_GAIN_LOAD,
+        WORK_GAIN_FIT,
         WORK_GAIN_DIVIDE,
         WORK_GAIN_RECIPROCAL,
         WORK_WEIGHT_ABS,
         WORK_WEIGHT_PRODUCT,
-        WORK_WEIGHT_ROUND,
+        WORK_WEIGHT_MAGNITUDE,
         WORK_WEIGHT_CODE,
         WORK_WEIGHT_STORE,
         WORK_TOTAL,
         WORK_TOTAL_LOAD,
+        WORK_TOTAL_FIT,
         WORK_TOTAL_DIVIDE,
         WORK_TOTAL_RECIPROCAL,
         WORK_SCALE_LOAD,
         WORK_SCALE_PRODUCT,
-        WORK_SCALE_ROUND,
-        WORK_BASE
+        WORK_SCALE_STORE,
+        WORK_BASE,
+        WORK_REVERT
     } work_t;
 
     // s1 - s2 of a pair from its two leads, with s = +1 when line 1 leads
@@ -563,7 +566,7 @@ module madtdc_ctrl #(
     // accumulator, shifter and factor are the product and division registers
     // {A, Q, M}. The accumulator also holds the residue sum of a bit.
     logic signed [32:0]    accumulator, accumulator_next;
-    logic [41:0]           shifter, shifter_next;
+    logic [31:0]           shifter, shifter_next;
     logic [31:0]           factor, factor_next;
     logic                  negative, negative_next;
 
@@ -599,15 +602,22 @@ module madtdc_ctrl #(
     // ------------------------------------------------ adder
 
     logic [10:0]        code_mask;
-    logic [32:0]        remainder;
-    logic               remainder_fits;
     logic [WEIGHT_BITS-1:0] weight_read;
 
     assign code_mask      = residue_code(bit_index);
     assign weight_read    = weight[index];
-    assign remainder      = {accumulator[31:0], shifter[41]};
     assign alu_sum        = operand_a + (operand_b ^ {ALU_BITS{subtract}}) + ALU_BITS'(subtract);
-    assign remainder_fits = !alu_sum[ALU_BITS-1];
+
+    // The products add the factor where the low shifter bit is set, and the
+    // code sum adds the weights of the residue code.
+    logic multiplying;
+    logic signed [ALU_BITS-1:0] factor_term;
+    logic signed [ALU_BITS-1:0] weight_term;
+
+    assign multiplying = work == WORK_GAIN_PRODUCT || work == WORK_GAIN_REPEAT
+                      || work == WORK_WEIGHT_PRODUCT || work == WORK_SCALE_PRODUCT;
+    assign factor_term = shifter[0] || !multiplying ? ALU_BITS'(factor) : '0;
+    assign weight_term = code_mask[index] || work != WORK_WEIGHT_CODE ? ALU_BITS'(weight_read) : '0;
 
     always_comb begin : operands
         operand_a = '0;
@@ -626,21 +636,18 @@ module madtdc_ctrl #(
             subtract  = cal_lead;
         end else begin
             case (work)
+                // span -= D1, span += D2
                 WORK_FIRST_SUM, WORK_SECOND_SUM: begin
                     operand_a = ALU_BITS'(span);
                     operand_b = ALU_BITS'(work == WORK_FIRST_SUM ? first_difference : difference);
                     subtract  = work == WORK_FIRST_SUM;
                 end
 
-                WORK_FIRST_BALANCE: begin
+                // balance -= s1 - s2 of the first reference, += that of the second
+                WORK_FIRST_BALANCE, WORK_SECOND_BALANCE: begin
                     operand_a = ALU_BITS'(balance);
-                    operand_b = ALU_BITS'(lead_balance(first_leads));
-                    subtract  = 1'b1;
-                end
-
-                WORK_SECOND_BALANCE: begin
-                    operand_a = ALU_BITS'(balance);
-                    operand_b = ALU_BITS'(lead_balance(pair_leads));
+                    operand_b = ALU_BITS'(lead_balance(work == WORK_FIRST_BALANCE ? first_leads : pair_leads));
+                    subtract  = work == WORK_FIRST_BALANCE;
                 end
 
                 // numerator += vote (2 D1 - D2), one term at a time
@@ -656,16 +663,17 @@ module madtdc_ctrl #(
                     subtract  = vote_up;
                 end
 
-                // 32 N = 16 D - 16 (s1 - s2) c0, with c0 in Q.4
+                // 32 N = 16 D - (s1 - s2) c0, with c0 in Q.4, taken as
+                // 16 D - s1 c0 + s2 c0
                 WORK_RESIDUE: begin
                     operand_a = ALU_BITS'(accumulator);
                     operand_b = ALU_BITS'(difference) <<< 4;
                 end
 
-                WORK_RESIDUE_OFFSET: begin
+                WORK_RESIDUE_FIRST, WORK_RESIDUE_SECOND: begin
                     operand_a = ALU_BITS'(accumulator);
-                    operand_b = pair_leads[0] == pair_leads[1] ? '0 : ALU_BITS'(offset) <<< 1;
-                    subtract  = pair_leads[1];
+                    operand_b = ALU_BITS'(offset);
+                    subtract  = work == WORK_RESIDUE_FIRST ? pair_leads[1] : !pair_leads[0];
                 end
 
                 // 8 |numerator| + votes / 2
@@ -676,7 +684,7 @@ module madtdc_ctrl #(
                 end
 
                 WORK_OFFSET_SIGN: begin
-                    operand_b = ALU_BITS'(shifter[15:0]);
+                    operand_b = ALU_BITS'(shifter);
                     subtract  = numerator < 0;
                 end
 
@@ -694,56 +702,60 @@ module madtdc_ctrl #(
                     operand_b = ALU_BITS'(span) <<< 4;
 
                 // 16 span - c0 balance, from |c0| and |balance|
-                WORK_GAIN_PRODUCT: begin
+                WORK_GAIN_PRODUCT, WORK_GAIN_REPEAT: begin
                     operand_a = ALU_BITS'(accumulator);
-                    operand_b = shifter[0] ? ALU_BITS'(factor) : '0;
-                    subtract  = (offset < 0) == (balance < 0);
+                    operand_b = factor_term;
+                    subtract  = work == WORK_GAIN_PRODUCT && (offset < 0) == (balance < 0);
                 end
 
-                WORK_GAIN_REPEAT, WORK_WEIGHT_PRODUCT, WORK_SCALE_PRODUCT: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = shifter[0] ? ALU_BITS'(factor) : '0;
+                // The partial product runs above 2^32, so it is taken unsigned.
+                WORK_WEIGHT_PRODUCT, WORK_SCALE_PRODUCT: begin
+                    operand_a = {1'b0, accumulator};
+                    operand_b = factor_term;
                 end
 
+                // Non-restoring: a negative remainder is carried to the next
+                // step, which adds the divisor back.
                 WORK_OFFSET_DIVIDE, WORK_GAIN_DIVIDE, WORK_TOTAL_DIVIDE: begin
-                    operand_a = ALU_BITS'(remainder);
-                    operand_b = ALU_BITS'(factor);
+                    operand_a = {accumulator, shifter[31]};
+                    operand_b = factor_term;
+                    subtract  = !accumulator[32];
+                end
+
+                WORK_GAIN_FIT, WORK_TOTAL_FIT: begin
+                    operand_a = ALU_BITS'(accumulator);
+                    operand_b = factor_term;
                     subtract  = 1'b1;
                 end
+
+                WORK_GAIN_CHECK, WORK_GAIN_LOAD, WORK_TOTAL_LOAD, WORK_WEIGHT_MAGNITUDE, WORK_SCALE_STORE:
+                    operand_a = ALU_BITS'(accumulator);
+
+                WORK_GAIN_RECIPROCAL, WORK_TOTAL_RECIPROCAL:
+                    operand_b = ALU_BITS'(shifter);
 
                 WORK_WEIGHT_ABS: begin
                     operand_b = ALU_BITS'(accumulator);
                     subtract  = accumulator < 0;
                 end
 
-                // (product + 2^25) / 2^26 from the product over 2^24
-                WORK_WEIGHT_ROUND: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = ALU_BITS'(2);
-                end
-
-                WORK_WEIGHT_CODE: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = code_mask[index] ? ALU_BITS'(weight_read) : '0;
-                end
-
                 WORK_WEIGHT_STORE: begin
                     operand_a = ALU_BITS'(accumulator);
-                    operand_b = ALU_BITS'(shifter[15:0]);
+                    operand_b = ALU_BITS'(shifter);
                     subtract  = negative;
                 end
 
-                WORK_TOTAL, WORK_BASE: begin
+                WORK_WEIGHT_CODE, WORK_TOTAL, WORK_BASE: begin
                     operand_a = ALU_BITS'(accumulator);
-                    operand_b = ALU_BITS'(weight_read);
+                    operand_b = weight_term;
                     subtract  = work == WORK_BASE;
                 end
 
-                // (product + 2^22) / 2^23 from the product over 2^18
-                WORK_SCALE_ROUND: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = ALU_BITS'(16);
-                end
+                WORK_SCALE_LOAD:
+                    operand_b = weight_term;
+
+                WORK_REVERT:
+                    operand_b = ALU_BITS'(design_weight(index));
 
                 default: ;
             endcase
@@ -777,10 +789,12 @@ module madtdc_ctrl #(
         work_failed           = 1'b0;
         weight_write          = 1'b0;
         weight_index          = index;
-        weight_data           = alu_sum[WEIGHT_BITS-1:0];
         base_write            = 1'b0;
 
-        if (capture_first) begin
+        if (overflowed && retried) begin
+            index_next = '0;
+            work_next  = WORK_REVERT;
+        end else if (capture_first) begin
             first_lead_next = cal_lead;
             first_term_next = 10'(alu_sum);
         end else if (capture_pair) begin
@@ -838,12 +852,15 @@ module madtdc_ctrl #(
                         work_next = WORK_GAIN_OFFSET;
                 end
 
-                WORK_RESIDUE: begin
+                WORK_RESIDUE, WORK_RESIDUE_FIRST: begin
                     accumulator_next = 33'(alu_sum);
-                    work_next        = WORK_RESIDUE_OFFSET;
+                    if (work == WORK_RESIDUE)
+                        work_next = WORK_RESIDUE_FIRST;
+                    else
+                        work_next = WORK_RESIDUE_SECOND;
                 end
 
-                WORK_RESIDUE_OFFSET: begin
+                WORK_RESIDUE_SECOND: begin
                     accumulator_next = 33'(alu_sum);
                     if (phase == CAL_WORK)
                         work_next = WORK_WEIGHT_ABS;
@@ -854,9 +871,9 @@ module madtdc_ctrl #(
                 // zero count c0 = (8 |numerator| + votes / 2) / votes in Q.4
                 WORK_OFFSET_LOAD: begin
                     accumulator_next = '0;
-                    shifter_next     = 42'(alu_sum);
+                    shifter_next     = 32'(alu_sum);
                     factor_next      = 32'(votes);
-                    count_next       = 6'd42;
+                    count_next       = 6'd32;
                     work_next        = WORK_OFFSET_DIVIDE;
                 end
 
@@ -872,7 +889,7 @@ module madtdc_ctrl #(
                 end
 
                 WORK_GAIN_BALANCE: begin
-                    shifter_next = 42'(alu_sum);
+                    shifter_next = 32'(alu_sum);
                     work_next    = WORK_GAIN_SPAN;
                 end
 
@@ -895,28 +912,42 @@ module madtdc_ctrl #(
 
                 WORK_GAIN_CHECK:
                     if (accumulator <= 0 || accumulator[32:22] != 0) begin
-                        work_done   = 1'b1;
-                        work_failed = 1'b1;
-                        work_next   = WORK_IDLE;
+                        index_next = '0;
+                        work_next  = WORK_REVERT;
                     end else begin
                         accumulator_next = '0;
-                        shifter_next     = 42'(REPEAT_RES);
-                        factor_next      = 32'(accumulator);
+                        shifter_next     = 32'(REPEAT_RES);
+                        factor_next      = 32'(alu_sum);
                         count_next       = 6'd7;
                         work_next        = WORK_GAIN_REPEAT;
                     end
 
+                // The dividend 2^34 R_ref + F R_res / 2 has the constant
+                // R_ref / 2^-2 above bit 31, so the division starts from it as
+                // the remainder. A quotient of 2^32 or more shows as that
+                // remainder reaching the divisor.
                 WORK_GAIN_LOAD: begin
-                    accumulator_next = '0;
-                    shifter_next     = (42'(REPEAT_REF) << 34) | 42'(accumulator[31:1]);
-                    factor_next      = 32'(accumulator);
-                    count_next       = 6'd42;
-                    work_next        = WORK_GAIN_DIVIDE;
+                    accumulator_next = 33'(REPEAT_REF << 2);
+                    shifter_next     = 32'(accumulator[31:1]);
+                    factor_next      = 32'(alu_sum);
+                    work_next        = WORK_GAIN_FIT;
                 end
 
+                WORK_GAIN_FIT, WORK_TOTAL_FIT:
+                    if (!alu_sum[ALU_BITS-1]) begin
+                        index_next = '0;
+                        work_next  = WORK_REVERT;
+                    end else begin
+                        count_next = 6'd32;
+                        if (work == WORK_GAIN_FIT)
+                            work_next = WORK_GAIN_DIVIDE;
+                        else
+                            work_next = WORK_TOTAL_DIVIDE;
+                    end
+
                 WORK_OFFSET_DIVIDE, WORK_GAIN_DIVIDE, WORK_TOTAL_DIVIDE: begin
-                    accumulator_next = remainder_fits ? 33'(alu_sum) : remainder;
-                    shifter_next     = {shifter[40:0], remainder_fits};
+                    accumulator_next = 33'(alu_sum);
+                    shifter_next     = {shifter[30:0], !alu_sum[ALU_BITS-1]};
                     count_next       = count - 1'b1;
                     if (count == 6'd1)
                         case (work)
@@ -926,49 +957,46 @@ module madtdc_ctrl #(
                         endcase
                 end
 
-                WORK_GAIN_RECIPROCAL, WORK_TOTAL_RECIPROCAL:
-                    if (shifter[41:32] != 0) begin
-                        work_done   = 1'b1;
-                        work_failed = 1'b1;
-                        work_next   = WORK_IDLE;
-                    end else begin
-                        accumulator_next = '0;
-                        factor_next      = shifter[31:0];
-                        index_next       = '0;
-                        work_done        = work == WORK_GAIN_RECIPROCAL;
-                        if (work == WORK_GAIN_RECIPROCAL)
-                            work_next = WORK_IDLE;
-                        else
-                            work_next = WORK_SCALE_LOAD;
-                    end
-
-                // weight = code weights + residue, residue in Q.8 = E rF / 2^26
-                WORK_WEIGHT_ABS: begin
+                WORK_GAIN_RECIPROCAL, WORK_TOTAL_RECIPROCAL: begin
                     accumulator_next = '0;
-                    shifter_next     = 42'(alu_sum);
+                    factor_next      = 32'(alu_sum);
+                    index_next       = '0;
+                    work_done        = work == WORK_GAIN_RECIPROCAL;
+                    if (work == WORK_GAIN_RECIPROCAL)
+                        work_next = WORK_IDLE;
+                    else
+                        work_next = WORK_SCALE_LOAD;
+                end
+
+                // weight = code weights + residue, residue in Q.8 =
+                // (E rF + 2^25) / 2^26. Each product step halves the
+                // accumulator, so the rounding half goes in at the start
+                // and the product leaves the rounded quotient.
+                WORK_WEIGHT_ABS: begin
+                    accumulator_next = 33'(1 << 25);
+                    shifter_next     = 32'(alu_sum);
                     negative_next    = accumulator < 0;
-                    count_next       = 6'd24;
+                    count_next       = 6'd26;
                     work_next        = WORK_WEIGHT_PRODUCT;
                 end
 
                 WORK_WEIGHT_PRODUCT, WORK_SCALE_PRODUCT: begin
-                    accumulator_next = 33'(alu_sum >>> 1);
+                    accumulator_next = 33'(alu_sum[ALU_BITS-1:1]);
                     shifter_next     = shifter >> 1;
                     count_next       = count - 1'b1;
                     if (count == 6'd1 && work == WORK_WEIGHT_PRODUCT)
-                        work_next = WORK_WEIGHT_ROUND;
+                        work_next = WORK_WEIGHT_MAGNITUDE;
                     else if (count == 6'd1)
-                        work_next = WORK_SCALE_ROUND;
+                        work_next = WORK_SCALE_STORE;
                 end
 
-                WORK_WEIGHT_ROUND:
-                    if (alu_sum[ALU_BITS-1:18] != 0) begin
-                        work_done   = 1'b1;
-                        work_failed = 1'b1;
-                        work_next   = WORK_IDLE;
+                WORK_WEIGHT_MAGNITUDE:
+                    if (accumulator[32:16] != 0) begin
+                        index_next = '0;
+                        work_next  = WORK_REVERT;
                     end else begin
                         accumulator_next = '0;
-                        shifter_next     = 42'(alu_sum[17:2]);
+                        shifter_next     = 32'(alu_sum);
                         index_next       = '0;
                         work_next        = WORK_WEIGHT_CODE;
                     end
@@ -984,9 +1012,8 @@ module madtdc_ctrl #(
 
                 WORK_WEIGHT_STORE:
                     if (alu_sum <= 0 || alu_sum[ALU_BITS-1:WEIGHT_BITS] != 0) begin
-                        work_done   = 1'b1;
-                        work_failed = 1'b1;
-                        work_next   = WORK_IDLE;
+                        index_next = '0;
+                        work_next  = WORK_REVERT;
                     end else begin
                         weight_write     = 1'b1;
                         weight_index     = bit_index;
@@ -999,25 +1026,23 @@ module madtdc_ctrl #(
                             work_next = WORK_IDLE;
                     end
 
-                // scaled weight in Q.8 = 2^17 W / sum(W) = W rS / 2^23
+                // scaled weight in Q.8 = 2^17 W / sum(W) = (W rS + 2^22) / 2^23
                 WORK_TOTAL_LOAD: begin
-                    accumulator_next = '0;
-                    shifter_next     = (42'(1) << 40) | 42'(accumulator[31:1]);
-                    factor_next      = 32'(accumulator);
-                    count_next       = 6'd42;
-                    work_next        = WORK_TOTAL_DIVIDE;
+                    accumulator_next = 33'(1 << 8);
+                    shifter_next     = 32'(accumulator[31:1]);
+                    factor_next      = 32'(alu_sum);
+                    work_next        = WORK_TOTAL_FIT;
                 end
 
                 WORK_SCALE_LOAD: begin
-                    accumulator_next = '0;
-                    shifter_next     = 42'(weight_read);
-                    count_next       = 6'(WEIGHT_BITS);
+                    accumulator_next = 33'(1 << 22);
+                    shifter_next     = 32'(alu_sum);
+                    count_next       = 6'd23;
                     work_next        = WORK_SCALE_PRODUCT;
                 end
 
-                WORK_SCALE_ROUND: begin
+                WORK_SCALE_STORE: begin
                     weight_write = 1'b1;
-                    weight_data  = alu_sum[WEIGHT_BITS+4:5];
                     index_next   = index + 1'b1;
                     work_next    = WORK_SCALE_LOAD;
                     if (index == 4'd10) begin
@@ -1034,6 +1059,19 @@ module madtdc_ctrl #(
                         code_base_next = alu_sum[ACC_BITS-1:0];
                         base_write     = 1'b1;
                         work_done      = 1'b1;
+                        work_next      = WORK_IDLE;
+                    end
+                end
+
+                // A failed calibration leaves the design weights.
+                WORK_REVERT: begin
+                    weight_write = 1'b1;
+                    index_next   = index + 1'b1;
+                    if (index == 4'd10) begin
+                        code_base_next = design_base();
+                        base_write     = 1'b1;
+                        work_done      = 1'b1;
+                        work_failed    = 1'b1;
                         work_next      = WORK_IDLE;
                     end
                 end
@@ -1087,19 +1125,14 @@ module madtdc_ctrl #(
         end
     end
 
-    // A failed calibration leaves the design weights.
     always_ff @(posedge cal_clk or negedge reset_n) begin
         if (!reset_n) begin
             for (int j = 0; j < 11; j++)
                 weight[j] <= design_weight(4'(j));
             code_base <= design_base();
-        end else if (calibration_over && failed) begin
-            for (int j = 0; j < 11; j++)
-                weight[j] <= design_weight(4'(j));
-            code_base <= design_base();
         end else if (calibrating) begin
             if (weight_write)
-                weight[weight_index] <= weight_data;
+                weight[weight_index] <= alu_sum[WEIGHT_BITS-1:0];
             if (base_write)
                 code_base <= code_base_next;
         end
@@ -1237,11 +1270,11 @@ module madtdc_ctrl #(
     // The code is formed in clock 14, when up_p of C1 to C10 holds b1 to b10
     // and b0 is the decision now being taken:
     // dout = (2 sum(b W) + 256 b0 + code_base) / 64 in Q.8, clipped.
-    // Outside clock 14 the adders see zeros, so that they do not follow
-    // every decision.
+    // Outside clock 14 the adders see the bits of the last code, which raw
+    // holds, so that they move once a conversion and only where a bit
+    // changed.
     logic                       summing;
     logic [10:0]                chosen_bits;
-    logic [ACC_BITS-1:0]        chosen_weights;
     logic signed [ACC_BITS-1:0] shifted_sum;
     logic signed [ACC_BITS-1:0] code_wide;
     logic [11:0]                code;
@@ -1249,14 +1282,14 @@ module madtdc_ctrl #(
 
     assign summing = converting && next_clock[15];
 
+    assign chosen_bits = summing ? {up_p[10:1], decision} : raw;
+
     always_comb begin
-        chosen_bits    = summing ? {up_p[10:1], decision} : raw;
-        chosen_weights = ACC_BITS'(chosen_bits[0]) << 7;
+        shifted_sum = $signed(code_base + (ACC_BITS'(chosen_bits[0]) << 8));
         for (int j = 1; j < 11; j++)
-            chosen_weights = chosen_weights + (ACC_BITS'(weight[j]) & {ACC_BITS{chosen_bits[j]}});
+            shifted_sum = shifted_sum + ((ACC_BITS'(weight[j]) & {ACC_BITS{chosen_bits[j]}}) << 1);
     end
 
-    assign shifted_sum = $signed((chosen_weights << 1) + code_base);
     assign code_wide   = shifted_sum >>> 6;
     assign code        = (code_wide < 0)    ? 12'd0
                        : (code_wide > 4095) ? 12'd4095
