@@ -127,12 +127,6 @@ module madtdc_ctrl #(
     logic [1:0] reset_sync;
     logic       reset_n;
 
-    madtdc_clock_gate control_gate (
-        .clk       (clk),
-        .enable    (!converting),
-        .gated_clk (control_clk)
-    );
-
     // The synchroniser sits on the control clock, which is open from the
     // assertion of rst_n until the first conversion.
     always_ff @(posedge control_clk or negedge rst_n) begin
@@ -209,17 +203,15 @@ module madtdc_ctrl #(
                         step_odd && step[0],
                         !step_odd};
 
+    logic [3:0] step_clk;
+    logic [3:0] step_enable;
+
+    assign step_enable = {4{starting || !reset_n}} | ({4{converting}} & step_flip);
+
     for (genvar i = 0; i < 4; i++) begin : g_step
-        logic step_clk;
         logic step_bit;
 
-        madtdc_clock_gate step_gate (
-            .clk       (clk),
-            .enable    (starting || !reset_n || (converting && step_flip[i])),
-            .gated_clk (step_clk)
-        );
-
-        always_ff @(posedge step_clk or negedge reset_n) begin
+        always_ff @(posedge step_clk[i] or negedge reset_n) begin
             if (!reset_n)
                 step_bit <= STEP_LAST[i];
             else
@@ -431,12 +423,6 @@ module madtdc_ctrl #(
 
     logic cal_clk;
 
-    madtdc_clock_gate calibration_gate (
-        .clk       (clk),
-        .enable    (calibrating || !reset_n),
-        .gated_clk (cal_clk)
-    );
-
     always_ff @(posedge cal_clk or negedge reset_n) begin
         if (!reset_n) begin
             phase            <= CAL_TOP;
@@ -517,9 +503,6 @@ module madtdc_ctrl #(
         WORK_SECOND_BALANCE,
         WORK_VOTE_FIRST,
         WORK_VOTE_SECOND,
-        WORK_RESIDUE,
-        WORK_RESIDUE_FIRST,
-        WORK_RESIDUE_SECOND,
         WORK_OFFSET_LOAD,
         WORK_OFFSET_DIVIDE,
         WORK_OFFSET_SIGN,
@@ -533,6 +516,9 @@ module madtdc_ctrl #(
         WORK_GAIN_FIT,
         WORK_GAIN_DIVIDE,
         WORK_GAIN_RECIPROCAL,
+        WORK_RESIDUE,
+        WORK_RESIDUE_FIRST,
+        WORK_RESIDUE_SECOND,
         WORK_WEIGHT_ABS,
         WORK_WEIGHT_PRODUCT,
         WORK_WEIGHT_MAGNITUDE,
@@ -619,150 +605,109 @@ module madtdc_ctrl #(
     assign factor_term = shifter[0] || !multiplying ? ALU_BITS'(factor) : '0;
     assign weight_term = code_mask[index] || work != WORK_WEIGHT_CODE ? ALU_BITS'(weight_read) : '0;
 
+    localparam logic signed [ALU_BITS-1:0] NONE = '0;
+
+    // operand a, operand b, subtract
     always_comb begin : operands
-        operand_a = '0;
-        operand_b = '0;
-        subtract  = 1'b0;
+        {operand_a, operand_b, subtract} = {NONE, NONE, 1'b0};
 
         // In the search the first term is taken less SEARCH_PAIR, so that
         // the sign of the pair is the comparison.
         if (capture_first) begin
-            operand_a = stage == STAGE_SEARCH ? -ALU_BITS'(SEARCH_PAIR) : '0;
+            operand_a = stage == STAGE_SEARCH ? -ALU_BITS'(SEARCH_PAIR) : NONE;
             operand_b = ALU_BITS'(cal_count);
             subtract  = !cal_lead;
         end else if (capture_pair) begin
-            operand_a = ALU_BITS'(first_term);
-            operand_b = ALU_BITS'(cal_count);
-            subtract  = cal_lead;
+            {operand_a, operand_b, subtract} = {ALU_BITS'(first_term), ALU_BITS'(cal_count), cal_lead};
         end else begin
             case (work)
-                // span -= D1, span += D2
-                WORK_FIRST_SUM, WORK_SECOND_SUM: begin
-                    operand_a = ALU_BITS'(span);
-                    operand_b = ALU_BITS'(work == WORK_FIRST_SUM ? first_difference : difference);
-                    subtract  = work == WORK_FIRST_SUM;
-                end
-
-                // balance -= s1 - s2 of the first reference, += that of the second
-                WORK_FIRST_BALANCE, WORK_SECOND_BALANCE: begin
-                    operand_a = ALU_BITS'(balance);
-                    operand_b = ALU_BITS'(lead_balance(work == WORK_FIRST_BALANCE ? first_leads : pair_leads));
-                    subtract  = work == WORK_FIRST_BALANCE;
-                end
+                // span -= D1, balance -= s1 - s2 of the first reference;
+                // span += D2, balance += s1 - s2 of the second
+                WORK_FIRST_SUM:        {operand_a, operand_b, subtract} = {ALU_BITS'(span), ALU_BITS'(first_difference), 1'b1};
+                WORK_FIRST_BALANCE:    {operand_a, operand_b, subtract} = {ALU_BITS'(balance), ALU_BITS'(lead_balance(first_leads)), 1'b1};
+                WORK_SECOND_SUM:       {operand_a, operand_b} = {ALU_BITS'(span), ALU_BITS'(difference)};
+                WORK_SECOND_BALANCE:   {operand_a, operand_b} = {ALU_BITS'(balance), ALU_BITS'(lead_balance(pair_leads))};
 
                 // numerator += vote (2 D1 - D2), one term at a time
-                WORK_VOTE_FIRST: begin
-                    operand_a = ALU_BITS'(numerator);
-                    operand_b = ALU_BITS'(first_difference) <<< 1;
-                    subtract  = !vote_up;
-                end
+                WORK_VOTE_FIRST:       {operand_a, operand_b, subtract} = {ALU_BITS'(numerator), ALU_BITS'(first_difference) <<< 1, !vote_up};
+                WORK_VOTE_SECOND:      {operand_a, operand_b, subtract} = {ALU_BITS'(numerator), ALU_BITS'(difference), vote_up};
 
-                WORK_VOTE_SECOND: begin
-                    operand_a = ALU_BITS'(numerator);
-                    operand_b = ALU_BITS'(difference);
-                    subtract  = vote_up;
-                end
+                // 8 |numerator| + votes / 2, then c0 with the numerator's sign
+                WORK_OFFSET_LOAD:      {operand_a, operand_b, subtract} = {ALU_BITS'(votes >> 1), ALU_BITS'(numerator) <<< 3, numerator < 0};
+                WORK_OFFSET_SIGN:      {operand_b, subtract} = {ALU_BITS'(shifter), numerator < 0};
+
+                // |c0|, |balance| and 16 span, then 16 span - c0 balance
+                WORK_GAIN_OFFSET:      {operand_b, subtract} = {ALU_BITS'(offset), offset < 0};
+                WORK_GAIN_BALANCE:     {operand_b, subtract} = {ALU_BITS'(balance), balance < 0};
+                WORK_GAIN_SPAN:        operand_b = ALU_BITS'(span) <<< 4;
+                WORK_GAIN_PRODUCT:     {operand_a, operand_b, subtract} = {ALU_BITS'(accumulator), factor_term, (offset < 0) == (balance < 0)};
+                WORK_GAIN_REPEAT:      {operand_a, operand_b} = {ALU_BITS'(accumulator), factor_term};
 
                 // 32 N = 16 D - (s1 - s2) c0, with c0 in Q.4, taken as
                 // 16 D - s1 c0 + s2 c0
-                WORK_RESIDUE: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = ALU_BITS'(difference) <<< 4;
-                end
+                WORK_RESIDUE:          {operand_a, operand_b} = {ALU_BITS'(accumulator), ALU_BITS'(difference) <<< 4};
+                WORK_RESIDUE_FIRST:    {operand_a, operand_b, subtract} = {ALU_BITS'(accumulator), ALU_BITS'(offset), pair_leads[1]};
+                WORK_RESIDUE_SECOND:   {operand_a, operand_b, subtract} = {ALU_BITS'(accumulator), ALU_BITS'(offset), !pair_leads[0]};
 
-                WORK_RESIDUE_FIRST, WORK_RESIDUE_SECOND: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = ALU_BITS'(offset);
-                    subtract  = work == WORK_RESIDUE_FIRST ? pair_leads[1] : !pair_leads[0];
-                end
-
-                // 8 |numerator| + votes / 2
-                WORK_OFFSET_LOAD: begin
-                    operand_a = ALU_BITS'(votes >> 1);
-                    operand_b = ALU_BITS'(numerator) <<< 3;
-                    subtract  = numerator < 0;
-                end
-
-                WORK_OFFSET_SIGN: begin
-                    operand_b = ALU_BITS'(shifter);
-                    subtract  = numerator < 0;
-                end
-
-                WORK_GAIN_OFFSET: begin
-                    operand_b = ALU_BITS'(offset);
-                    subtract  = offset < 0;
-                end
-
-                WORK_GAIN_BALANCE: begin
-                    operand_b = ALU_BITS'(balance);
-                    subtract  = balance < 0;
-                end
-
-                WORK_GAIN_SPAN:
-                    operand_b = ALU_BITS'(span) <<< 4;
-
-                // 16 span - c0 balance, from |c0| and |balance|
-                WORK_GAIN_PRODUCT, WORK_GAIN_REPEAT: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = factor_term;
-                    subtract  = work == WORK_GAIN_PRODUCT && (offset < 0) == (balance < 0);
-                end
-
-                // The partial product runs above 2^32, so it is taken unsigned.
-                WORK_WEIGHT_PRODUCT, WORK_SCALE_PRODUCT: begin
-                    operand_a = {1'b0, accumulator};
-                    operand_b = factor_term;
-                end
+                // The partial products run above 2^32, so they are taken
+                // unsigned.
+                WORK_WEIGHT_PRODUCT,
+                WORK_SCALE_PRODUCT:    {operand_a, operand_b} = {1'b0, accumulator, factor_term};
 
                 // Non-restoring: a negative remainder is carried to the next
                 // step, which adds the divisor back.
-                WORK_OFFSET_DIVIDE, WORK_GAIN_DIVIDE, WORK_TOTAL_DIVIDE: begin
-                    operand_a = {accumulator, shifter[31]};
-                    operand_b = factor_term;
-                    subtract  = !accumulator[32];
-                end
+                WORK_OFFSET_DIVIDE,
+                WORK_GAIN_DIVIDE,
+                WORK_TOTAL_DIVIDE:     {operand_a, operand_b, subtract} = {accumulator, shifter[31], factor_term, !accumulator[32]};
+                WORK_GAIN_FIT,
+                WORK_TOTAL_FIT:        {operand_a, operand_b, subtract} = {ALU_BITS'(accumulator), factor_term, 1'b1};
 
-                WORK_GAIN_FIT, WORK_TOTAL_FIT: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = factor_term;
-                    subtract  = 1'b1;
-                end
+                WORK_GAIN_CHECK,
+                WORK_GAIN_LOAD,
+                WORK_TOTAL_LOAD,
+                WORK_WEIGHT_MAGNITUDE,
+                WORK_SCALE_STORE:      operand_a = ALU_BITS'(accumulator);
+                WORK_GAIN_RECIPROCAL,
+                WORK_TOTAL_RECIPROCAL: operand_b = ALU_BITS'(shifter);
 
-                WORK_GAIN_CHECK, WORK_GAIN_LOAD, WORK_TOTAL_LOAD, WORK_WEIGHT_MAGNITUDE, WORK_SCALE_STORE:
-                    operand_a = ALU_BITS'(accumulator);
-
-                WORK_GAIN_RECIPROCAL, WORK_TOTAL_RECIPROCAL:
-                    operand_b = ALU_BITS'(shifter);
-
-                WORK_WEIGHT_ABS: begin
-                    operand_b = ALU_BITS'(accumulator);
-                    subtract  = accumulator < 0;
-                end
-
-                WORK_WEIGHT_STORE: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = ALU_BITS'(shifter);
-                    subtract  = negative;
-                end
-
-                WORK_WEIGHT_CODE, WORK_TOTAL, WORK_BASE: begin
-                    operand_a = ALU_BITS'(accumulator);
-                    operand_b = weight_term;
-                    subtract  = work == WORK_BASE;
-                end
-
-                WORK_SCALE_LOAD:
-                    operand_b = weight_term;
-
-                WORK_REVERT:
-                    operand_b = ALU_BITS'(design_weight(index));
-
+                WORK_WEIGHT_ABS:       {operand_b, subtract} = {ALU_BITS'(accumulator), accumulator < 0};
+                WORK_WEIGHT_STORE:     {operand_a, operand_b, subtract} = {ALU_BITS'(accumulator), ALU_BITS'(shifter), negative};
+                WORK_WEIGHT_CODE,
+                WORK_TOTAL:            {operand_a, operand_b} = {ALU_BITS'(accumulator), weight_term};
+                WORK_BASE:             {operand_a, operand_b, subtract} = {ALU_BITS'(accumulator), weight_term, 1'b1};
+                WORK_SCALE_LOAD:       operand_b = weight_term;
+                WORK_REVERT:           operand_b = ALU_BITS'(design_weight(index));
                 default: ;
             endcase
         end
     end
 
     // ------------------------------------------------ steps
+
+    // A step goes on to the next one in the list, apart from the branches
+    // below. Product and division steps repeat for their length, which is
+    // loaded by the step before, and the sums over the weights repeat up to
+    // C10.
+    function automatic logic [5:0] loop_length(input work_t w);
+        case (w)
+            WORK_OFFSET_LOAD, WORK_GAIN_FIT, WORK_TOTAL_FIT: return 6'd32;
+            WORK_GAIN_SPAN:  return 6'd9;
+            WORK_GAIN_CHECK: return 6'd7;
+            WORK_WEIGHT_ABS: return 6'd26;
+            WORK_SCALE_LOAD: return 6'd23;
+            default:         return 6'd0;
+        endcase
+    endfunction
+
+    logic counting;
+    logic indexing;
+    logic failing;
+    logic last_index;
+
+    assign counting   = work == WORK_OFFSET_DIVIDE || work == WORK_GAIN_DIVIDE || work == WORK_TOTAL_DIVIDE
+                     || multiplying;
+    assign indexing   = work == WORK_WEIGHT_CODE || work == WORK_TOTAL || work == WORK_BASE || work == WORK_REVERT;
+    assign last_index = index == 4'd10;
 
     always_comb begin : steps
         work_next             = work;
@@ -785,15 +730,15 @@ module madtdc_ctrl #(
         offset_next           = offset;
         code_base_next        = code_base;
         pair_short            = alu_sum < 0;
+        failing               = overflowed && retried;
         work_done             = 1'b0;
         work_failed           = 1'b0;
         weight_write          = 1'b0;
         weight_index          = index;
         base_write            = 1'b0;
 
-        if (overflowed && retried) begin
-            index_next = '0;
-            work_next  = WORK_REVERT;
+        if (failing) begin
+            work_next = WORK_REVERT;
         end else if (capture_first) begin
             first_lead_next = cal_lead;
             first_term_next = 10'(alu_sum);
@@ -810,275 +755,136 @@ module madtdc_ctrl #(
                 else
                     work_next = WORK_RESIDUE;
             end
-        end else begin
+        end else if (work != WORK_IDLE) begin
+            // sequence
+            if (!(counting && count != 6'd1) && !(indexing && !last_index))
+                work_next = work_t'(work + 1'b1);
+
             case (work)
-                // pair updates
-                WORK_FIRST_SUM: begin
-                    span_next = 18'(alu_sum);
-                    work_next = WORK_FIRST_BALANCE;
-                end
+                WORK_FIRST_BALANCE:
+                    work_next = WORK_IDLE;
 
-                WORK_FIRST_BALANCE: begin
-                    balance_next = 10'(alu_sum);
-                    work_next    = WORK_IDLE;
-                end
-
-                WORK_SECOND_SUM: begin
-                    span_next = 18'(alu_sum);
-                    work_next = WORK_SECOND_BALANCE;
-                end
-
-                WORK_SECOND_BALANCE: begin
-                    balance_next = 10'(alu_sum);
-                    work_next    = WORK_VOTE_FIRST;
-                end
-
-                WORK_VOTE_FIRST: begin
-                    if (voted) begin
-                        numerator_next = 20'(alu_sum);
-                        votes_next     = votes + 1'b1;
-                    end
-                    work_next = WORK_VOTE_SECOND;
-                end
-
-                WORK_VOTE_SECOND: begin
-                    if (voted)
-                        numerator_next = 20'(alu_sum);
+                // The last pair of a stage goes on to the stage's arithmetic.
+                WORK_VOTE_SECOND, WORK_RESIDUE_SECOND:
                     if (phase != CAL_WORK)
                         work_next = WORK_IDLE;
-                    else if (votes != 0)
-                        work_next = WORK_OFFSET_LOAD;
-                    else
+                    else if (work == WORK_VOTE_SECOND && votes == 0)
                         work_next = WORK_GAIN_OFFSET;
-                end
-
-                WORK_RESIDUE, WORK_RESIDUE_FIRST: begin
-                    accumulator_next = 33'(alu_sum);
-                    if (work == WORK_RESIDUE)
-                        work_next = WORK_RESIDUE_FIRST;
-                    else
-                        work_next = WORK_RESIDUE_SECOND;
-                end
-
-                WORK_RESIDUE_SECOND: begin
-                    accumulator_next = 33'(alu_sum);
-                    if (phase == CAL_WORK)
-                        work_next = WORK_WEIGHT_ABS;
-                    else
-                        work_next = WORK_IDLE;
-                end
-
-                // zero count c0 = (8 |numerator| + votes / 2) / votes in Q.4
-                WORK_OFFSET_LOAD: begin
-                    accumulator_next = '0;
-                    shifter_next     = 32'(alu_sum);
-                    factor_next      = 32'(votes);
-                    count_next       = 6'd32;
-                    work_next        = WORK_OFFSET_DIVIDE;
-                end
-
-                WORK_OFFSET_SIGN: begin
-                    offset_next = 16'(alu_sum);
-                    work_next   = WORK_GAIN_OFFSET;
-                end
-
-                // gain reciprocal 2^34 R_ref / (R_res F) with F = 16 span - c0 balance
-                WORK_GAIN_OFFSET: begin
-                    factor_next = 32'(alu_sum);
-                    work_next   = WORK_GAIN_BALANCE;
-                end
-
-                WORK_GAIN_BALANCE: begin
-                    shifter_next = 32'(alu_sum);
-                    work_next    = WORK_GAIN_SPAN;
-                end
-
-                WORK_GAIN_SPAN: begin
-                    accumulator_next = 33'(alu_sum);
-                    count_next       = 6'd9;
-                    work_next        = WORK_GAIN_PRODUCT;
-                end
-
-                WORK_GAIN_PRODUCT, WORK_GAIN_REPEAT: begin
-                    accumulator_next = 33'(alu_sum);
-                    factor_next      = factor << 1;
-                    shifter_next     = shifter >> 1;
-                    count_next       = count - 1'b1;
-                    if (count == 6'd1 && work == WORK_GAIN_PRODUCT)
-                        work_next = WORK_GAIN_CHECK;
-                    else if (count == 6'd1)
-                        work_next = WORK_GAIN_LOAD;
-                end
 
                 WORK_GAIN_CHECK:
-                    if (accumulator <= 0 || accumulator[32:22] != 0) begin
-                        index_next = '0;
-                        work_next  = WORK_REVERT;
-                    end else begin
-                        accumulator_next = '0;
-                        shifter_next     = 32'(REPEAT_RES);
-                        factor_next      = 32'(alu_sum);
-                        count_next       = 6'd7;
-                        work_next        = WORK_GAIN_REPEAT;
-                    end
-
-                // The dividend 2^34 R_ref + F R_res / 2 has the constant
-                // R_ref / 2^-2 above bit 31, so the division starts from it as
-                // the remainder. A quotient of 2^32 or more shows as that
-                // remainder reaching the divisor.
-                WORK_GAIN_LOAD: begin
-                    accumulator_next = 33'(REPEAT_REF << 2);
-                    shifter_next     = 32'(accumulator[31:1]);
-                    factor_next      = 32'(alu_sum);
-                    work_next        = WORK_GAIN_FIT;
-                end
+                    failing = accumulator <= 0 || accumulator[32:22] != 0;
 
                 WORK_GAIN_FIT, WORK_TOTAL_FIT:
-                    if (!alu_sum[ALU_BITS-1]) begin
-                        index_next = '0;
-                        work_next  = WORK_REVERT;
-                    end else begin
-                        count_next = 6'd32;
-                        if (work == WORK_GAIN_FIT)
-                            work_next = WORK_GAIN_DIVIDE;
-                        else
-                            work_next = WORK_TOTAL_DIVIDE;
-                    end
+                    failing = !alu_sum[ALU_BITS-1];
 
-                WORK_OFFSET_DIVIDE, WORK_GAIN_DIVIDE, WORK_TOTAL_DIVIDE: begin
-                    accumulator_next = 33'(alu_sum);
-                    shifter_next     = {shifter[30:0], !alu_sum[ALU_BITS-1]};
-                    count_next       = count - 1'b1;
-                    if (count == 6'd1)
-                        case (work)
-                            WORK_OFFSET_DIVIDE: work_next = WORK_OFFSET_SIGN;
-                            WORK_GAIN_DIVIDE:   work_next = WORK_GAIN_RECIPROCAL;
-                            default:            work_next = WORK_TOTAL_RECIPROCAL;
-                        endcase
-                end
-
-                WORK_GAIN_RECIPROCAL, WORK_TOTAL_RECIPROCAL: begin
-                    accumulator_next = '0;
-                    factor_next      = 32'(alu_sum);
-                    index_next       = '0;
-                    work_done        = work == WORK_GAIN_RECIPROCAL;
-                    if (work == WORK_GAIN_RECIPROCAL)
-                        work_next = WORK_IDLE;
-                    else
-                        work_next = WORK_SCALE_LOAD;
-                end
-
-                // weight = code weights + residue, residue in Q.8 =
-                // (E rF + 2^25) / 2^26. Each product step halves the
-                // accumulator, so the rounding half goes in at the start
-                // and the product leaves the rounded quotient.
-                WORK_WEIGHT_ABS: begin
-                    accumulator_next = 33'(1 << 25);
-                    shifter_next     = 32'(alu_sum);
-                    negative_next    = accumulator < 0;
-                    count_next       = 6'd26;
-                    work_next        = WORK_WEIGHT_PRODUCT;
-                end
-
-                WORK_WEIGHT_PRODUCT, WORK_SCALE_PRODUCT: begin
-                    accumulator_next = 33'(alu_sum[ALU_BITS-1:1]);
-                    shifter_next     = shifter >> 1;
-                    count_next       = count - 1'b1;
-                    if (count == 6'd1 && work == WORK_WEIGHT_PRODUCT)
-                        work_next = WORK_WEIGHT_MAGNITUDE;
-                    else if (count == 6'd1)
-                        work_next = WORK_SCALE_STORE;
+                WORK_GAIN_RECIPROCAL: begin
+                    work_done = 1'b1;
+                    work_next = WORK_IDLE;
                 end
 
                 WORK_WEIGHT_MAGNITUDE:
-                    if (accumulator[32:16] != 0) begin
-                        index_next = '0;
-                        work_next  = WORK_REVERT;
-                    end else begin
-                        accumulator_next = '0;
-                        shifter_next     = 32'(alu_sum);
-                        index_next       = '0;
-                        work_next        = WORK_WEIGHT_CODE;
-                    end
+                    failing = accumulator[32:16] != 0;
 
-                WORK_WEIGHT_CODE, WORK_TOTAL: begin
-                    accumulator_next = 33'(alu_sum);
-                    index_next       = index + 1'b1;
-                    if (index == 4'd10 && work == WORK_WEIGHT_CODE)
-                        work_next = WORK_WEIGHT_STORE;
-                    else if (index == 4'd10)
-                        work_next = WORK_TOTAL_LOAD;
-                end
-
-                WORK_WEIGHT_STORE:
-                    if (alu_sum <= 0 || alu_sum[ALU_BITS-1:WEIGHT_BITS] != 0) begin
-                        index_next = '0;
-                        work_next  = WORK_REVERT;
-                    end else begin
-                        weight_write     = 1'b1;
-                        weight_index     = bit_index;
-                        accumulator_next = '0;
-                        index_next       = '0;
-                        work_done        = bit_index != 4'd10;
-                        if (bit_index == 4'd10)
-                            work_next = WORK_TOTAL;
-                        else
-                            work_next = WORK_IDLE;
-                    end
-
-                // scaled weight in Q.8 = 2^17 W / sum(W) = (W rS + 2^22) / 2^23
-                WORK_TOTAL_LOAD: begin
-                    accumulator_next = 33'(1 << 8);
-                    shifter_next     = 32'(accumulator[31:1]);
-                    factor_next      = 32'(alu_sum);
-                    work_next        = WORK_TOTAL_FIT;
-                end
-
-                WORK_SCALE_LOAD: begin
-                    accumulator_next = 33'(1 << 22);
-                    shifter_next     = 32'(alu_sum);
-                    count_next       = 6'd23;
-                    work_next        = WORK_SCALE_PRODUCT;
+                WORK_WEIGHT_STORE: begin
+                    failing      = alu_sum <= 0 || alu_sum[ALU_BITS-1:WEIGHT_BITS] != 0;
+                    weight_write = !failing;
+                    weight_index = bit_index;
+                    work_done    = !failing && bit_index != 4'd10;
+                    if (work_done)
+                        work_next = WORK_IDLE;
                 end
 
                 WORK_SCALE_STORE: begin
                     weight_write = 1'b1;
-                    index_next   = index + 1'b1;
-                    work_next    = WORK_SCALE_LOAD;
-                    if (index == 4'd10) begin
-                        accumulator_next = 33'(CODE_BASE_START);
-                        index_next       = 4'd1;
-                        work_next        = WORK_BASE;
-                    end
+                    if (!last_index)
+                        work_next = WORK_SCALE_LOAD;
                 end
 
-                WORK_BASE: begin
-                    accumulator_next = 33'(alu_sum);
-                    index_next       = index + 1'b1;
-                    if (index == 4'd10) begin
-                        code_base_next = alu_sum[ACC_BITS-1:0];
+                WORK_BASE, WORK_REVERT:
+                    if (last_index) begin
+                        code_base_next = work == WORK_BASE ? alu_sum[ACC_BITS-1:0] : design_base();
                         base_write     = 1'b1;
                         work_done      = 1'b1;
+                        work_failed    = work == WORK_REVERT;
                         work_next      = WORK_IDLE;
                     end
-                end
-
-                // A failed calibration leaves the design weights.
-                WORK_REVERT: begin
-                    weight_write = 1'b1;
-                    index_next   = index + 1'b1;
-                    if (index == 4'd10) begin
-                        code_base_next = design_base();
-                        base_write     = 1'b1;
-                        work_done      = 1'b1;
-                        work_failed    = 1'b1;
-                        work_next      = WORK_IDLE;
-                    end
-                end
 
                 default: ;
             endcase
+
+            // A failed calibration leaves the design weights.
+            if (failing)
+                work_next = WORK_REVERT;
+
+            weight_write = weight_write || work == WORK_REVERT;
+
+            // results
+            if (work == WORK_FIRST_SUM || work == WORK_SECOND_SUM)
+                span_next = 18'(alu_sum);
+            if (work == WORK_FIRST_BALANCE || work == WORK_SECOND_BALANCE)
+                balance_next = 10'(alu_sum);
+            if ((work == WORK_VOTE_FIRST || work == WORK_VOTE_SECOND) && voted)
+                numerator_next = 20'(alu_sum);
+            if (work == WORK_VOTE_FIRST && voted)
+                votes_next = votes + 1'b1;
+            if (work == WORK_OFFSET_SIGN)
+                offset_next = 16'(alu_sum);
+            if (work == WORK_WEIGHT_ABS)
+                negative_next = accumulator < 0;
+
+            case (work)
+                WORK_RESIDUE, WORK_RESIDUE_FIRST, WORK_RESIDUE_SECOND, WORK_GAIN_SPAN,
+                WORK_GAIN_PRODUCT, WORK_GAIN_REPEAT, WORK_OFFSET_DIVIDE, WORK_GAIN_DIVIDE,
+                WORK_TOTAL_DIVIDE, WORK_WEIGHT_CODE, WORK_TOTAL, WORK_BASE:
+                    accumulator_next = 33'(alu_sum);
+                WORK_WEIGHT_PRODUCT, WORK_SCALE_PRODUCT:
+                    accumulator_next = 33'(alu_sum[ALU_BITS-1:1]);
+                WORK_OFFSET_LOAD, WORK_GAIN_CHECK, WORK_GAIN_RECIPROCAL, WORK_TOTAL_RECIPROCAL,
+                WORK_WEIGHT_MAGNITUDE, WORK_WEIGHT_STORE:
+                    accumulator_next = '0;
+                // starting remainders and rounding halves
+                WORK_GAIN_LOAD:  accumulator_next = 33'(REPEAT_REF << 2);
+                WORK_TOTAL_LOAD: accumulator_next = 33'(1 << 8);
+                WORK_WEIGHT_ABS: accumulator_next = 33'(1 << 25);
+                WORK_SCALE_LOAD: accumulator_next = 33'(1 << 22);
+                WORK_SCALE_STORE: accumulator_next = 33'(CODE_BASE_START);
+                default: ;
+            endcase
+
+            case (work)
+                WORK_OFFSET_LOAD, WORK_GAIN_BALANCE, WORK_WEIGHT_ABS, WORK_WEIGHT_MAGNITUDE, WORK_SCALE_LOAD:
+                    shifter_next = 32'(alu_sum);
+                WORK_GAIN_PRODUCT, WORK_GAIN_REPEAT, WORK_WEIGHT_PRODUCT, WORK_SCALE_PRODUCT:
+                    shifter_next = shifter >> 1;
+                WORK_OFFSET_DIVIDE, WORK_GAIN_DIVIDE, WORK_TOTAL_DIVIDE:
+                    shifter_next = {shifter[30:0], !alu_sum[ALU_BITS-1]};
+                WORK_GAIN_CHECK:
+                    shifter_next = 32'(REPEAT_RES);
+                WORK_GAIN_LOAD, WORK_TOTAL_LOAD:
+                    shifter_next = 32'(accumulator[31:1]);
+                default: ;
+            endcase
+
+            if (work == WORK_OFFSET_LOAD)
+                factor_next = 32'(votes);
+            else if (work == WORK_GAIN_PRODUCT || work == WORK_GAIN_REPEAT)
+                factor_next = factor << 1;
+            else if (work == WORK_GAIN_OFFSET || work == WORK_GAIN_CHECK || work == WORK_GAIN_LOAD
+                  || work == WORK_TOTAL_LOAD || work == WORK_GAIN_RECIPROCAL || work == WORK_TOTAL_RECIPROCAL)
+                factor_next = 32'(alu_sum);
+
+            // loop counters
+            count_next = counting ? count - 1'b1 : loop_length(work);
+            if (indexing || work == WORK_SCALE_STORE)
+                index_next = index + 1'b1;
+            if (work == WORK_WEIGHT_MAGNITUDE || work == WORK_WEIGHT_STORE || (work == WORK_TOTAL && last_index))
+                index_next = '0;
+            else if (work == WORK_SCALE_STORE && last_index)
+                index_next = 4'd1;
         end
+
+        if (failing)
+            index_next = '0;
     end
 
     // ------------------------------------------------ datapath registers
@@ -1125,17 +931,27 @@ module madtdc_ctrl #(
         end
     end
 
-    always_ff @(posedge cal_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            for (int j = 0; j < 11; j++)
+    // Each weight and code_base has its own clock, which runs only where it
+    // is written, so the bank needs no hold multiplexers.
+    logic [10:0] weight_clk, weight_enable;
+    logic        base_clk;
+
+    for (genvar j = 0; j < 11; j++) begin : g_weight
+        assign weight_enable[j] = calibrating && weight_write && weight_index == 4'(j);
+
+        always_ff @(posedge weight_clk[j] or negedge reset_n) begin
+            if (!reset_n)
                 weight[j] <= design_weight(4'(j));
-            code_base <= design_base();
-        end else if (calibrating) begin
-            if (weight_write)
-                weight[weight_index] <= alu_sum[WEIGHT_BITS-1:0];
-            if (base_write)
-                code_base <= code_base_next;
+            else
+                weight[j] <= alu_sum[WEIGHT_BITS-1:0];
         end
+    end
+
+    always_ff @(posedge base_clk or negedge reset_n) begin
+        if (!reset_n)
+            code_base <= design_base();
+        else
+            code_base <= code_base_next;
     end
 
     // ---------------------------------------------------------------- bottom-plate switches
@@ -1153,29 +969,18 @@ module madtdc_ctrl #(
 
     assign side_reset_n = reset_n && !smp_req;
 
+    logic [10:0] side_clk, mid_clk;
+    logic [10:0] side_enable, mid_enable;
+
     for (genvar j = 0; j < 11; j++) begin : g_switch
-        logic side_enable, mid_enable;
-        logic side_clk, mid_clk;
         logic up_q, dn_q, mid_q;
 
-        assign side_enable = calibrating || starting || !reset_n
-                          || (converting && j != 0 && next_clock[15 - j]);
-        assign mid_enable  = calibrating || starting || !reset_n
-                          || (converting && (next_clock[4] || next_clock[j == 0 ? 0 : 15 - j]));
+        assign side_enable[j] = calibrating || starting || !reset_n
+                             || (converting && j != 0 && next_clock[15 - j]);
+        assign mid_enable[j]  = calibrating || starting || !reset_n
+                             || (converting && (next_clock[4] || next_clock[j == 0 ? 0 : 15 - j]));
 
-        madtdc_clock_gate side_gate (
-            .clk       (clk),
-            .enable    (side_enable),
-            .gated_clk (side_clk)
-        );
-
-        madtdc_clock_gate mid_gate (
-            .clk       (clk),
-            .enable    (mid_enable),
-            .gated_clk (mid_clk)
-        );
-
-        always_ff @(posedge side_clk or negedge side_reset_n) begin
+        always_ff @(posedge side_clk[j] or negedge side_reset_n) begin
             if (!side_reset_n) begin
                 up_q <= 1'b0;
                 dn_q <= 1'b0;
@@ -1188,7 +993,7 @@ module madtdc_ctrl #(
             end
         end
 
-        always_ff @(posedge mid_clk or negedge reset_n) begin
+        always_ff @(posedge mid_clk[j] or negedge reset_n) begin
             if (!reset_n)
                 mid_q <= 1'b0;
             else if (calibrating && !calibration_over)
@@ -1224,16 +1029,10 @@ module madtdc_ctrl #(
         request_next[2] = converting && next_clock[15];
     end
 
+    logic [2:0] request_clk;
+
     for (genvar r = 0; r < 3; r++) begin : g_request
-        logic request_clk;
-
-        madtdc_clock_gate request_gate (
-            .clk       (clk),
-            .enable    (!converting || !reset_n || request_edges[r]),
-            .gated_clk (request_clk)
-        );
-
-        always_ff @(posedge request_clk or negedge reset_n) begin
+        always_ff @(posedge request_clk[r] or negedge reset_n) begin
             if (!reset_n)
                 request[r] <= 1'b0;
             else
@@ -1295,12 +1094,6 @@ module madtdc_ctrl #(
                        : (code_wide > 4095) ? 12'd4095
                        : code_wide[11:0];
 
-    madtdc_clock_gate output_gate (
-        .clk       (clk),
-        .enable    (summing || !reset_n),
-        .gated_clk (output_clk)
-    );
-
     always_ff @(posedge output_clk or negedge reset_n) begin
         if (!reset_n) begin
             dout <= '0;
@@ -1309,6 +1102,35 @@ module madtdc_ctrl #(
             dout <= code;
             raw  <= chosen_bits;
         end
+    end
+
+    // ---------------------------------------------------------------- clock gates
+
+    // Every gate also runs in reset, so that a two-state simulator loads the
+    // reset values (design notes, 1.1).
+    localparam int GATES = 1 + 4 + 1 + 11 + 1 + 11 + 11 + 3 + 1;
+
+    logic [GATES-1:0] gate_enable;
+    logic [GATES-1:0] gated_clk;
+
+    assign gate_enable = {summing || !reset_n,
+                          {3{!converting || !reset_n}} | request_edges,
+                          mid_enable,
+                          side_enable,
+                          (calibrating && base_write) || !reset_n,
+                          weight_enable | {11{!reset_n}},
+                          calibrating || !reset_n,
+                          step_enable,
+                          !converting};
+
+    assign {output_clk, request_clk, mid_clk, side_clk, base_clk, weight_clk, cal_clk, step_clk, control_clk} = gated_clk;
+
+    for (genvar g = 0; g < GATES; g++) begin : g_gate
+        madtdc_clock_gate gate (
+            .clk       (clk),
+            .enable    (gate_enable[g]),
+            .gated_clk (gated_clk[g])
+        );
     end
 
 endmodule
