@@ -9,8 +9,10 @@
 // -----------------------------------------------------------------------------
 
 // The gated clock rests high and passes the rising edges of clk while enable
-// is high. enable must come from flops on the rising edge, so that it moves
-// only while clk is high and the OR hides the move.
+// is high. enable is formed from flops on the rising edge and settles while
+// clk is high, where the OR hides its moves. The layout flow must keep each
+// gate as one cell on clk, since a gate merged into other logic is no longer
+// free of glitches.
 module madtdc_clock_gate (
     input  logic clk,
     input  logic enable,
@@ -82,8 +84,8 @@ module madtdc_ctrl #(
         endcase
     endfunction
 
-    // code_base = 4 (512 - sum of W1 to W10 / 2) in Q.6, with the rounding
-    // half and the -1/2 of an unset b0 folded in
+    // code_base = 512 - (W1 + ... + W10) - 1/2 in Q.8, the -1/2 being b0
+    // unset, plus the rounding half of a dout step
     localparam logic [ACC_BITS-1:0] CODE_BASE_START = ACC_BITS'((512 << FRACTION) + 32 - 128);
 
     function automatic logic [ACC_BITS-1:0] design_base();
@@ -119,10 +121,7 @@ module madtdc_ctrl #(
     logic        calibration_top, calibration_act, calibration_hold, calibration_tdc_rst;
     logic [1:0]  calibration_laps;
 
-    // Registers that hold still while converting run on their own gated clock.
-    // Every gated clock also runs in reset, so each register takes its reset
-    // value from the level of reset_n even where no falling edge is seen (a
-    // two-state simulator starts reset_n at 0).
+    // The control registers hold still while converting, on control_clk.
     logic       control_clk;
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -239,8 +238,8 @@ module madtdc_ctrl #(
     // ---------------------------------------------------------------- weights
 
     // One bank serves both modes. It holds the design weights from reset and
-    // the scaled measured weights after a calibration, and sits on the
-    // calibration clock, so it is frozen while converting.
+    // the scaled measured weights after a calibration. Its clocks run only
+    // where a calibration writes it, so it is frozen while converting.
     logic [WEIGHT_BITS-1:0] weight [11];
     logic [ACC_BITS-1:0]    code_base;
 
@@ -491,10 +490,19 @@ module madtdc_ctrl #(
     // One adder serves every step. A measured edge takes it for the signed
     // count, and the updates of a pair follow in the clocks before the next
     // pair, stalled by the capture of a first polarity. The stage results
-    // are then formed by shift-and-add products and restoring divisions.
+    // are then formed by shift-and-add products and non-restoring divisions.
     //
     // Fixed point: c0 in Q.4 counts; pair sums as 2N in counts; residue sums
     // as 32 N (2N in Q.4); gain reciprocal scaled by 2^34; weights Q.8.
+    //
+    //   c0        = (8 |numerator| + votes / 2) / votes, signed as numerator
+    //   F         = 16 span - c0 balance
+    //   rF        = (2^34 R_ref + R_res F / 2) / (R_res F)
+    //   residue   = (|E| rF + 2^25) / 2^26, signed as the residue sum E
+    //   Wk        = weights of the residue code + residue
+    //   rS        = (2^40 + sum(W) / 2) / sum(W)
+    //   scaled W  = (W rS + 2^22) / 2^23
+    //   code_base = CODE_BASE_START - (W1 + ... + W10)
     typedef enum logic [5:0] {
         WORK_IDLE,
         WORK_FIRST_SUM,
@@ -563,7 +571,7 @@ module madtdc_ctrl #(
     logic signed [9:0]     first_difference, first_difference_next;
     logic signed [9:0]     difference, difference_next;
 
-    // span = sum of 2 (N2 - N1) and balance = sum of (a2 - a1) over the
+    // span = sum of 2 (N2 - N1) and balance = sum of 2 (a2 - a1) over the
     // reference repeats; numerator and votes give c0.
     logic signed [17:0]    span, span_next;
     logic signed [9:0]     balance, balance_next;
@@ -587,12 +595,12 @@ module madtdc_ctrl #(
 
     // ------------------------------------------------ adder
 
-    logic [10:0]        code_mask;
+    logic [10:0]            code_mask;
     logic [WEIGHT_BITS-1:0] weight_read;
 
-    assign code_mask      = residue_code(bit_index);
-    assign weight_read    = weight[index];
-    assign alu_sum        = operand_a + (operand_b ^ {ALU_BITS{subtract}}) + ALU_BITS'(subtract);
+    assign code_mask   = residue_code(bit_index);
+    assign weight_read = weight[index];
+    assign alu_sum     = operand_a + (operand_b ^ {ALU_BITS{subtract}}) + ALU_BITS'(subtract);
 
     // The products add the factor where the low shifter bit is set, and the
     // code sum adds the weights of the residue code.
@@ -842,11 +850,17 @@ module madtdc_ctrl #(
                 WORK_OFFSET_LOAD, WORK_GAIN_CHECK, WORK_GAIN_RECIPROCAL, WORK_TOTAL_RECIPROCAL,
                 WORK_WEIGHT_MAGNITUDE, WORK_WEIGHT_STORE:
                     accumulator_next = '0;
-                // starting remainders and rounding halves
-                WORK_GAIN_LOAD:  accumulator_next = 33'(REPEAT_REF << 2);
-                WORK_TOTAL_LOAD: accumulator_next = 33'(1 << 8);
-                WORK_WEIGHT_ABS: accumulator_next = 33'(1 << 25);
-                WORK_SCALE_LOAD: accumulator_next = 33'(1 << 22);
+                // The dividends 2^34 R_ref + R_res F / 2 and 2^40 + sum(W) / 2
+                // carry 4 R_ref and 2^8 above bit 31, so their divisions
+                // start from those as the remainder. A quotient of 2^32 or
+                // more shows as that remainder reaching the divisor.
+                WORK_GAIN_LOAD:   accumulator_next = 33'(REPEAT_REF << 2);
+                WORK_TOTAL_LOAD:  accumulator_next = 33'(1 << 8);
+                // Each product step halves the accumulator, so the rounding
+                // halves of (E rF + 2^25) / 2^26 and (W rS + 2^22) / 2^23 go
+                // in at the start.
+                WORK_WEIGHT_ABS:  accumulator_next = 33'(1 << 25);
+                WORK_SCALE_LOAD:  accumulator_next = 33'(1 << 22);
                 WORK_SCALE_STORE: accumulator_next = 33'(CODE_BASE_START);
                 default: ;
             endcase
@@ -937,14 +951,18 @@ module madtdc_ctrl #(
     logic        base_clk;
 
     for (genvar j = 0; j < 11; j++) begin : g_weight
+        logic [WEIGHT_BITS-1:0] value;
+
         assign weight_enable[j] = calibrating && weight_write && weight_index == 4'(j);
 
         always_ff @(posedge weight_clk[j] or negedge reset_n) begin
             if (!reset_n)
-                weight[j] <= design_weight(4'(j));
+                value <= design_weight(4'(j));
             else
-                weight[j] <= alu_sum[WEIGHT_BITS-1:0];
+                value <= alu_sum[WEIGHT_BITS-1:0];
         end
+
+        assign weight[j] = value;
     end
 
     always_ff @(posedge base_clk or negedge reset_n) begin
@@ -1032,12 +1050,16 @@ module madtdc_ctrl #(
     logic [2:0] request_clk;
 
     for (genvar r = 0; r < 3; r++) begin : g_request
+        logic request_bit;
+
         always_ff @(posedge request_clk[r] or negedge reset_n) begin
             if (!reset_n)
-                request[r] <= 1'b0;
+                request_bit <= 1'b0;
             else
-                request[r] <= request_next[r];
+                request_bit <= request_next[r];
         end
+
+        assign request[r] = request_bit;
     end
 
     assign {dout_valid, act_req, smp_req} = request;

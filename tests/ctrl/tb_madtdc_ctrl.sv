@@ -88,10 +88,12 @@ module converter_model (
         end
     end
 
+    // The result lands half a nanosecond off the clock grid, so that it
+    // never meets a clock edge whatever the count.
     always @(negedge tdc_rst) begin : run
         real    phase;
         integer count;
-        #1;
+        #1.5;
         phase = level() - start_level + offset_lsb;
         count = $rtoi($floor((phase < 0.0 ? -phase : phase)
                              * counts_first * (1 << (laps - 1)) + 0.5)) + zero_count;
@@ -164,12 +166,68 @@ module tb_madtdc_ctrl;
         model.capacitor[9]  = c9;  model.capacitor[10] = c10;
     endtask
 
-    task automatic start(input bit skip);
+    // A measurement takes TOP_CLOCKS + FLOAT_CLOCKS (1 + 1 here) and its run.
+    // On top of the measurements come 3 clocks of reset release, 1 to finish
+    // and the arithmetic: 4 update clocks and 55 for the gain after the
+    // references, with 34 more for c0 where a repeat votes; 3 update clocks
+    // and 40 for the weight after each residue; 331 for the sum, the scaling
+    // and code_base after the last.
+    localparam int RELEASE_CLOCKS   = 3 + 1;
+    localparam int REFERENCE_CLOCKS = 4 + 55;
+    localparam int OFFSET_CLOCKS    = 34;
+    localparam int RESIDUE_CLOCKS   = 3 + 40;
+    localparam int LAST_CLOCKS      = 331;
+
+    integer calibration_clocks = 0;
+    integer measurements       = 0;
+    integer run_clocks         = 0;
+
+    always @(posedge clk)
+        if (rst_n && !cal_done) begin
+            calibration_clocks = calibration_clocks + 1;
+            if (!tdc_rst)
+                run_clocks = run_clocks + 1;
+        end
+
+    always @(negedge tdc_rst)
+        if (rst_n && !cal_done)
+            measurements = measurements + 1;
+
+    task automatic check_length(input string name, input bit offset_found);
+        integer expected;
+        expected = RELEASE_CLOCKS + 2 * measurements + run_clocks + REFERENCE_CLOCKS
+                 + (offset_found ? OFFSET_CLOCKS : 0) + 10 * RESIDUE_CLOCKS + LAST_CLOCKS;
+        $display("%s calibration: %0d clocks, %0d measurements", name, calibration_clocks, measurements);
+        check($sformatf("%s calibration takes %0d clocks, expected %0d", name, calibration_clocks, expected),
+              calibration_clocks == expected);
+    endtask
+
+    // every output at its reset value
+    task automatic check_reset_outputs(input string name);
+        check($sformatf("%s: requests low, tdc_rst high", name),
+              {smp_req, top_req, act_req, laps, tdc_rst, act_hold} === 7'b0000010);
+        check($sformatf("%s: switches open", name),
+              {up_p, dn_p, mid_p, up_n, dn_n, mid_n} === '0);
+        check($sformatf("%s: code and flags cleared", name),
+              {dout, raw, dout_valid, cal_done, cal_error} === '0);
+    endtask
+
+    // The first measurement after a reset has no top phase, so the model
+    // starts each calibration from a release at zero.
+    task automatic restart(input bit skip);
         @(negedge clk);
         rst_n    = 1'b0;
         cal_skip = skip;
+        model.start_level  = 0.0;
+        calibration_clocks = 0;
+        measurements       = 0;
+        run_clocks         = 0;
         repeat (3) @(posedge clk);
         #20 rst_n = 1'b1;
+    endtask
+
+    task automatic start(input bit skip);
+        restart(skip);
         fork : wait_done
             wait (cal_done);
             begin
@@ -231,7 +289,25 @@ module tb_madtdc_ctrl;
         check("no cal_error", cal_error === 1'b0);
         check("laps searched up to 3", dut.cal_laps === 2'd3);
         check_weights("mismatch", 0.1);
+        check_length("mismatch", 1'b1);
         check_conversions("mismatch", 0.8);
+
+        // reset in a measurement, then in the arithmetic of C5, then a whole
+        // calibration
+        restart(1'b0);
+        wait (measurements == 6 && act_req);
+        #40 rst_n = 1'b0;
+        #1 check_reset_outputs("reset in a measurement");
+        restart(1'b0);
+        wait (dut.phase == dut.CAL_WORK && dut.bit_index == 4'd5);
+        repeat (12) @(posedge clk);
+        #40 rst_n = 1'b0;
+        #1 check_reset_outputs("reset in the arithmetic");
+        check("design weights back in reset", dut.weight[5] === 18'd2816 && dut.weight[10] === 18'd61440);
+        start(1'b0);
+        check("no cal_error after the resets", cal_error === 1'b0);
+        check_weights("after the resets", 0.1);
+        check_length("after the resets", 1'b1);
 
         // offset between 1 and 2 LSB with a larger zero count
         model.offset_lsb   = -1.5;
@@ -241,6 +317,7 @@ module tb_madtdc_ctrl;
         check("no cal_error at -1.5 LSB offset", cal_error === 1'b0);
         check("laps stay at 1 for 20 counts", dut.cal_laps === 2'd1);
         check_weights("offset -1.5", 0.1);
+        check_length("offset -1.5", 1'b1);
         check_conversions("offset -1.5", 0.8);
 
         // offset beyond 2 LSB, where c0 cancels
@@ -248,6 +325,7 @@ module tb_madtdc_ctrl;
         start(1'b0);
         check("no cal_error at 2.6 LSB offset", cal_error === 1'b0);
         check_weights("offset 2.6", 0.1);
+        check_length("offset 2.6", 1'b0);
 
         // one overflow is repeated
         model.offset_lsb      = 0.3;
@@ -294,7 +372,7 @@ module tb_madtdc_ctrl;
 
     // act_hold low in reset and conversion, high with every act_req of a
     // calibration, and moved only at a clock edge with act_req low on both
-    // sides of it
+    // sides of it, unless a reset takes both down
     logic hold_before    = 1'b0;
     logic request_before = 1'b0;
     time  last_edge      = 0;
@@ -306,7 +384,7 @@ module tb_madtdc_ctrl;
             check("act_hold low in reset and conversion", act_hold === 1'b0);
         else if (act_req)
             check("act_hold high with act_req in calibration", act_hold === 1'b1);
-        if (act_hold !== hold_before)
+        if (rst_n && act_hold !== hold_before)
             check("act_hold moves with act_req low", !request_before && !act_req);
         hold_before    = act_hold;
         request_before = act_req;
