@@ -66,6 +66,52 @@ and its fix, in the order it was met.
    until one clock after act_req falls, changing it only where act_req is low,
    and phase_gen holds act up while act_hold is high.
 
+1.10 Calibration arithmetic larger than the converter's logic
+   The controller mapped to about 15,000 cells and drew more current than
+   the analog core. The start-up calibration, which runs once, was built as
+   parallel arithmetic with six multipliers, a divider taking six quotient bits
+   a clock, and adder trees over the weights, besides 14 latch clock gates
+   and a code sum that followed every decision.
+   The calibration now shares one 34-bit adder. The signed count of a
+   measurement goes through it at the measured edge, and the updates of a
+   pair follow in the clocks before the next pair, so every measurement
+   keeps its timing. The stage results are formed after the measurements by
+   shift-and-add products, with the rounding half loaded before the first
+   step, and non-restoring divisions that start from the constant top bits
+   of the dividend. The weights sit in a bank whose registers are clocked
+   only when written, and a failed calibration writes the design weights
+   back through the adder. The conversion adds only the chosen weights to a
+   code_base register formed at the end of the calibration, and outside
+   clock 14 the adders see the bits that raw holds, so they move once a
+   conversion. The clock gates are OR gates on clk whose enables settle
+   while clk is high. The side switch flops are cleared through their reset
+   while smp_req is high, and the step counter runs in Gray code with a
+   clock a bit. The weights and codes matched the previous controller
+   over 360 random calibrations in three repeat settings, and the outputs of
+   a conversion matched clock by clock.
+   OpenSTA takes a gated clock whose enable depends on the flops behind the
+   gate as free-running, whatever the VCD says, so converting, which closes
+   the control clock, sits on clk itself. The estimate's synthesis also
+   merges the OR gates into shared logic on clk. The layout flow has to keep
+   each gate as one cell, as a merged gate is no longer free of glitches.
+   The calibration of the bench's mismatch case takes 806 clocks more,
+   about 100 us at 8 MHz.
+
+   =======================================  =========  =========
+   Figure                                   Before     After
+   =======================================  =========  =========
+   Cells (make power synthesis)             15,045     3,816
+   Flip-flops                               594        546
+   Latches                                  14         0
+   Area (um2)                               175,284    59,304
+   controller_ua (make power, gate level)   26.08      7.94
+   Calibration clocks (bench, mismatch)     259        1,065
+   =======================================  =========  =========
+
+   The estimate is over the 6 uA goal. Of its 9.5 uW, the flops clocked in a
+   conversion take 4.6 uW, the clock gates and the logic merged with them
+   1.5 uW, and the other logic 2.9 uW, the code adders the largest part.
+
 2. Sampling front end
 ---------------------
 
