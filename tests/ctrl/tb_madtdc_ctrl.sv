@@ -295,12 +295,32 @@ module tb_madtdc_ctrl;
         // reset in a measurement, then in the arithmetic of C5, then a whole
         // calibration
         restart(1'b0);
-        wait (measurements == 6 && act_req);
+        fork : measuring
+            begin
+                wait (measurements == 6 && act_req);
+                disable measuring;
+            end
+            begin
+                repeat (200) @(posedge clk);
+                disable measuring;
+            end
+        join
+        check("sixth measurement reached", act_req === 1'b1);
         #40 rst_n = 1'b0;
         #1 check_reset_outputs("reset in a measurement");
         restart(1'b0);
-        wait (dut.phase == dut.CAL_WORK && dut.bit_index == 4'd5);
-        repeat (12) @(posedge clk);
+        fork : computing
+            begin
+                wait (dut.phase == dut.CAL_WORK && dut.bit_index == 4'd5);
+                repeat (12) @(posedge clk);
+                disable computing;
+            end
+            begin
+                repeat (2000) @(posedge clk);
+                disable computing;
+            end
+        join
+        check("arithmetic of C5 reached", dut.phase === dut.CAL_WORK && dut.bit_index === 4'd5);
         #40 rst_n = 1'b0;
         #1 check_reset_outputs("reset in the arithmetic");
         check("design weights back in reset", dut.weight[5] === 18'd2816 && dut.weight[10] === 18'd61440);
