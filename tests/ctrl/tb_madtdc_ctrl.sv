@@ -167,11 +167,10 @@ module tb_madtdc_ctrl;
     endtask
 
     // A measurement takes TOP_CLOCKS + FLOAT_CLOCKS (1 + 1 here) and its run.
-    // On top of the measurements come 3 clocks of reset release, 1 to finish
-    // and the arithmetic: 4 update clocks and 55 for the gain after the
-    // references, with 34 more for c0 where a repeat votes; 3 update clocks
-    // and 40 for the weight after each residue; 331 for the sum, the scaling
-    // and code_base after the last.
+    // The reset release adds 3 clocks and the finish 1. After the references
+    // come 4 update clocks and 55 for the gain, with 34 more for c0 where a
+    // repeat votes. Each residue adds 3 update clocks and 40 for its weight,
+    // and the last adds 331 for the sum, the scaling and code_base.
     localparam int RELEASE_CLOCKS   = 3 + 1;
     localparam int REFERENCE_CLOCKS = 4 + 55;
     localparam int OFFSET_CLOCKS    = 34;
@@ -266,6 +265,18 @@ module tb_madtdc_ctrl;
         end
     endtask
 
+    // a calibration that must succeed, with the laps it searches to, its
+    // weights, length and codes
+    task automatic check_calibration(input string name, input logic [1:0] laps_found,
+                                     input bit offset_found);
+        start(1'b0);
+        check($sformatf("no cal_error in %s", name), cal_error === 1'b0);
+        check($sformatf("%s laps at %0d", name, laps_found), dut.cal_laps === laps_found);
+        check_weights(name, 0.1);
+        check_length(name, offset_found);
+        check_conversions(name, 0.8);
+    endtask
+
     // ------------------------------------------------------------ cases
 
     initial begin
@@ -285,60 +296,31 @@ module tb_madtdc_ctrl;
 
         // mismatched array, laps raised twice to reach 24 counts a LSB
         set_array(1.02, 0.97, 2.05, 2.96, 6.08, 10.91, 20.13, 35.84, 64.31, 127.62, 240.55);
-        start(1'b0);
-        check("no cal_error", cal_error === 1'b0);
-        check("laps searched up to 3", dut.cal_laps === 2'd3);
-        check_weights("mismatch", 0.1);
-        check_length("mismatch", 1'b1);
-        check_conversions("mismatch", 0.8);
+        check_calibration("mismatch", 2'd3, 1'b1);
 
         // reset in a measurement, then in the arithmetic of C5, then a whole
         // calibration
         restart(1'b0);
-        fork : measuring
-            begin
-                wait (measurements == 6 && act_req);
-                disable measuring;
-            end
-            begin
-                repeat (200) @(posedge clk);
-                disable measuring;
-            end
-        join
+        for (int i = 0; i < 200 && !(measurements == 6 && act_req); i++)
+            @(posedge clk);
         check("sixth measurement reached", act_req === 1'b1);
         #40 rst_n = 1'b0;
         #1 check_reset_outputs("reset in a measurement");
         restart(1'b0);
-        fork : computing
-            begin
-                wait (dut.phase == dut.CAL_WORK && dut.bit_index == 4'd5);
-                repeat (12) @(posedge clk);
-                disable computing;
-            end
-            begin
-                repeat (2000) @(posedge clk);
-                disable computing;
-            end
-        join
+        for (int i = 0; i < 2000 && !(dut.phase == dut.CAL_WORK && dut.bit_index == 4'd5); i++)
+            @(posedge clk);
+        repeat (12) @(posedge clk);
         check("arithmetic of C5 reached", dut.phase === dut.CAL_WORK && dut.bit_index === 4'd5);
         #40 rst_n = 1'b0;
         #1 check_reset_outputs("reset in the arithmetic");
         check("design weights back in reset", dut.weight[5] === 18'd2816 && dut.weight[10] === 18'd61440);
-        start(1'b0);
-        check("no cal_error after the resets", cal_error === 1'b0);
-        check_weights("after the resets", 0.1);
-        check_length("after the resets", 1'b1);
+        check_calibration("after the resets", 2'd3, 1'b1);
 
         // offset between 1 and 2 LSB with a larger zero count
         model.offset_lsb   = -1.5;
         model.zero_count   = 4;
         model.counts_first = 20.0;
-        start(1'b0);
-        check("no cal_error at -1.5 LSB offset", cal_error === 1'b0);
-        check("laps stay at 1 for 20 counts", dut.cal_laps === 2'd1);
-        check_weights("offset -1.5", 0.1);
-        check_length("offset -1.5", 1'b1);
-        check_conversions("offset -1.5", 0.8);
+        check_calibration("offset -1.5", 2'd1, 1'b1);
 
         // offset beyond 2 LSB, where c0 cancels
         model.offset_lsb = 2.6;
