@@ -8,18 +8,19 @@
 // Clock gate
 // -----------------------------------------------------------------------------
 
-// The gated clock rests high and passes the rising edges of clk while enable
-// is high. enable is formed from flops on the rising edge and settles while
-// clk is high, where the OR hides its moves. The layout flow must keep each
-// gate as one cell on clk, since a gate merged into other logic is no longer
-// free of glitches.
+// The gated clock rests high while stop is high and passes the rising edges
+// of clk otherwise. stop is formed from flops on the rising edge and settles
+// while clk is high, where the OR hides its moves. keep_hierarchy holds each
+// gate apart from the logic around it, so that it maps to one OR cell on clk
+// and its stop, free of glitches, as the make power netlist shows.
+(* keep_hierarchy *)
 module madtdc_clock_gate (
     input  logic clk,
-    input  logic enable,
+    input  logic stop,
     output logic gated_clk
 );
 
-    assign gated_clk = clk | !enable;
+    assign gated_clk = clk | stop;
 
 endmodule
 
@@ -976,17 +977,9 @@ module madtdc_ctrl #(
 
     // The n side mirrors the p side, so three flops a bit drive the six
     // switches. In conversion the mid flop is clocked at the end of sampling
-    // and at the edge that switches the bit, and the side flops only at that
-    // edge. C0 only goes to mid and back. In calibration every switch clock
-    // runs.
-    //
-    // The side flops are cleared through their reset while smp_req is high,
-    // which saves two clock edges a bit. smp_req falls at clock 4, a whole
-    // clock before the first switching edge, so the recovery time is met.
-    logic side_reset_n;
-
-    assign side_reset_n = reset_n && !smp_req;
-
+    // and at the edge that switches the bit, and the side flops at that edge
+    // and at the start of sampling, where they clear. C0 only goes to mid
+    // and back. In calibration every switch clock runs.
     logic [10:0] side_clk, mid_clk;
     logic [10:0] side_enable, mid_enable;
 
@@ -994,12 +987,12 @@ module madtdc_ctrl #(
         logic up_q, dn_q, mid_q;
 
         assign side_enable[j] = calibrating || starting || !reset_n
-                             || (converting && j != 0 && next_clock[15 - j]);
+                             || (converting && j != 0 && (next_clock[0] || next_clock[15 - j]));
         assign mid_enable[j]  = calibrating || starting || !reset_n
                              || (converting && (next_clock[4] || next_clock[j == 0 ? 0 : 15 - j]));
 
-        always_ff @(posedge side_clk[j] or negedge side_reset_n) begin
-            if (!side_reset_n) begin
+        always_ff @(posedge side_clk[j] or negedge reset_n) begin
+            if (!reset_n) begin
                 up_q <= 1'b0;
                 dn_q <= 1'b0;
             end else if (calibrating && !calibration_over) begin
@@ -1150,7 +1143,7 @@ module madtdc_ctrl #(
     for (genvar g = 0; g < GATES; g++) begin : g_gate
         madtdc_clock_gate gate (
             .clk       (clk),
-            .enable    (gate_enable[g]),
+            .stop      (!gate_enable[g]),
             .gated_clk (gated_clk[g])
         );
     end

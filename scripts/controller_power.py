@@ -34,7 +34,7 @@ def synthesise() -> Path:
     netlist = BUILD / "madtdc_ctrl_gates.v"
     script = "; ".join([
         f"read_liberty -lib {LIBERTY}",
-        f"read_slang {ROOT / 'rtl' / 'madtdc_ctrl.sv'} --top madtdc_ctrl",
+        f"read_slang {ROOT / 'rtl' / 'madtdc_ctrl.sv'} --top madtdc_ctrl --best-effort-hierarchy",
         "synth -top madtdc_ctrl -flatten",
         f"dfflibmap -liberty {LIBERTY}",
         f"abc -liberty {LIBERTY}",
@@ -45,6 +45,27 @@ def synthesise() -> Path:
     ])
     run(["yosys", "-q", "-p", script], BUILD / "yosys.log")
     return netlist
+
+
+# Each clock gate must stay one OR cell on clk and its stop, since a gate
+# merged into other logic can glitch.
+def check_clock_gates(netlist: Path) -> int:
+    text = netlist.read_text()
+    modules = re.findall(r"^module (\S+)\s*\((.*?)^endmodule", text, re.MULTILINE | re.DOTALL)
+    gates = [body for name, body in modules if "madtdc_clock_gate" in name]
+    instances = re.findall(r"^\s+\\madtdc_clock_gate\S+\s+\S+\s+\((.*?)\);", text,
+                           re.MULTILINE | re.DOTALL)
+    if len(instances) != len(gates) or any(".clk(clk)," not in pins.split() for pins in instances):
+        sys.exit(f"a clock gate in {netlist} is not driven by clk")
+    for body in gates:
+        cells = re.findall(r"^\s+(sg13g2_\w+) \S+ \((.*?)\);", body, re.MULTILINE | re.DOTALL)
+        pins = cells[0][1].split() if len(cells) == 1 else []
+        if len(cells) != 1 or not cells[0][0].startswith("sg13g2_or2_") \
+                or {".A(clk),", ".B(stop),"} - set(pins):
+            sys.exit(f"a clock gate in {netlist} is not one OR cell on clk and stop")
+    if not gates:
+        sys.exit(f"no clock gate kept in {netlist}")
+    return len(gates)
 
 
 # Zero-delay gate-level run, so glitches carry no power in the estimate
@@ -79,6 +100,7 @@ def total_power(netlist: Path, vcd: Path) -> float:
 def main() -> None:
     BUILD.mkdir(parents=True, exist_ok=True)
     netlist = synthesise()
+    check_clock_gates(netlist)
     vcd = simulate(netlist)
     current_ua = total_power(netlist, vcd) / SUPPLY_V * 1e6
     if not current_ua > 0:
