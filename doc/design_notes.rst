@@ -112,6 +112,22 @@ and its fix, in the order it was met.
    conversion take 4.6 uW, the clock gates and the logic merged with them
    1.5 uW, and the other logic 2.9 uW, the code adders the largest part.
 
+1.11 Zero count from a truncated vote
+   The controller took the vote of a reference repeat as d = 2 a1 - a2
+   truncated to two bits, although d lies in -3 to 3. A repeat with
+   d = 2 or 3 therefore voted with the wrong sign, and every voting repeat
+   counted once whatever its d. The calibration model averaged n / d over
+   the repeats, with n = 2 N1raw - N2raw, so the two disagreed wherever
+   |d| passed 1. Both now form c0 = sum(sign(d) n) / sum(|d|), which
+   needs no division a repeat and gives the old result where every |d| is
+   1. The vote takes three bits and votes sums |d|. d = 2 needs the offset
+   to move by more than 1 LSB between the references of a repeat, and
+   d = 3 a misread lead.
+   The controller bench has a case whose offset moves from 0.75 to
+   2.25 LSB before the second 2 LSB reference of the second repeat, and it
+   checks c0 and the vote sum there. In make ctrl-check the previous RTL
+   read c0 = -2 counts in that case, against 4.
+
 2. Sampling front end
 ---------------------
 

@@ -70,26 +70,30 @@ def combine(pair: Pair, zero_count: float = 0.0) -> float:
 
 def zero_count(first_references: Sequence[Pair],
                second_references: Sequence[Pair]) -> float:
-    """TDC zero count c0 = (2 N1raw - N2raw) / (2 a1 - a2), averaged.
+    """TDC zero count c0 = sum(sign(d) n) / sum(|d|) over the repeats.
 
-    Repeats are paired in order. A repeat where both a are zero says
-    nothing about c0 and is skipped, because c0 then cancels. With no
-    usable repeat c0 is taken as 0.
+    A repeat gives n = 2 N1raw - N2raw = d c0 with d = 2 a1 - a2, which
+    lies in -3 to 3. Summing sign(d) n over the summed |d| weights each
+    repeat by |d| and needs no division a repeat, and it is the mean of
+    n / d when every |d| is 1. Repeats are paired in order. A repeat with
+    d = 0 says nothing about c0 and is skipped, because c0 then cancels.
+    With no usable repeat c0 is taken as 0.
     """
     if len(first_references) != len(second_references):
         raise GarbledCounts("the two references have different repeat counts")
 
-    estimates = []
+    numerator = 0.0
+    denominator = 0
     for pair1, pair2 in zip(first_references, second_references):
-        denominator = 2 * balance(pair1) - balance(pair2)
-        if denominator == 0:
-            continue
-        numerator = 2 * combine(pair1) - combine(pair2)
-        estimates.append(numerator / denominator)
+        d = 2 * balance(pair1) - balance(pair2)
+        n = 2 * combine(pair1) - combine(pair2)
+        if d != 0:
+            numerator += n if d > 0 else -n
+            denominator += abs(d)
 
-    if not estimates:
+    if denominator == 0:
         return 0.0
-    return sum(estimates) / len(estimates)
+    return numerator / denominator
 
 
 def gain_offset(n1: float, n2: float) -> tuple[float, float]:

@@ -577,20 +577,23 @@ module madtdc_ctrl #(
     logic signed [17:0]    span, span_next;
     logic signed [9:0]     balance, balance_next;
     logic signed [19:0]    numerator, numerator_next;
-    logic [6:0]            votes, votes_next;
+    logic [7:0]            votes, votes_next;
     logic signed [15:0]    offset, offset_next;
     logic [ACC_BITS-1:0]   code_base_next;
 
     logic signed [ALU_BITS-1:0] operand_a, operand_b, alu_sum;
     logic                       subtract;
 
-    // c0 estimate of one repeat: 2 c0 = d (2 D1 - D2) with d = 2 a1 - a2,
-    // where the balances are s1 - s2 = 2 a
-    logic signed [1:0]  repeat_vote;
+    // A repeat gives 2 D1 - D2 = 2 d c0 with d = 2 a1 - a2 in -3 to 3, the
+    // balances being s1 - s2 = 2 a. The numerator sums sign(d) (2 D1 - D2)
+    // and votes sums |d|, so that c0 takes one division at the end.
+    logic signed [2:0]  repeat_vote;
+    logic [1:0]         vote_weight;
     logic               voted;
     logic               vote_up;
 
-    assign repeat_vote = 2'(lead_balance(first_leads) - (lead_balance(pair_leads) >>> 1));
+    assign repeat_vote = lead_balance(first_leads) - (lead_balance(pair_leads) >>> 1);
+    assign vote_weight = 2'(vote_up ? repeat_vote : -repeat_vote);
     assign voted       = repeat_vote != 0;
     assign vote_up     = repeat_vote > 0;
 
@@ -835,7 +838,7 @@ module madtdc_ctrl #(
             if ((work == WORK_VOTE_FIRST || work == WORK_VOTE_SECOND) && voted)
                 numerator_next = 20'(alu_sum);
             if (work == WORK_VOTE_FIRST && voted)
-                votes_next = votes + 1'b1;
+                votes_next = votes + 8'(vote_weight);
             if (work == WORK_OFFSET_SIGN)
                 offset_next = 16'(alu_sum);
             if (work == WORK_WEIGHT_ABS)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from madtdc.calibration import (
-    DESIGN_WEIGHTS, GarbledCounts, Reading, calibrate, combine, gain_offset,
+    DESIGN_WEIGHTS, GarbledCounts, Reading, balance, calibrate, combine, gain_offset,
     measure, residue_codes, scale, weights_from_residues, zero_count,
 )
 
@@ -132,6 +132,36 @@ def test_zero_count_skips_uninformative_repeats():
     blind = references(2.5, 16, c0=3)
     c0 = zero_count(informative[0] + blind[0], informative[1] + blind[1])
     assert c0 == pytest.approx(3)
+
+
+def denominator(pair1, pair2):
+    return 2 * balance(pair1) - balance(pair2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_zero_count_with_denominator_two(order):
+    # 16 counts a LSB, c0 = 4; the offset moves from 0.5 to 2.5 LSB before
+    # the second 2 LSB reference, so the repeats have d = 1 and d = 2
+    first = [measure(1, 0.5, 16, 4), measure(1, 0.5, 16, 4)][::order]
+    second = [measure(2, 0.5, 16, 4), measure(2, 2.5, 16, 4)][::order]
+    assert [denominator(*pairs) for pairs in zip(first, second)] == [1, 2][::order]
+
+    # a wrong sign of d = 2 gives -2, a count of repeats in place of sum(|d|) 6
+    assert zero_count(first, second) == pytest.approx(4, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_zero_count_with_denominator_three(order):
+    # the second 2 LSB reference of one repeat read with both leads
+    # inverted: n = 4 at d = 1, n = 76 at d = 3
+    inverted = (Reading(LINE2, 44), Reading(LINE1, 28))
+    first = [measure(1, 0.5, 16, 4)] * 2
+    second = [measure(2, 0.5, 16, 4), inverted][::order]
+    assert [denominator(*pairs) for pairs in zip(first, second)] == [1, 3][::order]
+
+    # (4 + 76) / (1 + 3); a wrong sign of d = 3 gives -36, the mean of
+    # n / d 14.67 and a count of repeats in place of sum(|d|) 40
+    assert zero_count(first, second) == pytest.approx(20, abs=1e-12)
 
 
 # ------------------------------------------------------------------ weights and scaling

@@ -11,7 +11,8 @@
 // Top-plate differential in LSB of C0: a bottom plate at vref, vcm or vss
 // counts 1, 1/2 or 0, and a capacitor adds C/C0 times the change of
 // (p side - n side). The TDC count follows the calibration model:
-// round(|phase| g) + c0, with g doubling at every laps step.
+// round(|phase| g) + c0, with g doubling at every laps step. From
+// measurement drift_from on, the offset seen by the TDC moves by drift_lsb.
 module converter_model (
     input  logic        clk,
     input  logic        smp_req,
@@ -34,6 +35,8 @@ module converter_model (
     integer zero_count;
     integer overflow_budget; // measurements still to overflow
     bit    flip_second;      // inverts the lead of every second polarity
+    real   drift_lsb;
+    integer drift_from;
     real   start_level;
     integer measurement;
 
@@ -76,6 +79,8 @@ module converter_model (
         lead        = 1'b0;
         done        = 1'b1;
         measurement = 0;
+        drift_lsb   = 0.0;
+        drift_from  = 0;
     end
 
     // Decisions settle by the falling edge. Below 0.2 LSB the comparison is
@@ -94,7 +99,7 @@ module converter_model (
         real    phase;
         integer count;
         #1.5;
-        phase = level() - start_level + offset_lsb;
+        phase = level() - start_level + offset_lsb + (measurement >= drift_from ? drift_lsb : 0.0);
         count = $rtoi($floor((phase < 0.0 ? -phase : phase)
                              * counts_first * (1 << (laps - 1)) + 0.5)) + zero_count;
         measurement = measurement + 1;
@@ -321,6 +326,19 @@ module tb_madtdc_ctrl;
         model.zero_count   = 4;
         model.counts_first = 20.0;
         check_calibration("offset -1.5", 2'd1, 1'b1);
+
+        // The offset moves from 0.75 to 2.25 LSB before the second 2 LSB
+        // reference, so that its repeat has d = 2 a1 - a2 = 2. The counts
+        // are whole, so c0 comes out exact.
+        model.offset_lsb   = 0.75;
+        model.counts_first = 6.0;
+        model.drift_lsb    = 1.5;
+        model.drift_from   = model.measurement + 12;
+        check_calibration("drift", 2'd3, 1'b1);
+        check("drift: votes 1 + 2", dut.votes === 8'd3);
+        check($sformatf("drift: c0 %.3f, expected %0d", dut.offset / 16.0, model.zero_count),
+              dut.offset === 16'(16 * model.zero_count));
+        model.drift_lsb = 0.0;
 
         // offset beyond 2 LSB, where c0 cancels
         model.offset_lsb = 2.6;
