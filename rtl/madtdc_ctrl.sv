@@ -1084,14 +1084,15 @@ module madtdc_ctrl #(
 
     // ---------------------------------------------------------------- output code
 
-    // The code is formed in clock 14, when up_p of C1 to C10 holds b1 to b10
-    // and b0 is the decision now being taken:
+    // raw takes b1 to b10 from up_p of C1 to C10 and b0 from the decision
+    // at the edge that raises dout_valid. dout is formed from raw without a
+    // register, so the adders move once a conversion, and it reads zero
+    // until the first conversion after a reset:
     // dout = (2 sum(b W) + 256 b0 + code_base) / 64 in Q.8, clipped.
-    // Outside clock 14 the adders see the bits of the last code, which raw
-    // holds, so that they move once a conversion and only where a bit
-    // changed.
+    // dout is not glitch-free. It settles within the clock in which
+    // dout_valid rises and is to be read from the next edge on.
     logic                       summing;
-    logic [10:0]                chosen_bits;
+    logic                       converted;
     logic signed [ACC_BITS-1:0] shifted_sum;
     logic signed [ACC_BITS-1:0] code_wide;
     logic [11:0]                code;
@@ -1099,28 +1100,27 @@ module madtdc_ctrl #(
 
     assign summing = converting && next_clock[15];
 
-    assign chosen_bits = summing ? {up_p[10:1], decision} : raw;
-
-    always_comb begin
-        shifted_sum = $signed(code_base + (ACC_BITS'(chosen_bits[0]) << 8));
-        for (int j = 1; j < 11; j++)
-            shifted_sum = shifted_sum + ((ACC_BITS'(weight[j]) & {ACC_BITS{chosen_bits[j]}}) << 1);
-    end
-
-    assign code_wide   = shifted_sum >>> 6;
-    assign code        = (code_wide < 0)    ? 12'd0
-                       : (code_wide > 4095) ? 12'd4095
-                       : code_wide[11:0];
-
     always_ff @(posedge output_clk or negedge reset_n) begin
         if (!reset_n) begin
-            dout <= '0;
-            raw  <= '0;
+            raw       <= '0;
+            converted <= 1'b0;
         end else begin
-            dout <= code;
-            raw  <= chosen_bits;
+            raw       <= {up_p[10:1], decision};
+            converted <= 1'b1;
         end
     end
+
+    always_comb begin
+        shifted_sum = $signed(code_base + (ACC_BITS'(raw[0]) << 8));
+        for (int j = 1; j < 11; j++)
+            shifted_sum = shifted_sum + ((ACC_BITS'(weight[j]) & {ACC_BITS{raw[j]}}) << 1);
+    end
+
+    assign code_wide = shifted_sum >>> 6;
+    assign code      = (code_wide < 0)    ? 12'd0
+                     : (code_wide > 4095) ? 12'd4095
+                     : code_wide[11:0];
+    assign dout      = converted ? code : 12'd0;
 
     // ---------------------------------------------------------------- clock gates
 

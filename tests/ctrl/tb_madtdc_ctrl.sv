@@ -254,13 +254,15 @@ module tb_madtdc_ctrl;
         end
     endtask
 
-    // codes against 512 + 512 vid/vref less the offset, within the given LSB
+    // codes against 512 + 512 vid/vref less the offset, within the given LSB,
+    // read after dout has settled from raw
     task automatic check_conversions(input string name, input real tolerance);
         real expected, found;
         for (int i = 0; i < 17; i++) begin
             model.input_lsb = -497.3 + i * 61.7;
             @(posedge dout_valid);
             @(posedge dout_valid);
+            #1;
             expected = 512.0 + model.input_lsb
                      - model.offset_lsb * 512.0 * model.capacitor[0] / model.total();
             found    = dout / 4.0;
