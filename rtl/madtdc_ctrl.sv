@@ -168,26 +168,24 @@ module madtdc_ctrl #(
 
     // ---------------------------------------------------------------- conversion clock
 
-    // step counts the clocks of a conversion in Gray code, so that one flop
-    // is clocked at each edge. this_clock is one-hot on the clock now
-    // running, 0 to 15, and next_clock on the clock that starts at the
-    // coming edge, or zero where no conversion clock starts.
-    logic [3:0]  step;
-    logic [3:0]  step_flip;
-    logic        step_odd;
+    // step counts the clocks of a conversion as a Johnson counter, so that
+    // one flop is clocked at each edge and each clock is told by two
+    // adjacent bits. this_clock is one-hot on the clock now running, 0 to
+    // 15, and next_clock on the clock that starts at the coming edge, or
+    // zero where no conversion clock starts.
+    logic [7:0]  step;
     logic [15:0] this_clock;
     logic [15:0] next_clock;
     logic        starting;
 
-    function automatic logic [3:0] gray(input int n);
-        return 4'(n ^ (n >> 1));
-    endfunction
+    localparam logic [7:0] STEP_LAST = 8'b10000000;
 
-    localparam logic [3:0] STEP_LAST = 4'b1000;
+    assign this_clock[0] = !step[7] && !step[0];
+    assign this_clock[8] = step[7] && step[0];
 
-    always_comb begin
-        for (int n = 0; n < 16; n++)
-            this_clock[n] = step == gray(n);
+    for (genvar n = 1; n < 8; n++) begin : g_clock
+        assign this_clock[n]     = step[n - 1] && !step[n];
+        assign this_clock[n + 8] = !step[n - 1] && step[n];
     end
 
     assign starting   = load_weights;
@@ -195,20 +193,14 @@ module madtdc_ctrl #(
                       : converting ? {this_clock[14:0], this_clock[15]}
                       :              16'd0;
 
-    // The step after clock n flips the lowest set bit of n + 1, and the
-    // step after clock 15 flips the top bit.
-    assign step_odd  = ^step;
-    assign step_flip = {step_odd && step[1:0] == 2'b00,
-                        step_odd && step[1:0] == 2'b10,
-                        step_odd && step[0],
-                        !step_odd};
+    // Bit i rises after clock i and falls after clock i + 8.
+    logic [7:0] step_clk;
+    logic [7:0] step_enable;
 
-    logic [3:0] step_clk;
-    logic [3:0] step_enable;
+    assign step_enable = {8{starting || !reset_n}}
+                       | ({8{converting}} & (this_clock[15:8] | this_clock[7:0]));
 
-    assign step_enable = {4{starting || !reset_n}} | ({4{converting}} & step_flip);
-
-    for (genvar i = 0; i < 4; i++) begin : g_step
+    for (genvar i = 0; i < 8; i++) begin : g_step
         logic step_bit;
 
         always_ff @(posedge step_clk[i] or negedge reset_n) begin
@@ -1126,7 +1118,7 @@ module madtdc_ctrl #(
 
     // Every gate also runs in reset, so that a two-state simulator loads the
     // reset values (design notes, 1.1).
-    localparam int GATES = 1 + 4 + 1 + 11 + 1 + 11 + 11 + 3 + 1;
+    localparam int GATES = 1 + 8 + 1 + 11 + 1 + 11 + 11 + 3 + 1;
 
     logic [GATES-1:0] gate_enable;
     logic [GATES-1:0] gated_clk;
