@@ -81,19 +81,14 @@ and its fix, in the order it was met.
    of the dividend. The weights sit in a bank whose registers are clocked
    only when written, and a failed calibration writes the design weights
    back through the adder. The conversion adds only the chosen weights to a
-   code_base register formed at the end of the calibration, and outside
-   clock 14 the adders see the bits that raw holds, so they move once a
-   conversion. The clock gates are OR gates on clk whose enables settle
-   while clk is high. The side switch flops are cleared through their reset
-   while smp_req is high, and the step counter runs in Gray code with a
-   clock a bit. The weights and codes matched the previous controller
+   code_base register formed at the end of the calibration. The clock gates
+   are OR gates on clk whose stop inputs settle while clk is high. The
+   weights and codes matched the previous controller
    over 360 random calibrations in three repeat settings, and the outputs of
    a conversion matched clock by clock.
    OpenSTA takes a gated clock whose enable depends on the flops behind the
    gate as free-running, whatever the VCD says, so converting, which closes
-   the control clock, sits on clk itself. The estimate's synthesis also
-   merges the OR gates into shared logic on clk. The layout flow has to keep
-   each gate as one cell, as a merged gate is no longer free of glitches.
+   the control clock, sits on clk itself.
    The calibration of the bench's mismatch case takes 806 clocks more,
    about 100 us at 8 MHz.
 
@@ -108,9 +103,57 @@ and its fix, in the order it was met.
    Calibration clocks (bench, mismatch)     259        1,065
    =======================================  =========  =========
 
-   The estimate is over the 6 uA goal. Of its 9.5 uW, the flops clocked in a
-   conversion take 4.6 uW, the clock gates and the logic merged with them
-   1.5 uW, and the other logic 2.9 uW, the code adders the largest part.
+   The estimate was over the 6 uA goal. Of its 9.5 uW, the flops clocked in
+   a conversion took 4.6 uW, the clock gates and the logic merged with them
+   1.5 uW, and the other logic 2.9 uW.
+
+   Two review fixes came first. The side switch flops had been cleared
+   through their asynchronous reset while smp_req was high, which leaves
+   recovery and removal timing and glitches on the reset net to the
+   layout. They are now also clocked at the start of sampling and load
+   zero there. The synthesis had merged the OR gates into shared logic on
+   clk, where a gate can glitch. The gate module now carries
+   keep_hierarchy, the estimate's synthesis reads the hierarchy, and
+   make power stops unless every gate in its netlist is one OR cell on clk
+   and its stop. With both fixes make power gave 7.52 uA at 3,909 cells.
+   The zero count fix of note 1.11 left it at 7.52 uA with 3,923 cells.
+
+   Three attempts toward the goal followed, each with make power.
+
+   ==  ==================================================  =====  =============
+   #   Attempt                                              Cells  controller_ua
+   ==  ==================================================  =====  =============
+   1   dout formed from raw, without its register           3,930  7.05
+   2   converting on its own gated clock (reverted)         3,851  10.33
+   3   Johnson counter for the conversion clocks            3,887  6.79
+   ==  ==================================================  =====  =============
+
+   In attempt 1 raw takes the bits at the edge that raises dout_valid and
+   the adders form dout from it, gated to zero until the first conversion.
+   The twelve dout flops and the multiplexer in front of the adders go, and
+   the adders move once a conversion. dout is no longer a flop output. It
+   settles through the adders in the clock where dout_valid rises and is
+   read from the next edge on. No output that drives the analog core
+   changed.
+   Attempt 2 took converting off the free-running clock. OpenSTA then took
+   the control clock, whose enable is converting, as free-running, so the
+   estimate rose and the change was reverted.
+   In attempt 3 eight flops, one clocked at each edge as before, replace
+   the 4-bit Gray counter, and each clock is told by two adjacent bits in
+   place of a 4-bit match.
+   The controller after attempt 3 was compared in Icarus with the one of
+   the review fixes, side by side on one array model. The 200 random runs
+   covered five repeat settings from 1 to 64, random arrays, offsets, zero
+   counts and overflows, skipped calibrations and resets at random points.
+   161 runs reached conversion and 46,474 conversions ran with model and
+   random decisions. Every output matched at every change, and so did the
+   calibrated weights.
+
+   The estimate stays over the goal at 6.79 uA. Of its 8.15 uW in the
+   report of make power, the flops take 5.44 uW, the logic 2.05 uW and the
+   clock gates 0.66 uW. In OpenSTA's report by instance on the same
+   netlist and activity, the switch flops take about 2.6 uW, the step
+   counter 0.75 uW and converting, on the free-running clock, 0.52 uW.
 
 1.11 Zero count from a truncated vote
    The controller took the vote of a reference repeat as d = 2 a1 - a2

@@ -10,9 +10,9 @@
 
 // The gated clock rests high while stop is high and passes the rising edges
 // of clk otherwise. stop is formed from flops on the rising edge and settles
-// while clk is high, where the OR hides its moves. keep_hierarchy holds each
-// gate apart from the logic around it, so that it maps to one OR cell on clk
-// and its stop, free of glitches, as the make power netlist shows.
+// while clk is high, where the OR hides its moves. keep_hierarchy keeps the
+// gate out of the logic around it, and in the make power netlist every gate
+// is one OR cell driven by clk and its stop, which the power script checks.
 (* keep_hierarchy *)
 module madtdc_clock_gate (
     input  logic clk,

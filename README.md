@@ -50,8 +50,9 @@ The converter core (spice/madtdc_core.spice) has the following pins.
 
 Sampling starts at the third rising clock edge after rst_n rises. Clocks 0 to 3
 sample, decision 1 is taken after the hold edge of clock 4 with nothing
-switched, and decision k is latched at the edge of clock 4 + k. dout is
-registered at the edge of clock 15.
+switched, and decision k is latched at the edge of clock 4 + k. raw is
+registered at the edge of clock 15, and dout is formed from it through the
+adders, so it is read from the edge after dout_valid rises.
 
 ## 3 Results
 
