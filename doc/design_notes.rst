@@ -66,6 +66,111 @@ and its fix, in the order it was met.
    until one clock after act_req falls, changing it only where act_req is low,
    and phase_gen holds act up while act_hold is high.
 
+1.10 Calibration arithmetic larger than the converter's logic
+   The controller mapped to about 15,000 cells and drew more current than
+   the analog core. The start-up calibration, which runs once, was built as
+   parallel arithmetic with six multipliers, a divider taking six quotient bits
+   a clock, and adder trees over the weights, besides 14 latch clock gates
+   and a code sum that followed every decision.
+   The calibration now shares one 34-bit adder. The signed count of a
+   measurement goes through it at the measured edge, and the updates of a
+   pair follow in the clocks before the next pair, so every measurement
+   keeps its timing. The stage results are formed after the measurements by
+   shift-and-add products, with the rounding half loaded before the first
+   step, and non-restoring divisions that start from the constant top bits
+   of the dividend. The weights sit in a bank whose registers are clocked
+   only when written, and a failed calibration writes the design weights
+   back through the adder. The conversion adds only the chosen weights to a
+   code_base register formed at the end of the calibration. The clock gates
+   are OR gates on clk whose stop inputs settle while clk is high. The
+   weights and codes matched the previous controller
+   over 360 random calibrations in three repeat settings, and the outputs of
+   a conversion matched clock by clock.
+   OpenSTA takes a gated clock whose enable depends on the flops behind the
+   gate as free-running, whatever the VCD says, so converting, which closes
+   the control clock, sits on clk itself.
+   The calibration of the bench's mismatch case takes 806 clocks more,
+   about 100 us at 8 MHz.
+
+   =======================================  =========  =========
+   Figure                                   Before     After
+   =======================================  =========  =========
+   Cells (make power synthesis)             15,045     3,816
+   Flip-flops                               594        546
+   Latches                                  14         0
+   Area (um2)                               175,284    59,304
+   controller_ua (make power, gate level)   26.08      7.94
+   Calibration clocks (bench, mismatch)     259        1,065
+   =======================================  =========  =========
+
+   The estimate was over the 6 uA goal. Of its 9.5 uW, the flops clocked in
+   a conversion took 4.6 uW, the clock gates and the logic merged with them
+   1.5 uW, and the other logic 2.9 uW.
+
+   Two review fixes came first. The side switch flops had been cleared
+   through their asynchronous reset while smp_req was high, which leaves
+   recovery and removal timing and glitches on the reset net to the
+   layout. They are now also clocked at the start of sampling and load
+   zero there. The synthesis had merged the OR gates into shared logic on
+   clk, where a gate can glitch. The gate module now carries
+   keep_hierarchy, the estimate's synthesis reads the hierarchy, and
+   make power stops unless every gate in its netlist is one OR cell on clk
+   and its stop. With both fixes make power gave 7.52 uA at 3,909 cells.
+   The zero count fix of note 1.11 left it at 7.52 uA with 3,923 cells.
+
+   Three attempts toward the goal followed, each with make power.
+
+   ==  ==================================================  =====  =============
+   #   Attempt                                              Cells  controller_ua
+   ==  ==================================================  =====  =============
+   1   dout formed from raw, without its register           3,930  7.05
+   2   converting on its own gated clock (reverted)         3,851  10.33
+   3   Johnson counter for the conversion clocks            3,887  6.79
+   ==  ==================================================  =====  =============
+
+   In attempt 1 raw takes the bits at the edge that raises dout_valid and
+   the adders form dout from it, gated to zero until the first conversion.
+   The twelve dout flops and the multiplexer in front of the adders go, and
+   the adders move once a conversion. dout is no longer a flop output. It
+   settles through the adders in the clock where dout_valid rises and is
+   read from the next edge on. No output that drives the analog core
+   changed.
+   Attempt 2 took converting off the free-running clock. OpenSTA then took
+   the control clock, whose enable is converting, as free-running, so the
+   estimate rose and the change was reverted.
+   In attempt 3 eight flops, one clocked at each edge as before, replace
+   the 4-bit Gray counter, and each clock is told by two adjacent bits in
+   place of a 4-bit match.
+   The controller after attempt 3 was compared in Icarus with the one of
+   the review fixes, side by side on one array model. The 200 random runs
+   covered five repeat settings from 1 to 64, random arrays, offsets, zero
+   counts and overflows, skipped calibrations and resets at random points.
+   161 runs reached conversion and 46,474 conversions ran with model and
+   random decisions. Every output matched at every change, and so did the
+   calibrated weights.
+
+   The estimate stays over the goal at 6.79 uA. Of its 8.15 uW in the
+   report of make power, the flops take 5.44 uW, the logic 2.05 uW and the
+   clock gates 0.66 uW. In OpenSTA's report by instance on the same
+   netlist and activity, the switch flops take about 2.6 uW, the step
+   counter 0.75 uW and converting, on the free-running clock, 0.52 uW.
+
+1.11 Zero count from a truncated vote
+   The controller took the vote of a reference repeat as d = 2 a1 - a2
+   truncated to two bits, although d lies in -3 to 3. A repeat with
+   d = 2 or 3 therefore voted with the wrong sign, and every voting repeat
+   counted once whatever its d. The calibration model averaged n / d over
+   the repeats, with n = 2 N1raw - N2raw, so the two disagreed wherever
+   |d| passed 1. Both now form c0 = sum(sign(d) n) / sum(|d|), which
+   needs no division a repeat and gives the old result where every |d| is
+   1. The vote takes three bits and votes sums |d|. d = 2 needs the offset
+   to move by more than 1 LSB between the references of a repeat, and
+   d = 3 a misread lead.
+   The controller bench has a case whose offset moves from 0.75 to
+   2.25 LSB before the second 2 LSB reference of the second repeat, and it
+   checks c0 and the vote sum there. In make ctrl-check the previous RTL
+   read c0 = -2 counts in that case, against 4.
+
 2. Sampling front end
 ---------------------
 
