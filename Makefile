@@ -108,6 +108,20 @@ $(BUILD)/power/controller.txt: rtl/madtdc_ctrl.sv scripts/controller_power.py \
                                scripts/controller_power.tcl scripts/controller_power_tb.sv
 	$(PYTHON) scripts/controller_power.py
 
+# ------------------------------------------------------------------ controller layout
+# The figures are kept from the last run whose inputs are unchanged, because
+# the flow takes over half an hour on two threads.
+FLOW_FIGURES := $(BUILD)/flow_figures.txt
+
+.PHONY: flow
+flow: $(FLOW_FIGURES)
+	@cat $<
+
+$(FLOW_FIGURES): rtl/madtdc_ctrl.sv $(wildcard flow/*)
+	@mkdir -p $(BUILD)
+	$(PYTHON) flow/run.py > $@.part
+	@mv $@.part $@
+
 # ------------------------------------------------------------------ long sweeps
 LONG := benches/long/madtdc_long.toml
 
