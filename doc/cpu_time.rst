@@ -14,7 +14,8 @@ table) unless a row gives wall time, and each names the run it comes from.
 Most runs shared the machine's 8 cores with other simulations of the
 project, so they are approximate. The runs of sections 2 to 5 are of the
 schematic, and those of sections 6 to 11 simulate the extraction of the two
-drawn cells.
+drawn cells. Section 12 gives the wall time of the controller's OpenROAD
+flow.
 
 2. Runs of the sign-off
 -----------------------
@@ -88,6 +89,10 @@ the number of runs that one `signoff run` makes.
      - outside CI
      - about 15 s
      - signoff sim of the bench rings, 30 samples
+   * - flow, the controller through the OpenROAD flow (make flow)
+     - 1
+     - 55 to 57 CPU minutes, 31 to 33 minutes of wall time on two threads
+     - runs flow_r1 and flow_r2 (section 12)
 
 The planted fault vernier_sizing reruns the row tdc_step, that is each part
 of the tdc bench at every corner (15 runs), but with T2 - T1 below 1 % of T2
@@ -637,3 +642,64 @@ The CPU seconds move by up to a sixth with the load on the machine, so the
 iterations are the measure of a setting. The first 50 ns take 21 s with the
 operating point and about 8 s of netlist reading and expansion, which every
 run pays.
+
+12. Controller through the OpenROAD flow
+----------------------------------------
+
+The flow bench (flow/run.py, through `make flow`) was run twice from an
+empty build folder on rtl/madtdc_ctrl.sv as it stood when the flow was
+added, with OpenROAD and Yosys on two threads under nice while other
+simulations held the remaining cores. Run flow_r1 called flow/run.py
+directly, and run flow_r2 was `signoff sim` of the bench flow. The table
+gives the wall time of each step.
+
+.. list-table:: Wall time of the flow on two threads
+   :header-rows: 1
+
+   * - Step
+     - flow_r1
+     - flow_r2
+   * - synthesis
+     - 139 s
+     - 109 s
+   * - floorplan
+     - 18 s
+     - 15 s
+   * - placement
+     - 101 s
+     - 85 s
+   * - clock tree
+     - 41 s
+     - 28 s
+   * - global routing
+     - 121 s
+     - 112 s
+   * - detailed routing, with the second pass after antenna repair
+     - 1466 s
+     - 1451 s
+   * - fill, extraction, reports and GDS
+     - 59 s
+     - 50 s
+   * - timing at the slow and fast corners
+     - 15 s
+     - 15 s
+   * - total
+     - 1960 s (32.7 minutes)
+     - 1864 s (31.1 minutes)
+
+flow_r1 used 56.8 CPU minutes of user time and flow_r2 55.2. Detailed
+routing takes three quarters of the run. Its first pass of 1262 s in flow_r1
+spent five and a half to six and a half minutes on each of its first three
+iterations, which brought 5,661 violations, most of them Metal2 shorts and
+spacing, down to 126. The antenna check then found nets to repair, and the
+repair with the second pass took about three and a half minutes more.
+
+Both runs gave the same figures. The design has 16,990 cells on 193,792 um2
+without the fill, 48% of the core, with 0 routing and 0 antenna violations.
+The worst setup slack is 55.664 ns at slow and 56.661 ns at fast, and the
+worst hold slack 0.274 ns at slow and 0.096 ns at fast, with the 5% derate.
+
+The first syntheses were slower. With the flow's Kogge-Stone adder map, ABC
+took 865 s of a synthesis of 874 s and gave 18,024 cells with the area
+script, and the speed script took 1034 s and gave 28,272 cells, 8,061 of them
+buffers. Without the map the synthesis took 124 s and gave 16,302 cells.

@@ -15,8 +15,8 @@ export SYNTH_HDL_FRONTEND    = slang
 
 # The flow's Kogge-Stone adder map made ABC run for 14 minutes, and it buys
 # nothing at 125 ns. Any operation argument replaces it, and Booth mapping is
-# idle here since the design has no multiplier. The speed script added 8,000
-# buffers to the 18,000 cells that the area script gave.
+# idle here since the design has no multiplier. The speed script gave 28,000
+# cells, 8,000 of them buffers, where the area script gave 18,000.
 export SYNTH_OPERATIONS_ARGS = -booth
 export ABC_AREA              = 1
 

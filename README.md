@@ -86,7 +86,7 @@ extracted capacitance of the two cells.
 | enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | | open, Python model not built |
 | controller_failures / checks (Icarus) | 0 / ≥ 1 | logic | 0 / 33000 | | | met |
 | reset_unknowns (Icarus) | 0 | logic | 0 | | | met |
-| flow_violations, setup and hold slack | | | | | | open, flow script not built |
+| flow_violations / setup / hold slack, routed controller, worst of slow and fast with 5% derate (ns) | 0 / ≥ 0 / ≥ 0 | routed | 0 / 55.664 / 0.096 | | | met; from signoff sim run flow_r2, not from a CI run (CPU time document, section 12) |
 
 The project's own rows are listed below.
 
@@ -191,6 +191,7 @@ make sim         # netlists, layouts, controller library, power estimate, one co
 make test        # controller self-checking bench and the pytest cases
 make layout      # GDS of delay_lines and vernier_rings in build/layout
 make layout-png  # the layout pictures in doc/img
+make flow        # the controller through the OpenROAD flow, and its three figures
 ```
 
 .ci/run builds everything from source, runs `make test`, and then
@@ -213,6 +214,7 @@ benches/long/crossings.toml. None of them is part of CI.
 | benches/ | ngspice decks of the sign-off rows and the long sweeps |
 | madtdc/ | calibration arithmetic, conversion figures, CDAC capacitance, msb bench |
 | scripts/ | controller synthesis and power estimate, the layout script of the two drawn cells and its picture generator |
+| flow/ | the controller's OpenROAD flow settings, SDC and corner timing |
 | tests/ | pytest cases, the controller's bench and reset test, planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, CPU times, the TDC, and the layout pictures (doc/img) |
