@@ -3,6 +3,6 @@
 # ==============================================================================
 
 # Global routing leaves 30% of each layer's tracks free, against the
-# platform's 5%, which spares the detailed router most of its repair passes.
+# platform's 5%, so that the detailed router meets less congestion.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
