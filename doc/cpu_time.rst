@@ -89,8 +89,9 @@ the number of runs that one `signoff run` makes.
      - signoff sim of the bench rings, 30 samples
    * - flow, the controller through the OpenROAD flow (make flow)
      - 1
-     - 55 to 57 CPU minutes, 31 to 33 minutes of wall time on two threads
-     - runs flow_r1 and flow_r2 (section 13)
+     - 22.3 CPU minutes and 12.4 minutes of wall time on two threads with
+       the shared calibration datapath (55 to 57 and 31 to 33 before)
+     - run flow_new; runs flow_r1 and flow_r2 before it (section 13)
 
 The planted fault vernier_sizing reruns the row tdc_step, that is each part
 of the tdc bench at every corner (15 runs), but with T2 - T1 below 1 % of T2
@@ -708,9 +709,9 @@ CPU minutes at tt and slow alone (section 11).
 13. Controller through the OpenROAD flow
 ----------------------------------------
 
-The flow bench (flow/run.py, through `make flow`) was run twice from an
-empty build folder on rtl/madtdc_ctrl.sv as it stood when the flow was
-added, with OpenROAD and Yosys on two threads under nice while other
+The flow bench (flow/run.py, through `make flow`) was first run twice from an
+empty build folder on rtl/madtdc_ctrl.sv as it stood before the calibration
+arithmetic was shared (design notes, 1.10), with OpenROAD and Yosys on two threads under nice while other
 simulations held the remaining cores. Run flow_r1 called flow/run.py
 directly, and run flow_r2 was `signoff sim` of the bench flow. The table
 gives the wall time of each step.
@@ -765,3 +766,15 @@ The first syntheses were slower. With the flow's Kogge-Stone adder map, ABC
 took 865 s of a synthesis of 874 s and gave 18,024 cells with the area
 script, and the speed script took 1034 s and gave 28,272 cells, 8,061 of them
 buffers. Without the map the synthesis took 124 s and gave 16,302 cells.
+
+With the shared calibration datapath, `signoff sim` of the bench flow (run
+flow_new, from an empty build folder, two threads, no other simulation on
+the machine) took 741 s of wall time by the script's own count and 12.4
+minutes with the sign-off around it, with 22.3 CPU minutes of user time.
+Synthesis took 14 s, floorplan 8 s, placement 30 s, the clock tree 11 s,
+routing 655 s, and fill, extraction and reports 20 s. The routed design has
+5,205 cells on 74,055 um2 with 0 violations. The worst setup slack is 50.362
+ns at slow and 54.489 ns at fast, and the worst hold slack 0.311 ns at slow
+and 0.105 ns at fast, with the 5% derate. Both corners are timed on the
+flow's one RC extraction, not on the largest RC at slow and the smallest at
+fast.

@@ -136,10 +136,13 @@ says where the cover stands today.
        c0 of 4 and 1.5 LSB of offset, it reads -4 and k comes out as 1/24.
      - high
      - c0 = (2 N1 - N2)/(2 a1 - a2) with a = (s1 - s2)/2 for each reference,
-       and repeats where both a are zero are skipped.
-     - tests/test_calibration.py with this case and offsets of 0.5, 1.5 and
-       2.5 LSB of either sign. The controller uses the same formula and its
-       self-checking bench compares it with the Python arithmetic.
+       and repeats where both a are zero are skipped. Over repeats the
+       estimates are pooled as sum(sign(d) n) / sum(|d|) with d = 2 a1 - a2
+       (design notes, 1.11).
+     - tests/test_calibration.py with this case, offsets of 0.5, 1.5 and
+       2.5 LSB of either sign, and repeats with d = 2 and 3 in both orders.
+       The controller uses the same formula, and its self-checking bench
+       checks c0 and the vote sum in a case with d = 2.
      - fixed
    * - 15
      - One calibration lap count cannot keep the 2 LSB reference inside the

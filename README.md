@@ -142,9 +142,12 @@ extracted pair, so their figures in the TDC document are the schematic's.
 
 Each side of the CDAC holds 1.204 pF at tt, 1.315 pF at cap wcs and 1.094 pF
 at cap bcs, summed from the netlist by tests/test_cdac_netlist.py. The
-controller's 26.1 uA comes from OpenSTA's report_power on the synthesised
+controller's 6.79 uA comes from OpenSTA's report_power on the synthesised
 controller at typical Liberty (1.2 V, 25 C), with the activity of 32
-conversions, and is added at every corner.
+conversions (make power), and is added at every corner. The controller maps
+to 3,887 cells in that synthesis, with one shared adder for the calibration
+arithmetic and no latch (design notes, 1.10). Its current stays over the
+goal of 6 uA after three recorded attempts.
 
 The msb bench runs every measurement of one calibration as its own ngspice
 run of the same netlist and seed, three at once, with the controller's lap
