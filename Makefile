@@ -57,6 +57,17 @@ doc/img/%_layout.png: $(LAYOUT)/%.gds scripts/layout/layout_png.py
 	@mkdir -p doc/img
 	$(PYTHON_EXE) scripts/layout/layout_png.py $< $@
 
+# ------------------------------------------------------------------ datasheet plots
+# The curves are drawn from the run folders of a sign-off and of the
+# comparator sweep, and the target fails while any of them is missing.
+SIGNOFF_RUNS ?= $(BUILD)/signoff/madtdc
+SWEEP_RUNS   ?= $(BUILD)/signoff/madtdc.sim.comparator
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_RUNS) --sweep $(SWEEP_RUNS)
+
 # ------------------------------------------------------------------ controller co-simulation
 COSIM    := $(BUILD)/cosim
 CTRL_RTL := rtl/madtdc_ctrl.sv rtl/madtdc_cosim.sv
