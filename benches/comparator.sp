@@ -12,12 +12,18 @@ comparator: polarity and decision time at 0.9 mV on the CDAC arrays
 .param cu   = 2.35f
 .param tau  = 0.5n
 .param edge = 0.1n
+.param vin_mv = 0.9
 
 * ------------------------------------------------------------------ supplies
 vdd     vdd      0 {vdd}
 vcmtsrc vcmt_src 0 {vcmt}
 rcmt    vcmt_src vcmt 50
 ccmt    vcmt     0    10p
+
+* ------------------------------------------------------------------ input
+* The control section reads the input from this marker, because alterparam
+* sets step there.
+vinmark vin_mark 0 {vin_mv}
 
 * ------------------------------------------------------------------ controls
 vsmpt smpt_src 0 pwl(0 {vdd} 5n {vdd} {5n+edge} 0)
@@ -87,7 +93,7 @@ option method=gear reltol=1e-4
 * before act, gives the share that the comparator and switch loads leave.
 alterparam step = 1e-3
 reset
-save topp topn
+save topp topn vin_mark
 tran 20p 11.9n
 meas tran vp0 find v(topp) at=5.9n
 meas tran vn0 find v(topn) at=5.9n
@@ -99,14 +105,16 @@ if transfer le 0.5 or transfer gt 1
   quit 1
 end
 set transfer = $&transfer
+meas tran vin_level find v(vin_mark) at=1n
+set vin = $&vin_level
 
 * ------------------------------------------------------------------ both polarities
 foreach polarity 1 -1
-  let volts = $polarity*0.9e-3/$transfer
+  let volts = $polarity*$vin*1e-3/$transfer
   alterparam step = $&volts
   reset
   delete all
-  save act done lead topp topn vdd
+  save act done lead topp topn vdd vin_mark
   * act rises at 12 ns, so 100 ns holds a decision well past the 80 ns limit
   tran 20p 100n
   let half  = 0.5*v(vdd)[0]

@@ -8,11 +8,13 @@ noise: comparator input-referred noise, limiters and delay-line jitter
 * as rms. Transients of the lines give only the comparison window, the edge
 * slews and durations and the time gain.
 *
-* Window and gain. Two delay_lines pairs run on ideal top plates at +vid and
-* -vid (vid split equally between the lines), with act rising at 1 ns, as in
-* a conversion comparison (8 laps, laps1 = laps0 = 0). The window T runs from
-* act to the eighth output edge. The time gain is the change of the skew at
-* the eighth edge over the change of the input, in ps a mV.
+* Window and gain. One delay_lines pair runs on ideal top plates at +vid
+* (vid split equally between the lines), with act rising at 1 ns, as in a
+* conversion comparison (8 laps, laps1 = laps0 = 0), and once more at -vid.
+* The window T runs from act to the eighth output edge. The time gain is the
+* change of the skew at the eighth edge over the change of the input, in ps
+* a mV. Both inputs go to the same pair, so that under mismatch the gain
+* holds no offset of a second pair.
 *
 * Limiters. A held line has its common source node forced through a sensing
 * source at the mean level of that node over the window, so the sensed
@@ -48,24 +50,19 @@ noise: comparator input-referred noise, limiters and delay-line jitter
 vdd vdd 0 {vdd}
 
 * ==============================================================================
-* transient: two pairs at +vid and -vid
+* transient: one pair at +vid, then at -vid
 * ==============================================================================
 vact act_src 0 pwl(0 0 1n 0 1.1n {vdd})
 ract act_src lines_act 200
 
 vplus1  plus_top1  0 {vcmt + vid/2}
 vplus2  plus_top2  0 {vcmt - vid/2}
-vminus1 minus_top1 0 {vcmt - vid/2}
-vminus2 minus_top2 0 {vcmt + vid/2}
 
 xplus  plus_top1  lines_act plus1  plus_top2  lines_act plus2  vdd 0 delay_lines
-xminus minus_top1 lines_act minus1 minus_top2 lines_act minus2 vdd 0 delay_lines
 
 * lap counter clock inputs as loads
 cplus1  plus1  0 5f
 cplus2  plus2  0 5f
-cminus1 minus1 0 5f
-cminus2 minus2 0 5f
 
 * ==============================================================================
 * .noise: lone lines on an ideal top plate
@@ -143,7 +140,7 @@ option sparse
 reset
 
 * ------------------------------------------------------------------ lines
-save vdd lines_act plus1 plus2 minus1 minus2 plus_top1 plus_top2 minus_top1 minus_top2
+save vdd lines_act plus1 plus2 plus_top1 plus_top2
 save xplus.tail_1 xplus.tail_2
 save xplus.n0_1 xplus.n1_1 xplus.n2_1 xplus.n3_1 xplus.n4_1
 save xplus.n0_2 xplus.n1_2 xplus.n2_2 xplus.n3_2 xplus.n4_2
@@ -154,20 +151,30 @@ let half   = 0.5*supply
 let tact   = -1
 let tp1    = -1
 let tp2    = -1
-let tm1    = -1
-let tm2    = -1
 meas tran tact when v(lines_act)=$&half rise=1
 meas tran tp1 when v(plus1)=$&half rise=8
 meas tran tp2 when v(plus2)=$&half rise=8
-meas tran tm1 when v(minus1)=$&half rise=8
-meas tran tm2 when v(minus2)=$&half rise=8
-if tact le 0 or tp1 le tact or tp2 le tact or tm1 le tact or tm2 le tact
+meas tran tp1_4 when v(plus1)=$&half rise=4
+meas tran tp2_4 when v(plus2)=$&half rise=4
+if tact le 0 or tp1 le tact or tp2 le tact
   echo "noise: lines did not finish eight laps"
   quit 1
 end
-let window = (tp1 + tp2 + tm1 + tm2)/4 - tact
-let input  = (v(plus_top1)[0] - v(plus_top2)[0]) - (v(minus_top1)[0] - v(minus_top2)[0])
-let gain_ps_per_mv = ((tp2 - tp1) - (tm2 - tm1))/input*1e9
+let window = (tp1 + tp2)/2 - tact
+let vhigh  = v(plus_top1)[0]
+let vlow   = v(plus_top2)[0]
+let skew_plus = tp2 - tp1
+let input  = 2*(vhigh - vlow)
+set vhigh = $&vhigh
+set vlow = $&vlow
+set skew_plus = $&skew_plus
+set input = $&input
+set half = $&half
+set tact = $&tact
+let skew4 = (tp2_4 - tp1_4)*1e12
+let skew8 = (tp2 - tp1)*1e12
+set skew4_pos = $&skew4
+set skew8_pos = $&skew8
 meas tran tail1 avg v(xplus.tail_1) from=$&tact to=$&tp1
 meas tran tail2 avg v(xplus.tail_2) from=$&tact to=$&tp2
 let vtail = (tail1 + tail2)/2
@@ -250,7 +257,6 @@ if edges ne 148
   quit 1
 end
 set window = $&window
-set gain = $&gain_ps_per_mv
 set edges = $&edges
 let cross = (supply + vtail)/2
 alter vforce dc = $&vtail
@@ -366,6 +372,35 @@ if fall_count lt 1 or rise_count lt 1 or sum1 le 0 or sum2 le 0
   quit 1
 end
 
+* ------------------------------------------------------------------ time gain
+* The pair runs again with its inputs swapped. The bias inductors go back to
+* 1 uH for this transient, and the jitter plot is set again after it.
+set jitterplot = $curplot
+alter ldown = 1u
+alter lup = 1u
+alter lstart1 = 1u
+alter lstart2 = 1u
+alter vplus1 dc = $vlow
+alter vplus2 dc = $vhigh
+tran 10p 85n
+let tm1 = -1
+let tm2 = -1
+meas tran tm1 when v(plus1)=$half rise=8
+meas tran tm2 when v(plus2)=$half rise=8
+meas tran tm1_4 when v(plus1)=$half rise=4
+meas tran tm2_4 when v(plus2)=$half rise=4
+if tm1 le $tact or tm2 le $tact
+  echo "noise: lines did not finish eight laps at -vid"
+  quit 1
+end
+let gain_ps_per_mv = ($skew_plus - (tm2 - tm1))/$input*1e9
+set gain = $&gain_ps_per_mv
+let skew4 = (tm2_4 - tm1_4)*1e12
+let skew8 = (tm2 - tm1)*1e12
+set skew4_neg = $&skew4
+set skew8_neg = $&skew8
+setplot $jitterplot
+
 * ------------------------------------------------------------------ figures
 let skew_sigma_ps  = sqrt(sum1 + sum2)*1e12
 let jitter_ps      = sqrt((sum1 + sum2)/2)*1e12
@@ -396,6 +431,12 @@ if $gain gt 0 and $limiter_mv gt 0
   echo "rise_slew_v_per_ns = $&rise_slew_v_per_ns"
   echo "window_ns = $&window_ns"
   echo "tail_v = $tail"
+  let vid_mv = $input*1e3/2
+  echo "vid_mv = $&vid_mv"
+  echo "skew4_pos_ps = $skew4_pos"
+  echo "skew8_pos_ps = $skew8_pos"
+  echo "skew4_neg_ps = $skew4_neg"
+  echo "skew8_neg_ps = $skew8_neg"
 else
   echo "noise: no result"
   quit 1
