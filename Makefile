@@ -136,7 +136,7 @@ $(FLOW_FIGURES): rtl/madtdc_ctrl.sv $(wildcard flow/*)
 # ------------------------------------------------------------------ long sweeps
 LONG := benches/long/madtdc_long.toml
 
-.PHONY: vernier-sweep ring-mismatch msb crossings noise-transient
+.PHONY: vernier-sweep ring-mismatch msb crossings noise-transient agreement comparator-sweep
 
 vernier-sweep: all
 	signoff sim -j 2 $(LONG) vernier_sweep --corner tt,slow
@@ -146,6 +146,12 @@ ring-mismatch: all
 
 msb: all
 	signoff sim -j 2 $(LONG) msb --corner tt,slow,fast
+
+comparator-sweep: all
+	signoff sim -j 3 signoff/madtdc.toml comparator --corner tt,slow,fast --at vin_mv=0.3,0.9,3,10,30
+
+agreement: all
+	signoff sim -j 2 $(LONG) agreement --corner tt,slow,fast
 
 noise-transient: all
 	signoff sim $(LONG) noise_transient --corner tt

@@ -778,3 +778,87 @@ ns at slow and 54.489 ns at fast, and the worst hold slack 0.311 ns at slow
 and 0.105 ns at fast, with the 5% derate. Both corners are timed on the
 flow's one RC extraction, not on the largest RC at slow and the smallest at
 fast.
+
+14. Whole CI with the shared calibration datapath and the flow
+--------------------------------------------------------------
+
+A clean-clone run of .ci/run of the commit that records the controller's
+current and cell count with the shared calibration datapath, with an empty
+HOME, ended green in 68 minutes of wall time (4058 s) with 473 CPU minutes of
+user time. delay_lines.toml and vernier_rings.toml ended in SIGNOFF PASS,
+and madtdc.toml in SIGNOFF OPEN with only its pending rows failing (27 of 30
+items passed). It is the first CI run with the flow bench. No other run
+shared the machine for its first 60 minutes. The CPU minutes of each run
+were read from the process table every 3 s.
+
+.. list-table:: Cost of the benches in the clean-clone CI run with the flow
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes in all
+   * - conversion
+     - 15
+     - 246 (13.2 to 13.9 a run at tt and fast, 14.1 to 24.3 at slow)
+   * - tdc
+     - 15
+     - 145 (6.6 to 11.9 a part)
+   * - offset
+     - 10
+     - 37
+   * - flow (OpenROAD and Yosys on two threads)
+     - 1
+     - 20, of which detailed routing 18
+   * - fault vernier_sizing (tdc parts)
+     - 15
+     - 10
+   * - comparator, noise, settling, sampling, controller_cosim
+     - 15
+     - 11
+   * - delay_lines and vernier_rings, own benches and the fault
+     - 9
+     - 1
+
+The wall time fell from the 82 minutes of section 12 to 68 with the flow
+added. The conversion runs took 246 CPU minutes against 288 and the tdc parts
+145 against 158, with the same decks and settings, and the cause of that
+difference was not looked into. The slow conversions at 1.08 V (23.9 to 24.3
+CPU minutes) are the longest runs.
+
+15. Model and agreement benches
+-------------------------------
+
+The model bench runs three ngspice decks a seed and the model's arithmetic in
+Python. The CPU minutes below are those that the bench prints for its ngspice
+runs (cpu_minutes), from signoff sim run model_all (the benches model and
+drift at tt, slow and fast, 20 seeds a corner for model, five runs at once,
+beside three agreement runs for its first 15 minutes).
+
+.. list-table:: Cost of one seed of the model bench
+   :header-rows: 1
+
+   * - Corner
+     - CPU minutes a seed
+   * - tt
+     - 1.17 to 1.34
+   * - slow
+     - 1.22 to 1.39
+   * - fast
+     - 1.19 to 1.43
+
+The noise deck takes about 1 CPU minute of it (signoff sim of the bench
+noise at tt: 58.6 s of user time), and the ring pair and the CDAC's .ac run
+the rest. The Python part (calibration, the 8192-point sine twice and the
+noiseless ramp) takes a few seconds. The drift bench runs the decks twice and
+took 2.63 to 2.85 CPU minutes a corner. In CI the bench runs 60 seeds, about
+77 CPU minutes, and the planted fault limiter_length reruns the row
+enob_calibrated with its 60 seeds, about as much again. With the drift bench
+and the noise bench's second transient that adds about 165 CPU minutes to
+the 473 of section 14.
+
+The agreement bench (signoff sim run agree_tt of the long sweeps, tt, ramp
+points 0, 3 and 7, three at once beside other runs) took 15.64, 15.92 and
+15.67 CPU minutes a point, the whole conversion and the model's block decks
+together. Its 24 points would take about 450 CPU minutes with the slow
+conversions at up to 24.3 CPU minutes (section 14), so the row runs outside
+CI.

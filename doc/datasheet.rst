@@ -192,7 +192,9 @@ from its schematic, as in every sign-off bench that holds the two cells.
 Schematic means the schematics alone, with estimated wire loads. Logic,
 gate level and routed name the controller's Icarus bench, its synthesised
 netlist and its OpenROAD layout. The model is the Python model of the
-converter's errors and noise, which is not built yet.
+converter's errors and noise (madtdc.model), whose block figures come from
+the extracted pair and the schematic CDAC array at the same corner and
+seed.
 
 The figures come from the runs listed below.
 
@@ -255,26 +257,38 @@ The figures come from the runs listed below.
      - signoff sim of the flow bench on the shared calibration datapath
      - routed
      - CPU time, section 13
-   * - CI 1.10
-     - sign-off of the CI run of the commit that records the controller
-       current, cell count and flow cost after the shared calibration
-       datapath
+   * - CI 14
+     - sign-off of the clean-clone CI run of the commit that records the
+       controller current, cell count and flow cost after the shared
+       calibration datapath, green in 68 minutes
+     - extracted, schematic, logic and routed as each bench holds
+     - madtdc, section 3; CPU time, section 14
+   * - model_all
+     - signoff sim of the benches model and drift at tt, slow and fast, 20
+       seeds a corner for model
+     - model
+     - madtdc, section 3; CPU time, section 15
+   * - agree_tt
+     - signoff sim of the long sweeps' bench agreement at tt, ramp points
+       0, 3 and 7
+     - model and extracted
+     - madtdc, section 3; CPU time, section 15
+   * - comparator_sweep
+     - make comparator-sweep, the comparator bench at 0.3, 0.9, 3, 10 and
+       30 mV at tt, slow and fast
      - extracted
-     - the curve of section 6.1 alone
+     - the curve of section 6.2 alone
 
 The runs CI 4.8, CI 3.31 and CI 6.11 were made before the controller's
 calibration arithmetic was moved onto one shared datapath (Design notes,
-1.10). The documents record no CI run of the present controller, so the
-figures of the co-simulated benches and of the logic bench come from the
-previous controller. Run CI 1.10 is of the present controller, and its
-figures are not yet recorded in the documents, so the tables do not use
-them.
+1.10). Run CI 14 is of the present controller. Where a table names CI 4.8,
+CI 14 read the same figure, except where a row gives both.
 
 4.2 Converter
 ~~~~~~~~~~~~~
 
-The whole converter's rows are listed below. The model rows wait for the
-model bench.
+The whole converter's rows are listed below. The model rows take ENOB on
+dout[11:0] from an 8192-point coherent sine of 4093 cycles at -1 dBFS.
 
 .. list-table:: Converter
    :header-rows: 1
@@ -285,32 +299,39 @@ model bench.
      - slow
      - fast
      - View, run
-   * - enob_calibrated, calibrated ENOB at 500 kS/s and -1 dBFS, every one
-       of 20 seeds (bits)
+   * - enob_calibrated, calibrated ENOB at 500 kS/s and -1 dBFS, least and
+       greatest of 20 seeds (bits)
      - at least 9.0
-     - (model bench not yet run)
-     - (model bench not yet run)
-     - (model bench not yet run)
-     - model
+     - 9.63 to 9.70
+     - 9.70 to 9.75
+     - 9.45 to 9.60
+     - model, model_all
    * - enob_uncalibrated, ENOB with the design weights, 20 seeds (bits)
      - reported
-     - (model bench not yet run)
-     - (model bench not yet run)
-     - (model bench not yet run)
-     - model
+     - 9.56 to 9.71
+     - 9.63 to 9.76
+     - 9.42 to 9.63
+     - model, model_all
+   * - ENOB of the rounded 10-bit code, calibrated, 20 seeds (bits)
+     - none
+     - 9.19 to 9.55
+     - 9.20 to 9.56
+     - 9.10 to 9.56
+     - model, model_all
    * - enob_drift, ENOB at 1.32 V and 105 C with the weights measured at
-       1.08 V and -40 C (bits)
+       1.08 V and -40 C, process of the corner (bits)
      - at least 8.8, stretch
-     - (model bench not yet run)
-     -
-     -
-     - model
-   * - agreement, transistor code less model code on an 8-point ramp (LSB)
+     - 9.57
+     - 9.62
+     - 9.51
+     - model, model_all
+   * - agreement, transistor code less model code on an 8-point ramp, points
+       0, 3 and 7 (-0.77, -0.11 and +0.77 V) (LSB)
      - ±1
-     - (model bench not yet run)
-     - (model bench not yet run)
-     - (model bench not yet run)
-     - model and extracted
+     - 0, 0, -1
+     - not run
+     - not run
+     - model and extracted, agree_tt
    * - function_tt and function, code less ideal code from power-up with
        the design weights at vid = -0.7, 0.0012 and 0.55 V (LSB)
      - ±2
@@ -326,18 +347,12 @@ model bench.
      - 11
      - extracted, CI 4.8
    * - supply_current, mean vdd current at 500 kS/s and 1.2 V, 27 C,
-       reference excluded, with 26.1 uA of controller estimate (uA)
+       reference excluded, with 6.79 uA of controller estimate (uA)
      - at most 80
-     - 44.2
-     - 43.3
-     - 45.7
-     - extracted, CI 4.8
-   * - supply_current, as above (uA)
-     - at most 80
-     - 41.4
-     - 40.5
-     - 43.0
-     - schematic, CI 3.31
+     - 24.9
+     - 24.0
+     - 26.5
+     - extracted, CI 14
    * - largest kickback of the delay lines on the top plates over the five
        conversions of each process (mV)
      - none
@@ -346,9 +361,8 @@ model bench.
      - 10.1
      - extracted, CI 4.8
 
-supply_current adds the controller's estimate of that time, 26.1 uA, to the
-core's measured current at every corner. The present controller estimates
-6.79 uA (make power), and the row has not been run with it. The kickback
+supply_current adds the controller's estimate, 6.79 uA (make power), to the
+core's measured current at every corner. The kickback
 does not count as settling, because each decision's settled value is
 extrapolated from three samples ahead of act (Design notes, 4.4).
 
@@ -522,13 +536,13 @@ T2 - T1 of the TDC's own rings in the same run.
      - 19.1 at 16 laps
      - 33.0 at 64 laps
      - schematic, CI 3.31
-   * - tdc_range, 2 LSB plus three sigma of offset (9.54 mV) plus c0, at the
+   * - tdc_range, 2 LSB plus three sigma of offset (9.90 mV) plus c0, at the
        lap count selected (counts)
      - at most 255
-     - 221.3
-     - 224.7
-     - 161.8
-     - extracted, CI 4.8
+     - 227.4
+     - 230.8
+     - 166.2
+     - extracted, CI 14
    * - tdc_settle_margin (ns)
      - at least 0
      - 1.31
@@ -555,10 +569,8 @@ T2 - T1 of the TDC's own rings in the same run.
      - schematic, CI 3.31
 
 The stop margin at slow (0.018 ns) is the thinnest margin of the TDC. The
-range row was run with three sigma of 9.54 mV, from the offset sigma of
-3.18 mV before the offset bench's bracket was narrowed (Design notes, 6.13).
-The row now takes 9.90 mV, three sigma of 3.30 mV, and no recorded run holds
-its figure with that value.
+range row takes 9.90 mV, three sigma of the 3.30 mV offset sigma of the
+offset bench (Design notes, 6.13).
 
 The longer sweeps below ran on the schematic only and have not been rerun
 on the extracted pair.
@@ -679,12 +691,12 @@ The controller's figures are listed below.
      - View, run
    * - controller_failures, controller_checks of the self-checking bench
      - 0, at least 1
-     - 0, 33000
-     - logic, CI 4.8
+     - 0, 38321
+     - logic, CI 14
    * - reset_unknowns, outputs unknown after reset
      - 0
      - 0
-     - logic, CI 4.8
+     - logic, CI 14
    * - controller current at 1.2 V, 25 C (uA)
      - goal 6
      - 6.79
@@ -700,7 +712,7 @@ The controller's figures are listed below.
    * - flow_violations, routing and design-rule violations
      - 0
      - 0
-     - routed, flow_new
+     - routed, flow_new and CI 14
    * - flow_setup_slack, slow and fast with 5 % derate (ns)
      - at least 0
      - 50.362, 54.489
@@ -711,8 +723,8 @@ The controller's figures are listed below.
      - routed, flow_new
 
 Both flow corners are timed on the flow's one RC extraction, not on the
-largest RC at slow and the smallest at fast (CPU time, section 13). The
-logic rows of CI 4.8 were run on the previous controller.
+largest RC at slow and the smallest at fast (CPU time, section 13). CI 14
+read the same violations and worst slacks (50.362 ns setup, 0.105 ns hold).
 
 5. Calibration
 --------------
@@ -754,7 +766,8 @@ largest zero count that the tdc bench reads, because the raw pair holds c0
 twice. The repeat counts of the references and residues are controller
 parameters from 1 to 64, and the estimates of c0 are pooled over repeats
 as ``sum(sign(d) n) / sum(|d|)`` with d = 2 a1 - a2 (Design notes, 1.11).
-They are 1 in every transistor bench. The controller bench's mismatch case
+They are 1 in every transistor bench, and the model takes the product's 32
+a reference and 8 a residue. The controller bench's mismatch case
 calibrates in 1,065 clocks (Design notes, 1.10).
 
 When a measurement fails twice, or a result of the arithmetic falls out of
@@ -808,48 +821,48 @@ phase/(T2 - T1) + c0 for each corner.
 
 .. figure:: img/tdc_count.png
 
-   TDC count against phase, extracted pair, tt, slow and fast, run CI 1.10.
+   TDC count against phase, extracted pair, tt, slow and fast, run CI 14.
    The phases of 16 T2 and 259 (T2 - T1) lie beyond the range, read ovf and
    are not drawn.
 
 6.2 Converter and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The curves of the model are not drawn yet. They are listed below with what
-they wait for.
+The model's curves come from run model_all. The spectrum and the linearity
+are those of the seed with the lowest calibrated ENOB over the three corners
+(fast, seed 9).
 
-.. list-table:: Curves not yet drawn
-   :header-rows: 1
+.. figure:: img/model_spectrum.png
 
-   * - Curve
-     - Source
-     - Status
-   * - output spectrum at the seed of lowest calibrated ENOB
-     - model
-     - (model bench not yet run)
-   * - calibrated and uncalibrated ENOB over 20 seeds at each corner
-     - model
-     - (model bench not yet run)
-   * - DNL and INL at the seed of lowest calibrated ENOB
-     - model
-     - (model bench not yet run)
-   * - comparator decision time against input at tt, slow and fast
-     - extracted
-     - not run, the comparator bench has no input parameter
+   Output spectrum of dout[11:0], model, fast, seed 9, calibrated and with
+   the design weights, run model_all.
 
-The comparator bench sets its input in its control script, through
-alterparam of step, from the CDAC transfer that its first run measures. A
-step given to signoff sim with --at is therefore overwritten, and the bench
-decides at ±0.9 mV whatever the value. The sweep needs an input parameter in
-the bench, whose default keeps the rows comparator_polarity and
-comparator_delay at 0.9 mV.
+.. figure:: img/model_enob.png
+
+   Calibrated ENOB and ENOB with the design weights at each of 20 seeds at
+   tt, slow and fast, model, run model_all.
+
+.. figure:: img/model_linearity.png
+
+   DNL and INL of the rounded 10-bit code from a noiseless ramp of 64 points
+   a LSB, model, fast, seed 9, run model_all.
+
+The rounded 10-bit code leaves codes out and doubles others wherever the
+measured weights place two output levels on one side of a rounding step, so
+its DNL reaches 1 LSB at every seed (Design notes, 7.4). ENOB is therefore
+taken on dout[11:0].
+
+.. figure:: img/comparator_delay.png
+
+   Comparator decision time from act against the differential input on the
+   top plates, extracted pair, tt, slow and fast, run comparator_sweep.
 
 7. Verification status
 ----------------------
 
 The sign-off of the converter ends in SIGNOFF OPEN, with every failing row on
-the pending list (CPU time, section 12). The rows that are not met, or not
-run, are listed below with their reason.
+the pending list (CPU time, section 14). The rows that are not met, or not
+run in CI, are listed below with their reason.
 
 .. list-table:: Open rows
    :header-rows: 1
@@ -857,18 +870,12 @@ run, are listed below with their reason.
    * - Row
      - Status
      - Reason
-   * - enob_calibrated
-     - open
-     - the Python model of the converter's errors and noise is not built
-   * - enob_uncalibrated, enob_drift
-     - open, stretch
-     - the same model
    * - agreement
      - open
-     - the agreement bench needs the same model
-   * - planted fault on a delay_lines limiter at minimum length
-     - open
-     - not built yet, and it must move a figure of the model
+     - 0, 0 and -1 LSB at three points at tt (agree_tt). The 24 whole
+       conversions of the row cost about 450 CPU minutes, so the bench runs
+       outside CI (make agreement), and slow, fast and five points at tt are
+       not run.
    * - msb_weight
      - open
      - met at tt and slow on the extracted pair with seed 1, and fast and
@@ -877,14 +884,15 @@ run, are listed below with their reason.
        to 250 that CI has room for, so the bench runs outside CI (make msb)
        and no CI run holds it.
 
-Every other row of the specification and every own row is met in the runs
-named in section 4. The following points are also open.
+The model rows enob_calibrated, enob_uncalibrated and enob_drift are met in
+run model_all and run in CI with the model bench. The planted fault
+limiter_length moved the calibrated ENOB to 4.2 and 4.4 bits at tt in a
+signoff sim run of the patched copy (Design notes, 7.5), and CI runs it. Every other row of the
+specification and every own row is met in the runs named in section 4. The
+following points are also open.
 
 * The controller draws 6.79 uA against its goal of 6 uA after three
   recorded attempts (Design notes, 1.10).
-* No CI run of the present controller is recorded in the documents.
-  supply_current was run with the previous controller's estimate of
-  26.1 uA, and tdc_range with 9.54 mV where the row now takes 9.90 mV.
 * The ring mismatch run and the phase sweep ran on the schematic only, and
   the phase sweep runs at tt and slow alone (make vernier-sweep).
 * The slow counter's settle margin at slow is covered by no mismatch run.
@@ -896,5 +904,6 @@ named in section 4. The following points are also open.
 * The whole-converter run keeps a 0.1 ns maximum step, because larger steps
   stop with 'timestep too small', whose cause inside the simulator is not
   found (Design notes, 4.3 and 4.8).
-* The comparator curve of section 6 needs an input parameter in the
-  comparator bench, and the model curves need the model bench.
+* The model leaves out the top plates' parasitic attenuation in the counts a
+  LSB, and takes the TDC zero count as 3, the largest that the tdc bench
+  reads on the extracted pair.

@@ -1141,3 +1141,54 @@ and its fix, in the order it was met.
    same two samples read -7.21 and +1.83 mV in eight decision runs instead of
    nine, at the same CPU time (509 s against 513 s for both). The sample
    sigma of the ten seeds in the README changes with it.
+
+7. Model
+--------
+
+7.1 Noise deck's gain taken from two pairs
+   The model bench runs the noise bench's deck at every seed. Its time gain
+   came from two delay-line pairs, one at +2 mV and one at -2 mV, so under
+   mismatch it held the difference of their offsets, and at 3 of 20 seeds at
+   tt (signoff sim of the bench model) the gain read zero or negative and the
+   deck ended with "noise: no result". The same pair now runs a second
+   transient at -2 mV, and the gain holds no second pair. comparator_noise at
+   tt reads 0.2217 mV as before (signoff sim of the bench noise), and the
+   deck takes about 1 CPU minute a corner against 0.6.
+
+7.2 Plot names moved by a second transient
+   ngspice numbers its plots with one counter across analyses (tran1, tran2,
+   op2 and noise2 in a small check deck), so the second transient, placed
+   first ahead of the .noise analyses, moved every noise plot that the deck
+   names, and the limiter density read no data. The second transient now
+   runs after the .noise analyses, with the bias inductors back at 1 uH, and
+   the deck returns to the jitter plot by the name it saved.
+
+7.3 Noiseless code out of order
+   The first linearity figure took each transition of the 10-bit code as the
+   first ramp point at or above that code and stopped when the code was not
+   monotonic, which calibrated weights can make it. Both seeds at tt failed.
+   The width of each code now comes from the code density of the ramp.
+
+7.4 Rounded 10-bit code of the calibrated output
+   The rounded 10-bit code has a DNL of 1.0 to 1.03 LSB at every seed at tt
+   (signoff sim of the bench model, 20 seeds), with codes left out and codes
+   doubled. With weights that are not whole LSB the output levels are not
+   evenly spaced, so rounding to 10 bits leaves a code out where two levels
+   fall on one side of a half and doubles one where none does. The exact
+   weights of tt seed 1 give the same (2 codes left out, 9 doubled, DNL 1.0
+   and INL 0.89 LSB), while its design weights give 0.08 and 0.16 LSB. The
+   ENOB is therefore taken on dout[11:0], and the datasheet's DNL and INL are
+   those of the rounded code, stated as such.
+
+7.5 First form of the limiter fault moved no figure of the model
+   The planted fault first drew all four limiter halves at minimum length.
+   The lines then ran about three times faster and the noise estimate fell
+   from 0.222 to 0.121 mV at tt (signoff sim of the bench noise on the
+   patched copy), and the time gain from 166 to 110 ps a mV, so no row of
+   the model could fail on it. The fault now draws line 1's limiter alone at
+   minimum length, a slip in one line's devices. The pair's offset then reads
+   about 200 mV, the calibration overflows and keeps the design weights, and
+   the calibrated ENOB falls to 4.2 and 4.4 bits at tt, seeds 1 and 2
+   (signoff sim of the bench model on the patched copy). At fast, seeds 1
+   and 2, the patched line does not reach its eighth edge within the noise
+   deck's 85 ns, and the bench stops there with that message.

@@ -63,8 +63,11 @@ says where the cover stands today.
      - high
      - Each measurement is repeated and averaged. The repeat counts are
        controller parameters, 1 in the transistor benches.
-     - Row enob_calibrated with the noise bench's figure.
-     - open (model not built)
+     - Row enob_calibrated, whose model takes the noise deck's figure at each
+       of its 20 seeds and the product's repeat counts (32 a reference, 8 a
+       residue). tests/test_model.py with 1 mV of comparator noise.
+     - covered, met at every corner (worst 9.45 bits at fast, signoff sim
+       run model_all)
    * - 6
      - One plate per bit loses the perimeter share of cap_cmim. C10 was 220.9
        units and a side 0.925 pF at cap bcs.
@@ -85,8 +88,10 @@ says where the cover stands today.
        comparator noise).
      - medium
      - dout[11:0] keeps two fractional bits and ENOB is taken on it.
-     - Row enob_calibrated with 0.5 mV of comparator noise.
-     - open (model not built)
+     - tests/test_model.py: 0.5 mV of comparator noise on a mismatched
+       array, calibrated, holds 9.27 bits on dout[11:0] and 8.92 on the
+       rounded 10-bit code. Row enob_calibrated takes ENOB on dout[11:0].
+     - covered
    * - 9
      - The supply current row could not see the co-simulated controller.
      - medium
@@ -128,8 +133,10 @@ says where the cover stands today.
        and a longer limiter gate wire gives no offset.
      - low
      - Faults act on the simulated view. The layout fault loads one stage node.
-     - The planted faults themselves.
-     - open (faults not built)
+     - The planted faults themselves: vernier_sizing and limiter_length patch
+       the schematic and the layout script alike, and layout_wire_load the
+       layout alone.
+     - covered
    * - 14
      - The plain zero count c0 = 2 N1 - N2 takes the wrong sign when the
        comparator offset lies between 1 and 2 LSB. At 16 counts a LSB, a true

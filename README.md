@@ -60,12 +60,13 @@ The comparator's two delay lines and the TDC's two rings are drawn as the
 cells delay_lines and vernier_rings. Every bench that holds them
 (comparator, noise, offset, tdc and conversion) simulates their extraction
 (capacitance only), and every other block is a schematic with junction areas
-and estimated wire loads. No figure comes from the model yet. The corners are
+and estimated wire loads. The model's rows take their block figures from
+the same two extracted cells and the schematic CDAC array. The corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff,
 1.32 V, 105 C, cap and res bcs). Unless a row says otherwise, the figures come
-from the sign-off run of the clean-clone .ci/run of the commit that adds the
-fourth trial to design note 4.8, which ended green in 82 minutes (CPU time
-document, section 12). The column view says whether a figure comes from the schematic
+from the sign-off run of the clean-clone .ci/run of the commit that records
+the controller's current and cell count with the shared calibration
+datapath, which ended green in 68 minutes (CPU time document, section 14). The column view says whether a figure comes from the schematic
 or from the extracted pair, and a figure in brackets is the same row on the
 schematic, from the clean-clone CI run of the commit with the wider ring
 stages (design notes, 3.31). Rows marked open stand in signoff/pending with
@@ -77,16 +78,19 @@ extracted capacitance of the two cells.
 |---|---|---|---|---|---|---|
 | function_tt and function, code error at vid -0.7 / 0.0012 / 0.55 V (LSB) | ±2 | extracted | 0 / 0 / 0 | 0 / 0 / 0 | +1 / 0 / 0 | met |
 | decision_clocks at 1.08 V, -40 C (clocks) | ≤ 12 | extracted | 11 | 11 | 11 | met |
-| supply_current at 1.2 V, 27 C (uA, core + controller 26.1) | < 80 | extracted | 44.2 (41.4) | 43.3 (40.5) | 45.7 (43.0) | met |
+| supply_current at 1.2 V, 27 C (uA, core + controller 6.79) | < 80 | extracted | 24.9 | 24.0 | 26.5 | met |
 | msb_weight, two fixed seeds (LSB) | ±0.25 | extracted, seed 1 | +0.013 (+0.065, +0.012) | -0.081 (-0.111, -0.078) | not run (-0.006, +0.006) | open: met at tt and slow, seed 1, fast and seed 2 not run on the extracted pair; brackets from run msb_w17 of the schematic; the bench runs outside CI (make msb), whose time it overruns (CPU time document, section 11) |
 | comparator_polarity, ±0.9 mV on the CDAC arrays | 1 | extracted | 1 | 1 | 1 | met |
 | comparator_delay (ns) | ≤ 80 | extracted | 48.8 (31.6) | 62.8 (39.3) | 39.7 (26.5) | met |
 | comparator_noise, .noise estimate of limiters and delay-line jitter (mV rms) | < 0.5 | extracted | 0.222 | 0.143 | 0.356 | met (design notes, 3.32) |
 | comparator_offset, sigma of 10 seeds (mV) | reported | extracted | 3.30 (1.47) | | | reported |
-| enob_calibrated, enob_uncalibrated, enob_drift, agreement | | | | | | open, Python model not built |
-| controller_failures / checks (Icarus) | 0 / ≥ 1 | logic | 0 / 33000 | | | met |
+| enob_calibrated, -1 dBFS on dout[11:0], worst of 20 seeds (bits) | ≥ 9.0 | model | 9.63 | 9.70 | 9.45 | met; signoff sim run model_all, not a CI run |
+| enob_uncalibrated, design weights, 20 seeds, least to greatest (bits) | reported | model | 9.56 to 9.71 | 9.63 to 9.76 | 9.42 to 9.63 | reported; same run |
+| enob_drift, weights measured at 1.08 V, -40 C, converted at 1.32 V, 105 C (bits) | ≥ 8.8, stretch | model | 9.57 | 9.62 | 9.51 | met; signoff sim run model_all |
+| agreement, transistor code less model code, 8-point ramp (LSB) | ±1 | model and extracted | 0, 0, -1 at points 0, 3, 7 (-0.77, -0.11, +0.77 V); other points not run | not run | not run | open: the bench runs outside CI (make agreement), whose time its 24 conversions overrun; signoff sim run agree_tt |
+| controller_failures / checks (Icarus) | 0 / ≥ 1 | logic | 0 / 38321 | | | met |
 | reset_unknowns (Icarus) | 0 | logic | 0 | | | met |
-| flow_violations / setup / hold slack, routed controller, worst of slow and fast with 5% derate (ns) | 0 / ≥ 0 / ≥ 0 | routed | 0 / 55.664 / 0.096 | | | met; from signoff sim run flow_r2, not from a CI run (CPU time document, section 13) |
+| flow_violations / setup / hold slack, routed controller, worst of slow and fast with 5% derate (ns) | 0 / ≥ 0 / ≥ 0 | routed | 0 / 50.362 / 0.105 | | | met |
 
 The project's own rows are listed below.
 
@@ -100,7 +104,7 @@ The project's own rows are listed below.
 | tdc_count_error, worst in-range count less c0 less phase/(T2 - T1) | ≤ 2 | extracted | 0.66 (0.51) | 1.06 (0.61) | 0.74 (0.66) |
 | tdc_ovf_in_range / tdc_ovf_beyond | 0 / 1 | extracted | 0 / 1 | 0 / 1 | 0 / 1 |
 | tdc_resolution, counts a LSB at the lap count selected | ≥ 16 | extracted | 29.5 at 32 laps (25.6 at 32) | 29.8 at 16 laps (19.1 at 16) | 21.5 at 32 laps (33.0 at 64) |
-| tdc_range, 2 LSB, three sigma of offset (9.54 mV) and the zero count, at that lap count | ≤ 255 | extracted | 221.3 | 224.7 | 161.8 |
+| tdc_range, 2 LSB, three sigma of offset (9.90 mV) and the zero count, at that lap count | ≤ 255 | extracted | 227.4 | 230.8 | 166.2 |
 | tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | extracted | 1.31 / 0.255 (0.89 / 0.24) | 0.52 / 0.018 (0.029 / 0.032) | 1.77 / 0.388 (1.40 / 0.36) |
 | cosim_code / cosim_decide_clocks | 1434 / 11 | schematic | 1434 / 11 | 1434 / 11 | 1434 / 11 |
 
@@ -149,6 +153,23 @@ to 3,887 cells in that synthesis, with one shared adder for the calibration
 arithmetic and no latch (design notes, 1.10). Its current stays over the
 goal of 6 uA after three recorded attempts.
 
+The model (madtdc/model.py, bench model) runs four block decks at the
+sign-off's corner and seed: the capacitance of every bit of both CDAC sides
+in .ac, the ring pair for T2 - T1, and the noise bench's deck, whose
+delay-line pair runs at +2 and -2 mV and gives the time gain and offset
+besides the noise. It then calibrates with
+the controller's lap search and the product's 32 repeats a reference and 8 a
+residue, converts an 8192-point coherent sine of 4093 cycles at -1 dBFS, and
+takes ENOB on dout[11:0]. One seed takes 1.17 to 1.43 CPU minutes (CPU time
+document, section 15). Over the 20 seeds of each corner the calibration adds
+0.02 to 0.03 bits on average and up to 0.10 bits, and at some seeds it loses
+up to 0.04 bits (run model_all), because the 1.44 um2 cap_cmim unit matches to about 0.8 %
+and the measured weights carry the residues' quantisation and noise. The
+rounded 10-bit code leaves codes out and doubles others (DNL 1.0 LSB) once
+the weights are not whole LSB, which is why ENOB is taken on dout[11:0]
+(design notes, 7.4). The drift bench measures the blocks at 1.08 V and
+-40 C, calibrates on them, and converts with the blocks at 1.32 V and 105 C.
+
 The msb bench runs every measurement of one calibration as its own ngspice
 run of the same netlist and seed, three at once, with the controller's lap
 search on the 1 LSB reference, and combines the counts with
@@ -184,7 +205,7 @@ at every corner, after every ring stage that carries the ring's edges was made
 ## 4 Set-up
 
 The project needs the machine's ngspice 45, xschem, Magic, Netgen, KLayout,
-Verilator, Icarus, Yosys, OpenSTA, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest, and the
+Verilator, Icarus, Yosys, OpenSTA, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest and NumPy, and the
 sign-off command `signoff`, which judges every row. Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending.
@@ -195,17 +216,21 @@ make test        # controller self-checking bench and the pytest cases
 make layout      # GDS of delay_lines and vernier_rings in build/layout
 make layout-png  # the layout pictures in doc/img
 make flow        # the controller through the OpenROAD flow, and its three figures
+make datasheet-plots  # the datasheet's curves in doc/img, from a sign-off's run folders
 ```
 
 .ci/run builds everything from source, runs `make test`, and then
 `signoff run` on each configuration in signoff/: delay_lines.toml and
 vernier_rings.toml sign off the two drawn cells alone (DRC, LVS, extraction
 and one row each), and madtdc.toml the converter. The calibration on
-transistors (rows msb_weight and msb_repeat) and the
-longer sweeps (`make msb`, `make vernier-sweep`, `make
-ring-mismatch`) use benches/long/madtdc_long.toml, and
-`make crossings` runs the block benches at the range crossings of
-benches/long/crossings.toml. None of them is part of CI.
+transistors (rows msb_weight and msb_repeat), the agreement of the model
+with the transistors (row agreement) and the longer sweeps (`make msb`,
+`make agreement`, `make vernier-sweep`, `make ring-mismatch`) use
+benches/long/madtdc_long.toml, `make comparator-sweep` runs the comparator
+bench at five inputs, and `make crossings` runs the block benches at the
+range crossings of benches/long/crossings.toml. None of them is part of CI.
+The datasheet (doc/datasheet.rst) and its curves are drawn from named runs
+by `make datasheet-plots`, which installs matplotlib.
 
 ## 5 Layout of the repository
 
@@ -215,10 +240,10 @@ benches/long/crossings.toml. None of them is part of CI.
 | spice/ | hand-written levels: cdac_side, lap_counter, tdc_comparator, vernier_tdc, madtdc_ctrl (d_cosim), madtdc_core |
 | rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks of the sign-off rows and the long sweeps |
-| madtdc/ | calibration arithmetic, conversion figures, CDAC capacitance, msb bench |
-| scripts/ | controller synthesis and power estimate, the layout script of the two drawn cells and its picture generator |
+| madtdc/ | calibration arithmetic, conversion figures, CDAC capacitance, msb bench, the converter model and the agreement bench |
+| scripts/ | controller synthesis and power estimate, the layout script of the two drawn cells and its picture generator, the datasheet plots |
 | flow/ | the controller's OpenROAD flow settings, SDC and corner timing |
 | tests/ | pytest cases, the controller's bench and reset test, planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, CPU times, the TDC, and the layout pictures (doc/img) |
+| doc/ | datasheet, design review, design notes, CPU times, the TDC, and the pictures and curves (doc/img) |
 
