@@ -862,3 +862,59 @@ points 0, 3 and 7, three at once beside other runs) took 15.64, 15.92 and
 together. Its 24 points would take about 450 CPU minutes with the slow
 conversions at up to 24.3 CPU minutes (section 14), so the row runs outside
 CI.
+
+16. Whole CI with the model bench
+---------------------------------
+
+A clean-clone run of .ci/run of the commit that adds the converter model,
+with an empty HOME, took 129 minutes of wall time with 786 CPU minutes of
+user time, over CI's 120. delay_lines.toml and vernier_rings.toml ended in
+SIGNOFF PASS, and madtdc.toml in SIGNOFF FAIL: its spec check passed 28 of 30
+items with only the pending rows agreement and msb_weight failing, and its
+faults check failed on limiter_length (design notes, 7.6). For about 20
+minutes of the run a sign-off of the faults alone and two single model runs
+shared the machine, and the conversion runs took 331 CPU minutes against 246
+in section 14 with the same decks.
+
+.. list-table:: Cost of the benches in the clean-clone CI run with the model
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes in all
+   * - conversion
+     - 15
+     - 331
+   * - tdc
+     - 15
+     - 176
+   * - model, 60 seeds
+     - 60
+     - 88
+   * - fault limiter_length, the model's 60 seeds on the patched copy
+     - 60
+     - 68
+   * - offset
+     - 10
+     - 53
+   * - flow
+     - 1
+     - 24
+   * - fault vernier_sizing (tdc parts)
+     - 15
+     - 11
+   * - drift
+     - 3
+     - 8
+   * - comparator, noise, settling, sampling, controller_cosim
+     - 15
+     - 15
+   * - delay_lines and vernier_rings, own benches and the fault
+     - 9
+     - 2
+
+The fault phase ran two runs of a fault at a time and took 2188 s, most of
+it the 60 patched model runs. With the fault on the one run of the row
+enob_nominal (design notes, 7.6), an estimate from this run's figures, not a
+measured run, puts the same CI near 95 minutes, still over the 75 minutes
+that CI aims at.

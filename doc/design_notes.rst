@@ -1192,3 +1192,18 @@ and its fix, in the order it was met.
    (signoff sim of the bench model on the patched copy). At fast, seeds 1
    and 2, the patched line does not reach its eighth edge within the noise
    deck's 85 ns, and the bench stops there with that message.
+
+7.6 Planted limiter fault read as a crash and over CI's time
+   The fault limiter_length first failed the row enob_calibrated, which
+   reran the model bench at its 60 seeds. In the clean-clone CI of the commit
+   that adds the model, the patched runs at tt and slow missed the row by
+   value (ENOB about 4.3 bits), but the 20 runs at fast stopped in the noise
+   deck (note 7.5), and the sign-off reads a run that gives no value as an
+   error, not as a catch, so the fault failed. The sign-off also ran the
+   fault's runs two at a time, so its 60 runs took most of the fault phase's
+   2188 s and the CI 129 minutes. The fault now fails the own row
+   enob_nominal, the model at the nominal seed of tt alone, one run, which the
+   patched copy misses with 4.29 bits and a 198 mV offset (signoff sim of the
+   bench model on the patched copy, nominal seed) and the clean copy meets
+   with 9.68 bits (signoff sim run model_nominal). No CI run holds this form
+   of the fault yet.

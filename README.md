@@ -66,7 +66,12 @@ tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, cap and res wcs) and fast (ff,
 1.32 V, 105 C, cap and res bcs). Unless a row says otherwise, the figures come
 from the sign-off run of the clean-clone .ci/run of the commit that records
 the controller's current and cell count with the shared calibration
-datapath, which ended green in 68 minutes (CPU time document, section 14). The column view says whether a figure comes from the schematic
+datapath, which ended green in 68 minutes (CPU time document, section 14).
+The model rows come from signoff sim runs, and the clean-clone CI of the
+commit that adds the model read the same figures. That CI took 129 minutes
+and failed on the planted fault limiter_length, whose row was changed after
+it (design notes, 7.6, and CPU time document, section 16). No CI run holds
+that change. The column view says whether a figure comes from the schematic
 or from the extracted pair, and a figure in brackets is the same row on the
 schematic, from the clean-clone CI run of the commit with the wider ring
 stages (design notes, 3.31). Rows marked open stand in signoff/pending with
@@ -84,7 +89,7 @@ extracted capacitance of the two cells.
 | comparator_delay (ns) | ≤ 80 | extracted | 48.8 (31.6) | 62.8 (39.3) | 39.7 (26.5) | met |
 | comparator_noise, .noise estimate of limiters and delay-line jitter (mV rms) | < 0.5 | extracted | 0.222 | 0.143 | 0.356 | met (design notes, 3.32) |
 | comparator_offset, sigma of 10 seeds (mV) | reported | extracted | 3.30 (1.47) | | | reported |
-| enob_calibrated, -1 dBFS on dout[11:0], worst of 20 seeds (bits) | ≥ 9.0 | model | 9.63 | 9.70 | 9.45 | met; signoff sim run model_all, not a CI run |
+| enob_calibrated, -1 dBFS on dout[11:0], worst of 20 seeds (bits) | ≥ 9.0 | model | 9.63 | 9.70 | 9.45 | met; signoff sim run model_all, the same figures in the CI of section 16 |
 | enob_uncalibrated, design weights, 20 seeds, least to greatest (bits) | reported | model | 9.56 to 9.71 | 9.63 to 9.76 | 9.42 to 9.63 | reported; same run |
 | enob_drift, weights measured at 1.08 V, -40 C, converted at 1.32 V, 105 C (bits) | ≥ 8.8, stretch | model | 9.57 | 9.62 | 9.51 | met; signoff sim run model_all |
 | agreement, transistor code less model code, 8-point ramp (LSB) | ±1 | model and extracted | 0, 0, -1 at points 0, 3, 7 (-0.77, -0.11, +0.77 V); other points not run | not run | not run | open: the bench runs outside CI (make agreement), whose time its 24 conversions overrun; signoff sim run agree_tt |
@@ -107,6 +112,7 @@ The project's own rows are listed below.
 | tdc_range, 2 LSB, three sigma of offset (9.90 mV) and the zero count, at that lap count | ≤ 255 | extracted | 227.4 | 230.8 | 166.2 |
 | tdc_settle_margin / tdc_stop_margin (ns) | ≥ 0 / ≥ 0 | extracted | 1.31 / 0.255 (0.89 / 0.24) | 0.52 / 0.018 (0.029 / 0.032) | 1.77 / 0.388 (1.40 / 0.36) |
 | cosim_code / cosim_decide_clocks | 1434 / 11 | schematic | 1434 / 11 | 1434 / 11 | 1434 / 11 |
+| enob_nominal, calibrated ENOB of the model at the nominal seed, tt alone, the planted fault limiter_length's row (bits) | ≥ 9.0 | model, signoff sim run model_nominal | 9.68 | | |
 
 The drawn pair changes the figures in the following ways, and every row that
 it touches is still met:
