@@ -163,11 +163,9 @@ end
 let window = (tp1 + tp2)/2 - tact
 let vhigh  = v(plus_top1)[0]
 let vlow   = v(plus_top2)[0]
-let skew_plus = tp2 - tp1
 let input  = 2*(vhigh - vlow)
 set vhigh = $&vhigh
 set vlow = $&vlow
-set skew_plus = $&skew_plus
 set input = $&input
 set half = $&half
 set tact = $&tact
@@ -393,10 +391,10 @@ if tm1 le $tact or tm2 le $tact
   echo "noise: lines did not finish eight laps at -vid"
   quit 1
 end
-let gain_ps_per_mv = ($skew_plus - (tm2 - tm1))/$input*1e9
-set gain = $&gain_ps_per_mv
 let skew4 = (tm2_4 - tm1_4)*1e12
 let skew8 = (tm2 - tm1)*1e12
+let gain_ps_per_mv = ($skew8_pos - skew8)/($input*1e3)
+set gain = $&gain_ps_per_mv
 set skew4_neg = $&skew4
 set skew8_neg = $&skew8
 setplot $jitterplot

@@ -362,7 +362,7 @@ def need(values, name):
 
 
 def blocks_from_runs(values, temp_c, vref):
-    """Blocks from what the four decks printed, merged."""
+    """Blocks from what the three decks printed, merged."""
     caps = {side: tuple(1e-15 * need(values, f"cap_{side}{bit}_ff") for bit in range(BITS))
             for side in "pn"}
     vid = need(values, "vid_mv")
@@ -372,9 +372,8 @@ def blocks_from_runs(values, temp_c, vref):
     if gains[8] <= 0:
         raise BenchError("the pair's skew does not follow its input")
     offset = (skews[8][0] + skews[8][1]) / 2 / gains[8]
-    jitter_mv = need(values, "skew_sigma_ps") / gains[8]
-    noise = math.hypot(need(values, "limiter_mv"), jitter_mv)
-    return Blocks(caps_p=caps["p"], caps_n=caps["n"], noise_mv=noise, offset_mv=offset,
+    return Blocks(caps_p=caps["p"], caps_n=caps["n"], noise_mv=need(values, "input_mv"),
+                  offset_mv=offset,
                   gain4_ps_per_mv=gains[4], gain8_ps_per_mv=gains[8],
                   delta_ps=need(values, "delta_ps"), temp_c=temp_c, vref=vref)
 

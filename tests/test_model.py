@@ -130,7 +130,7 @@ def printed(**changes):
               for bit, weight in enumerate(calibration.DESIGN_WEIGHTS)}
     values.update({"vid_mv": 2.0, "skew4_pos_ps": 180.0, "skew4_neg_ps": -180.0,
                    "skew8_pos_ps": 480.0, "skew8_neg_ps": -480.0,
-                   "skew_sigma_ps": 20.0, "limiter_mv": 0.08, "delta_ps": 60.0})
+                   "input_mv": 0.12, "delta_ps": 60.0})
     values.update(changes)
     return {name: value for name, value in values.items() if value is not None}
 
@@ -139,7 +139,7 @@ def test_printed_figures_give_blocks():
     blocks = model.blocks_from_runs(printed(), 27.0, 0.9)
     assert blocks.gain8_ps_per_mv == pytest.approx(240.0)
     assert blocks.offset_mv == pytest.approx(0.0)
-    assert blocks.noise_mv == pytest.approx(math.hypot(0.08, 20 / 240))
+    assert blocks.noise_mv == pytest.approx(0.12)
 
 
 def test_skew_at_zero_gives_offset_with_its_sign():
@@ -152,6 +152,7 @@ def test_skew_at_zero_gives_offset_with_its_sign():
 @pytest.mark.parametrize("changes", [
     {"cap_p10_ff": None},
     {"delta_ps": None},
+    {"input_mv": None},
     {"skew8_pos_ps": -480.0, "skew8_neg_ps": 480.0},
 ])
 def test_missing_or_reversed_figure_fails(changes):
@@ -163,6 +164,7 @@ def test_missing_or_reversed_figure_fails(changes):
     {"cap_n3_ff": -1.0},
     {"cap_n3_ff": float("nan")},
     {"delta_ps": 0.0},
+    {"input_mv": 0.0},
     {"skew4_pos_ps": 500.0, "skew4_neg_ps": -500.0},
 ])
 def test_garbled_figure_fails(changes):
