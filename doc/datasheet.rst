@@ -766,8 +766,10 @@ largest zero count that the tdc bench reads, because the raw pair holds c0
 twice. The repeat counts of the references and residues are controller
 parameters from 1 to 64, and the estimates of c0 are pooled over repeats
 as ``sum(sign(d) n) / sum(|d|)`` with d = 2 a1 - a2 (Design notes, 1.11).
-They are 1 in every transistor bench, and the model takes the product's 32
-a reference and 8 a residue. The controller bench's mismatch case
+The shipped controller (the d_cosim wrapper and the routed netlist) keeps
+both repeat counts at their default of 1, as every transistor bench does. The
+model's rows take 32 a reference and 8 a residue, so they are not figures of
+the shipped controller. The controller bench's mismatch case
 calibrates in 1,065 clocks (Design notes, 1.10).
 
 When a measurement fails twice, or a result of the arithmetic falls out of

@@ -164,9 +164,12 @@ sign-off's corner and seed: the capacitance of every bit of both CDAC sides
 in .ac, the ring pair for T2 - T1, and the noise bench's deck, whose
 delay-line pair runs at +2 and -2 mV and gives the time gain and offset
 besides the noise. It then calibrates with
-the controller's lap search and the product's 32 repeats a reference and 8 a
-residue, converts an 8192-point coherent sine of 4093 cycles at -1 dBFS, and
-takes ENOB on dout[11:0]. One seed takes 1.17 to 1.43 CPU minutes (CPU time
+the controller's lap search and 32 repeats a reference and 8 a residue,
+converts an 8192-point coherent sine of 4093 cycles at -1 dBFS, and takes
+ENOB on dout[11:0]. The shipped controller (the d_cosim wrapper and the
+routed netlist) keeps both repeat counts at their default of 1. The model's
+rows take 32 a reference and 8 a residue, so they are not figures of the
+shipped controller. One seed takes 1.17 to 1.43 CPU minutes (CPU time
 document, section 15). Over the 20 seeds of each corner the calibration adds
 0.02 to 0.03 bits on average and up to 0.10 bits, and at some seeds it loses
 up to 0.04 bits (run model_all), because the 1.44 um2 cap_cmim unit matches to about 0.8 %
