@@ -918,3 +918,78 @@ it the 60 patched model runs. With the fault on the one run of the row
 enob_nominal (design notes, 7.6), an estimate from this run's figures, not a
 measured run, puts the same CI near 95 minutes, still over the 75 minutes
 that CI aims at.
+
+17. Whole CI with the fault on the nominal run
+----------------------------------------------
+
+A clean-clone run of .ci/run of the commit that states the shipped
+controller's repeat counts in the documents, whose circuits, benches, logic
+and model are those of the commit that takes the comparator noise from the
+noise deck, with an empty HOME and nothing else on the machine, ended green
+in 5070 s (85 minutes) of wall time. delay_lines.toml and vernier_rings.toml
+ended in SIGNOFF PASS, and madtdc.toml in SIGNOFF OPEN: its spec check
+passed 29 of 31 items in 4670 s with only the pending rows agreement and
+msb_weight failing, and its faults check passed 3 of 3 in 338 s, with
+limiter_length caught by enob_nominal at 4.29 bits. The figures of every row
+equal those of section 16, and the clean copy's enob_nominal read 9.68 bits.
+The CPU minutes of this run were not sampled. The table gives instead the
+wall minutes of each run, from the times of the files that the sign-off
+wrote in its run folder. Each ngspice run has one thread and the machine's
+load stayed near 8 on its 8 cores, so a run's wall minutes are close to,
+and not under, its CPU minutes; the flow's are wall minutes of its own
+threads.
+
+.. list-table:: Wall minutes of the runs in the clean-clone CI run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall minutes in all
+     - Longest run
+   * - conversion
+     - 15
+     - 272
+     - 26.7
+   * - tdc
+     - 15
+     - 165
+     - 14.3
+   * - model, 60 seeds and the nominal run
+     - 61
+     - 87
+     - 1.6
+   * - offset
+     - 10
+     - 40
+     - 4.3
+   * - flow
+     - 1
+     - 14
+     - 14.0
+   * - drift
+     - 3
+     - 8
+     - 2.9
+   * - fault vernier_sizing (tdc parts)
+     - 15
+     - 10.5
+     - 0.8
+   * - comparator, noise, settling, sampling, controller_cosim
+     - 15
+     - 14
+     - 1.7
+   * - fault limiter_length, the nominal run on the patched copy
+     - 1
+     - 1.4
+     - 1.4
+   * - delay_lines and vernier_rings, own benches and the fault
+     - 7
+     - 2
+     - 0.3
+
+The conversion runs took 272 wall minutes against 331 CPU minutes in
+section 16 and 246 in section 14. Since a run's wall minutes are not under
+its CPU minutes, this is consistent with the other sign-off that shared the
+machine in section 16 having raised that run's CPU minutes. The fault phase fell from
+2188 s to 338 s. The whole CI stays over the 75 minutes that it aims at by
+10 minutes, and the rows end on the last tdc parts, as in section 12.

@@ -891,8 +891,8 @@ run model_all and run in CI with the model bench. The planted fault
 limiter_length moved the calibrated ENOB to 4.2 and 4.4 bits at tt in a
 signoff sim run of the patched copy (Design notes, 7.5). In the CI of the
 commit that adds the model its runs at fast gave no value, so the faults
-check failed, and the fault now fails the own row enob_nominal, which no CI
-run holds yet (Design notes, 7.6). Every other row of the
+check failed, and the fault now fails the own row enob_nominal, which a
+later clean-clone CI caught at 4.29 bits (Design notes, 7.6). Every other row of the
 specification and every own row is met in the runs named in section 4. The
 following points are also open.
 

@@ -1205,5 +1205,6 @@ and its fix, in the order it was met.
    enob_nominal, the model at the nominal seed of tt alone, one run, which the
    patched copy misses with 4.29 bits and a 198 mV offset (signoff sim of the
    bench model on the patched copy, nominal seed) and the clean copy meets
-   with 9.68 bits (signoff sim run model_nominal). No CI run holds this form
-   of the fault yet.
+   with 9.68 bits (signoff sim run model_nominal). The clean-clone CI of
+   the CPU time document, section 17, caught this form of the fault at 4.29
+   bits, with a fault phase of 338 s and a CI of 85 minutes.

@@ -70,8 +70,9 @@ datapath, which ended green in 68 minutes (CPU time document, section 14).
 The model rows come from signoff sim runs, and the clean-clone CI of the
 commit that adds the model read the same figures. That CI took 129 minutes
 and failed on the planted fault limiter_length, whose row was changed after
-it (design notes, 7.6, and CPU time document, section 16). No CI run holds
-that change. The column view says whether a figure comes from the schematic
+it (design notes, 7.6, and CPU time document, section 16). With that change
+a later clean-clone CI ended green in 85 minutes, with the same figures and
+the fault caught (CPU time document, section 17). The column view says whether a figure comes from the schematic
 or from the extracted pair, and a figure in brackets is the same row on the
 schematic, from the clean-clone CI run of the commit with the wider ring
 stages (design notes, 3.31). Rows marked open stand in signoff/pending with
