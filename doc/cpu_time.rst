@@ -930,14 +930,15 @@ in 5070 s (85 minutes) of wall time. delay_lines.toml and vernier_rings.toml
 ended in SIGNOFF PASS, and madtdc.toml in SIGNOFF OPEN: its spec check
 passed 29 of 31 items in 4670 s with only the pending rows agreement and
 msb_weight failing, and its faults check passed 3 of 3 in 338 s, with
-limiter_length caught by enob_nominal at 4.29 bits. The figures of every row
-equal those of section 16, and the clean copy's enob_nominal read 9.68 bits.
+limiter_length caught by enob_nominal at 4.29 bits. The worst figure and
+the range of every row equal the figures that the README gives, and
+enob_nominal, in CI for the first time, read 9.68 bits.
 The CPU minutes of this run were not sampled. The table gives instead the
 wall minutes of each run, from the times of the files that the sign-off
-wrote in its run folder. Each ngspice run has one thread and the machine's
-load stayed near 8 on its 8 cores, so a run's wall minutes are close to,
-and not under, its CPU minutes; the flow's are wall minutes of its own
-threads.
+wrote in its run folder. Each ngspice run has one thread, so a run's wall
+minutes are not under its CPU minutes; the machine's load read 8.0 to 8.9
+on its 8 cores at the five times it was read, so they are not far over
+them either. The flow's figure is the wall minutes of its own threads.
 
 .. list-table:: Wall minutes of the runs in the clean-clone CI run
    :header-rows: 1
@@ -989,7 +990,8 @@ threads.
 
 The conversion runs took 272 wall minutes against 331 CPU minutes in
 section 16 and 246 in section 14. Since a run's wall minutes are not under
-its CPU minutes, this is consistent with the other sign-off that shared the
-machine in section 16 having raised that run's CPU minutes. The fault phase fell from
-2188 s to 338 s. The whole CI stays over the 75 minutes that it aims at by
-10 minutes, and the rows end on the last tdc parts, as in section 12.
+its CPU minutes, this is consistent with the other sign-off that shared
+the machine in section 16 having raised that run's CPU minutes. The fault
+phase fell from 2188 s to 338 s. The whole CI stays over the 75 minutes that
+it aims at by 10 minutes, and the rows end on the last tdc parts, as in
+section 12.

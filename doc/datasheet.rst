@@ -892,9 +892,9 @@ limiter_length moved the calibrated ENOB to 4.2 and 4.4 bits at tt in a
 signoff sim run of the patched copy (Design notes, 7.5). In the CI of the
 commit that adds the model its runs at fast gave no value, so the faults
 check failed, and the fault now fails the own row enob_nominal, which a
-later clean-clone CI caught at 4.29 bits (Design notes, 7.6). Every other row of the
-specification and every own row is met in the runs named in section 4. The
-following points are also open.
+later clean-clone CI caught at 4.29 bits (Design notes, 7.6). Every other
+row of the specification and every own row is met in the runs named in
+section 4. The following points are also open.
 
 * The controller draws 6.79 uA against its goal of 6 uA after three
   recorded attempts (Design notes, 1.10).

@@ -65,12 +65,11 @@ says where the cover stands today.
        controller parameters; the shipped controller keeps both at their
        default of 1, as the transistor benches do.
      - Row enob_calibrated, whose model takes the noise deck's figure at each
-       of its 20 seeds and repeat counts of 32 a reference and 8 a residue,
-       which are not the shipped setting. tests/test_model.py with 1 mV of
-       comparator noise.
-     - covered in the model at 32 and 8, met at every corner (worst 9.45
-       bits at fast, signoff sim run model_all); no project run takes the
-       calibrated ENOB at the shipped single measurements
+       of its 20 seeds and repeat counts of 32 a reference and 8 a residue.
+       tests/test_model.py with 1 mV of comparator noise.
+     - open in the shipped controller, whose single measurements no project
+       run takes to a calibrated ENOB; met in the model at every corner
+       (worst 9.45 bits at fast, signoff sim run model_all)
    * - 6
      - One plate per bit loses the perimeter share of cap_cmim. C10 was 220.9
        units and a side 0.925 pF at cap bcs.

@@ -72,13 +72,13 @@ commit that adds the model read the same figures. That CI took 129 minutes
 and failed on the planted fault limiter_length, whose row was changed after
 it (design notes, 7.6, and CPU time document, section 16). With that change
 a later clean-clone CI ended green in 85 minutes, with the same figures and
-the fault caught (CPU time document, section 17). The column view says whether a figure comes from the schematic
-or from the extracted pair, and a figure in brackets is the same row on the
-schematic, from the clean-clone CI run of the commit with the wider ring
-stages (design notes, 3.31). Rows marked open stand in signoff/pending with
-their reason. The TDC, the range crossings and the design review have
-documents of their own in doc/, and the design review (section 5) gives the
-extracted capacitance of the two cells.
+the fault caught (CPU time document, section 17). The column view says whether
+a figure comes from the schematic or from the extracted pair, and a figure in
+brackets is the same row on the schematic, from the clean-clone CI run of the
+commit with the wider ring stages (design notes, 3.31). Rows marked open stand
+in signoff/pending with their reason. The TDC, the range crossings and the
+design review have documents of their own in doc/, and the design review
+(section 5) gives the extracted capacitance of the two cells.
 
 | row | limit | view | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -168,17 +168,17 @@ besides the noise. It then calibrates with
 the controller's lap search and 32 repeats a reference and 8 a residue,
 converts an 8192-point coherent sine of 4093 cycles at -1 dBFS, and takes
 ENOB on dout[11:0]. The shipped controller (the d_cosim wrapper and the
-routed netlist) keeps both repeat counts at their default of 1. The model's
-rows take 32 a reference and 8 a residue, so they are not figures of the
-shipped controller. One seed takes 1.17 to 1.43 CPU minutes (CPU time
-document, section 15). Over the 20 seeds of each corner the calibration adds
-0.02 to 0.03 bits on average and up to 0.10 bits, and at some seeds it loses
-up to 0.04 bits (run model_all), because the 1.44 um2 cap_cmim unit matches to about 0.8 %
-and the measured weights carry the residues' quantisation and noise. The
-rounded 10-bit code leaves codes out and doubles others (DNL 1.0 LSB) once
-the weights are not whole LSB, which is why ENOB is taken on dout[11:0]
-(design notes, 7.4). The drift bench measures the blocks at 1.08 V and
--40 C, calibrates on them, and converts with the blocks at 1.32 V and 105 C.
+routed netlist) keeps both repeat counts at their default of 1, so the model's
+rows are not figures of the shipped controller. One seed takes 1.17 to 1.43
+CPU minutes (CPU time document, section 15). Over the 20 seeds of each corner
+the calibration adds 0.02 to 0.03 bits on average and up to 0.10 bits, and at
+some seeds it loses up to 0.04 bits (run model_all), because the 1.44 um2
+cap_cmim unit matches to about 0.8 % and the measured weights carry the
+residues' quantisation and noise. The rounded 10-bit code leaves codes out and
+doubles others (DNL 1.0 LSB) once the weights are not whole LSB, which is why
+ENOB is taken on dout[11:0] (design notes, 7.4). The drift bench measures the
+blocks at 1.08 V and -40 C, calibrates on them, and converts with the blocks
+at 1.32 V and 105 C.
 
 The msb bench runs every measurement of one calibration as its own ngspice
 run of the same netlist and seed, three at once, with the controller's lap
